@@ -1,0 +1,70 @@
+* OKEBA loop: differential and common-mode loop gain from Tian probes at both OTA outputs
+
+.include circuit/okeba_core.spice
+.include bench/fixture.spice
+
+* The stage is assembled here as in okeba.spice, so that the probes can sit between
+* the core outputs and everything they drive: sense pins, Rf, Cf and the load.
+
+Vdd vdd 0 {vdd}
+Vmid mid 0 {vdd/2}
+Iref vdd ibias 10u
+Rref vdd ibias 10meg
+
+Vcm cm 0 {vdd/2}
+XSP cm inp 0 okeba_source
+XSN cm inn 0 okeba_source
+
+XB vdd 0 ibias vcp vcn okeba_bias
+XC vdd 0 sump sumn vcp vcn outp outn outp_l outn_l okeba_core
+XFP inp sump outn_l 0 okeba_fbnet
+XFN inn sumn outp_l 0 okeba_fbnet
+CWVCP vcp 0 20f
+CWVCN vcn 0 20f
+CWOP outp_l 0 30f
+CWON outn_l 0 30f
+
+XLP outp_l mid 0 okeba_load
+XLN outn_l mid 0 okeba_load
+
+* LOOP PROBES
+vprbp outp outp_l dc 0 ac 0
+vprbn outn outn_l dc 0 ac 0
+iprbp 0 outp dc 0 ac 0
+iprbn 0 outn dc 0 ac 0
+
+.control
+set num_threads=1
+set filetype=binary
+
+* DM, voltage injection
+alter @vprbp[acmag] = 1
+alter @vprbn[acmag] = -1
+ac dec 50 10 10g
+write loop_dm_v.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
+
+* DM, current injection
+alter @vprbp[acmag] = 0
+alter @vprbn[acmag] = 0
+alter @iprbp[acmag] = 1
+alter @iprbn[acmag] = -1
+ac dec 50 10 10g
+write loop_dm_i.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
+
+* CM, voltage injection
+alter @iprbp[acmag] = 0
+alter @iprbn[acmag] = 0
+alter @vprbp[acmag] = 1
+alter @vprbn[acmag] = 1
+ac dec 50 10 10g
+write loop_cm_v.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
+
+* CM, current injection
+alter @vprbp[acmag] = 0
+alter @vprbn[acmag] = 0
+alter @iprbp[acmag] = 1
+alter @iprbn[acmag] = 1
+ac dec 50 10 10g
+write loop_cm_i.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
+.endc
+.end

@@ -1,0 +1,19 @@
+* OKEBA stage: bias, OTA core and the two feedback halves
+
+.subckt okeba vdd vss ibias inp inn outp outn
+
+XB vdd vss ibias vcp vcn okeba_bias
+* The core half from sump is non-inverting, so its output is the stage's outn.
+XC vdd vss sump sumn vcp vcn outn outp outn outp okeba_core
+
+* FEEDBACK
+XFP inp sump outp vss okeba_fbnet
+XFN inn sumn outn vss okeba_fbnet
+
+* WIRE LOADS
+CWVCP vcp vss 20f
+CWVCN vcn vss 20f
+CWOP outp vss 30f
+CWON outn vss 30f
+
+.ends okeba

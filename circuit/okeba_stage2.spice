@@ -1,0 +1,15 @@
+* Output inverter with Miller compensation
+
+.subckt okeba_stage2 vdd vss in out
+
+* INVERTER
+* L 0.5 um keeps the ss_cold to tt current ratio near 0.3, close to stage1, so gm2/gm1 holds over corners.
+XP out in vdd vdd sg13_lv_pmos w=18u l=0.5u ng=6 as=3.78p ad=3.78p ps=24.1u pd=24.1u       ; Wp/Wn 6 puts the trip point at VDD/2
+XN out in vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* MILLER RZ-CC
+* The bottom plate of Cc sits on the Rz side to keep it off the high-impedance input.
+XRZ out z vss rppd w=1u l=7u b=0                                                           ; about 2 kOhm, zero near p2 at the fast corners
+XCC in z cap_cmim w=17.3u l=17.3u                                                          ; 0.45 pF, sets GBW
+
+.ends okeba_stage2

@@ -1,0 +1,255 @@
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement cannot be decided from the data it was given."""
+
+
+# ARRAY CHECKS
+def _vector(values, name, dtype=float):
+    array = np.asarray(values, dtype=dtype)
+    if array.ndim != 1 or array.size < 2:
+        raise MeasureError(f"{name}: need a 1-D array of at least 2 points")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: non-finite values")
+    return array
+
+
+def _sweep(freq, response, name="response"):
+    freq = _vector(np.real(freq), "frequency")
+    response = _vector(response, name, dtype=complex)
+    if freq.size != response.size:
+        raise MeasureError(f"{name}: {response.size} points against {freq.size} frequencies")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and strictly increasing")
+    return freq, response
+
+
+def _record(time, *signals):
+    time = _vector(time, "time")
+    arrays = [_vector(signal, "signal") for signal in signals]
+    for array in arrays:
+        if array.size != time.size:
+            raise MeasureError("signal and time differ in length")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    if np.any(np.diff(time[keep]) <= 0):
+        raise MeasureError("time is not increasing")
+    return time[keep], [array[keep] for array in arrays]
+
+
+# SMALL HELPERS
+def worst(values, key="min"):
+    """Return the smallest (key="min") or largest (key="max") of values."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("non-finite value among the candidates")
+    if key == "min":
+        return min(values)
+    if key == "max":
+        return max(values)
+    raise ValueError(f"key must be 'min' or 'max', not {key!r}")
+
+
+def db(value):
+    """20 log10 of a magnitude, refusing zero."""
+    magnitude = abs(complex(value))
+    if not math.isfinite(magnitude) or magnitude == 0:
+        raise MeasureError(f"cannot take dB of {value}")
+    return 20 * math.log10(magnitude)
+
+
+def interp_loglog(x, y, at):
+    """Interpolate positive y at x = at, linear in log x and log y."""
+    x = _vector(x, "x")
+    y = _vector(y, "y")
+    if np.any(x <= 0) or np.any(np.diff(x) <= 0):
+        raise MeasureError("x must be positive and strictly increasing")
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"{at:g} is outside the sweep {x[0]:g} to {x[-1]:g}")
+    if np.any(y <= 0):
+        raise MeasureError("log interpolation of a non-positive value")
+    return float(np.exp(np.interp(math.log(at), np.log(x), np.log(y))))
+
+
+# FREQUENCY RESPONSE
+def f3db(freq, h):
+    """-3 dB corner of a low-pass response, referred to its lowest-frequency magnitude."""
+    freq, h = _sweep(freq, h)
+    magnitude = np.abs(h)
+    level = magnitude[0] / math.sqrt(2)
+    if level <= 0:
+        raise MeasureError("zero response at the lowest frequency")
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise MeasureError(f"response never falls 3 dB below its value at {freq[0]:g} Hz")
+    upper = below[0]
+    lower = upper - 1
+    if magnitude[upper] <= 0:
+        raise MeasureError(f"zero response at {freq[upper]:g} Hz")
+    fraction = (math.log(level / magnitude[lower])
+                / math.log(magnitude[upper] / magnitude[lower]))
+    corner = math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))
+    if freq[0] * 10 > corner:
+        raise MeasureError(
+            f"sweep starts at {freq[0]:g} Hz, less than a decade below the corner {corner:g} Hz")
+    return corner
+
+
+def lf_gain(freq, h, at=None):
+    """Magnitude at the lowest point, or at the point nearest `at` if given."""
+    freq, h = _sweep(freq, h)
+    if at is None:
+        return float(abs(h[0]))
+    if freq[0] > at * (1 + 1e-9):
+        raise MeasureError(f"sweep starts at {freq[0]:g} Hz, above {at:g} Hz")
+    if freq[-1] < at:
+        raise MeasureError(f"sweep ends at {freq[-1]:g} Hz, below {at:g} Hz")
+    index = int(np.argmin(np.abs(np.log(freq / at))))
+    return float(abs(h[index]))
+
+
+def inverting_gain(freq, h, tolerance=30.0):
+    """Lowest-frequency magnitude of an inverting stage; raise unless its phase is near 180 degrees."""
+    freq, h = _sweep(freq, h)
+    phase = math.degrees(np.angle(h[0]))
+    error = 180.0 - abs(phase)
+    if error > tolerance:
+        raise MeasureError(
+            f"phase at {freq[0]:g} Hz is {phase:.1f} deg, not within {tolerance:g} deg "
+            "of 180 (output sign swapped?)")
+    return float(abs(h[0]))
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin at each 0 dB crossing of the loop gain T, and the worst of them.
+
+    T is taken positive real at low frequency for negative feedback, so the
+    margin is 180 + angle(T) with the phase unwrapped from the lowest point.
+    Returns (crossings, worst_crossing), each crossing a (frequency, margin_deg) pair.
+    """
+    freq, loop_gain = _sweep(freq, loop_gain, "loop gain")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] < 1:
+        raise MeasureError(f"|T| = {magnitude[0]:.3g} at {freq[0]:g} Hz, no loop gain to judge")
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(
+            f"loop gain phase at {freq[0]:g} Hz is {phase[0]:.1f} deg, "
+            "the feedback is positive (sign swapped?)")
+
+    level = np.log10(magnitude)
+    logf = np.log10(freq)
+    crossings = []
+    for index in range(freq.size - 1):
+        if (level[index] >= 0) == (level[index + 1] >= 0):
+            continue
+        fraction = level[index] / (level[index] - level[index + 1])
+        crossing = 10 ** (logf[index] + fraction * (logf[index + 1] - logf[index]))
+        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+        crossings.append((float(crossing), float(180.0 + angle)))
+    if not crossings:
+        raise MeasureError("|T| does not cross 0 dB within the sweep")
+
+    margins = [margin for _, margin in crossings]
+    return crossings, crossings[margins.index(worst(margins, "min"))]
+
+
+# TIME WINDOWS
+def window(time, signal, start, stop):
+    """Samples of a record within [start, stop], with the edges interpolated."""
+    time, (signal,) = _record(time, signal)
+    span = stop - start
+    if span <= 0:
+        raise MeasureError("empty window")
+    slack = 1e-9 * span
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 samples in the window {start:g} to {stop:g} s")
+    edges = np.interp([start, stop], time, signal)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([edges[0]], signal[inside], [edges[1]])))
+
+
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean of a record over [start, stop]."""
+    times, values = window(time, signal, start, stop)
+    area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return float(area / (stop - start))
+
+
+def window_pp(time, signal, start, stop):
+    """Peak-to-peak of a record over [start, stop]."""
+    _, values = window(time, signal, start, stop)
+    return float(np.ptp(values))
+
+
+# WAVEFORMS
+def fourier(t, x, f0, periods=2, harmonics=3):
+    """Complex amplitudes of harmonics 1..N over the last whole periods of a record.
+
+    The record is resampled onto a uniform grid first. The amplitude is the
+    peak value, so x(t) = sum |c_k| cos(2 pi k f0 t + angle(c_k)).
+    """
+    t, (x,) = _record(t, x)
+    if f0 <= 0 or int(periods) != periods or periods < 1 or harmonics < 1:
+        raise MeasureError("need f0 > 0, a whole number of periods and at least one harmonic")
+    periods = int(periods)
+    span = periods / f0
+    stop = t[-1]
+    start = stop - span
+    if start < t[0] - 1e-9 * span:
+        raise MeasureError(
+            f"record of {t[-1] - t[0]:g} s is shorter than {periods} periods of {f0:g} Hz")
+    count = periods * 1024
+    grid = start + np.arange(count) * (span / count)
+    samples = np.interp(grid, t, x)
+    orders = np.arange(1, harmonics + 1)
+    kernel = np.exp(-2j * np.pi * np.outer(orders, grid) * f0)
+    return kernel @ samples * (2.0 / count)
+
+
+def settle_time(t, vocm_err, vod, cm_tol=0.040, dm_tol=0.005, final_window=2e-6, final_pp=0.002):
+    """Time after which |vocm_err| < cm_tol and |vod - final| < dm_tol for good.
+
+    The final values are the means over the last final_window, and the record
+    must be quiet there (peak-to-peak at most final_pp).
+    """
+    t, (common, differential) = _record(t, vocm_err, vod)
+    stop = t[-1]
+    start = stop - final_window
+    if start <= t[0]:
+        raise MeasureError("record is not longer than the final window")
+    for name, signal in (("vocm_err", common), ("vod", differential)):
+        swing = window_pp(t, signal, start, stop)
+        if swing > final_pp:
+            raise MeasureError(
+                f"{name} moves {swing * 1e3:.3g} mV p-p in the last {final_window:g} s, "
+                "no final value")
+    final = window_mean(t, differential, start, stop)
+
+    margins = (cm_tol - np.abs(common), dm_tol - np.abs(differential - final))
+    outside = (margins[0] < 0) | (margins[1] < 0)
+    if not np.any(outside):
+        return float(t[0])
+    last = int(np.nonzero(outside)[0][-1])
+    if last == t.size - 1:
+        raise MeasureError("outputs are outside tolerance at the end of the record")
+
+    # interpolate the exit from the band between the last outside sample and the next
+    settled = t[last]
+    for margin in margins:
+        if margin[last] < 0:
+            fraction = -margin[last] / (margin[last + 1] - margin[last])
+            settled = max(settled, t[last] + fraction * (t[last + 1] - t[last]))
+    if settled >= start:
+        raise MeasureError(f"settles only at {settled:g} s, inside the final window")
+    return float(settled)

@@ -1,0 +1,210 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from okeba import loop, raw
+from okeba.measure import (MeasureError, db, f3db, fourier, interp_loglog, inverting_gain,
+                           lf_gain, phase_margin, settle_time, window_mean, window_pp)
+
+WINDOW = 1e-6            # dc averaging windows
+SETTLED_PP = 1e-3        # largest vod ripple in a dc window
+NOISE_SPOT = 100e3
+TONE = 100e3             # tran input frequency
+FINAL_SUPPLY = 2e-6      # startup window for the final VDD
+
+
+def _plot(folder, name):
+    return raw.read_plot(os.path.join(folder, name))
+
+
+def _complex_plot(folder, name):
+    plot = _plot(folder, name)
+    if not plot.complex:
+        raise MeasureError(f"{plot.path}: not a complex AC plot")
+    return plot
+
+
+def _nonzero(values, what):
+    if np.any(values == 0):
+        raise MeasureError(f"{what} is zero at some point, cannot divide by it")
+    return values
+
+
+# DC
+def dc_figures(folder):
+    plot = _plot(folder, "dc.raw")
+    time = plot["time"]
+    vid = plot["v(srcp)"] - plot["v(srcn)"]
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    vocm = (plot["v(outp)"] + plot["v(outn)"]) / 2
+    half_supply = plot["v(vdd)"] / 2
+    supply_current = plot["i(vdd)"]
+
+    # input step
+    step = vid[-1] - vid[0]
+    if abs(step) < 1e-3:
+        raise MeasureError("no step of v(srcp) - v(srcn) found in dc.raw")
+    moved = np.nonzero(np.abs(vid - vid[0]) > 0.01 * abs(step))[0]
+    step_time = time[moved[0] - 1]
+    first = (step_time - WINDOW, step_time)
+    second = (time[-1] - WINDOW, time[-1])
+    if second[0] <= step_time:
+        raise MeasureError("run ends less than 1 us after the input step")
+
+    for name, window in (("before the step", first), ("at the end", second)):
+        swing = window_pp(time, vod, *window)
+        if swing > SETTLED_PP:
+            raise MeasureError(f"vod moves {swing * 1e3:.3g} mV p-p {name}, not settled")
+
+    vid1, vid2 = (window_mean(time, vid, *window) for window in (first, second))
+    vod1, vod2 = (window_mean(time, vod, *window) for window in (first, second))
+    if abs(vid1) > 1e-6:
+        raise MeasureError(f"input is {vid1 * 1e3:.3g} mV before the step, not zero")
+    gain = (vod2 - vod1) / (vid2 - vid1)
+    if gain >= 0:
+        raise MeasureError(f"dc gain is {gain:.3g}, not inverting (output sign swapped?)")
+    vocm_err = window_mean(time, vocm, *first) - window_mean(time, half_supply, *first)
+    idd = -window_mean(time, supply_current, *first)
+    if idd <= 0:
+        raise MeasureError(f"supply current i(vdd) gives idd = {idd:.3g} A, not positive")
+
+    return [("vos_mv", vod1 / gain * 1e3),
+            ("vocm_err_mv", vocm_err * 1e3),
+            ("idd_ua", idd * 1e6),
+            ("gain_dc_db", db(gain))]
+
+
+# AC
+def ac_figures(folder):
+    plot = _complex_plot(folder, "ac.raw")
+    freq = plot["frequency"]
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    vsd = _nonzero(plot["v(srcp)"] - plot["v(srcn)"], "v(srcp) - v(srcn)")
+    vsum = _nonzero(plot["v(sump)"] - plot["v(sumn)"], "v(sump) - v(sumn)")
+
+    response = vod / vsd
+    gain = inverting_gain(freq, response)
+    return [("f3db_mhz", f3db(freq, response) / 1e6),
+            ("gain_lf_db", db(gain)),
+            ("a0_db", db(lf_gain(freq, vod / vsum, at=10.0)))]
+
+
+# NOISE
+def noise_figures(folder):
+    path = os.path.join(folder, "noise.raw")
+    plots = [plot for plot in raw.read(path) if "inoise_spectrum" in plot]
+    if len(plots) != 1:
+        raise MeasureError(f"{path}: {len(plots)} noise spectrum plots where one was expected")
+    plot = plots[0]
+    freq = plot["frequency"]
+    return [("vn_in_nv", interp_loglog(freq, plot["inoise_spectrum"], NOISE_SPOT) * 1e9),
+            ("vn_out_nv", interp_loglog(freq, plot["onoise_spectrum"], NOISE_SPOT) * 1e9)]
+
+
+# LOOP
+def _loop_figures(folder, mode):
+    freq, loop_gain = loop.loop_gain(folder, mode)
+    _, (crossing, margin) = phase_margin(freq, loop_gain)
+    return [(f"pm_{mode}_deg", margin),
+            (f"ugf_{mode}_mhz", crossing / 1e6),
+            (f"t0_{mode}_db", db(loop_gain[0]))]
+
+
+def loop_dm_figures(folder):
+    return _loop_figures(folder, "dm")
+
+
+def loop_cm_figures(folder):
+    return _loop_figures(folder, "cm")
+
+
+# TRAN
+def tran_figures(folder):
+    plot = _plot(folder, "tran.raw")
+    time = plot["time"]
+    output = fourier(time, plot["v(outp)"] - plot["v(outn)"], TONE, periods=2, harmonics=3)
+    source = fourier(time, plot["v(srcp)"] - plot["v(srcn)"], TONE, periods=2, harmonics=1)
+    if abs(source[0]) < 1e-6:
+        raise MeasureError("no 100 kHz tone at v(srcp) - v(srcn)")
+
+    ratio = output[0] / source[0]
+    phase = math.degrees(np.angle(ratio))
+    if 180.0 - abs(phase) > 30.0:
+        raise MeasureError(
+            f"vod/vsd phase at 100 kHz is {phase:.1f} deg, not inverting (output sign swapped?)")
+    return [("gain_db", db(ratio)),
+            ("hd3_dbc", db(output[2] / output[0])),
+            ("vod_ppd_v", 2 * abs(output[0]))]
+
+
+# STARTUP
+def startup_figures(folder):
+    plot = _plot(folder, "startup.raw")
+    time = plot["time"]
+    supply = window_mean(time, plot["v(vdd)"], time[-1] - FINAL_SUPPLY, time[-1])
+    if supply <= 0:
+        raise MeasureError(f"final VDD is {supply:.3g} V, the supply did not come up")
+    vocm_err = (plot["v(outp)"] + plot["v(outn)"]) / 2 - supply / 2
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    return [("t_settle_us", settle_time(time, vocm_err, vod) * 1e6)]
+
+
+BENCHES = {
+    "dc": (dc_figures,),
+    "ac": (ac_figures,),
+    "noise": (noise_figures,),
+    "loop": (loop_dm_figures, loop_cm_figures),
+    "tran": (tran_figures,),
+    "startup": (startup_figures,),
+}
+
+
+def _lines(figures):
+    lines = []
+    for name, value in figures:
+        value = float(value)
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m okeba.post",
+        description="Print the figures of one testbench run as 'name = number' lines.")
+    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument("--dir", help="run folder with the raw files (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"okeba.post {args.bench}: error: no run folder (give --dir or set SIGNOFF_DIR)",
+              file=sys.stderr)
+        return 2
+    if not os.path.isdir(folder):
+        print(f"okeba.post {args.bench}: error: run folder {folder} does not exist",
+              file=sys.stderr)
+        return 2
+
+    # A failed group prints nothing on stdout, and the others still report.
+    status = 0
+    for group in BENCHES[args.bench]:
+        try:
+            lines = _lines(group(folder))
+        except Exception as error:
+            label = group.__name__.removesuffix("_figures")
+            kind = "" if isinstance(error, ValueError) else f"{type(error).__name__}: "
+            print(f"okeba.post {args.bench}: {label} failed: {kind}{error}", file=sys.stderr)
+            status = 1
+            continue
+        for line in lines:
+            print(line)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

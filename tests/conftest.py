@@ -1,0 +1,60 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def run_deck(deck, folder, outputs=()):
+    """Run an ngspice deck in batch mode with folder as the working directory."""
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for name in outputs:
+        assert (Path(folder) / name).is_file(), f"{deck} did not write {name}"
+    return result
+
+
+def run_post(bench, folder):
+    """Run the figure printer as the testbench flow does and parse its stdout."""
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "okeba.post", bench, "--dir", str(folder)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stray stdout line {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures, result.stderr
+
+
+@pytest.fixture(scope="session")
+def amp_run(tmp_path_factory):
+    """Run folder with every amplifier testbench run once on the ideal model."""
+    folder = tmp_path_factory.mktemp("amp")
+    for bench in ("dc", "ac", "noise", "tran", "startup"):
+        run_deck(CASES / f"amp_{bench}.sp", folder, [f"{bench}.raw"])
+    return folder
+
+
+LOOP_FILES = ["loop_dm_v.raw", "loop_dm_i.raw", "loop_cm_v.raw", "loop_cm_i.raw"]
+
+
+@pytest.fixture(scope="session")
+def loop_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loop")
+    run_deck(CASES / "loop_ideal.sp", folder, LOOP_FILES)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def rc_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc")
+    run_deck(CASES / "rc_lowpass.sp", folder, ["rc_bin.raw", "rc_ascii.raw", "rc_tran.raw"])
+    return folder

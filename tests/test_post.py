@@ -1,0 +1,125 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, run_post
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+GAIN = 4 / (1 + 5e-4)            # closed-loop gain with the OTA gain of 1e4
+CORNER = 1e6 * (1 + 5e-4) / (1 + 1e-4)
+
+
+def db(value):
+    return 20 * math.log10(value)
+
+
+# KNOWN ANSWERS
+def test_dc(amp_run):
+    status, figures, errors = run_post("dc", amp_run)
+    assert status == 0, errors
+    assert list(figures) == ["vos_mv", "vocm_err_mv", "idd_ua", "gain_dc_db"]
+    assert figures["vos_mv"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["vocm_err_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["gain_dc_db"] == pytest.approx(db(GAIN), abs=0.01)
+
+
+def test_ac(amp_run):
+    status, figures, errors = run_post("ac", amp_run)
+    assert status == 0, errors
+    assert figures["f3db_mhz"] == pytest.approx(CORNER / 1e6, rel=0.01)
+    assert figures["gain_lf_db"] == pytest.approx(db(GAIN), abs=0.01)
+    assert figures["a0_db"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_noise(amp_run):
+    status, figures, errors = run_post("noise", amp_run)
+    assert status == 0, errors
+    # input-referred noise of Rin = 10k and Rf = 40k in both halves
+    density = math.sqrt(8 * BOLTZMANN * KELVIN * 10e3 * (1 + 10e3 / 40e3))
+    response = GAIN / abs(1 + 1j * 100e3 / CORNER)
+    assert figures["vn_in_nv"] == pytest.approx(density * 1e9, rel=0.01)
+    assert figures["vn_out_nv"] == pytest.approx(density * response * 1e9, rel=0.01)
+
+
+def test_tran(amp_run):
+    status, figures, errors = run_post("tran", amp_run)
+    assert status == 0, errors
+    gain = GAIN / abs(1 + 1j * 100e3 / CORNER)
+    assert figures["gain_db"] == pytest.approx(db(gain), abs=0.05)
+    assert figures["vod_ppd_v"] == pytest.approx(0.2 * gain, rel=0.005)
+    assert figures["hd3_dbc"] < -80
+
+
+def test_startup(amp_run):
+    status, figures, errors = run_post("startup", amp_run)
+    assert status == 0, errors
+    # the common mode enters the 40 mV band when VDD/2 + 3 mV reaches 0.56 V on the 10 us ramp
+    assert figures["t_settle_us"] == pytest.approx((0.557 * 2 / 1.2) * 10, abs=0.02)
+
+
+# SWAPPED OUTPUTS
+def swap_outputs(source, target):
+    blob = source.read_bytes()
+    split = blob.index(b"Binary:\n")
+    header = (blob[:split].replace(b"v(outp)", b"v(tmp_)").replace(b"v(outn)", b"v(outp)")
+              .replace(b"v(tmp_)", b"v(outn)"))
+    assert header != blob[:split]
+    target.write_bytes(header + blob[split:])
+
+
+@pytest.mark.parametrize("bench", ["dc", "ac", "tran"])
+def test_swapped_outputs_fail(amp_run, tmp_path, bench):
+    swap_outputs(amp_run / f"{bench}.raw", tmp_path / f"{bench}.raw")
+    status, figures, errors = run_post(bench, tmp_path)
+    assert status != 0
+    assert figures == {}
+    assert "swapped" in errors
+
+
+# BROKEN RUNS
+@pytest.mark.parametrize("bench", ["dc", "ac", "noise", "loop", "tran", "startup"])
+def test_missing_raw_file_fails(tmp_path, bench):
+    status, figures, errors = run_post(bench, tmp_path)
+    assert status != 0 and figures == {}
+    assert "cannot read" in errors
+
+
+def test_truncated_raw_file_fails(amp_run, tmp_path):
+    blob = (amp_run / "ac.raw").read_bytes()
+    (tmp_path / "ac.raw").write_bytes(blob[:len(blob) // 2])
+    status, figures, errors = run_post("ac", tmp_path)
+    assert status != 0 and figures == {}
+    assert "truncated" in errors
+
+
+def test_missing_vector_fails(amp_run, tmp_path):
+    blob = (amp_run / "startup.raw").read_bytes()
+    (tmp_path / "startup.raw").write_bytes(blob.replace(b"v(vdd)", b"v(vcc)", 1))
+    status, figures, errors = run_post("startup", tmp_path)
+    assert status != 0 and figures == {}
+    assert "v(vdd)" in errors
+
+
+def test_run_folder_must_exist(tmp_path):
+    status, figures, errors = run_post("dc", tmp_path / "nowhere")
+    assert status != 0 and figures == {}
+
+
+def test_unsettled_dc_fails(amp_run, tmp_path):
+    shutil.copy(amp_run / "tran.raw", tmp_path / "dc.raw")
+    status, figures, _ = run_post("dc", tmp_path)
+    assert status != 0 and figures == {}
+
+
+def test_run_folder_from_environment(amp_run):
+    environment = dict(os.environ, SIGNOFF_DIR=str(amp_run))
+    result = subprocess.run([sys.executable, "-m", "okeba.post", "startup"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("t_settle_us = ")
