@@ -30,38 +30,27 @@ LENGTHS = [0.13, 0.18, 0.26, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0]
 # DECK
 # The inverter runs with input tied to output (its own trip point) and, apart,
 # each device alone at Vgs = Vds = VDD/2 to show the imbalance the loop must absorb.
-DECK = """* inverter ratio point
-.lib {models}/models/cornerMOSlv.lib mos_{process}
-.temp {temp}
-.param vdd={vdd}
-vdd vdd 0 {{vdd}}
-vmid mid 0 {{vdd/2}}
+DECK = """vdd vdd 0 {vdd}
+vmid mid 0 {{{vdd}/2}}
 xp x x vdd vdd sg13_lv_pmos w={wp}u l={l}u ng=1 as={ap}p ad={ap}p ps={pp}u pd={pp}u
 xn x x 0 0 sg13_lv_nmos w={wn}u l={l}u ng=1 as={an}p ad={an}p ps={pn}u pd={pn}u
-vpp vdd2 0 {{vdd}}
+vpp vdd2 0 {vdd}
 xp2 mid mid vdd2 vdd2 sg13_lv_pmos w={wp}u l={l}u ng=1 as={ap}p ad={ap}p ps={pp}u pd={pp}u
-vnn dn 0 {{vdd/2}}
+vnn dn 0 {{{vdd}/2}}
 xn2 dn mid 0 0 sg13_lv_nmos w={wn}u l={l}u ng=1 as={an}p ad={an}p ps={pn}u pd={pn}u
-.control
-set num_threads=1
-op
-echo "itied = $&i(vdd)"
+"""
+PROBES = """echo "itied = $&i(vdd)"
 echo "trip = $&v(x)"
 echo "ip = $&i(vpp)"
 echo "in = $&i(vnn)"
-.endc
-.end
 """
 
 
-def run_point(length, corner, wn_per_l, wp_per_wn):
+def spice_run(corner, body, probes, pattern):
+    """Run one operating point of the netlist body at a corner and return the matches of pattern."""
     process, vdd, temp = CORNERS[corner]
-    wn = round(wn_per_l * length, 3)
-    wp = round(wn * wp_per_wn, 3)
-    # junctions 0.34 um deep on each side of a single finger
-    deck = DECK.format(models=MODELS, process=process, temp=temp, vdd=vdd, l=length,
-                       wn=wn, wp=wp, an=round(wn * 0.34, 4), ap=round(wp * 0.34, 4),
-                       pn=round(2 * wn + 0.68, 4), pp=round(2 * wp + 0.68, 4))
+    deck = (f"* inverter point\n.lib {MODELS}/models/cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
+            f"{body}.control\nset num_threads=1\nop\n{probes}.endc\n.end\n")
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "point.sp")
         with open(path, "w") as handle:
@@ -70,9 +59,22 @@ def run_point(length, corner, wn_per_l, wp_per_wn):
             handle.write(SPICEINIT)
         result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
                                 cwd=folder, timeout=120)
-    values = dict(re.findall(r"^(itied|trip|ip|in) = (\S+)", result.stdout, re.M))
+    values = re.findall(pattern, result.stdout, re.M)
+    if not values:
+        raise RuntimeError(f"ngspice gave no operating point at {corner}:\n{result.stdout[-2000:]}")
+    return values
+
+
+def run_point(length, corner, wn_per_l, wp_per_wn):
+    vdd = CORNERS[corner][1]
+    wn = round(wn_per_l * length, 3)
+    wp = round(wn * wp_per_wn, 3)
+    # junctions 0.34 um deep on each side of a single finger
+    body = DECK.format(vdd=vdd, l=length, wn=wn, wp=wp, an=round(wn * 0.34, 4), ap=round(wp * 0.34, 4),
+                       pn=round(2 * wn + 0.68, 4), pp=round(2 * wp + 0.68, 4))
+    values = dict(spice_run(corner, body, PROBES, r"^(itied|trip|ip|in) = (\S+)"))
     if len(values) != 4:
-        raise RuntimeError(f"ngspice gave no operating point at L={length} {corner}:\n{result.stdout[-2000:]}")
+        raise RuntimeError(f"ngspice gave an incomplete operating point at L={length} {corner}")
     return {key: abs(float(value)) for key, value in values.items()} | {"vdd": vdd}
 
 
