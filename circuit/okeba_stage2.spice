@@ -4,7 +4,7 @@
 
 * INVERTER
 * L 0.5 um keeps the ss_cold to tt current ratio near 0.3, close to stage1, so gm2/gm1 holds over corners.
-XP out in vdd vdd sg13_lv_pmos w=18u l=0.5u ng=6 as=3.78p ad=3.78p ps=24.1u pd=24.1u       ; Wp/Wn 6 puts the trip point at VDD/2
+XP out in vdd vdd sg13_lv_pmos w=15u l=0.5u ng=5 as=3.24p ad=3.24p ps=20.2u pd=20.2u       ; Wp/Wn 5 puts the trip point near VDD/2
 XN out in vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * MILLER RZ-CC
