@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := dc ac noise loop tran startup
 
-.PHONY: test sim signoff ratio clean
+.PHONY: test sim signoff ratio noise-parts clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -16,7 +16,13 @@ signoff:
 	signoff run signoff/okeba.toml
 
 ratio:
-	$(PYTHON) design/inverter_ratio.py > doc/inverter_ratio.md.new
+	$(PYTHON) design/inverter_ratio.py > doc/inverter_ratio.md.tmp && mv doc/inverter_ratio.md.tmp doc/inverter_ratio.md
+	$(PYTHON) design/inverter_trip.py > doc/inverter_trip.md.tmp && mv doc/inverter_trip.md.tmp doc/inverter_trip.md
+
+noise-parts:
+	{ $(PYTHON) design/noise_parts.py ss_cold --header && echo && \
+	  $(PYTHON) design/noise_parts.py ff_hot; } > doc/noise_parts.md.tmp
+	mv doc/noise_parts.md.tmp doc/noise_parts.md
 
 clean:
 	rm -rf build

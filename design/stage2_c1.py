@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Measure C1, the capacitance at a stage2 input node, at the stage's own operating point.
+
+The whole stage is first solved at the corner. The stage1 and stage2 halves are then
+run alone with every node held at that point, and C1 is taken from the current into
+the stage2 input at 1 MHz with the stage2 output held at AC ground, so the Miller
+multiplication of Cc and Cgd is left out. One ngspice process with one thread a run.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+from inverter_ratio import MODELS, SPICEINIT
+from noise_parts import CORNERS, LEAVES, ROOT
+
+PROBE = 1e6
+NODES = ["xdut.sump", "xdut.xc.ap", "outp", "xdut.xc.cmfb", "xdut.vcp", "xdut.vcn"]
+
+
+def header(corner):
+    process, vdd, temp, passives = CORNERS[corner]
+    return (f"* stage2 input node at {corner}\n"
+            f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}\n"
+            f".lib {MODELS}/models/cornerRES.lib res_{passives}\n"
+            f".lib {MODELS}/models/cornerCAP.lib cap_{passives}\n"
+            f".temp {temp}\n.param vdd={vdd}\n"
+            + "".join(f".include {ROOT}/circuit/{leaf}.spice\n" for leaf in LEAVES))
+
+
+def run(deck, pattern):
+    with tempfile.TemporaryDirectory() as folder:
+        with open(os.path.join(folder, "run.sp"), "w") as handle:
+            handle.write(deck)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True,
+                                cwd=folder, timeout=300)
+    values = dict(re.findall(pattern, result.stdout, re.M))
+    if not values:
+        raise RuntimeError(f"ngspice gave no result:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return {key: float(value) for key, value in values.items()}
+
+
+def operating_point(corner):
+    with open(os.path.join(ROOT, "bench", "noise.sp")) as handle:
+        body = handle.read().split(".control")[0].split("\n", 1)[1]
+    body = body.replace(".include ", f".include {ROOT}/")
+    probes = "".join(f'echo "{node} = $&v({node})"\n' for node in NODES)
+    deck = header(corner) + body + f".control\nset num_threads=1\nop\n{probes}.endc\n.end\n"
+    point = run(deck, r"^(\S+) = (\S+)$")
+    missing = [node for node in NODES if node not in point]
+    if missing:
+        raise RuntimeError(f"operating point lacks {missing}")
+    return point
+
+
+def input_capacitance(corner, point):
+    # STAGE1 AND STAGE2 DEVICES OF ONE HALF
+    # Stage2 is written out without its Rz-Cc branch so that only C1 is seen.
+    with open(os.path.join(ROOT, "circuit", "okeba_stage2.spice")) as handle:
+        devices = [line for line in handle if re.match(r"^X[PN]\s", line)]
+    if len(devices) != 2:
+        raise RuntimeError("expected the two inverter devices in okeba_stage2.spice")
+    stage2 = "".join(re.sub(r"^(X[PN]) out in ", r"\1_2 out2 ap ", line.split(";")[0]) + "\n"
+                     for line in devices)
+    deck = (header(corner)
+            + f"vdd vdd 0 {{vdd}}\n"
+            + f"vin in 0 {point['xdut.sump']}\nvcorr corr 0 {point['xdut.xc.cmfb']}\n"
+            + f"vcp vcp 0 {point['xdut.vcp']}\nvcn vcn 0 {point['xdut.vcn']}\n"
+            + "xs1 vdd 0 in corr vcp vcn ap okeba_stage1\n"
+            + stage2
+            + f"vout out2 0 {point['outp']}\n"
+            + f"vap drive 0 dc {point['xdut.xc.ap']} ac 1\nvsense drive ap 0\n"
+            + ".control\nset num_threads=1\n"
+            + f"ac lin 1 {PROBE:g} {PROBE:g}\n"
+            + f"let c1 = imag(i(vsense))/(2*pi*{PROBE:g})\n"
+            + 'echo "c1 = $&c1"\n'
+            + ".endc\n.end\n")
+    return run(deck, r"^(c1) = (\S+)$")["c1"]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corners", nargs="*", default=["tt", "ss_cold", "ff_hot"])
+    args = parser.parse_args()
+    print("| Corner | ap (V) | C1 (fF) |")
+    print("|---|---|---|")
+    for corner in args.corners:
+        point = operating_point(corner)
+        print(f"| {corner} | {point['xdut.xc.ap']:.3f} | {input_capacitance(corner, point) * 1e15:.1f} |")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
