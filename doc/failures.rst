@@ -1,0 +1,113 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. Figures are schematic and come from the bench
+named in the entry, run with ``signoff sim`` at one corner or with ``signoff run`` over all of them,
+at the state of the design that the entry describes.
+
+DC latch with a weak correction pair
+------------------------------------
+
+*Seen in the first transistor runs at tt.* With correction devices much weaker than the main
+pair, the stage latched into a second DC state. The common-mode loop could not sink what the main pair
+sourced, so the output common mode ran away.
+*Fix.* The correction pair was sized to carry the main pair's imbalance at every corner, with
+cmfb more than 100 mV inside the rails.
+
+Common-mode oscillation near 15 MHz
+-----------------------------------
+
+*Seen in the first transistor runs at tt.* Each half is
+non-inverting, so Cf returns the output common mode to the inputs as positive feedback. With INV12
+too weak at the crossover, the net common-mode loop turned positive and rang at about 15 MHz.
+*Fix.* INV12 was made strong (L 0.18 um, wide), and C0, C2 and R2 were retuned so that
+gm(corr) |A(INV12)| stays above 2 gm(main) up to the differential crossover. The loop measurement
+reports the worst margin over every crossing, and a unit test holds it to that.
+
+Output sign swapped
+-------------------
+
+*Seen in the first runs, which gave a non-inverting stage.* The core half driven from
+sump is non-inverting, so its output must be the stage's outn for the crossed feedback to be
+negative.
+*Fix.* The top level maps the core's outp port onto the stage's outn and the reverse. The
+measurements refuse a result whose phase is not inverting, and a unit test feeds them a swapped
+record.
+
+Main devices in triode
+----------------------
+
+*Seen in the first runs over the corners.* The stage1 cascode gates
+came from fixed drops off the reference, while the main devices sit at VDD/2 and their Vdsat
+follows supply and process. At the supply corners the main devices left saturation and the gain
+fell.
+*Fix.* The replica legs of the bias ride on supply-proportional taps of an rhigh divider, and the
+stage1 cascodes are wide, so their own Vdsat leaves room for the main device.
+
+Wide single-finger PMOS
+-----------------------
+
+*Seen in the inverter trip sweep.* Single PMOS fingers wider than about 20 um gave currents and
+trip points out of line with their narrower neighbours.
+*Fix.* Every finger is 4 um wide or less, and wide devices use several fingers.
+
+Noise over the limit
+--------------------
+
+*Seen in the noise bench at every corner.* Three recorded attempts were made on stage1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Noise (nV/rtHz)
+     - Outcome
+   * - 1
+     - first cut
+     - 60 at tt
+     - kept as the starting point
+   * - 2
+     - main pair doubled, correction pair weakened
+     - 36.5 at tt
+     - the common-mode loop went unstable and fell into a limit cycle, so it was reverted
+   * - 3
+     - main pair doubled, correction 4.8 um2 P and 1.2 um2 N, INV12 2.7 um N and 8.1 um P, Cc 0.9 pF
+     - 32.6 to 50 over the corners
+     - pm_cm fell to 39 deg at ss_cold, so it was reverted
+
+*Cause.* Inverters self-biased at VDD/2 fix their gm/I, so more gate area buys little gm, and the
+correction pair that the common-mode loop needs adds its own noise at the summing node. The
+contribution tables of ``make noise-parts`` show that flicker noise of the main and correction
+PMOS dominates at 100 kHz. The resistors alone give about 15.6 nV/rtHz at 85 C, so the limit is
+not out of reach in principle.
+*Status.* The row stays on the pending list with its figure (41.6 to 59.7 nV/rtHz over the
+corners in the current design). The next step is stage1 current set by the bias rather than by
+VDD/2, which the plan names as the alternative.
+
+Common-mode margin at ff_hot
+----------------------------
+
+*Seen in the loop bench at ff_hot.* The first cut had pm_cm of 23.7 deg there. A zero placed for
+the slow corners left a flat stretch of common-mode loop gain near 0 dB at the fast ones.
+*Fix.* R2 and C2 around INV12 and the C0 detector zero were retuned across the corners. pm_cm is now
+77.3 deg at ff_hot, and its worst is 56.6 deg at ss_cold.
+
+-3 dB frequency at ss_hot
+-------------------------
+
+*Seen in the ac bench at ss_hot*, where the closed-loop -3 dB frequency was 0.72 MHz against the
+0.75 MHz of the specification. The slow corner carries high rppd and cmim, and the finite OTA
+bandwidth lowers the pole further.
+*Fix.* Cf was cut by about 6% to eight 0.92 pF units. The ac bench now gives 0.766 MHz at ss_hot
+and 1.257 MHz at ff_cold, a margin of 2% and 3% at the two ends of the window.
+
+Offset and the correction gate load
+-----------------------------------
+
+*Seen in the dc bench with 30 mismatch samples at tt and the loop bench at ff_cold.* The first cut
+gave an offset sigma of 2.03 mV. Growing both the main NMOS (to 14.4 um2) and the correction NMOS
+(to 4.8 um2) gave 1.35 mV, but the larger correction gates loaded the cmfb net and pm_cm fell to
+30.4 deg at ff_cold. A correction NMOS of 2.7 um2 still gave 47.5 deg.
+*Fix.* Only the main NMOS was grown, at the same W/L. Offset is 1.82 mV and pm_cm keeps 61.2 deg at
+ff_cold. A smaller offset needs a stronger INV12 as well.
