@@ -46,23 +46,28 @@ echo "in = $&i(vnn)"
 """
 
 
-def spice_run(corner, body, probes, pattern):
-    """Run one operating point of the netlist body at a corner and return the matches of pattern."""
-    process, vdd, temp = CORNERS[corner]
-    deck = (f"* inverter point\n.lib {MODELS}/models/cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
-            f"{body}.control\nset num_threads=1\nop\n{probes}.endc\n.end\n")
+def run_deck(deck, pattern, timeout=120):
+    """Run a deck with one thread in a folder of its own and return the matches of pattern in its output."""
     with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "point.sp")
+        path = os.path.join(folder, "run.sp")
         with open(path, "w") as handle:
             handle.write(deck)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
         result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
-                                cwd=folder, timeout=120)
+                                cwd=folder, timeout=timeout)
     values = re.findall(pattern, result.stdout, re.M)
     if not values:
-        raise RuntimeError(f"ngspice gave no operating point at {corner}:\n{result.stdout[-2000:]}")
+        raise RuntimeError(f"ngspice gave no result:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return values
+
+
+def spice_run(corner, body, probes, pattern):
+    """Run one operating point of the netlist body at a corner and return the matches of pattern."""
+    process, vdd, temp = CORNERS[corner]
+    deck = (f"* inverter point\n.lib {MODELS}/models/cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
+            f"{body}.control\nset num_threads=1\nop\n{probes}.endc\n.end\n")
+    return run_deck(deck, pattern)
 
 
 def run_point(length, corner, wn_per_l, wp_per_wn):

@@ -28,24 +28,33 @@ LEAVES = ["okeba_bias", "okeba_stage1", "okeba_stage2", "okeba_cmfb", "okeba_fbn
 SPOT = 100e3
 
 
-def build_deck(corner):
+def corner_header(corner, title):
+    """Title line, the corner's model sections, temperature and VDD, and the leaf subcircuits."""
     process, vdd, temp, passives = CORNERS[corner]
-    with open(os.path.join(ROOT, "bench", "noise.sp")) as handle:
+    return (f"* {title} at {corner}\n"
+            f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}\n"
+            f".lib {MODELS}/models/cornerRES.lib res_{passives}\n"
+            f".lib {MODELS}/models/cornerCAP.lib cap_{passives}\n"
+            f".temp {temp}\n.param vdd={vdd}\n"
+            + "".join(f".include {ROOT}/circuit/{leaf}.spice\n" for leaf in LEAVES))
+
+
+def bench_body(name):
+    """The netlist of a bench in bench/, without its title and control block, with its includes made absolute."""
+    with open(os.path.join(ROOT, "bench", f"{name}.sp")) as handle:
         bench = handle.read()
     body = bench.split(".control")[0].split("\n", 1)[1]
-    body = body.replace(".include ", f".include {ROOT}/")
-    header = (f"* noise contributions at {corner}\n"
-              f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}\n"
-              f".lib {MODELS}/models/cornerRES.lib res_{passives}\n"
-              f".lib {MODELS}/models/cornerCAP.lib cap_{passives}\n"
-              f".option method=gear reltol=1e-4\n.temp {temp}\n.param vdd={vdd}\n"
-              + "".join(f".include {ROOT}/circuit/{leaf}.spice\n" for leaf in LEAVES))
+    return body.replace(".include ", f".include {ROOT}/")
+
+
+def build_deck(corner):
+    header = corner_header(corner, "noise contributions") + ".option method=gear reltol=1e-4\n"
 
     # The last argument asks for every generator's contribution at each point.
     control = (".control\nset num_threads=1\nset filetype=ascii\n"
                f"noise v(outp,outn) vd dec 1 {SPOT:g} {SPOT:g} 1\n"
                "setplot noise1\nwrite parts.raw all\n.endc\n.end\n")
-    return header + body + control
+    return header + bench_body("noise") + control
 
 
 def read_ascii_raw(path):

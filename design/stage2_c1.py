@@ -9,47 +9,23 @@ multiplication of Cc and Cgd is left out. One ngspice process with one thread a 
 import argparse
 import os
 import re
-import subprocess
 import sys
-import tempfile
 
-from inverter_ratio import MODELS, SPICEINIT
-from noise_parts import CORNERS, LEAVES, ROOT
+from inverter_ratio import run_deck
+from noise_parts import ROOT, bench_body, corner_header
 
 PROBE = 1e6
 NODES = ["xdut.sump", "xdut.xc.ap", "outp", "xdut.xc.cmfb", "xdut.vcp", "xdut.vcn"]
 
 
-def header(corner):
-    process, vdd, temp, passives = CORNERS[corner]
-    return (f"* stage2 input node at {corner}\n"
-            f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}\n"
-            f".lib {MODELS}/models/cornerRES.lib res_{passives}\n"
-            f".lib {MODELS}/models/cornerCAP.lib cap_{passives}\n"
-            f".temp {temp}\n.param vdd={vdd}\n"
-            + "".join(f".include {ROOT}/circuit/{leaf}.spice\n" for leaf in LEAVES))
-
-
 def run(deck, pattern):
-    with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, "run.sp"), "w") as handle:
-            handle.write(deck)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True,
-                                cwd=folder, timeout=300)
-    values = dict(re.findall(pattern, result.stdout, re.M))
-    if not values:
-        raise RuntimeError(f"ngspice gave no result:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return {key: float(value) for key, value in values.items()}
+    return {key: float(value) for key, value in run_deck(deck, pattern, timeout=300)}
 
 
 def operating_point(corner):
-    with open(os.path.join(ROOT, "bench", "noise.sp")) as handle:
-        body = handle.read().split(".control")[0].split("\n", 1)[1]
-    body = body.replace(".include ", f".include {ROOT}/")
+    body = bench_body("noise")
     probes = "".join(f'echo "{node} = $&v({node})"\n' for node in NODES)
-    deck = header(corner) + body + f".control\nset num_threads=1\nop\n{probes}.endc\n.end\n"
+    deck = corner_header(corner, "stage2 input node") + body + f".control\nset num_threads=1\nop\n{probes}.endc\n.end\n"
     point = run(deck, r"^(\S+) = (\S+)$")
     missing = [node for node in NODES if node not in point]
     if missing:
@@ -66,7 +42,7 @@ def input_capacitance(corner, point):
         raise RuntimeError("expected the two inverter devices in okeba_stage2.spice")
     stage2 = "".join(re.sub(r"^(X[PN]) out in ", r"\1_2 out2 ap ", line.split(";")[0]) + "\n"
                      for line in devices)
-    deck = (header(corner)
+    deck = (corner_header(corner, "stage2 input node")
             + f"vdd vdd 0 {{vdd}}\n"
             + f"vin in 0 {point['xdut.sump']}\nvcorr corr 0 {point['xdut.xc.cmfb']}\n"
             + f"vcp vcp 0 {point['xdut.vcp']}\nvcn vcn 0 {point['xdut.vcn']}\n"
