@@ -34,7 +34,7 @@ input offset times 5/4 (noise gain 5 over signal gain 4). The terms add as squar
      - 1.4
      - limit 2, stretch 1
 
-The schematic gives 1.82 mV. The split between the blocks was not measured, so we cannot say
+The schematic gives 1.82 mV. The split between the blocks was not measured, so it is not known
 which term is over its share. The first cut had the stage1 main NMOS at 6.4 um2 and gave 2.03 mV.
 Growing it to 14.4 um2 at the same W/L gave 1.82 mV. Growing the correction NMOS as well
 (1.35 to 1.50 mV) put more gate on the cmfb net and took pm_cm below 55 deg at ff_cold, so it was
