@@ -50,7 +50,7 @@ fixed-seed mismatch samples at tt. Nothing is extracted yet, and the Verilog-A m
 | pm_dm | at least 55 deg | 59.9 deg | ff_cold | met |
 | pm_cm | at least 55 deg | 56.6 deg | ss_cold | met |
 | offset_sigma | at most 2 mV | 1.82 mV | tt, 30 samples | met |
-| offset_sigma_stretch | at most 1 mV | 1.82 mV | tt, 30 samples | stretch, missed |
+| offset_sigma_stretch | at most 1 mV | 1.82 mV | tt, 30 samples | stretch, missed, pending |
 | output_cm | within 40 mV of VDD/2 | -13.4 mV | ff_hot | met |
 | output_cm_mismatch | within 40 mV of VDD/2 | -16.1 mV | tt, sample 19 | met |
 | f3db | 0.75 to 1.3 MHz | 0.766 MHz (up to 1.257) | ss_hot | met |
@@ -63,10 +63,10 @@ fixed-seed mismatch samples at tt. Nothing is extracted yet, and the Verilog-A m
 | startup | at most 10 us | 0.97 us | ff_hot | met |
 | model_f3db | within 5% | none | | not built, pending |
 
-The run ends **SIGNOFF OPEN**. The open rows and the parts not built yet (the Verilog-A model, the
-drawn core, the three planted faults and the runs outside CI) are listed in `signoff/pending`,
-which CI prints. The phase margins, the -3 dB frequency and the OTA gain are binding on the
-extracted core, which is not drawn yet.
+The run ends **SIGNOFF OPEN**. The open rows, the missed offset stretch goal and the parts not built
+yet (the Verilog-A model, the drawn core, the three planted faults, the runs outside CI, the
+datasheet and the biquad) are listed in `signoff/pending`, which CI prints. The phase margins, the
+-3 dB frequency and the OTA gain are binding on the extracted core, which is not drawn yet.
 
 ## Use
 
