@@ -15,12 +15,14 @@ Vcm cm 0 {vdd/2}
 XSP cm inp 0 okeba_source
 XSN cm inn 0 okeba_source
 
-XB vdd 0 ibias vcp vcn okeba_bias
-XC vdd 0 sump sumn vcp vcn outp outn outp_l outn_l okeba_core
+XB vdd 0 ibias vbp vbn vcp vcn okeba_bias
+XC vdd 0 sump sumn vbp vbn vcp vcn outp outn outp_l outn_l okeba_core
 XFP inp sump outn_l 0 okeba_fbnet
 XFN inn sumn outp_l 0 okeba_fbnet
 CWVCP vcp 0 20f
 CWVCN vcn 0 20f
+CWVBP vbp 0 20f
+CWVBN vbn 0 20f
 CWOP outp_l 0 30f
 CWON outn_l 0 30f
 

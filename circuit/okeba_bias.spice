@@ -1,25 +1,27 @@
-* Replica bias for the stage1 cascode gates
+* Bias for the stage1 sources and cascode gates
 
-.subckt okeba_bias vdd vss ibias vcp vcn
+.subckt okeba_bias vdd vss ibias vbp vbn vcp vcn
 
-* REFERENCE MIRROR
-XN0 ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; takes the 10 uA reference
-XN4 pd ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 2.5 uA
-XP4 pd pd vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP5 vcn pd vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; 2.5 uA into the N replica
-XN6 vcp ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; 2.5 uA out of the P replica
+* N SOURCE GATE
+* The RC keeps the pin's wire and its pickup off the source gates.
+XN0 ibias ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u     ; takes the 10 uA reference, density of the N half source
+XRN ibias vbn vss rhigh w=0.5u l=40u b=0                                               ; 109 kOhm
+XCN vbn vss cap_cmim w=10u l=10u                                                     ; 0.15 pF
 
-* SUPPLY TAPS
-* The main devices sit at VDD/2, so their Vdsat follows the supply and process rather than the
-* reference. The replica sources therefore ride on supply-proportional taps, not on fixed drops.
-XRT1 vdd tapp vss rhigh w=0.5u l=20u b=0                                                      ; 54 kOhm
-XRT2 tapp tapn vss rhigh w=0.5u l=40u b=0                                                      ; 109 kOhm
-XRT3 tapn vss vss rhigh w=0.5u l=22u b=0                                                      ; 60 kOhm
+* P SOURCE GATE
+XN1 vbp ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u
+XP1 vbp vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=19.2p ad=19.2p ps=90u pd=90u
 
-* N REPLICA LEG
-XN5 vcn vcn tapn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; stage1 N cascode density at tt
-
-* P REPLICA LEG
-XP6 vcp vcp tapp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; stage1 P cascode density at tt
+* CASCODE GATES
+* Each cascode sits at the density of its main device, so the main Vds is the
+* offset of the cascode gate from VDD/2 whatever the corner.
+XRD1 vdd mid vss rhigh w=0.5u l=40u b=0                                                ; 109 kOhm
+XRD2 mid vss vss rhigh w=0.5u l=40u b=0
+XN2 pc ibias vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u     ; 2.5 uA
+XP2 pc pc vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u
+XP3 vcn pc vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u          ; 2.5 uA into vcn
+XN3 vcp ibias vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; 2.5 uA out of vcp
+XRS1 vcn mid vss rhigh w=0.5u l=17u b=0                                                ; 48 kOhm, 120 mV at 2.5 uA
+XRS2 mid vcp vss rhigh w=0.5u l=17u b=0
 
 .ends okeba_bias

@@ -1,18 +1,25 @@
-* Dual-input cascode inverter, first stage of one OTA half
+* Dual-input cascode inverter with a bias-set main pair, first stage of one OTA half
 
-.subckt okeba_stage1 vdd vss in corr vcp vcn out
+* The half sources of both halves are joined at sp and sn in the core, so each
+* main device sees a virtual ground there for the differential signal.
+.subckt okeba_stage1 vdd vss in corr vbp vbn vcp vcn sp sn out
+
+* HALF SOURCES
+XP0 sp vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=19.2p ad=19.2p ps=90u pd=90u     ; 10 uA, weak inversion for a low Vdsat at ss_cold
+XN0 sn vbn vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u       ; 10 uA
 
 * MAIN PAIR
-* Long gates keep the VDD/2 current from collapsing at ss_cold and give the area that offset needs.
-XP1 xp in vdd vdd sg13_lv_pmos w=7.5u l=2u ng=3 as=1.8p ad=1.8p ps=11.4u pd=11.4u      ; weak inversion at VDD/2, 15 um2
-XN1 xn in vss vss sg13_lv_nmos w=2.4u l=6u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    ; W/L 0.4 balances XP1 at tt, 14.4 um2 for offset
+XP1 xp in sp vdd sg13_lv_pmos w=160u l=1u ng=32 as=38.4p ad=38.4p ps=180u pd=180u    ; 160 um2 against flicker noise
+XN1 xn in sn vss sg13_lv_nmos w=12u l=3u ng=3 as=2.88p ad=2.88p ps=15u pd=15u        ; W/L 4 keeps Vgs above 0.26 V at ff_hot for the cascode
 
 * CORRECTION PAIR
-XP2 xp corr vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    ; W/L 1.2 in strong inversion, low gm but holds 120 mV of input common mode
-XN2 xn corr vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; W/L 0.3
+* Long and narrow, so the current at mid-rail stays small while the rail-side drive
+* can still take 0.6 of the branch current at ss_cold.
+XP2 xp corr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2 xn corr vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SHARED CASCODES
-XP3 out vcp xp vdd sg13_lv_pmos w=12u l=0.5u ng=6 as=2.52p ad=2.52p ps=16.2u pd=16.2u   ; wide, so its Vdsat leaves room for the main Vds
-XN3 out vcn xn vss sg13_lv_nmos w=6u l=0.5u ng=3 as=1.44p ad=1.44p ps=9.12u pd=9.12u
+XP3 out vcp xp vdd sg13_lv_pmos w=160u l=0.5u ng=32 as=38.4p ad=38.4p ps=180u pd=180u ; half the main density, for its body effect and the correction current
+XN3 out vcn xn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=10u pd=10u
 
 .ends okeba_stage1
