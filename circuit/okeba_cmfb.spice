@@ -10,8 +10,8 @@ XC0N senn mid cap_cmim w=16u l=16u
 
 * INV12
 * L 0.18 um tracks VDD/2 within a few mV at the four locked corners, and the output common mode is this trip point.
-XP12 cmfb mid vdd vdd sg13_lv_pmos w=5.4u l=0.18u ng=2 as=1.3p ad=1.3p ps=8.2u pd=8.2u
-XN12 cmfb mid vss vss sg13_lv_nmos w=1.8u l=0.18u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u     ; strong, to drive the correction gates at the CM crossover
+XP12 cmfb mid vdd vdd sg13_lv_pmos w=8.1u l=0.18u ng=3 as=1.94p ad=1.94p ps=12.2u pd=12.2u
+XN12 cmfb mid vss vss sg13_lv_nmos w=2.7u l=0.18u ng=1 as=0.92p ad=0.92p ps=6.08u pd=6.08u     ; three quarters of the first cut, since the main pair's CM gain is now the sources'
 
 * R2-C2 AROUND INV12
 * 2C0/C2 sets the gain above the R0-C0 zero, and R2 adds lead near the crossover. A larger R2
