@@ -81,9 +81,9 @@ correction pair that the common-mode loop needs adds its own noise at the summin
 contribution tables of ``make noise-parts`` show that flicker noise of the main and correction
 PMOS dominates at 100 kHz. The resistors alone give about 15.6 nV/rtHz at 85 C, so the limit is
 not out of reach in principle.
-*Status.* The row stays on the pending list with its figure (41.6 to 59.7 nV/rtHz over the
-corners in the current design). The next step is stage1 current set by the bias rather than by
-VDD/2, which the plan names as the alternative.
+*Fix.* Stage1 current is now set by the bias (see *Stage1 trade study*). The main devices are
+fed from shared P and N sources at 10 uA a device, with 160 um2 of PMOS and 36 um2 of NMOS gate.
+The noise bench gives 18.4 (ss_cold) to 26.3 nV/rtHz (ff_hot) on the schematic, and the row is met.
 
 Common-mode margin at ff_hot
 ----------------------------
@@ -111,3 +111,37 @@ gave an offset sigma of 2.03 mV. Growing both the main NMOS (to 14.4 um2) and th
 30.4 deg at ff_cold. A correction NMOS of 2.7 um2 still gave 47.5 deg.
 *Fix.* Only the main NMOS was grown, at the same W/L. Offset is 1.82 mV and pm_cm keeps 61.2 deg at
 ff_cold. A smaller offset needs a stronger INV12 as well.
+
+Floating source gate
+--------------------
+
+*Seen in the first dc run of the bias-set stage1 at tt.* The N half sources carried 0.29 uA in
+place of 10 uA, the main NMOS sat in triode and the correction NMOS took 12.6 uA to hold the
+output common mode. The bias block had a vbn port, but the reference diode drove its own ibias
+node and nothing drove vbn, which floated to 0.13 V.
+*Fix.* vbn is taken from the reference diode's gate through 109 kOhm of rhigh with 0.15 pF of
+cmim. The operating-point script that lists every stage1 device's current and Vds - Vdsat now
+runs after each change of the bias, and the half sources carry 9.9 uA at tt.
+
+Main PMOS out of saturation at ff_hot
+-------------------------------------
+
+*Seen in the operating point of the first bias-set sizing.* With each cascode at the density of its
+main device, the main PMOS had a Vds of 61 mV at ff_hot, 74 mV short of its Vdsat. The cascode carries
+the correction current on top of the main current and has more body effect, so its Vgs is 20 to
+30 mV above the main device's and takes that much of the main device's room.
+*Fix.* Both cascodes were made twice as wide (P 160/0.5, N 8/0.5), and the cascode gate offsets
+from VDD/2 were kept at about 0.2 V. The room for main and cascode together is still only the main
+device's Vgs at ff_hot, which is why the main devices are not in deep weak inversion.
+
+Flat loop gain at ff_cold
+-------------------------
+
+*Seen in the loop bench at ff_cold* after Rz was raised to about 4 kOhm and INV12 halved.
+Both loops sat within 2 dB of 0 dB over more than a decade (20 to 100 MHz for DM and 40 to
+120 MHz for CM). The margins at the reported crossings were 72 and 86 deg, but a small change of
+gain after extraction would have moved each crossing far up that flat stretch.
+*Fix.* Rz was set back to about 3 kOhm and INV12 to three quarters of the first cut. The DM loop
+at ff_cold now falls at 14 dB a decade through 55 MHz with 9 dB of gain margin. The CM loop there
+crosses at 34 MHz and then stays 1.5 dB below 0 dB up to 120 MHz, which is still a shelf to watch
+after extraction.
