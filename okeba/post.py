@@ -141,15 +141,31 @@ def tran_figures(folder):
 
 
 # STARTUP
-def startup_figures(folder):
-    plot = _plot(folder, "startup.raw")
+def _settle_figure(folder, name, figure):
+    plot = _plot(folder, name)
     time = plot["time"]
     supply = window_mean(time, plot["v(vdd)"], time[-1] - FINAL_SUPPLY, time[-1])
     if supply <= 0:
         raise MeasureError(f"final VDD is {supply:.3g} V, the supply did not come up")
     vocm_err = (plot["v(outp)"] + plot["v(outn)"]) / 2 - supply / 2
     vod = plot["v(outp)"] - plot["v(outn)"]
-    return [("t_settle_us", settle_time(time, vocm_err, vod) * 1e6)]
+    try:
+        settled = settle_time(time, vocm_err, vod)
+    except MeasureError as error:
+        raise MeasureError(f"{plot.path}: {error}") from None
+    return [(figure, settled * 1e6)]
+
+
+def startup_figures(folder):
+    return _settle_figure(folder, "startup.raw", "t_settle_us")
+
+
+def startup_low_figures(folder):
+    return _settle_figure(folder, "startup_low.raw", "t_settle_low_us")
+
+
+def startup_high_figures(folder):
+    return _settle_figure(folder, "startup_high.raw", "t_settle_high_us")
 
 
 BENCHES = {
@@ -158,7 +174,7 @@ BENCHES = {
     "noise": (noise_figures,),
     "loop": (loop_dm_figures, loop_cm_figures),
     "tran": (tran_figures,),
-    "startup": (startup_figures,),
+    "startup": (startup_figures, startup_low_figures, startup_high_figures),
 }
 
 

@@ -34,13 +34,29 @@ def run_post(bench, folder):
     return result.returncode, figures, result.stderr
 
 
+STARTUP_FILES = ["startup.raw", "startup_low.raw", "startup_high.raw"]
+
+
 @pytest.fixture(scope="session")
 def amp_run(tmp_path_factory):
     """Run folder with every amplifier testbench run once on the ideal model."""
     folder = tmp_path_factory.mktemp("amp")
-    for bench in ("dc", "ac", "noise", "tran", "startup"):
+    for bench in ("dc", "ac", "noise", "tran"):
         run_deck(CASES / f"amp_{bench}.sp", folder, [f"{bench}.raw"])
+    run_deck(CASES / "amp_startup.sp", folder, STARTUP_FILES)
     return folder
+
+
+def run_with_params(deck, folder, outputs, **params):
+    """Run a copy of a self-contained deck with some of its .param values changed."""
+    text = Path(deck).read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"(^\.param .*?\b{name})=\S+", rf"\g<1>={value}", text,
+                              flags=re.MULTILINE)
+        assert count == 1, f"{deck} has no .param {name}"
+    copy = Path(folder) / Path(deck).name
+    copy.write_text(text)
+    return run_deck(copy, folder, outputs)
 
 
 LOOP_FILES = ["loop_dm_v.raw", "loop_dm_i.raw", "loop_cm_v.raw", "loop_cm_i.raw"]

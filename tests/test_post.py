@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, run_post
+from conftest import CASES, ROOT, STARTUP_FILES, run_post, run_with_params
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
@@ -56,11 +56,57 @@ def test_tran(amp_run):
     assert figures["hd3_dbc"] < -80
 
 
+# The common mode settles at VDD/2 + 3 mV through a lag of 0.2 us rising and 0.5 us falling.
+RAMP_SETTLE = (0.557 * 2 / 1.2) * 10 + 0.2
+LOW_SETTLE = 0.2 * math.log(0.603 / 0.043)
+HIGH_SETTLE = 0.5 * math.log(0.597 / 0.037)
+
+
 def test_startup(amp_run):
     status, figures, errors = run_post("startup", amp_run)
     assert status == 0, errors
-    # the common mode enters the 40 mV band when VDD/2 + 3 mV reaches 0.56 V on the 10 us ramp
-    assert figures["t_settle_us"] == pytest.approx((0.557 * 2 / 1.2) * 10, abs=0.02)
+    assert list(figures) == ["t_settle_us", "t_settle_low_us", "t_settle_high_us"]
+    # on the 10 us ramp the common mode enters the 40 mV band one lag after VDD/2 + 3 mV reaches 0.56 V
+    assert figures["t_settle_us"] == pytest.approx(RAMP_SETTLE, abs=0.02)
+    assert figures["t_settle_low_us"] == pytest.approx(LOW_SETTLE, abs=0.01)
+    assert figures["t_settle_high_us"] == pytest.approx(HIGH_SETTLE, abs=0.01)
+
+
+def test_startup_runs_keep_their_files(amp_run, tmp_path):
+    shutil.copy(amp_run / "startup.raw", tmp_path / "startup.raw")
+    shutil.copy(amp_run / "startup_low.raw", tmp_path / "startup_high.raw")
+    shutil.copy(amp_run / "startup_high.raw", tmp_path / "startup_low.raw")
+    status, figures, errors = run_post("startup", tmp_path)
+    assert status == 0, errors
+    assert figures["t_settle_low_us"] == pytest.approx(HIGH_SETTLE, abs=0.01)
+    assert figures["t_settle_high_us"] == pytest.approx(LOW_SETTLE, abs=0.01)
+
+
+def test_latched_output_fails(tmp_path):
+    run_with_params(CASES / "amp_startup.sp", tmp_path, STARTUP_FILES, latch=1)
+    status, figures, errors = run_post("startup", tmp_path)
+    assert status != 0
+    assert "t_settle_high_us" not in figures
+    assert figures["t_settle_low_us"] == pytest.approx(LOW_SETTLE, abs=0.01)
+    assert "startup_high.raw" in errors and "outside tolerance" in errors
+
+
+@pytest.mark.parametrize("broken, figure", [("startup_low.raw", "t_settle_low_us"),
+                                            ("startup_high.raw", "t_settle_high_us"),
+                                            ("startup.raw", "t_settle_us")])
+def test_broken_startup_run_fails_alone(amp_run, tmp_path, broken, figure):
+    for name in STARTUP_FILES:
+        shutil.copy(amp_run / name, tmp_path / name)
+    blob = (tmp_path / broken).read_bytes()
+    (tmp_path / broken).write_bytes(blob[:len(blob) * 2 // 3])
+    status, figures, errors = run_post("startup", tmp_path)
+    assert status != 0 and "truncated" in errors
+    assert set(figures) == {"t_settle_us", "t_settle_low_us", "t_settle_high_us"} - {figure}
+
+    (tmp_path / broken).unlink()
+    status, figures, errors = run_post("startup", tmp_path)
+    assert status != 0 and "cannot read" in errors
+    assert figure not in figures
 
 
 # SWAPPED OUTPUTS
