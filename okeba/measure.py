@@ -7,6 +7,10 @@ class MeasureError(ValueError):
     """A measurement cannot be decided from the data it was given."""
 
 
+class NotSettled(MeasureError):
+    """The record is sound, but the circuit never holds a steady final value in it."""
+
+
 # ARRAY CHECKS
 def _vector(values, name, dtype=float):
     array = np.asarray(values, dtype=dtype)
@@ -231,7 +235,7 @@ def settle_time(t, vocm_err, vod, cm_tol=0.040, dm_tol=0.005, final_window=2e-6,
     for name, signal in (("vocm_err", common), ("vod", differential)):
         swing = window_pp(t, signal, start, stop)
         if swing > final_pp:
-            raise MeasureError(
+            raise NotSettled(
                 f"{name} moves {swing * 1e3:.3g} mV p-p in the last {final_window:g} s, "
                 "no final value")
     final = window_mean(t, differential, start, stop)
@@ -242,7 +246,7 @@ def settle_time(t, vocm_err, vod, cm_tol=0.040, dm_tol=0.005, final_window=2e-6,
         return float(t[0])
     last = int(np.nonzero(outside)[0][-1])
     if last == t.size - 1:
-        raise MeasureError("outputs are outside tolerance at the end of the record")
+        raise NotSettled("outputs are outside tolerance at the end of the record")
 
     # interpolate the exit from the band between the last outside sample and the next
     settled = t[last]
@@ -251,5 +255,67 @@ def settle_time(t, vocm_err, vod, cm_tol=0.040, dm_tol=0.005, final_window=2e-6,
             fraction = -margin[last] / (margin[last + 1] - margin[last])
             settled = max(settled, t[last] + fraction * (t[last + 1] - t[last]))
     if settled >= start:
-        raise MeasureError(f"settles only at {settled:g} s, inside the final window")
+        raise NotSettled(f"settles only at {settled:g} s, inside the final window")
     return float(settled)
+
+
+def step_gain(t, vid, vod, window=1e-6, quiet=1e-3):
+    """Gain from the one step of vid in a record, and the windows around it.
+
+    vod is averaged over `window` just ahead of the step and at the end of the
+    record, and must move at most `quiet` peak to peak in both. Returns
+    (gain, before, after), each window a (start, stop) pair.
+    """
+    t, (vid, vod) = _record(t, vid, vod)
+    step = vid[-1] - vid[0]
+    if abs(step) < 1e-3:
+        raise MeasureError("no step of the input found")
+    moved = np.nonzero(np.abs(vid - vid[0]) > 0.01 * abs(step))[0]
+    step_time = t[moved[0] - 1]
+    before = (step_time - window, step_time)
+    after = (t[-1] - window, t[-1])
+    if after[0] <= step_time:
+        raise MeasureError(f"run ends less than {window:g} s after the input step")
+
+    for name, span in (("before the step", before), ("at the end", after)):
+        swing = window_pp(t, vod, *span)
+        if swing > quiet:
+            raise NotSettled(f"vod moves {swing * 1e3:.3g} mV p-p {name}, not settled")
+
+    vid1, vid2 = (window_mean(t, vid, *span) for span in (before, after))
+    vod1, vod2 = (window_mean(t, vod, *span) for span in (before, after))
+    if abs(vid1) > 1e-6:
+        raise MeasureError(f"input is {vid1 * 1e3:.3g} mV before the step, not zero")
+    return (vod2 - vod1) / (vid2 - vid1), before, after
+
+
+def working_range(offsets, works):
+    """How far each side of zero the points work without a break.
+
+    offsets must hold 0, and the point at 0 must work. Returns (below, above),
+    both as distances from 0: the furthest point on that side such that it and
+    every point between it and 0 work, or 0 if its nearest neighbour fails.
+    """
+    offsets = [float(offset) for offset in offsets]
+    works = [bool(flag) for flag in works]
+    if len(offsets) != len(works):
+        raise MeasureError(f"{len(works)} verdicts for {len(offsets)} points")
+    if len(set(offsets)) != len(offsets):
+        raise MeasureError("a point is listed twice")
+    if not all(math.isfinite(offset) for offset in offsets):
+        raise MeasureError("non-finite point")
+    verdict = dict(zip(offsets, works))
+    if 0.0 not in verdict:
+        raise MeasureError("no point at 0")
+    if not verdict[0.0]:
+        raise MeasureError("the point at 0 does not work, so there is no range")
+
+    reach = []
+    for side in (-1, 1):
+        furthest = 0.0
+        for offset in sorted((value for value in offsets if side * value > 0), key=abs):
+            if not verdict[offset]:
+                break
+            furthest = abs(offset)
+        reach.append(furthest)
+    return tuple(reach)

@@ -6,14 +6,18 @@ import sys
 import numpy as np
 
 from okeba import loop, raw
-from okeba.measure import (MeasureError, db, f3db, fourier, interp_loglog, inverting_gain,
-                           lf_gain, phase_margin, settle_time, window_mean, window_pp)
+from okeba.measure import (MeasureError, NotSettled, db, f3db, fourier, interp_loglog,
+                           inverting_gain, lf_gain, phase_margin, settle_time, step_gain,
+                           window_mean, working_range, worst)
 
 WINDOW = 1e-6            # dc averaging windows
 SETTLED_PP = 1e-3        # largest vod ripple in a dc window
 NOISE_SPOT = 100e3
 TONE = 100e3             # tran input frequency
 FINAL_SUPPLY = 2e-6      # startup window for the final VDD
+ICMR_OFFSETS = range(-150, 151, 25)   # mV, the loop of bench/icmr.sp
+ICMR_CM_BAND = 0.040     # output common mode against VDD/2
+ICMR_GAIN_BAND = 1.0     # dB against the gain at offset 0
 
 
 def _plot(folder, name):
@@ -43,29 +47,10 @@ def dc_figures(folder):
     half_supply = plot["v(vdd)"] / 2
     supply_current = plot["i(vdd)"]
 
-    # input step
-    step = vid[-1] - vid[0]
-    if abs(step) < 1e-3:
-        raise MeasureError("no step of v(srcp) - v(srcn) found in dc.raw")
-    moved = np.nonzero(np.abs(vid - vid[0]) > 0.01 * abs(step))[0]
-    step_time = time[moved[0] - 1]
-    first = (step_time - WINDOW, step_time)
-    second = (time[-1] - WINDOW, time[-1])
-    if second[0] <= step_time:
-        raise MeasureError("run ends less than 1 us after the input step")
-
-    for name, window in (("before the step", first), ("at the end", second)):
-        swing = window_pp(time, vod, *window)
-        if swing > SETTLED_PP:
-            raise MeasureError(f"vod moves {swing * 1e3:.3g} mV p-p {name}, not settled")
-
-    vid1, vid2 = (window_mean(time, vid, *window) for window in (first, second))
-    vod1, vod2 = (window_mean(time, vod, *window) for window in (first, second))
-    if abs(vid1) > 1e-6:
-        raise MeasureError(f"input is {vid1 * 1e3:.3g} mV before the step, not zero")
-    gain = (vod2 - vod1) / (vid2 - vid1)
+    gain, first, _ = step_gain(time, vid, vod, WINDOW, SETTLED_PP)
     if gain >= 0:
         raise MeasureError(f"dc gain is {gain:.3g}, not inverting (output sign swapped?)")
+    vod1 = window_mean(time, vod, *first)
     vocm_err = window_mean(time, vocm, *first) - window_mean(time, half_supply, *first)
     idd = -window_mean(time, supply_current, *first)
     if idd <= 0:
@@ -168,6 +153,57 @@ def startup_high_figures(folder):
     return _settle_figure(folder, "startup_high.raw", "t_settle_high_us")
 
 
+# INPUT COMMON MODE
+def _icmr_run(folder, offset):
+    """Gain of the run at one source common-mode offset, or why the stage fails there."""
+    plot = _plot(folder, f"icmr_{offset}.raw")
+    time = plot["time"]
+    half_supply = plot["v(vdd)"] / 2
+    vid = plot["v(srcp)"] - plot["v(srcn)"]
+    source_cm = (plot["v(srcp)"] + plot["v(srcn)"]) / 2 - half_supply
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    vocm_err = (plot["v(outp)"] + plot["v(outn)"]) / 2 - half_supply
+
+    try:
+        gain, before, _ = step_gain(time, vid, vod, WINDOW, SETTLED_PP)
+        applied = window_mean(time, source_cm, *before) * 1e3
+        if abs(applied - offset) > 1:
+            raise MeasureError(f"source common mode is {applied:.4g} mV off VDD/2, not {offset}")
+        start = time <= before[1]
+        settle_time(time[start], vocm_err[start], vod[start])
+    except NotSettled as error:
+        return None, str(error)
+    except MeasureError as error:
+        raise MeasureError(f"{plot.path}: {error}") from None
+
+    common_mode = window_mean(time, vocm_err, *before)
+    if abs(common_mode) > ICMR_CM_BAND:
+        return None, f"output common mode is {common_mode * 1e3:.3g} mV off VDD/2"
+    if gain >= 0:
+        return None, f"gain is {gain:.3g}, not inverting"
+    return gain, ""
+
+
+def icmr_figures(folder):
+    runs = {offset: _icmr_run(folder, offset) for offset in ICMR_OFFSETS}
+    reference, reason = runs[0]
+    if reference is None:
+        raise MeasureError(f"the stage fails at offset 0 ({reason}), so there is no range")
+
+    works = []
+    for offset, (gain, reason) in runs.items():
+        if gain is not None and abs(db(gain) - db(reference)) > ICMR_GAIN_BAND:
+            reason = f"gain is {db(gain):.2f} dB against {db(reference):.2f} dB at offset 0"
+        works.append(not reason)
+        if reason:
+            print(f"okeba.post icmr: offset {offset:+d} mV fails: {reason}", file=sys.stderr)
+
+    below, above = working_range(list(runs), works)
+    return [("icmr_low_mv", below),
+            ("icmr_high_mv", above),
+            ("icmr_mv", worst([below, above], "min"))]
+
+
 BENCHES = {
     "dc": (dc_figures,),
     "ac": (ac_figures,),
@@ -175,6 +211,7 @@ BENCHES = {
     "loop": (loop_dm_figures, loop_cm_figures),
     "tran": (tran_figures,),
     "startup": (startup_figures, startup_low_figures, startup_high_figures),
+    "icmr": (icmr_figures,),
 }
 
 

@@ -35,6 +35,8 @@ def run_post(bench, folder):
 
 
 STARTUP_FILES = ["startup.raw", "startup_low.raw", "startup_high.raw"]
+ICMR_OFFSETS = range(-150, 151, 25)
+ICMR_FILES = [f"icmr_{offset}.raw" for offset in ICMR_OFFSETS]
 
 
 @pytest.fixture(scope="session")
@@ -57,6 +59,13 @@ def run_with_params(deck, folder, outputs, **params):
     copy = Path(folder) / Path(deck).name
     copy.write_text(text)
     return run_deck(copy, folder, outputs)
+
+
+@pytest.fixture(scope="session")
+def icmr_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icmr")
+    run_deck(CASES / "amp_icmr.sp", folder, ICMR_FILES)
+    return folder
 
 
 LOOP_FILES = ["loop_dm_v.raw", "loop_dm_i.raw", "loop_cm_v.raw", "loop_cm_i.raw"]

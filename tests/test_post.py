@@ -129,7 +129,7 @@ def test_swapped_outputs_fail(amp_run, tmp_path, bench):
 
 
 # BROKEN RUNS
-@pytest.mark.parametrize("bench", ["dc", "ac", "noise", "loop", "tran", "startup"])
+@pytest.mark.parametrize("bench", ["dc", "ac", "noise", "loop", "tran", "startup", "icmr"])
 def test_missing_raw_file_fails(tmp_path, bench):
     status, figures, errors = run_post(bench, tmp_path)
     assert status != 0 and figures == {}
