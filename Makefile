@@ -1,25 +1,61 @@
-PYTHON ?= python3
+SHELL := /bin/bash
 CORNER ?= tt
-BENCHES := dc ac noise loop tran startup
+BENCHES := dc ac noise loop tran startup icmr
 
-.PHONY: test sim signoff ratio noise-parts clean
+# PYTHON ENVIRONMENT
+# The venv is kept outside the repository because the sign-off tool copies the
+# project tree for its fault runs. A python3 without the venv module (a pyenv
+# build, for example) hands the job to the system interpreter.
+OKEBA_VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/okeba-venv
+BASE_PYTHON ?= $(shell python3 -c 'import ensurepip, venv' 2>/dev/null && echo python3 || echo /usr/bin/python3)
+PYTHON := $(OKEBA_VENV)/bin/python3
+VENV_READY := $(OKEBA_VENV)/requirements.txt
 
-test:
+# The sign-off tool calls python3 by name for the post-processing.
+SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
+
+.PHONY: test sim signoff venv ratio noise-parts clean
+
+test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
-sim:
-	set -e; for bench in $(BENCHES); do \
-		signoff sim signoff/okeba.toml $$bench --corner $(CORNER) --samples 0; \
-	done
+# Every bench runs even after a failure, and the misses are listed at the end.
+sim: $(VENV_READY)
+	@mkdir -p build/sim/$(CORNER); failed=(); \
+	for bench in $(BENCHES); do \
+		echo "=== signoff sim $$bench --corner $(CORNER)"; \
+		PATH="$(SIM_PATH)" signoff sim signoff/okeba.toml $$bench --corner $(CORNER) --samples 0 \
+			</dev/null 2>&1 | tee build/sim/$(CORNER)/$$bench.log; \
+		(( PIPESTATUS[0] == 0 )) || failed+=($$bench); \
+	done; \
+	echo; \
+	if (( $${#failed[@]} )); then \
+		echo "Missed or failed at $(CORNER): $${failed[*]}"; \
+		for bench in "$${failed[@]}"; do \
+			grep -h -v -E '^(row .*, met |Not a sign-off)' build/sim/$(CORNER)/$$bench.log | sed 's/^/  /'; \
+		done; \
+		exit 1; \
+	fi; \
+	echo "Every bench ran and every row was met at $(CORNER)"
 
-signoff:
-	signoff run signoff/okeba.toml
+signoff: $(VENV_READY)
+	PATH="$(SIM_PATH)" signoff run signoff/okeba.toml
 
-ratio:
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@if ! "$(PYTHON)" -c '' 2>/dev/null; then \
+		echo "Creating venv in $(OKEBA_VENV)"; \
+		$(BASE_PYTHON) -m venv --clear "$(OKEBA_VENV)"; \
+	fi
+	"$(PYTHON)" -m pip install --quiet --no-input --disable-pip-version-check -r requirements.txt
+	cp requirements.txt "$@"
+
+ratio: $(VENV_READY)
 	$(PYTHON) design/inverter_ratio.py > doc/inverter_ratio.md.tmp && mv doc/inverter_ratio.md.tmp doc/inverter_ratio.md
 	$(PYTHON) design/inverter_trip.py > doc/inverter_trip.md.tmp && mv doc/inverter_trip.md.tmp doc/inverter_trip.md
 
-noise-parts:
+noise-parts: $(VENV_READY)
 	{ $(PYTHON) design/noise_parts.py ss_cold --header && echo && \
 	  $(PYTHON) design/noise_parts.py ff_hot; } > doc/noise_parts.md.tmp
 	mv doc/noise_parts.md.tmp doc/noise_parts.md

@@ -70,19 +70,27 @@ datasheet and the biquad) are listed in `signoff/pending`, which CI prints. The 
 
 ## Use
 
-The project needs these tools on PATH: `ngspice`, `make`, `python3` with numpy and pytest (the
-packages of requirements.txt), and `signoff`, the sign-off command of this machine. `PDK_ROOT`
-must point at the folder that holds ihp-sg13g2.
+The project needs these tools on PATH: `ngspice`, `make`, `python3` with its venv module, and
+`signoff`, the sign-off command of this machine. `PDK_ROOT` must point at the folder that holds
+ihp-sg13g2.
 
 ```
-make sim            # every bench at tt, through signoff sim (CORNER=ss_cold for another corner)
 make test           # the pytest cases of the measurement code
+make sim            # every bench at tt, through signoff sim (CORNER=ss_cold for another corner)
 ```
+
+Both commands first make a venv with the packages of requirements.txt in
+`${XDG_CACHE_HOME:-$HOME/.cache}/okeba-venv` (or `OKEBA_VENV`), and make sim puts it first on
+PATH for the post scripts, which call python3 by name. The venv is kept outside the repository
+because signoff copies the project tree for its fault runs. `make sim` runs the benches dc, ac,
+noise, loop, tran, startup and icmr one after another, carries on past a bench that fails or
+misses a row, lists those benches with their misses at the end and then exits non-zero. The log
+of each bench is kept in build/sim/CORNER/.
 
 `make signoff` runs `signoff run signoff/okeba.toml` over every corner and mismatch sample. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the Python
-packages into a venv, runs `make test` and then `signoff run` on each configuration in signoff/.
-It fails on SIGNOFF FAIL and passes on OPEN.
+last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` runs `make test`,
+`make sim` and then `signoff run` on each configuration in signoff/. It fails on SIGNOFF FAIL and
+passes on OPEN. A pending row can miss at tt, so the misses of `make sim` are only reported there.
 
 The design runs behind the notes are also in the Makefile. `make ratio` sweeps single inverters
 over L and corner, and `make noise-parts` lists the noise contributions at ss_cold and ff_hot.
