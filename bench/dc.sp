@@ -9,7 +9,8 @@
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
-Iref vdd ibias 10u
+.param iref=10u
+Iref vdd ibias {iref}
 Rref vdd ibias 10meg
 
 * DIFFERENTIAL SOURCE

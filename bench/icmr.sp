@@ -11,7 +11,8 @@
 * Every node starts at 0 V (uic) and the supply ramps in 1 us, as in the startup bench.
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Emid mid 0 vdd 0 0.5
-Iref vdd ibias pwl(0 0 1u 10u)
+.param iref=10u
+Iref vdd ibias pwl(0 0 1u {iref})
 Rref vdd ibias 10meg
 
 * DIFFERENTIAL SOURCE

@@ -12,7 +12,8 @@
 * The reference and source common mode follow the supply.
 Vdd vdd 0 pwl(0 {up*vdd} 1u {vdd})
 Emid mid 0 vdd 0 0.5
-Iref vdd ibias pwl(0 {up*10u} 1u 10u)
+.param iref=10u
+Iref vdd ibias pwl(0 {up*iref} 1u {iref})
 Rref vdd ibias 10meg
 
 * DIFFERENTIAL SOURCE

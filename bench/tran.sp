@@ -9,7 +9,8 @@
 
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
-Iref vdd ibias 10u
+.param iref=10u
+Iref vdd ibias {iref}
 Rref vdd ibias 10meg
 
 Vcm cm 0 {vdd/2}

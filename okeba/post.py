@@ -8,7 +8,7 @@ import numpy as np
 from okeba import loop, raw
 from okeba.measure import (MeasureError, NotSettled, db, f3db, fourier, interp_loglog,
                            inverting_gain, lf_gain, phase_margin, settle_time, step_gain,
-                           window_mean, working_range, worst)
+                           window_mean, window_pp, working_range, worst)
 
 WINDOW = 1e-6            # dc averaging windows
 SETTLED_PP = 1e-3        # largest vod ripple in a dc window
@@ -18,6 +18,8 @@ FINAL_SUPPLY = 2e-6      # startup window for the final VDD
 ICMR_OFFSETS = range(-150, 151, 25)   # mV, the loop of bench/icmr.sp
 ICMR_CM_BAND = 0.040     # output common mode against VDD/2
 ICMR_GAIN_BAND = 1.0     # dB against the gain at offset 0
+RECOVERY_BAND = 1e-3     # overload recovery, share of the output step
+OVERLOAD_BURST_MIN = 1e-6
 
 
 def _plot(folder, name):
@@ -153,6 +155,46 @@ def startup_high_figures(folder):
     return _settle_figure(folder, "startup_high.raw", "t_settle_high_us")
 
 
+# OVERLOAD
+def overload_figures(folder):
+    plot = _plot(folder, "overload.raw")
+    time = plot["time"]
+    vid = plot["v(srcp)"] - plot["v(srcn)"]
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    vocm_err = (plot["v(outp)"] + plot["v(outn)"]) / 2 - plot["v(vdd)"] / 2
+
+    # burst and step edges from the source itself
+    active = np.nonzero(np.abs(vid - vid[0]) > 1e-4)[0]
+    if active.size == 0:
+        raise MeasureError(f"{plot.path}: no burst at v(srcp) - v(srcn)")
+    start = time[active[0]]
+    step = window_mean(time, vid, time[-1] - WINDOW, time[-1])
+    if abs(step) < 1e-3:
+        raise MeasureError(f"{plot.path}: no step after the burst")
+    held = np.abs(vid - step) < 1e-3 * abs(step)
+    moving = np.nonzero(~held)[0]
+    stop = time[moving[-1] + 1]
+    if stop - start < OVERLOAD_BURST_MIN:
+        raise MeasureError(f"{plot.path}: burst of {(stop - start) * 1e6:.3g} us, too short")
+
+    before = window_mean(time, vod, start - WINDOW, start)
+    final = window_mean(time, vod, time[-1] - WINDOW, time[-1])
+    output_step = final - before
+    if output_step * step >= 0:
+        raise MeasureError(f"{plot.path}: output step {output_step:.3g} V is not inverting")
+
+    after = time >= stop
+    try:
+        settled = settle_time(time[after], vocm_err[after], vod[after],
+                              dm_tol=RECOVERY_BAND * abs(output_step),
+                              final_pp=RECOVERY_BAND * abs(output_step))
+    except MeasureError as error:
+        raise MeasureError(f"{plot.path}: {error}") from None
+    return [("t_recover_us", (settled - stop) * 1e6),
+            ("vod_burst_pp_v", window_pp(time, vod, start, stop)),
+            ("vod_step_v", output_step)]
+
+
 # INPUT COMMON MODE
 def _icmr_run(folder, offset):
     """Gain of the run at one source common-mode offset, or why the stage fails there."""
@@ -212,6 +254,7 @@ BENCHES = {
     "tran": (tran_figures,),
     "startup": (startup_figures, startup_low_figures, startup_high_figures),
     "icmr": (icmr_figures,),
+    "overload": (overload_figures,),
 }
 
 
