@@ -6,7 +6,7 @@
 
 * HALF SOURCES
 XP0 sp vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=19.2p ad=19.2p ps=90u pd=90u     ; 10 uA, weak inversion for a low Vdsat at ss_cold
-XN0 sn vbn vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u       ; 10 uA
+XN0 sn vbn vss vss sg13_lv_nmos w=25u l=2u ng=5 as=6p ad=6p ps=30u pd=30u           ; 12.5 uA, matches the P source, whose mirror runs at a higher Vds
 
 * MAIN PAIR
 XP1 xp in sp vdd sg13_lv_pmos w=160u l=1u ng=32 as=38.4p ad=38.4p ps=180u pd=180u    ; 160 um2 against flicker noise
