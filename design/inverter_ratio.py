@@ -62,6 +62,19 @@ def run_deck(deck, pattern, timeout=120):
     return values
 
 
+def run_ngspice(deck, folder):
+    """Run a deck with one thread in folder, which keeps its raw files, and return the output; raise if ngspice fails."""
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=folder)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", output, re.M):
+        raise RuntimeError(f"ngspice failed in {folder}:\n{output[-2000:]}")
+    return output
+
+
 def spice_run(corner, body, probes, pattern):
     """Run one operating point of the netlist body at a corner and return the matches of pattern."""
     process, vdd, temp = CORNERS[corner]

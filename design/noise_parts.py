@@ -7,12 +7,12 @@ contributions, one ngspice process with one thread, and prints a Markdown table.
 import argparse
 import os
 import re
-import subprocess
 import sys
 import tempfile
+import tomllib
 from collections import defaultdict
 
-from inverter_ratio import MODELS, SPICEINIT
+from inverter_ratio import MODELS, run_ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -24,11 +24,17 @@ CORNERS = {
     "ff_cold": ("ff", 1.32, -40, "bcs"),
     "ff_hot": ("ff", 1.32, 85, "bcs"),
 }
-LEAVES = ["okeba_bias", "okeba_stage1", "okeba_stage2", "okeba_cmfb", "okeba_fbnet"]
 SPOT = 100e3
 
 
-def corner_header(corner, title):
+def leaves(root=ROOT):
+    """Schematic files of the leaf cells that the tree's sign-off configuration lists."""
+    with open(os.path.join(root, "signoff", "okeba.toml"), "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    return [os.path.join(root, library["schematic"].format(cell=cell)) for cell in library["cells"]]
+
+
+def corner_header(corner, title, root=ROOT):
     """Title line, the corner's model sections, temperature and VDD, and the leaf subcircuits."""
     process, vdd, temp, passives = CORNERS[corner]
     return (f"* {title} at {corner}\n"
@@ -36,25 +42,25 @@ def corner_header(corner, title):
             f".lib {MODELS}/models/cornerRES.lib res_{passives}\n"
             f".lib {MODELS}/models/cornerCAP.lib cap_{passives}\n"
             f".temp {temp}\n.param vdd={vdd}\n"
-            + "".join(f".include {ROOT}/circuit/{leaf}.spice\n" for leaf in LEAVES))
+            + "".join(f".include {path}\n" for path in leaves(root)))
 
 
-def bench_body(name):
+def bench_body(name, root=ROOT):
     """The netlist of a bench in bench/, without its title and control block, with its includes made absolute."""
-    with open(os.path.join(ROOT, "bench", f"{name}.sp")) as handle:
+    with open(os.path.join(root, "bench", f"{name}.sp")) as handle:
         bench = handle.read()
     body = bench.split(".control")[0].split("\n", 1)[1]
-    return body.replace(".include ", f".include {ROOT}/")
+    return body.replace(".include ", f".include {root}/")
 
 
-def build_deck(corner):
-    header = corner_header(corner, "noise contributions") + ".option method=gear reltol=1e-4\n"
+def build_deck(corner, root=ROOT):
+    header = corner_header(corner, "noise contributions", root) + ".option method=gear reltol=1e-4\n"
 
     # The last argument asks for every generator's contribution at each point.
     control = (".control\nset num_threads=1\nset filetype=ascii\n"
                f"noise v(outp,outn) vd dec 1 {SPOT:g} {SPOT:g} 1\n"
                "setplot noise1\nwrite parts.raw all\n.endc\n.end\n")
-    return header + bench_body("noise") + control
+    return header + bench_body("noise", root) + control
 
 
 def read_ascii_raw(path):
@@ -71,17 +77,13 @@ def read_ascii_raw(path):
     return dict(zip(names, values))
 
 
-def contributions(corner):
+def contributions(corner, root=ROOT):
+    """Output noise, its source-referred scale and the power and flicker power of every device at SPOT."""
     with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, "parts.sp"), "w") as handle:
-            handle.write(build_deck(corner))
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
-        result = subprocess.run(["ngspice", "-b", "parts.sp"], capture_output=True, text=True,
-                                cwd=folder, timeout=300)
+        output = run_ngspice(build_deck(corner, root), folder)
         path = os.path.join(folder, "parts.raw")
-        if result.returncode != 0 or not os.path.exists(path):
-            raise RuntimeError(f"ngspice failed at {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        if not os.path.exists(path):
+            raise RuntimeError(f"ngspice wrote no parts.raw at {corner}:\n{output[-2000:]}")
         values = read_ascii_raw(path)
 
     # ngspice lists each device's total and then its parts under longer names, so
