@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := dc ac noise loop tran startup
 
-.PHONY: test sim signoff ratio noise-parts clean
+.PHONY: test sim signoff ratio noise-parts trade clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +23,9 @@ noise-parts:
 	{ $(PYTHON) design/noise_parts.py ss_cold --header && echo && \
 	  $(PYTHON) design/noise_parts.py ff_hot; } > doc/noise_parts.md.tmp
 	mv doc/noise_parts.md.tmp doc/noise_parts.md
+
+trade:
+	$(PYTHON) design/trade_study.py > doc/trade_study.md.tmp && mv doc/trade_study.md.tmp doc/trade_study.md
 
 clean:
 	rm -rf build

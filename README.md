@@ -86,6 +86,11 @@ It fails on SIGNOFF FAIL and passes on OPEN.
 
 The design runs behind the notes are also in the Makefile. `make ratio` sweeps single inverters
 over L and corner, and `make noise-parts` lists the noise contributions at ss_cold and ff_hot.
+`make trade` writes doc/trade_study.md, the table that compares stage1 directions: OTA and
+source-referred noise, OTA unity-gain frequency, loop margins, supply current, the Vds - Vdsat
+margin of every stacked stage1 device, input common-mode range and start-up, at tt, ss_cold,
+ss_hot and ff_hot. `python3 design/trade_study.py --tree PATH` makes the same table for another
+tree, and it fails when a figure cannot be measured.
 
 The benches read raw files with the project's own reader (okeba/raw.py), so neither spicelib nor
 scipy is installed. Plots are not made yet, so matplotlib is not installed either.
