@@ -34,12 +34,37 @@ def run_post(bench, folder):
     return result.returncode, figures, result.stderr
 
 
+STARTUP_FILES = ["startup.raw", "startup_low.raw", "startup_high.raw"]
+ICMR_OFFSETS = range(-150, 151, 25)
+ICMR_FILES = [f"icmr_{offset}.raw" for offset in ICMR_OFFSETS]
+
+
 @pytest.fixture(scope="session")
 def amp_run(tmp_path_factory):
     """Run folder with every amplifier testbench run once on the ideal model."""
     folder = tmp_path_factory.mktemp("amp")
-    for bench in ("dc", "ac", "noise", "tran", "startup"):
+    for bench in ("dc", "ac", "noise", "tran"):
         run_deck(CASES / f"amp_{bench}.sp", folder, [f"{bench}.raw"])
+    run_deck(CASES / "amp_startup.sp", folder, STARTUP_FILES)
+    return folder
+
+
+def run_with_params(deck, folder, outputs, **params):
+    """Run a copy of a self-contained deck with some of its .param values changed."""
+    text = Path(deck).read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"(^\.param .*?\b{name})=\S+", rf"\g<1>={value}", text,
+                              flags=re.MULTILINE)
+        assert count == 1, f"{deck} has no .param {name}"
+    copy = Path(folder) / Path(deck).name
+    copy.write_text(text)
+    return run_deck(copy, folder, outputs)
+
+
+@pytest.fixture(scope="session")
+def icmr_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icmr")
+    run_deck(CASES / "amp_icmr.sp", folder, ICMR_FILES)
     return folder
 
 
