@@ -14,7 +14,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff venv ratio noise-parts clean
+.PHONY: test sim signoff venv ratio noise-parts trade clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -59,6 +59,10 @@ noise-parts: $(VENV_READY)
 	{ $(PYTHON) design/noise_parts.py ss_cold --header && echo && \
 	  $(PYTHON) design/noise_parts.py ff_hot; } > doc/noise_parts.md.tmp
 	mv doc/noise_parts.md.tmp doc/noise_parts.md
+
+trade: $(VENV_READY)
+	PATH="$(SIM_PATH)" $(PYTHON) design/trade_study.py > doc/trade_study.md.tmp
+	mv doc/trade_study.md.tmp doc/trade_study.md
 
 clean:
 	rm -rf build
