@@ -20,6 +20,6 @@ XN2 xn corr vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 
 * SHARED CASCODES
 XP3 out vcp xp vdd sg13_lv_pmos w=160u l=0.5u ng=32 as=38.4p ad=38.4p ps=180u pd=180u ; half the main density, for its body effect and the correction current
-XN3 out vcn xn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=10u pd=10u
+XN3 out vcn xn vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.84p ad=3.84p ps=20u pd=20u     ; wide for a low Vdsat, main and cascode share 0.33 V at ff_hot
 
 .ends okeba_stage1
