@@ -14,7 +14,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff venv ratio noise-parts trade clean
+.PHONY: test sim signoff venv ratio noise-parts trade crossings clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -63,6 +63,10 @@ noise-parts: $(VENV_READY)
 trade: $(VENV_READY)
 	PATH="$(SIM_PATH)" $(PYTHON) design/trade_study.py > doc/trade_study.md.tmp
 	mv doc/trade_study.md.tmp doc/trade_study.md
+
+crossings: $(VENV_READY)
+	PATH="$(SIM_PATH)" $(PYTHON) design/crossings.py > doc/crossings.md.tmp
+	mv doc/crossings.md.tmp doc/crossings.md
 
 clean:
 	rm -rf build

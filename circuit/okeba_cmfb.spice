@@ -3,9 +3,9 @@
 .subckt okeba_cmfb vdd vss senp senn cmfb
 
 * DETECTOR
-XR0P senp mid vss rppd w=0.5u l=500u b=0       ; 260 kOhm, light differential load
-XR0N senn mid vss rppd w=0.5u l=500u b=0
-XC0P senp mid cap_cmim w=16u l=16u             ; 0.39 pF, zero with R0 near 1.6 MHz
+XR0P senp mid vss rhigh w=0.5u l=280u b=0      ; 760 kOhm, so the C0 zero sits well below the CM crossover at the slow corners
+XR0N senn mid vss rhigh w=0.5u l=280u b=0
+XC0P senp mid cap_cmim w=16u l=16u             ; 0.39 pF, zero with R0 near 0.5 MHz
 XC0N senn mid cap_cmim w=16u l=16u
 
 * INV12
@@ -16,7 +16,7 @@ XN12 cmfb mid vss vss sg13_lv_nmos w=2.7u l=0.18u ng=1 as=0.92p ad=0.92p ps=6.08
 * R2-C2 AROUND INV12
 * 2C0/C2 sets the gain above the R0-C0 zero, and R2 adds lead near the crossover. A larger R2
 * lifts a flat stretch of the CM loop gain toward 0 dB near 150 MHz at ff_cold.
-XR2 cmfb r2 vss rppd w=1u l=80u b=0            ; 21 kOhm
+XR2 cmfb r2 vss rppd w=1u l=50u b=0            ; 13 kOhm, kept low because R2 C0 lifts the CM loop gain toward 0 dB above 50 MHz with fast transistors
 XC2 mid r2 cap_cmim w=11u l=11u                ; 0.18 pF
 
 .ends okeba_cmfb

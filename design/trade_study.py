@@ -166,9 +166,9 @@ def stacked(devices):
 
 
 # SIGN-OFF BENCHES
-def signoff_sim(root, bench, corner):
-    """Figures that signoff sim prints for one bench and corner, and the run folder."""
-    config = os.path.join(root, "signoff", "okeba.toml")
+def signoff_sim(root, bench, corner, config=None):
+    """Figures that signoff sim prints for one bench and corner, its run folder and its missed rows."""
+    config = config or os.path.join(root, "signoff", "okeba.toml")
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     prefix = f"{bench} {corner}: "
@@ -186,7 +186,9 @@ def signoff_sim(root, bench, corner):
             figures[match[1]] = float(match[2])
         except ValueError:
             raise RuntimeError(f"signoff sim {bench}: cannot read {item}") from None
-    return figures, os.path.join(root, runs[1], bench, corner)
+    misses = [line for line in result.stdout.splitlines()
+              if line.startswith("row ") and ", met " not in line]
+    return figures, os.path.join(root, runs[1], bench, corner), misses
 
 
 def ota_unity_gain(folder):
@@ -318,10 +320,10 @@ def limit_text(specs, figure):
     return ""
 
 
-def load_config(root):
+def load_config(root, config=None):
     """Bench names and spec rows of the tree's configuration and the files it includes."""
     benches, specs = set(), []
-    pending = [os.path.join(root, "signoff", "okeba.toml")]
+    pending = [config or os.path.join(root, "signoff", "okeba.toml")]
     while pending:
         with open(pending.pop(), "rb") as handle:
             config = tomllib.load(handle)
