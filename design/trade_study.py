@@ -166,10 +166,12 @@ def stacked(devices):
 
 
 # SIGN-OFF BENCHES
-def signoff_sim(root, bench, corner, config=None):
-    """Figures that signoff sim prints for one bench and corner, its run folder and its missed rows."""
+def signoff_sim(root, bench, corner, config=None, schematic=True):
+    """Figures that signoff sim prints for one bench and corner, its run folder, its missed rows
+    and the line that says what was simulated."""
     config = config or os.path.join(root, "signoff", "okeba.toml")
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    command += ["--schematic"] if schematic else []
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     prefix = f"{bench} {corner}: "
     lines = [line[len(prefix):] for line in result.stdout.splitlines() if line.startswith(prefix)]
@@ -188,7 +190,8 @@ def signoff_sim(root, bench, corner, config=None):
             raise RuntimeError(f"signoff sim {bench}: cannot read {item}") from None
     misses = [line for line in result.stdout.splitlines()
               if line.startswith("row ") and ", met " not in line]
-    return figures, os.path.join(root, runs[1], bench, corner), misses
+    view = runs.string[runs.string.rfind("\n", 0, runs.start()) + 1:runs.start()].strip(" ;")
+    return figures, os.path.join(root, runs[1], bench, corner), misses, view
 
 
 def ota_unity_gain(folder):
