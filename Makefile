@@ -62,6 +62,7 @@ noise-parts: $(VENV_READY)
 
 trade: $(VENV_READY)
 	PATH="$(SIM_PATH)" $(PYTHON) design/trade_study.py > doc/trade_study.md.tmp
+	{ echo; $(PYTHON) design/correction_drive.py; } >> doc/trade_study.md.tmp
 	mv doc/trade_study.md.tmp doc/trade_study.md
 
 crossings: $(VENV_READY)
