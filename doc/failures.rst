@@ -120,8 +120,8 @@ place of 10 uA, the main NMOS sat in triode and the correction NMOS took 12.6 uA
 output common mode. The bias block had a vbn port, but the reference diode drove its own ibias
 node and nothing drove vbn, which floated to 0.13 V.
 *Fix.* vbn is taken from the reference diode's gate through 109 kOhm of rhigh with 0.15 pF of
-cmim. The operating-point script that lists every stage1 device's current and Vds - Vdsat now
-runs after each change of the bias, and the half sources carry 9.9 uA at tt.
+cmim, and the half sources carry 9.9 uA at tt. The trade-study table (``make trade``) now lists
+Vds - Vdsat of every stage1 device, sources included, so a starved source shows at once.
 
 Main PMOS out of saturation at ff_hot
 -------------------------------------
@@ -145,3 +145,29 @@ gain after extraction would have moved each crossing far up that flat stretch.
 at ff_cold now falls at 14 dB a decade through 55 MHz with 9 dB of gain margin. The CM loop there
 crosses at 34 MHz and then stays 1.5 dB below 0 dB up to 120 MHz, which is still a shelf to watch
 after extraction.
+
+Common-mode limit cycle from a rail
+-----------------------------------
+
+*Seen in the startup bench's rail starts on the first cut*, at every locked corner. With the supply
+already up and both outputs started at 0 V or at VDD, the output common mode swung between about
+0.06 and 1.2 V with a period of about 0.67 us and never settled (cmfb swung from rail to rail at tt).
+The supply-ramp start alone settles, which is why the first cut passed its start-up row. The
+self-biased main pair's common-mode transconductance is as large as its differential one, so the
+positive common-mode path through Cf stays strong while INV12 and the correction pair slew.
+*Fix.* The bias-set stage1 holds the main pair's common-mode gain to that of its sources. The
+startup bench now starts from the ramp and from each rail at every corner (rows startup,
+startup_low and startup_high), and the stage settles within 0.2 us from either rail.
+
+Common-mode margin at the crossing corners
+------------------------------------------
+
+*Seen in the crossing run* (``make crossings``) with R0 at 260 kOhm of rppd and R2 at 21 kOhm.
+pm_cm was 54.8 deg with slow transistors and bcs passives at -40 C, and 45.3 deg with fast
+transistors and wcs passives at -40 C. In the second case the common-mode loop gain rose back
+above 0 dB between 30 and 170 MHz. Above the R0-C0 zero the detector and INV12 give
+2 C0/C2 plus a term that rises as R2 C0, which cancels the stage2 integrator, and fast transistors
+lift that stretch by their gm.
+*Fix.* R2 was cut to 13 kOhm, which lowers the rising term, and R0 was raised to 760 kOhm of
+rhigh, which moves the C0 zero from 1.6 to about 0.5 MHz and restores the lead at the slow
+corners. pm_cm is now at least 61.4 deg at every crossing corner and 70.2 deg at the locked ones.
