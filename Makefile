@@ -14,7 +14,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff venv ratio noise-parts clean
+.PHONY: test sim signoff venv layout ratio noise-parts clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -37,6 +37,18 @@ sim: $(VENV_READY)
 		exit 1; \
 	fi; \
 	echo "Every bench ran and every row was met at $(CORNER)"
+
+# LAYOUT
+# KLAYOUT_HOME keeps the run clear of a personal KLayout setup and lets it work with an empty HOME.
+KLAYOUT_RUN = KLAYOUT_HOME="$(CURDIR)/build/layout/klayout" \
+	KLAYOUT_PATH="$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout" klayout -zz
+
+layout:
+	@command -v klayout >/dev/null || { echo "error: klayout is not installed or not on PATH" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: PDK_ROOT must point at a folder that contains ihp-sg13g2" >&2; exit 1; }
+	mkdir -p build/layout/klayout
+	$(KLAYOUT_RUN) -rd output=build/layout/okeba_core.tmp.gds -r layout/okeba_core.py
+	mv build/layout/okeba_core.tmp.gds build/layout/okeba_core.gds
 
 signoff: $(VENV_READY)
 	PATH="$(SIM_PATH)" signoff run signoff/okeba.toml
