@@ -18,6 +18,7 @@ TRACK = 0.4          # strap width on metal2 to metal4
 GATE_TRACK = 1.0     # first gate strap above the activ
 GATE_PITCH = 0.8
 ROW_GAP = 0.4
+RAILS = ("vdd", "vss")
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -110,12 +111,13 @@ def riser(net, x, y0, y1, layer="m3", width=TRACK):
 
 # DEVICE ROWS
 
-def mos_row(kind, length, finger, top_edge, units, sd, gates, span):
+def mos_row(kind, length, finger, top_edge, units, sd, gates, span, reach=None):
     """Place units left to right, centred on x = 0 below top_edge, and strap them.
 
     Each unit is (gate net, strip nets from left to right); a gate of None makes a dummy whose
     gate and strips are tied on metal1. sd maps a net to its strap height over the activ bottom,
-    and gates lists the straps above the gate bar.
+    and gates lists the straps above the gate bar. Supply straps run across span, the others
+    across the row or as far out as reach gives for their net.
     """
     cells = [variant(kind, w=um(finger * (len(strips) - 1)), l=um(length), ng=len(strips) - 1)
              for gate, strips in units]
@@ -126,11 +128,12 @@ def mos_row(kind, length, finger, top_edge, units, sd, gates, span):
     top_y = y + height
     sd_y = {net: y + offset for net, offset in sd.items()}
     gate_y = {net: top_y + GATE_TRACK + GATE_PITCH * index for index, net in enumerate(gates)}
-    for net, strap_y in list(sd_y.items()) + list(gate_y.items()):
-        strap(net, "m2", strap_y, *span)
-
     x = -(sum(widths) + UNIT_GAP * (len(units) - 1)) / 2
     left_edge = x
+    for net, strap_y in list(sd_y.items()) + list(gate_y.items()):
+        half = max(0.5 - x, (reach or {}).get(net, 0.0))
+        strap(net, "m2", strap_y, *(span if net in RAILS else (-half, half)))
+
     for (gate, strips), cell, width in zip(units, cells, widths):
         place(cell, x, y)
         xs = sorted({(box[0] + box[2]) / 2 for box in boxes(cell, "m1", x)})
@@ -148,9 +151,13 @@ def mos_row(kind, length, finger, top_edge, units, sd, gates, span):
             rect("m1", xs[0] - 0.08, top_y + 0.21, xs[-1] + 0.08, top_y + 0.47)
         else:
             rect("m1", fingers[0][0] - 0.1, top_y + 0.21, fingers[-1][1] + 0.1, top_y + 0.47)
+        gate_net = gate or strips[0]
+        if gate_net in gate_y:
             middle = x + width / 2
-            rect("m1", middle - 0.145, top_y + 0.21, middle + 0.145, gate_y[gate] + 0.145)
-            via("via1", middle, gate_y[gate])
+            rect("m1", middle - 0.145, top_y + 0.21, middle + 0.145, gate_y[gate_net] + 0.145)
+            via("via1", middle, gate_y[gate_net])
+        else:
+            assert gate is None and gate_net in sd_y, f"{gate_net} has no strap"
 
         # source and drain strips
         for net, strip_x in zip(strips, xs):
@@ -222,9 +229,10 @@ def capacitor(size, inner, side, top_edge):
 # A is the half from sump and B the half from sumn. Every row is common-centroid about x = 0
 # and ends in a dummy on each side. XN1 has three fingers a half, so its middle is a dummy too.
 # XP2 and XN2 are single fingers in the schematic and are drawn as two fingers of half the
-# width, so that they can take the ABBA order.
+# width, so that they can take the ABBA order. A supply strap runs between the straps of the
+# two halves wherever they share a row.
 
-SPAN = 56.0
+SPAN = 54.5
 stage1 = (-SPAN, SPAN)
 PMOS_DUMMY = (None, ["vdd", "vdd"])
 NMOS_DUMMY = (None, ["vss", "vss"])
@@ -236,26 +244,26 @@ p0 = mos_row("pmos", 2, 5, vdd_top - 1.4, common_centroid(
     {"vdd": 1.25, "sp": 3.75}, ["vbp"], stage1)
 p1 = mos_row("pmos", 1, 5, p0["bottom"] - ROW_GAP, common_centroid(
     MAIN, ("sump", ["sp", "xpp", "sp", "xpp", "sp"]), ("sumn", ["sp", "xpn", "sp", "xpn", "sp"]), PMOS_DUMMY),
-    {"vdd": 0.6, "sp": 1.8, "xpp": 3.0, "xpn": 4.2}, ["sump", "sumn"], stage1)
+    {"xpp": 1.0, "sp": 2.5, "xpn": 4.0}, ["sump", "vdd", "sumn"], stage1)
 p2 = mos_row("pmos", 2, 1, p1["bottom"] - ROW_GAP, common_centroid(
     "ABBA", ("cmfb", ["vdd", "xpp"]), ("cmfb", ["vdd", "xpn"]), PMOS_DUMMY),
-    {"vdd": 0.5, "xpp": -0.7, "xpn": -1.5}, ["cmfb"], stage1)
+    {"xpp": 0.5, "vdd": -0.7, "xpn": -1.5}, ["cmfb"], stage1)
 p3 = mos_row("pmos", 0.5, 5, p2["bottom"] - ROW_GAP, common_centroid(
     MAIN, ("vcp", ["xpp", "ap", "xpp", "ap", "xpp"]), ("vcp", ["xpn", "an", "xpn", "an", "xpn"]), PMOS_DUMMY),
-    {"vdd": 0.5, "xpp": 1.5, "xpn": 2.5, "ap": 3.5, "an": 4.5}, ["vcp"], stage1)
+    {"ap": 0.5, "xpp": 1.5, "vdd": 2.5, "xpn": 3.5, "an": 4.5}, ["vcp"], stage1)
 vdd_bottom = tap("ntap1", "vdd", -SPAN, SPAN, p3["y"] - 2.0)
 rect("nwell", -SPAN - 1.0, vdd_bottom - 0.8, SPAN + 1.0, -0.2)
 
 vss_top = tap("ptap1", "vss", -SPAN, SPAN, vdd_bottom - 2.8)
 n3 = mos_row("nmos", 0.5, 4, vss_top - 1.4, common_centroid(
     "ABBA", ("vcn", ["xnp", "ap"]), ("vcn", ["xnn", "an"]), NMOS_DUMMY),
-    {"vss": 0.5, "xnp": 1.3, "xnn": 2.1, "ap": 2.9, "an": 3.7}, ["vcn"], stage1)
+    {"ap": 0.5, "xnp": 1.3, "vss": 2.1, "xnn": 2.9, "an": 3.7}, ["vcn"], stage1)
 n2 = mos_row("nmos", 2, 0.25, n3["bottom"] - ROW_GAP, common_centroid(
     "ABBA", ("cmfb", ["vss", "xnp"]), ("cmfb", ["vss", "xnn"]), NMOS_DUMMY),
-    {"vss": -0.6, "xnp": -1.4, "xnn": -2.2}, ["cmfb"], stage1)
+    {"xnp": -0.6, "vss": -1.4, "xnn": -2.2}, ["cmfb"], stage1)
 n1 = mos_row("nmos", 3, 4, n2["bottom"] - ROW_GAP, common_centroid(
     "ABBdAAB", ("sump", ["sn", "xnp"]), ("sumn", ["sn", "xnn"]), NMOS_DUMMY),
-    {"vss": 0.5, "sn": 1.3, "xnp": 2.1, "xnn": 2.9}, ["sump", "sumn"], stage1)
+    {"xnp": 0.5, "sn": 1.5, "xnn": 2.5}, ["sump", "vss", "sumn"], stage1)
 n0 = mos_row("nmos", 2, 5, n1["bottom"] - ROW_GAP, common_centroid(
     "ABBA", ("vbn", ["vss", "sn", "vss"]), ("vbn", ["vss", "sn", "vss"]), NMOS_DUMMY),
     {"vss": 1.25, "sn": 3.75}, ["vbn"], stage1)
@@ -265,10 +273,10 @@ for side in (-1, 1):
     riser("vdd", side * (SPAN - 0.5), vdd_bottom - 0.3, vdd_top + 0.3)
     riser("vss", side * (SPAN - 0.5), vss_bottom - 0.3, vss_top + 0.3)
     riser("sp", side * 3.0, p1["sp"] - 0.3, p0["sp"] + 0.3)
-    riser("sn", side * 15.0, n0["sn"] - 0.3, n1["sn"] + 0.3)
+    riser("sn", side * 10.0, n0["sn"] - 0.3, n1["sn"] + 0.3)
 for side, half in ((-1, "p"), (1, "n")):
     riser("xp" + half, side * 6.0, p3["xp" + half] - 0.3, p1["xp" + half] + 0.3)
-    riser("xn" + half, side * 12.0, n1["xn" + half] - 0.3, n3["xn" + half] + 0.3)
+    riser("xn" + half, side * 3.0, n1["xn" + half] - 0.3, n3["xn" + half] + 0.3)
     riser("sum" + half, side * 18.0, n1["sum" + half] - 0.3, p1["sum" + half] + 0.3)
 
 
@@ -276,45 +284,46 @@ for side, half in ((-1, "p"), (1, "n")):
 # Both output inverters share one row a type, mirrored about x = 0. Rz and Cc of each half
 # sit on its own side.
 
-BAND = 11.2
+BAND = 8.0
 band2 = (-BAND, BAND)
 band2_top = vss_bottom - 2.8
 
 ps2 = mos_row("pmos", 0.5, 3, tap("ntap1", "vdd", -BAND, BAND, band2_top - 1.3) - 1.4, [
     PMOS_DUMMY, ("ap", ["vdd", "outp", "vdd", "outp", "vdd", "outp"]),
     ("an", ["outn", "vdd", "outn", "vdd", "outn", "vdd"]), PMOS_DUMMY],
-    {"vdd": 0.5, "outp": 1.5, "outn": 2.5}, ["ap", "an"], band2)
+    {"outp": 0.5, "vdd": 1.5, "outn": 2.5}, ["ap", "vdd", "an"], band2, {"outp": 7.4, "outn": 7.4})
 p12 = mos_row("pmos", 0.18, 2.7, ps2["bottom"] - ROW_GAP, [("mid", ["vdd", "cmfb", "vdd", "cmfb"])],
-              {"vdd": 0.5, "cmfb": 1.6}, ["mid"], band2)
+              {"vdd": 0.5, "cmfb": 1.6}, ["mid"], band2, {"mid": 3.3})
 well_bottom = p12["y"] - 0.8
 rect("nwell", -BAND - 1.0, well_bottom, BAND + 1.0, band2_top)
 
 ns2 = mos_row("nmos", 0.5, 3, tap("ptap1", "vss", -BAND, BAND, well_bottom - 2.0) - 1.4, [
     NMOS_DUMMY, ("ap", ["vss", "outp"]), ("an", ["outn", "vss"]), NMOS_DUMMY],
-    {"vss": 0.5, "outp": 1.5, "outn": 2.5}, ["ap", "an"], band2)
+    {"outp": 0.5, "vss": 1.5, "outn": 2.5}, ["ap", "vss", "an"], band2, {"outp": 7.4, "outn": 7.4})
 n12 = mos_row("nmos", 0.18, 2.7, ns2["bottom"] - ROW_GAP, [("mid", ["vss", "cmfb"])],
-              {"vss": 0.5, "cmfb": 1.6}, ["mid"], band2)
+              {"vss": 0.5, "cmfb": 1.6}, ["mid"], band2, {"mid": 3.3})
 vss_band2 = tap("ptap1", "vss", -BAND, BAND, n12["bottom"] - 1.6)
 
 cc_top = band2_top - 3.0
 for side, half in ((-1, "p"), (1, "n")):
-    riser("a" + half, side * 9.0, ns2["a" + half] - 0.3, p3["a" + half] + 0.3)
     riser("vdd", side * 4.5, p12["vdd"] - 0.3, p2["vdd"] + 0.3)
-    riser("vss", side * 7.5, vss_band2 - 0.3, n3["vss"] + 0.3)
+    riser("vss", side * 6.0, vss_band2 - 0.3, n3["vss"] + 0.3)
 
     # Rz from the output to the Cc bottom plate
-    x = side * 15.0
+    x = side * 10.5
     (_, rz_high), (_, rz_low) = resistor(1, 11, 1, 0, x - 0.5, ps2["top"] - 11.0)
     stack(x, rz_high, "m1", "m4")
-    strap("out" + half, "m4", rz_high, x, side * 10.1)
-    riser("out" + half, side * 10.5, ns2["out" + half] - 0.3, rz_high + 0.3)
+    strap("out" + half, "m4", rz_high, x, side * 6.6)
+    riser("out" + half, side * 7.0, ns2["out" + half] - 0.3, rz_high + 0.3)
     stack(x, rz_low, "m1", "m5")
-    rect("m5", x, rz_low - 0.5, side * 18.0, rz_low + 0.5)
+    rect("m5", x, rz_low - 0.5, side * 13.5, rz_low + 0.5)
 
     # Cc, top plate on the stage2 input
-    capacitor(32.7, 17.5, side, band2_top)
-    stack(side * 9.0, cc_top, "m3", "tm1")
-    rect("tm1", side * 8.18, cc_top - 0.82, side * 19.1, cc_top + 0.82)
+    capacitor(32.7, 13.0, side, band2_top)
+    strap("a" + half, "m4", cc_top, side * 1.2, side * 11.7)
+    riser("a" + half, side * 1.5, ns2["a" + half] - 0.3, p3["a" + half] + 0.3)
+    stack(side * 11.5, cc_top, "m4", "tm1")
+    rect("tm1", side * 11.5, cc_top - 0.82, side * 14.5, cc_top + 0.82)
 
 
 # CMFB DETECTOR
@@ -344,24 +353,25 @@ band4_top = r0_bottom - 0.61 - 2.0
 (x_cmfb, y_cmfb), (x_r2, y_r2) = resistor(1, 80, 5, 2.5, -2.5, band4_top - 17.0, -1)
 via("via1", x_cmfb, y_cmfb)
 strap("cmfb", "m2", y_cmfb, x_cmfb - 0.3, 0.6)
+capacitor(11, 4.5, 1, band4_top)
 via("via1", x_r2, y_r2)
-rect("m2", x_r2 - 0.3, y_r2 - 0.2, 9.3, y_r2 + 0.2)
-capacitor(11, 3.0, 1, band4_top)
-rect("m5", 8.5, band4_top - 12.0, 9.5, y_r2)
-stack(9.0, y_r2, "m2", "m5")
+rect("m2", x_r2 - 0.3, y_r2 - 0.2, 10.9, y_r2 + 0.2)
+rect("m5", 10.1, band4_top - 12.0, 11.1, y_r2)
+stack(10.6, y_r2, "m2", "m5")
 c2_plate = band4_top - 5.8
-stack(1.5, c2_plate, "m3", "tm1")
-rect("tm1", 0.68, c2_plate - 0.82, 5.0, c2_plate + 0.82)
-riser("mid", 1.5, c2_plate, p12["mid"] + 0.3)
+stack(3.0, c2_plate, "m3", "tm1")
+rect("tm1", 3.0, c2_plate - 0.82, 6.5, c2_plate + 0.82)
+riser("mid", 3.0, c2_plate, p12["mid"] + 0.3)
 riser("cmfb", 0.0, y_cmfb - 0.3, p2["cmfb"] + 0.3)
 
 # PORTS
 
 label("m2", "vdd", -SPAN + 1.0, vdd_top)
 label("m2", "vss", -SPAN + 1.0, vss_bottom)
-for net, row, x in (("vbp", p0, -SPAN), ("sump", p1, -SPAN), ("sumn", p1, SPAN), ("vcp", p3, -SPAN),
-                    ("vcn", n3, -SPAN), ("vbn", n0, -SPAN), ("outp", ns2, -BAND), ("outn", ns2, BAND)):
-    label("m2", net, x + (1.0 if x < 0 else -1.0), row[net])
+for net, row in (("vbp", p0), ("sump", p1), ("vcp", p3), ("vcn", n3), ("vbn", n0), ("outp", ns2)):
+    label("m2", net, row["left"] - 0.2, row[net])
+for net, row in (("sumn", p1), ("outn", ns2)):
+    label("m2", net, row["right"] + 0.2, row[net])
 
 options = db.SaveLayoutOptions()
 options.gds2_write_timestamps = False
