@@ -20,7 +20,7 @@ test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 # Every bench runs even after a failure, and the misses are listed at the end.
-sim: $(VENV_READY)
+sim: $(VENV_READY) layout
 	@mkdir -p build/sim/$(CORNER); failed=(); \
 	for bench in $(BENCHES); do \
 		echo "=== signoff sim $$bench --corner $(CORNER)"; \
@@ -50,7 +50,7 @@ layout:
 	$(KLAYOUT_RUN) -rd output=build/layout/okeba_core.tmp.gds -r layout/okeba_core.py
 	mv build/layout/okeba_core.tmp.gds build/layout/okeba_core.gds
 
-signoff: $(VENV_READY)
+signoff: $(VENV_READY) layout
 	PATH="$(SIM_PATH)" signoff run signoff/okeba.toml
 
 venv: $(VENV_READY)

@@ -1,6 +1,8 @@
 * OKEBA loop: differential and common-mode loop gain from Tian probes at both OTA outputs
 
 .include circuit/okeba_core.spice
+.include circuit/okeba_bias.spice
+.include circuit/okeba_fbnet.spice
 .include bench/fixture.spice
 
 * The stage is assembled here as in okeba.spice, so that the probes can sit between

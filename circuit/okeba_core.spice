@@ -14,16 +14,4 @@ XS2N vdd vss an outn okeba_stage2
 * CMFB
 XCM vdd vss senp senn cmfb okeba_cmfb
 
-* WIRE LOADS
-* Estimates until the core is drawn and extracted, then this section goes.
-CWAP ap vss 10f
-CWAN an vss 10f
-CWCM cmfb vss 10f
-CWOP outp vss 20f
-CWON outn vss 20f
-CWSP sump vss 10f
-CWSN sumn vss 10f
-CWTP sp vss 10f
-CWTN sn vss 10f
-
 .ends okeba_core

@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification before any circuit work, and each finding below
 has a failing case worked by hand. The table keeps the finding, how the design answers it and
 the bench or test that covers it. Figures are schematic, from the ``signoff run`` of the CI
-configuration at the commit that holds this table. "Open" marks what the design has not reached
+configuration before the core was drawn, and the extracted figures come from the loop and ac
+benches on the drawn core at every locked corner. "Open" marks what the design has not reached
 yet. Every open item also stands on the pending list.
 
 .. list-table::
@@ -28,7 +29,7 @@ yet. Every open item also stands on the pending list.
        0.5 um, for the reason under R5.
      - loop bench pm_cm at every corner; unit test of a loop gain that crosses 0 dB twice, where
        the worst crossing must be reported
-     - met, 56.6 deg worst (ss_cold); extracted core open
+     - met, 56.6 deg worst (ss_cold); extracted core 65.8 deg worst (ss_cold)
    * - R2
      - With r = 0.08, stage2 cannot keep its second pole 1.5 times above GBW at every corner within
        350 uA, and an Rz set for ss_cold puts an Rz-C1 pole inside the loop at ff_hot.
@@ -38,7 +39,7 @@ yet. Every open item also stands on the pending list.
        50 fF, and the margins hold with it.
      - loop bench pm_dm at every corner; design note on the operating point with the r tables and
        the C1 run
-     - met, 59.9 deg worst (ff_cold); extracted core open
+     - met, 59.9 deg worst (ff_cold); extracted core 71.4 deg worst (ss_cold)
    * - R3
      - Noise was budgeted at ss_hot, yet stage1 has four times less current at ss_cold, and
        flicker noise was still to be added.
@@ -54,7 +55,8 @@ yet. Every open item also stands on the pending list.
      - minor
      - Cf of eight 0.92 pF units (7.4 pF), trimmed for the schematic's finite GBW.
      - ac bench f3db at every corner
-     - met, 0.766 (ss_hot) to 1.257 MHz (ff_cold); extracted core open
+     - met, 0.766 (ss_hot) to 1.257 MHz (ff_cold); extracted core 0.796 (ss_hot) to 1.230 MHz
+       (ff_cold)
    * - R5
      - The output common-mode budget had no term for sf and fs, where a short-L trip point moves
        30 to 40 mV, nor for an input common mode 150 mV off.
@@ -82,8 +84,8 @@ yet. Every open item also stands on the pending list.
      - minor
      - Restated as 140 to 200 runs, 9 to 13 minutes on 8 cores.
      - the CI log's run time
-     - open; the schematic configuration takes under a minute, and the model, faults and
-       extracted core are not built yet
+     - open; the schematic configuration took under a minute, the model and the two circuit
+       faults are not built yet, and the whole run on the extracted core has not been timed
    * - S1
      - Stage2 cannot have both the assumed r and C1 under 50 fF. At L 0.13 um r is 0.08, and a
        longer L grows the gate as L squared, so a search for L that ignores C1 can pass r and
@@ -93,7 +95,7 @@ yet. Every open item also stands on the pending list.
        is 0.31, so no extra current is needed (335.3 uA at tt), and the phase margins hold at every
        corner with the real C1. C1 was therefore not made a condition of the L search.
      - ``design/stage2_c1.py`` at tt, ss_cold and ff_hot; loop bench at every corner
-     - met on the schematic; the extracted C1 is open with the drawn core
+     - met on the schematic and on the extracted core, whose wiring adds 52 to 53 fF on ap and an
 
 The plan review (OKEBA plan review, closing paragraph) also lists checks that found no fault
 when the plan was read: the polarity of the crossed feedback network, headroom of the four-high
