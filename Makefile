@@ -14,7 +14,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff venv layout ratio noise-parts clean
+.PHONY: test sim signoff venv layout layout-png ratio noise-parts clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +49,10 @@ layout:
 	mkdir -p build/layout/klayout
 	$(KLAYOUT_RUN) -rd output=build/layout/okeba_core.tmp.gds -r layout/okeba_core.py
 	mv build/layout/okeba_core.tmp.gds build/layout/okeba_core.gds
+
+# The picture in doc/ is committed, so it is only made on request.
+layout-png: layout
+	$(KLAYOUT_RUN) -rd gds=build/layout/okeba_core.gds -rd png=doc/okeba_core_layout.png -r layout/picture.py
 
 signoff: $(VENV_READY) layout
 	PATH="$(SIM_PATH)" signoff run signoff/okeba.toml

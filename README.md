@@ -27,23 +27,25 @@ transistor is sg13_lv with its bulk on its rail, and the stage runs from 1.08 to
 
 | Block | File | Ports |
 |---|---|---|
-| Replica bias | circuit/okeba_bias.spice | vdd vss ibias vcp vcn |
+| Replica bias | circuit/okeba_bias.spice | vdd vss ibias vbp vbn vcp vcn |
 | Cascode inverter (x2) | circuit/okeba_stage1.spice | vdd vss in corr vcp vcn out |
 | Output inverter (x2) | circuit/okeba_stage2.spice | vdd vss in out |
 | CMFB detector and INV12 | circuit/okeba_cmfb.spice | vdd vss senp senn cmfb |
 | Feedback half (x2) | circuit/okeba_fbnet.spice | in sum fb |
-| OTA core | circuit/okeba_core.spice | vdd vss sump sumn vcp vcn outp outn senp senn |
+| OTA core | circuit/okeba_core.spice | vdd vss sump sumn vbp vbn vcp vcn outp outn senp senn |
 | Stage | circuit/okeba.spice | vdd vss ibias inp inn outp outn |
 
-The level files okeba_core and okeba only place the leaves and carry the estimated wire loads.
-The core keeps its sense pins apart from its outputs so that the loop bench can break both the
-differential and the common-mode loop at the outputs.
+The level files okeba_core and okeba only place the leaves. The core is drawn, so its wiring comes
+from extraction, and okeba carries the estimated wire loads of the nets between the bias, the core
+and the feedback network. The core keeps its sense pins apart from its outputs so that the loop
+bench can break both the differential and the common-mode loop at the outputs.
 
 ## Results
 
-Every figure below is schematic. It comes from `signoff run signoff/okeba.toml` at the commit
-that holds this file, over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and 30
-fixed-seed mismatch samples at tt. Nothing is extracted yet, and the Verilog-A model is not built.
+Every figure below is schematic. It comes from `signoff run signoff/okeba.toml` before the core
+was drawn, over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and 30 fixed-seed
+mismatch samples at tt, and it has not been run again since. The Verilog-A model is not built. The
+figures of the extracted core are under Layout.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -64,18 +66,97 @@ fixed-seed mismatch samples at tt. Nothing is extracted yet, and the Verilog-A m
 | model_f3db | within 5% | none | | not built, pending |
 
 The run ends **SIGNOFF OPEN**. The open rows, the missed offset stretch goal and the parts not built
-yet (the Verilog-A model, the drawn core, the three planted faults, the runs outside CI, the
-datasheet and the biquad) are listed in `signoff/pending`, which CI prints. The phase margins, the
--3 dB frequency and the OTA gain are binding on the extracted core, which is not drawn yet.
+yet (the Verilog-A model, the two planted circuit faults, the runs outside CI, the datasheet and the
+biquad) are listed in `signoff/pending`, which CI prints. The phase margins, the -3 dB frequency and
+the OTA gain are binding on the extracted core.
+
+## Layout
+
+The OTA core is drawn, and the bias and the feedback network stay schematic. `make layout` runs
+layout/okeba_core.py in KLayout, which places the kit's PCells (library SG13_dev) one at a time
+and draws every wire as a rectangle at a computed position. It writes build/layout/okeba_core.gds,
+which is not committed.
+
+![Layout of okeba_core](doc/okeba_core_layout.png)
+
+The picture is made by `make layout-png`. From the top, the core holds:
+
+- the stage1 PMOS rows in one NWell, between two ntap1 strips;
+- the stage1 NMOS rows, between two ptap1 strips;
+- stage2 of both halves in one PMOS and one NMOS row, mirrored about the middle, each row with its
+  INV12 device below it, and Rz and Cc of each half on its own side;
+- R0P and R0N, mirrored about the middle, with C0P and C0N outside them;
+- R2 and C2.
+
+Each stage1 row is common-centroid about the middle and ends in a dummy finger on each side. A is
+the half from sump and B the half from sumn, and the units right of the middle are mirrored.
+
+| Row | Device | L (um) | Finger W (um) | Units a half | Order |
+|---|---|---|---|---|---|
+| P0 | XP0 | 2 | 5 | 4 of 4 fingers | ABBAABBA |
+| P1 | XP1 | 1 | 5 | 8 of 4 fingers | ABBA four times |
+| P2 | XP2 | 2 | 1 | 2 of 1 finger | ABBA |
+| P3 | XP3 | 0.5 | 5 | 8 of 4 fingers | ABBA four times |
+| N3 | XN3 | 0.5 | 4 | 2 of 1 finger | ABBA |
+| N2 | XN2 | 2 | 0.25 | 2 of 1 finger | ABBA |
+| N1 | XN1 | 3 | 4 | 3 of 1 finger | ABB, dummy, AAB |
+| N0 | XN0 | 2 | 5 | 2 of 2 fingers | ABBA |
+
+Notes on the drawing:
+
+- A dummy has its gate, source and drain on the supply of its row, so LVS drops it.
+- XP2 and XN2 are single fingers in the schematic and are drawn as two fingers of half the width
+  for each half, so that they can take the ABBA order. LVS adds them up to the schematic width, but
+  the extracted netlist simulates the narrower fingers, which carry up to 9% more current than one
+  finger of the full width at the same bias (a DC sweep at tt).
+- R0P and R0N are 16 rppd segments of 31.25 um in series, and R2 is 5 segments of 16 um. LVS merges
+  them into the schematic length.
+- A supply strap runs between the straps of the two halves wherever they share a row, which keeps
+  the coupling between ap and an at 1.6 fF.
+- Every N+ area outside a well lies within 14 um of a ptap1 strip.
+
+The sign-off of the drawing is `signoff run signoff/okeba_core.toml` (kind analog). It runs DRC,
+LVS and the capacitance extraction, the pm_dm row on the extracted core at tt, ss_cold and ff_cold,
+and the planted layout fault, in which one XN1 finger of the sump half has its drain wired to the
+sumn half (tests/faults/lvs_finger.patch), which LVS must catch. In signoff/okeba.toml the core
+is a cell with its layout, so every bench there simulates the extraction.
+
+The wiring capacitance of the main nets, each to all other nets, from the extraction:
+
+| Net | Wiring (fF) |
+|---|---|
+| ap, an (stage2 inputs) | 51.6, 53.0 |
+| sump, sumn | 73.4, 77.6 |
+| sp | 61.1 |
+| xpp, xpn (stage1 PMOS cascode sources) | 60.6, 63.4 |
+| cmfb | 25.2 |
+| mid | 29.0 |
+| outp, outn (inside the core) | 9.9, 9.8 |
+
+The binding rows on the extracted core, from `signoff sim signoff/okeba.toml loop --corner C
+--samples 0` and the same with `ac`, one bench and corner at a time:
+
+| Corner | pm_dm (deg) | pm_cm (deg) | f3db (MHz) | a0 (dB) |
+|---|---|---|---|---|
+| tt | 80.1 | 88.8 | 0.982 | 77.3 |
+| ss_cold | 71.4 | 65.8 | 0.832 | 80.2 |
+| ss_hot | 75.6 | 67.3 | 0.796 | 70.2 |
+| ff_cold | 79.8 | 115.6 | 1.230 | 81.9 |
+| ff_hot | 81.9 | 93.4 | 1.164 | 63.4 |
+
+Every one of them is met (at least 55 deg, 0.75 to 1.3 MHz, at least 50 dB). Against the schematic
+core without wire loads (the same commands with `--schematic`), extraction takes 0.5 to 1.0 deg off
+pm_dm and up to 2.3 deg off pm_cm, and moves f3db by less than 0.1% and a0 by less than 0.4 dB.
 
 ## Use
 
-The project needs these tools on PATH: `ngspice`, `make`, `python3` with its venv module, and
-`signoff`, the sign-off command of this machine. `PDK_ROOT` must point at the folder that holds
-ihp-sg13g2.
+The project needs these tools on PATH: `ngspice`, `klayout`, `make`, `python3` with its venv
+module, and `signoff`, the sign-off command of this machine. `PDK_ROOT` must point at the folder
+that holds ihp-sg13g2.
 
 ```
 make test           # the pytest cases of the measurement code
+make layout         # build/layout/okeba_core.gds from layout/okeba_core.py
 make sim            # every bench at tt, through signoff sim (CORNER=ss_cold for another corner)
 ```
 
@@ -87,8 +168,9 @@ noise, loop, tran, startup and icmr one after another, carries on past a bench t
 misses a row, lists those benches with their misses at the end and then exits non-zero. The log
 of each bench is kept in build/sim/CORNER/.
 
-`make signoff` runs `signoff run signoff/okeba.toml` over every corner and mismatch sample. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` runs `make test`,
+`make sim` and `make signoff` draw the core first. `make signoff` runs
+`signoff run signoff/okeba.toml` over every corner and mismatch sample. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. `.ci/run` runs `make layout`, `make test`,
 `make sim` and then `signoff run` on each configuration in signoff/. It fails on SIGNOFF FAIL and
 passes on OPEN. A pending row can miss at tt, so the misses of `make sim` are only reported there.
 
