@@ -106,7 +106,7 @@ def riser(net, x, y0, y1, layer="m3", width=TRACK):
             via(CUT_ABOVE[layer], x, y)
             hits += 1
     if hits < 2:
-        raise ValueError(f"riser of {net} at x = {x} lands on {hits} strap")
+        raise ValueError(f"riser of {net} at x = {x} lands on only {hits} straps")
 
 
 # DEVICE ROWS
@@ -346,6 +346,7 @@ for x_mid in heads.values():
     via("via1", x_mid, y_head)
 strap("mid", "m2", y_head, heads["p"] - 0.3, heads["n"] + 0.3)
 
+
 # INV12 FEEDBACK
 # R2 takes the left side and C2 the right, with cmfb and mid coming down the middle.
 
@@ -363,6 +364,7 @@ stack(3.0, c2_plate, "m3", "tm1")
 rect("tm1", 3.0, c2_plate - 0.82, 6.5, c2_plate + 0.82)
 riser("mid", 3.0, c2_plate, p12["mid"] + 0.3)
 riser("cmfb", 0.0, y_cmfb - 0.3, p2["cmfb"] + 0.3)
+
 
 # PORTS
 
