@@ -14,13 +14,13 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff venv ratio noise-parts trade crossings clean
+.PHONY: test sim signoff venv layout layout-png ratio noise-parts trade crossings clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 # Every bench runs even after a failure, and the misses are listed at the end.
-sim: $(VENV_READY)
+sim: $(VENV_READY) layout
 	@mkdir -p build/sim/$(CORNER); failed=(); \
 	for bench in $(BENCHES); do \
 		echo "=== signoff sim $$bench --corner $(CORNER)"; \
@@ -38,7 +38,23 @@ sim: $(VENV_READY)
 	fi; \
 	echo "Every bench ran and every row was met at $(CORNER)"
 
-signoff: $(VENV_READY)
+# LAYOUT
+# KLAYOUT_HOME keeps the run clear of a personal KLayout setup and lets it work with an empty HOME.
+KLAYOUT_RUN = KLAYOUT_HOME="$(CURDIR)/build/layout/klayout" \
+	KLAYOUT_PATH="$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout" klayout -zz
+
+layout:
+	@command -v klayout >/dev/null || { echo "error: klayout is not installed or not on PATH" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: PDK_ROOT must point at a folder that contains ihp-sg13g2" >&2; exit 1; }
+	mkdir -p build/layout/klayout
+	$(KLAYOUT_RUN) -rd output=build/layout/okeba_core.tmp.gds -r layout/okeba_core.py
+	mv build/layout/okeba_core.tmp.gds build/layout/okeba_core.gds
+
+# The picture in doc/ is committed, so it is only made on request.
+layout-png: layout
+	$(KLAYOUT_RUN) -rd gds=build/layout/okeba_core.gds -rd png=doc/okeba_core_layout.png -r layout/picture.py
+
+signoff: $(VENV_READY) layout
 	PATH="$(SIM_PATH)" signoff run signoff/okeba.toml
 
 venv: $(VENV_READY)
