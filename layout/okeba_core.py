@@ -199,12 +199,12 @@ def tap(kind, net, x0, x1, y):
     return y + 0.5
 
 
-def resistor(width, length, segments, pitch, x0, y0, direction=1):
-    """rppd segments in series, joined at alternate ends, growing from x0 in the given direction.
+def resistor(width, length, segments, pitch, x0, y0, direction=1, device="rppd"):
+    """Resistor segments in series, joined at alternate ends, growing from x0 in the given direction.
 
     Returns the centres of the two free heads, the first on top of segment 0.
     """
-    cell = variant("rppd", w=um(width), l=um(length / segments), b=0)
+    cell = variant(device, w=um(width), l=um(length / segments), b=0)
     low, high = boxes(cell, "m1")
     lefts = [x0 + index * pitch if direction > 0 else x0 - index * pitch - width for index in range(segments)]
     for left in lefts:
@@ -256,7 +256,7 @@ rect("nwell", -SPAN - 1.0, vdd_bottom - 0.8, SPAN + 1.0, -0.2)
 
 vss_top = tap("ptap1", "vss", -SPAN, SPAN, vdd_bottom - 2.8)
 n3 = mos_row("nmos", 0.5, 4, vss_top - 1.4, common_centroid(
-    "ABBA", ("vcn", ["xnp", "ap"]), ("vcn", ["xnn", "an"]), NMOS_DUMMY),
+    "ABBA", ("vcn", ["xnp", "ap", "xnp"]), ("vcn", ["xnn", "an", "xnn"]), NMOS_DUMMY),
     {"ap": 0.5, "xnp": 1.3, "vss": 2.1, "xnn": 2.9, "an": 3.7}, ["vcn"], stage1)
 n2 = mos_row("nmos", 2, 0.25, n3["bottom"] - ROW_GAP, common_centroid(
     "ABBA", ("cmfb", ["vss", "xnp"]), ("cmfb", ["vss", "xnn"]), NMOS_DUMMY),
@@ -264,7 +264,7 @@ n2 = mos_row("nmos", 2, 0.25, n3["bottom"] - ROW_GAP, common_centroid(
 n1 = mos_row("nmos", 3, 4, n2["bottom"] - ROW_GAP, common_centroid(
     "ABBdAAB", ("sump", ["sn", "xnp"]), ("sumn", ["sn", "xnn"]), NMOS_DUMMY),
     {"xnp": 0.5, "sn": 1.5, "xnn": 2.5}, ["sump", "vss", "sumn"], stage1)
-n0 = mos_row("nmos", 2, 5, n1["bottom"] - ROW_GAP, common_centroid(
+n0 = mos_row("nmos", 2, 6.25, n1["bottom"] - ROW_GAP, common_centroid(
     "ABBA", ("vbn", ["vss", "sn", "vss"]), ("vbn", ["vss", "sn", "vss"]), NMOS_DUMMY),
     {"vss": 1.25, "sn": 3.75}, ["vbn"], stage1)
 vss_bottom = tap("ptap1", "vss", -SPAN, SPAN, n0["bottom"] - 1.6)
@@ -331,10 +331,12 @@ for side, half in ((-1, "p"), (1, "n")):
 
 band3_top = min(band2_top - 33.9, vss_band2 - 0.8) - 2.5
 strap("mid", "m4", band3_top + 0.8, -45.5, 45.5)
-r0_bottom = band3_top - 3.0 - 31.25
+R0_SEGMENTS = 10
+R0_LENGTH = 280.0
+r0_bottom = band3_top - 3.0 - R0_LENGTH / R0_SEGMENTS
 heads = {}
 for side, half in ((-1, "p"), (1, "n")):
-    (x_mid, y_head), (x_sense, _) = resistor(0.5, 500, 16, 2.0, side * 4.5, r0_bottom, side)
+    (x_mid, y_head), (x_sense, _) = resistor(0.5, R0_LENGTH, R0_SEGMENTS, 2.0, side * 4.5, r0_bottom, side, "rhigh")
     heads[half] = x_mid
     stack(x_sense, y_head, "m1", "tm1")
     label("m2", "sen" + half, x_sense, y_head)
@@ -351,7 +353,7 @@ strap("mid", "m2", y_head, heads["p"] - 0.3, heads["n"] + 0.3)
 # R2 takes the left side and C2 the right, with cmfb and mid coming down the middle.
 
 band4_top = r0_bottom - 0.61 - 2.0
-(x_cmfb, y_cmfb), (x_r2, y_r2) = resistor(1, 80, 5, 2.5, -2.5, band4_top - 17.0, -1)
+(x_cmfb, y_cmfb), (x_r2, y_r2) = resistor(1, 50, 5, 2.5, -2.5, band4_top - 11.0, -1)
 via("via1", x_cmfb, y_cmfb)
 strap("cmfb", "m2", y_cmfb, x_cmfb - 0.3, 0.6)
 capacitor(11, 4.5, 1, band4_top)
