@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 CORNER ?= tt
+GDS ?= build/layout/okeba_core.gds
 BENCHES := dc ac noise loop tran startup icmr
 
 # PYTHON ENVIRONMENT
@@ -14,7 +15,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff venv ratio noise-parts trade crossings clean
+.PHONY: test sim signoff rules venv ratio noise-parts trade crossings clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +41,11 @@ sim: $(VENV_READY)
 
 signoff: $(VENV_READY)
 	PATH="$(SIM_PATH)" signoff run signoff/okeba.toml
+
+# LAYOUT RULES
+rules: $(VENV_READY)
+	@if [[ ! -f "$(GDS)" ]]; then echo "error: $(GDS) is missing (make layout writes it)" >&2; exit 1; fi
+	$(PYTHON) layout/rules.py "$(GDS)"
 
 venv: $(VENV_READY)
 

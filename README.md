@@ -77,9 +77,10 @@ ihp-sg13g2.
 ```
 make test           # the pytest cases of the measurement code
 make sim            # every bench at tt, through signoff sim (CORNER=ss_cold for another corner)
+make rules          # LU.b and the wide-line spaces on build/layout/okeba_core.gds (GDS=path for another)
 ```
 
-Both commands first make a venv with the packages of requirements.txt in
+All three commands first make a venv with the packages of requirements.txt in
 `${XDG_CACHE_HOME:-$HOME/.cache}/okeba-venv` (or `OKEBA_VENV`), and make sim puts it first on
 PATH for the post scripts, which call python3 by name. The venv is kept outside the repository
 because signoff copies the project tree for its fault runs. `make sim` runs the benches dc, ac,
