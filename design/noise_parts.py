@@ -28,10 +28,21 @@ SPOT = 100e3
 
 
 def leaves(root=ROOT):
-    """Schematic files of the leaf cells that the tree's sign-off configuration lists."""
+    """Schematic files of the cells that the tree's sign-off configuration lists.
+
+    A drawn cell names its own schematic files, its level and the leaves below it.
+    """
     with open(os.path.join(root, "signoff", "okeba.toml"), "rb") as handle:
-        library = tomllib.load(handle)["library"]
-    return [os.path.join(root, library["schematic"].format(cell=cell)) for cell in library["cells"]]
+        config = tomllib.load(handle)
+    library = config["library"]
+    own = {cell["name"]: cell["schematic"] for cell in config.get("cell", []) if "schematic" in cell}
+    paths = []
+    for name in library["cells"]:
+        files = own.get(name, library["schematic"].format(cell=name))
+        for path in [files] if isinstance(files, str) else files:
+            if os.path.join(root, path) not in paths:
+                paths.append(os.path.join(root, path))
+    return paths
 
 
 def corner_header(corner, title, root=ROOT):
@@ -50,7 +61,16 @@ def bench_body(name, root=ROOT):
     with open(os.path.join(root, "bench", f"{name}.sp")) as handle:
         bench = handle.read()
     body = bench.split(".control")[0].split("\n", 1)[1]
-    return body.replace(".include ", f".include {root}/")
+    included = set(leaves(root))
+    lines = []
+    for line in body.splitlines():
+        if line.startswith(".include "):
+            path = os.path.join(root, line.split(None, 1)[1].strip())
+            if path in included:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def build_deck(corner, root=ROOT):

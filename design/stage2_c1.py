@@ -2,7 +2,7 @@
 """Measure C1, the capacitance at a stage2 input node, at the stage's own operating point.
 
 The whole stage is first solved at the corner. The stage1 and stage2 halves are then
-run alone with every node held at that point, and C1 is taken from the current into
+run alone with every node held at that point (the shared source nodes too), and C1 is taken from the current into
 the stage2 input at 1 MHz with the stage2 output held at AC ground, so the Miller
 multiplication of Cc and Cgd is left out. One ngspice process with one thread a run.
 """
@@ -15,7 +15,8 @@ from inverter_ratio import run_deck
 from noise_parts import ROOT, bench_body, corner_header
 
 PROBE = 1e6
-NODES = ["xdut.sump", "xdut.xc.ap", "outp", "xdut.xc.cmfb", "xdut.vcp", "xdut.vcn"]
+NODES = ["xdut.sump", "xdut.xc.ap", "outp", "xdut.xc.cmfb", "xdut.vcp", "xdut.vcn", "xdut.vbp", "xdut.vbn",
+         "xdut.xc.sp", "xdut.xc.sn"]
 
 
 def run(deck, pattern):
@@ -46,7 +47,9 @@ def input_capacitance(corner, point):
             + f"vdd vdd 0 {{vdd}}\n"
             + f"vin in 0 {point['xdut.sump']}\nvcorr corr 0 {point['xdut.xc.cmfb']}\n"
             + f"vcp vcp 0 {point['xdut.vcp']}\nvcn vcn 0 {point['xdut.vcn']}\n"
-            + "xs1 vdd 0 in corr vcp vcn ap okeba_stage1\n"
+            + f"vbp vbp 0 {point['xdut.vbp']}\nvbn vbn 0 {point['xdut.vbn']}\n"
+            + f"vsp sp 0 {point['xdut.xc.sp']}\nvsn sn 0 {point['xdut.xc.sn']}\n"
+            + "xs1 vdd 0 in corr vbp vbn vcp vcn sp sn ap okeba_stage1\n"
             + stage2
             + f"vout out2 0 {point['outp']}\n"
             + f"vap drive 0 dc {point['xdut.xc.ap']} ac 1\nvsense drive ap 0\n"

@@ -6,20 +6,20 @@ Noise at 100 kHz, ss_cold: 18.03 nV/rtHz referred to the source, 73.8 nV/rtHz at
 |---|---|---|---|
 | n.xdut.xc.xs1p.xp1.nsg13_lv_pmos | 7.07 | 15.4% | 36% |
 | n.xdut.xc.xs1n.xp1.nsg13_lv_pmos | 7.07 | 15.4% | 36% |
-| r.xsn.rs | 5.07 | 7.9% | 0% |
 | r.xsp.rs | 5.07 | 7.9% | 0% |
+| r.xsn.rs | 5.07 | 7.9% | 0% |
 | n.xdut.xc.xs1n.xn1.nsg13_lv_nmos | 4.41 | 6.0% | 51% |
 | n.xdut.xc.xs1p.xn1.nsg13_lv_nmos | 4.41 | 6.0% | 51% |
-| n.xdut.xfn.xri3.nr1 | 3.67 | 4.1% | 0% |
 | n.xdut.xfp.xri3.nr1 | 3.67 | 4.1% | 0% |
-| n.xdut.xfn.xri2.nr1 | 3.67 | 4.1% | 0% |
+| n.xdut.xfn.xri3.nr1 | 3.67 | 4.1% | 0% |
 | n.xdut.xfp.xri2.nr1 | 3.67 | 4.1% | 0% |
-| n.xdut.xfn.xri1.nr1 | 3.67 | 4.1% | 0% |
+| n.xdut.xfn.xri2.nr1 | 3.67 | 4.1% | 0% |
 | n.xdut.xfp.xri1.nr1 | 3.67 | 4.1% | 0% |
-| n.xdut.xc.xs1n.xn2.nsg13_lv_nmos | 2.14 | 1.4% | 78% |
+| n.xdut.xfn.xri1.nr1 | 3.67 | 4.1% | 0% |
 | n.xdut.xc.xs1p.xn2.nsg13_lv_nmos | 2.14 | 1.4% | 78% |
-| n.xdut.xc.xs1n.xp2.nsg13_lv_pmos | 2.13 | 1.4% | 57% |
+| n.xdut.xc.xs1n.xn2.nsg13_lv_nmos | 2.14 | 1.4% | 78% |
 | n.xdut.xc.xs1p.xp2.nsg13_lv_pmos | 2.13 | 1.4% | 57% |
+| n.xdut.xc.xs1n.xp2.nsg13_lv_pmos | 2.13 | 1.4% | 57% |
 | 96 other sources | 5.63 | 9.8% | |
 
 Noise at 100 kHz, ff_hot: 24.86 nV/rtHz referred to the source, 95.1 nV/rtHz at the output.
@@ -28,18 +28,18 @@ Noise at 100 kHz, ff_hot: 24.86 nV/rtHz referred to the source, 95.1 nV/rtHz at 
 |---|---|---|---|
 | n.xdut.xc.xs1n.xp1.nsg13_lv_pmos | 9.62 | 15.0% | 31% |
 | n.xdut.xc.xs1p.xp1.nsg13_lv_pmos | 9.62 | 15.0% | 31% |
-| r.xsn.rs | 6.29 | 6.4% | 0% |
 | r.xsp.rs | 6.29 | 6.4% | 0% |
-| n.xdut.xc.xs1n.xp2.nsg13_lv_pmos | 6.14 | 6.1% | 78% |
+| r.xsn.rs | 6.29 | 6.4% | 0% |
 | n.xdut.xc.xs1p.xp2.nsg13_lv_pmos | 6.14 | 6.1% | 78% |
+| n.xdut.xc.xs1n.xp2.nsg13_lv_pmos | 6.14 | 6.1% | 78% |
 | n.xdut.xc.xs1p.xn1.nsg13_lv_nmos | 5.63 | 5.1% | 42% |
 | n.xdut.xc.xs1n.xn1.nsg13_lv_nmos | 5.63 | 5.1% | 42% |
 | n.xdut.xc.xs1p.xn2.nsg13_lv_nmos | 5.38 | 4.7% | 86% |
 | n.xdut.xc.xs1n.xn2.nsg13_lv_nmos | 5.38 | 4.7% | 86% |
-| n.xdut.xfn.xri3.nr1 | 4.16 | 2.8% | 0% |
 | n.xdut.xfp.xri3.nr1 | 4.16 | 2.8% | 0% |
-| n.xdut.xfn.xri2.nr1 | 4.16 | 2.8% | 0% |
+| n.xdut.xfn.xri3.nr1 | 4.16 | 2.8% | 0% |
 | n.xdut.xfp.xri2.nr1 | 4.16 | 2.8% | 0% |
-| n.xdut.xfn.xri1.nr1 | 4.16 | 2.8% | 0% |
+| n.xdut.xfn.xri2.nr1 | 4.16 | 2.8% | 0% |
 | n.xdut.xfp.xri1.nr1 | 4.16 | 2.8% | 0% |
+| n.xdut.xfn.xri1.nr1 | 4.16 | 2.8% | 0% |
 | 96 other sources | 6.90 | 7.7% | |
