@@ -41,6 +41,7 @@ ROWS = [
     ("loop.ugf_cm_mhz", "CM loop crossover", "MHz", 1),
     ("dc.idd_ua", "Supply current idd", "uA", 1),
     ("headroom", "Vds - Vdsat", "mV", 0),
+    ("gate", "|Vgs|", "mV", 0),
     ("icmr.icmr_low_mv", "Lowest input common mode", "mV", 0),
     ("icmr.icmr_high_mv", "Highest input common mode", "mV", 0),
     ("icmr.icmr_mv", "Input common-mode range", "mV", 0),
@@ -236,22 +237,25 @@ def headroom(root, corner, devices):
     # and cannot fall back to a latch. Internal model nodes (with #) take no nodeset.
     nodesets = "".join(f".nodeset {name}={plot[name][-1]:.9g}\n" for name in plot.names
                        if name.startswith("v(") and "#" not in name)
-    probes = "print v(outp) v(outn)\n" + "".join(f"print @{device.spice_name}[vsat]\n" for device in devices)
+    probes = "print v(outp) v(outn)\n" + "".join(f"print @{device.spice_name}[vsat] @{device.spice_name}[vgs]\n"
+                                              for device in devices)
     with tempfile.TemporaryDirectory() as folder:
         output = run_ngspice(header + body + nodesets + ".control\nset num_threads=1\nop\n"
                              + probes + ".endc\n.end\n", folder)
     point = {name: float(value) for name, value in re.findall(r"^(v\(out[pn]\)) = (\S+)$", output, re.M)}
     margins = {name: float(value) for name, value in re.findall(r"^@(\S+)\[vsat\] = (\S+)$", output, re.M)}
+    gates = {name: abs(float(value)) for name, value in re.findall(r"^@(\S+)\[vgs\] = (\S+)$", output, re.M)}
     for name, value in end.items():
         if name not in point:
             raise RuntimeError(f"the operating point printed no {name}")
         if abs(point[name] - value) > OP_AGREEMENT:
             raise RuntimeError(f"{name} is {point[name]:.4f} V at the operating point and "
                                f"{value:.4f} V at the end of the transient")
-    missing = [device.spice_name for device in devices if device.spice_name not in margins]
+    missing = [device.spice_name for device in devices
+               if device.spice_name not in margins or device.spice_name not in gates]
     if missing:
-        raise RuntimeError(f"no vsat for {', '.join(missing)}")
-    return [margins[device.spice_name] for device in devices]
+        raise RuntimeError(f"no vsat or vgs for {', '.join(missing)}")
+    return [(margins[device.spice_name], gates[device.spice_name]) for device in devices]
 
 
 # ONE CORNER
@@ -301,11 +305,13 @@ def study(root, corner, benches, devices, core, log):
 
     margins = step("operating point", lambda: headroom(root, corner, [entry[3] for entry in devices]))
     for index, (role, polarity, name, _) in enumerate(devices):
-        key = ("headroom", role, polarity, name)
+        key, gate = ("headroom", role, polarity, name), ("gate", role, polarity, name)
         if isinstance(margins, Missing):
-            cells[key] = margins
+            cells[key] = cells[gate] = margins
         else:
-            cells[key] = min(cells.get(key, margins[index] * 1e3), margins[index] * 1e3)
+            margin, vgs = (value * 1e3 for value in margins[index])
+            cells[key] = min(cells.get(key, margin), margin)
+            cells[gate] = max(cells.get(gate, vgs), vgs)
     return cells
 
 
@@ -385,8 +391,9 @@ def main():
 
     rows = []
     for key, label, unit, decimals in ROWS:
-        if key == "headroom":
-            entries = sorted({("headroom", role, polarity, name) for role, polarity, name, _ in found},
+        if key in ("headroom", "gate"):
+            entries = sorted({(key, role, polarity, name) for role, polarity, name, _ in found
+                              if key == "headroom" or role == "main"},
                              key=lambda entry: (ROLE_ORDER.index(entry[1]), entry[2] == "N", entry[3]))
             rows += [(entry, f"{label} of {entry[1]} {entry[2]} ({entry[3]})", unit, "", decimals)
                      for entry in entries]
@@ -410,7 +417,7 @@ def main():
           "gain). The unity-gain frequency is the first 0 dB crossing of vod/(v(sump) - v(sumn)) in "
           "the ac bench. Vds - Vdsat is the vsat of the PSP model at an operating point seeded from "
           f"the end of a {SETTLE_TIME * 1e6:g} us transient, the smaller of the two halves for a stage1 "
-          "device.")
+          "device, and |Vgs| of a main device is the larger of the two halves at that point.")
 
     # one line for each reason, since a failed bench empties several rows at several corners
     reasons = {}
