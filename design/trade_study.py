@@ -41,7 +41,7 @@ ROWS = [
     ("loop.ugf_cm_mhz", "CM loop crossover", "MHz", 1),
     ("dc.idd_ua", "Supply current idd", "uA", 1),
     ("headroom", "Vds - Vdsat", "mV", 0),
-    ("gate", "|Vgs|", "mV", 0),
+    ("gate", "Gate-source voltage", "mV", 0),
     ("icmr.icmr_low_mv", "Lowest input common mode", "mV", 0),
     ("icmr.icmr_high_mv", "Highest input common mode", "mV", 0),
     ("icmr.icmr_mv", "Input common-mode range", "mV", 0),
@@ -417,7 +417,7 @@ def main():
           "gain). The unity-gain frequency is the first 0 dB crossing of vod/(v(sump) - v(sumn)) in "
           "the ac bench. Vds - Vdsat is the vsat of the PSP model at an operating point seeded from "
           f"the end of a {SETTLE_TIME * 1e6:g} us transient, the smaller of the two halves for a stage1 "
-          "device, and |Vgs| of a main device is the larger of the two halves at that point.")
+          "device, and the gate-source voltage (magnitude) of a main device is the larger of the two halves at that point.")
 
     # one line for each reason, since a failed bench empties several rows at several corners
     reasons = {}

@@ -1,10 +1,11 @@
 Error budget
 ============
 
-The budget was set before the blocks were sized and is kept here with the schematic figures
+The budget was set before the blocks were sized and is kept here with the measured figures
 beside it. Budget figures are hand calculations. Every other figure comes from the ``signoff run``
-of the CI configuration (schematic, five locked corners, 30 fixed-seed mismatch samples at tt)
-at the commit that holds this note, unless a line says otherwise.
+of the CI configuration at the commit that holds this note (the drawn core extracted, inside the
+schematic bias and feedback network, five locked corners, 30 fixed-seed mismatch samples at tt),
+unless a line says otherwise.
 
 Offset
 ------
@@ -20,10 +21,10 @@ input offset times 5/4 (noise gain 5 over signal gain 4). The terms add as squar
      - Note
    * - stage1 main pairs
      - 1.0
-     - P 15 um2, N 14.4 um2 per device
+     - P 160 um2, N 36 um2 per device
    * - stage1 correction pairs
      - 0.9
-     - P 4.8 um2, N 1.2 um2, referred through gm(corr)/gm(main)
+     - P 4 um2, N 1 um2, referred through gm(corr)/gm(main)
    * - stage2
      - 0.1
      - divided by the stage1 gain
@@ -34,11 +35,10 @@ input offset times 5/4 (noise gain 5 over signal gain 4). The terms add as squar
      - 1.4
      - limit 2, stretch 1
 
-The schematic gives 1.82 mV. The split between the blocks was not measured, so it is not known
-which term is over its share. The first cut had the stage1 main NMOS at 6.4 um2 and gave 2.03 mV.
-Growing it to 14.4 um2 at the same W/L gave 1.82 mV. Growing the correction NMOS as well
-(1.35 to 1.50 mV) put more gate on the cmfb net and took pm_cm below 55 deg at ff_cold, so it was
-not kept. The stretch goal of 1 mV needs larger correction devices and a stronger INV12.
+The run gives 0.51 mV, inside the stretch goal of 1 mV as well. The first cut, self-biased with
+14.4 um2 of main NMOS, gave 1.82 mV. The split between the blocks was not measured. The main
+devices of the bias-set stage1 are large for flicker noise, so their share is well under budget,
+and the correction devices now carry a tenth of the main gm.
 
 Gain error
 ----------
@@ -59,15 +59,16 @@ The closed-loop gain is Rf/(Rin + Rs), 20 kOhm over 5 kOhm, with Rs the fixed 2 
    * - worst case
      - 11.5 dB at ff_cold
 
-The tran bench gives 11.97 dB at tt and 11.62 to 12.26 dB over the corners. The OTA's open-loop
-gain with its real loads is 58.8 dB at ff_hot and up to 75.4 dB elsewhere, so its term is smaller
+The tran bench gives 11.97 dB at tt and 11.63 to 12.27 dB over the corners. The OTA's open-loop
+gain with its real loads is 70.4 dB at ff_hot and up to 83.0 dB elsewhere, so its term is smaller
 than budgeted.
 
 Noise
 -----
 
-Noise is at 100 kHz, referred to the differential source, from ``.noise``. The budget is at
-ss_cold, where stage1 has the least current.
+Noise is at 100 kHz, referred to the differential source, from ``.noise``. The first budget was
+at ss_cold, where a self-biased stage1 has the least current. With stage1 set by the bias the hot
+corners set the noise, and the OTA's allowance is 18.5 nV/rtHz at its own inputs.
 
 .. list-table::
    :header-rows: 1
@@ -80,17 +81,15 @@ ss_cold, where stage1 has the least current.
      - 9.2
    * - Rf
      - 5.7
-   * - OTA (16 nV/rtHz at its inputs, times 1.24)
-     - 20
+   * - OTA (18.5 nV/rtHz at its inputs, times 1.25)
+     - 23.1
    * - total
-     - 23.7 (limit 32)
+     - 28.2 (limit 32)
 
-The schematic gives 41.6 nV/rtHz at ss_cold and 59.7 at ff_hot, so the row is unmet at every
-corner and stands on the pending list. The contribution tables of ``make noise-parts`` show that
-the stage1 devices give 90% of the noise power at ss_cold and 93% at ff_hot, more than half of it
-flicker noise. The main PMOS and the correction PMOS give about equal shares at ss_cold. The budget
-counted the correction pair at gm of about 0.3 of main and left flicker noise to be added, and both
-assumptions turned out too kind.
+The run gives 17.96 (ss_cold) to 25.10 nV/rtHz (ff_hot). The OTA alone gives 10.0 to 15.6 nV/rtHz
+at its inputs (*Stage1 trade-study figures*, schematic), and the main PMOS is its largest part
+(*Noise contributions*, ``make noise-parts``). The first cut gave 41.6 to 59.7 nV/rtHz, and how
+the bias-set stage1 came about is in *Stage1 trade study*.
 
 Output common mode
 ------------------
@@ -111,10 +110,10 @@ Output common mode
    * - total
      - 34 (limit 40)
 
-The schematic gives -4.2 to -13.4 mV over the corners (worst at ff_hot) and -3.4 to -16.1 mV over
-the 30 mismatch samples at tt. The skewed corners sf and fs and an input common mode of VDD/2
-plus and minus 150 mV are not budgeted here. They belong to the runs outside CI, which are not
-made yet.
+The run gives -5.9 to -2.1 mV over the corners (worst at tt) and -10.1 to +1.5 mV over the 30
+mismatch samples at tt. The crossing run (*Crossing corners*, extracted core) gives -32.6 mV at fs
+and +21.0 mV at sf, and an input common mode of VDD/2 plus or minus 150 mV moves the output common
+mode by less than 8 mV on the schematic.
 
 Supply current
 --------------
@@ -126,10 +125,8 @@ Supply current
      - Budget (uA)
    * - stage2, two inverters
      - 240
-   * - stage1 main pairs
-     - 26
-   * - stage1 correction pairs
-     - 8
+   * - stage1, two halves
+     - 34
    * - INV12
      - 35
    * - bias with its 10 uA reference
@@ -137,4 +134,5 @@ Supply current
    * - total
      - 325 (limit 350)
 
-The schematic draws 335.3 uA at tt, 1.2 V and 27 C. The split between the blocks was not measured.
+The run gives 322.7 uA at tt, 1.2 V and 27 C, inside the margin target of 330 uA. The split between
+the blocks is not measured by any committed run.
