@@ -2,7 +2,7 @@
 
 # Stage1 trade-study figures
 
-Schematic figures of the tree at commit cb6c105 with local changes to README.md, doc/design_review.rst, doc/error_budget.rst, doc/operating_point.rst, from the sign-off benches run one corner at a time with `signoff sim` and from the script's own decks.
+Schematic figures of the tree at commit decd28b, from the sign-off benches run one corner at a time with `signoff sim` and from the script's own decks.
 
 | Figure | Unit | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -22,8 +22,8 @@ Schematic figures of the tree at commit cb6c105 with local changes to README.md,
 | Vds - Vdsat of cascode N (XN3) | mV |  | -0 | 32 | -17 | -10 |
 | Vds - Vdsat of source P (XP0) | mV |  | 84 | -10 | 12 | 187 |
 | Vds - Vdsat of source N (XN0) | mV |  | 101 | 29 | 10 | 173 |
-| |Vgs| of main P (XP1) | mV |  | 387 | 446 | 379 | 322 |
-| |Vgs| of main N (XN1) | mV |  | 368 | 407 | 376 | 333 |
+| Gate-source voltage of main P (XP1) | mV |  | 387 | 446 | 379 | 322 |
+| Gate-source voltage of main N (XN1) | mV |  | 368 | 407 | 376 | 333 |
 | Lowest input common mode | mV |  | 150 | 150 | 150 | 150 |
 | Highest input common mode | mV |  | 150 | 150 | 150 | 150 |
 | Input common-mode range | mV | at least 50 | 150 | 150 | 150 | 150 |
@@ -31,6 +31,6 @@ Schematic figures of the tree at commit cb6c105 with local changes to README.md,
 | Start-up from the low rail | us | at most 10 | 0.04 | 0.17 | 0.16 | 0.04 |
 | Start-up from the high rail | us | at most 10 | 0.13 | 0.18 | 0.18 | 0.11 |
 
-The OTA noise is the noise power of every device inside okeba_core (xdut.xc) at 100 kHz, referred to the source and multiplied by 4/5 (signal gain over noise gain). The unity-gain frequency is the first 0 dB crossing of vod/(v(sump) - v(sumn)) in the ac bench. Vds - Vdsat is the vsat of the PSP model at an operating point seeded from the end of a 20 us transient, the smaller of the two halves for a stage1 device, and |Vgs| of a main device is the larger of the two halves at that point.
+The OTA noise is the noise power of every device inside okeba_core (xdut.xc) at 100 kHz, referred to the source and multiplied by 4/5 (signal gain over noise gain). The unity-gain frequency is the first 0 dB crossing of vod/(v(sump) - v(sumn)) in the ac bench. Vds - Vdsat is the vsat of the PSP model at an operating point seeded from the end of a 20 us transient, the smaller of the two halves for a stage1 device, and the gate-source voltage (magnitude) of a main device is the larger of the two halves at that point.
 
 At ss_cold (1.08 V), with cmfb 100 mV inside a rail and 0.35 V across each device, the correction NMOS sinks 20.6 uA and the correction PMOS sources 15.1 uA.
