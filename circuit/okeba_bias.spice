@@ -3,26 +3,25 @@
 .subckt okeba_bias vdd vss ibias vbp vbn vcp vcn
 
 * N SOURCE GATE
-* The half sources run about 1.4 times the reference density, so that GBW at ss_hot and the noise at
-* ff_hot still hold with the reference at 5 uA. The RC keeps the pin's wire off the source gates.
-XN0 ibias ibias vss vss sg13_lv_nmos w=18u l=2u ng=4 as=4.32p ad=4.32p ps=21.6u pd=21.6u   ; takes the 10 uA reference, 0.72 of the N half source density
+* The RC keeps the pin's wire and its pickup off the source gates.
+XN0 ibias ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u     ; takes the 10 uA reference, density of the N half source
 XRN ibias vbn vss rhigh w=0.5u l=40u b=0                                               ; 109 kOhm
 XCN vbn vss cap_cmim w=10u l=10u                                                     ; 0.15 pF
 
 * P SOURCE GATE
-XN1 vbp ibias vss vss sg13_lv_nmos w=22u l=2u ng=4 as=5.28p ad=5.28p ps=26.4u pd=26.4u
+XN1 vbp ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u
 XP1 vbp vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=19.2p ad=19.2p ps=90u pd=90u
 
 * CASCODE GATES
-* The cascodes run at about half the density of their main devices, so the main Vds follows the
+* Each cascode sits at the density of its main device, so the main Vds is the
 * offset of the cascode gate from VDD/2 whatever the corner.
-XRD1 vdd mid vss rhigh w=0.5u l=80u b=0                                                ; 218 kOhm
-XRD2 mid vss vss rhigh w=0.5u l=80u b=0
-XN2 pc ibias vss vss sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u       ; 1.4 uA
+XRD1 vdd mid vss rhigh w=0.5u l=40u b=0                                                ; 109 kOhm
+XRD2 mid vss vss rhigh w=0.5u l=40u b=0
+XN2 pc ibias vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u     ; 2.5 uA
 XP2 pc pc vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u
-XP3 vcn pc vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u          ; 1.4 uA into vcn
-XN3 vcp ibias vss vss sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u       ; 1.4 uA out of vcp
-XRS1 vcn mid vss rhigh w=0.5u l=30.6u b=0                                              ; 86 kOhm
-XRS2 mid vcp vss rhigh w=0.5u l=52.2u b=0                                              ; 144 kOhm, the main PMOS needs the larger offset at ff_hot
+XP3 vcn pc vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u          ; 2.5 uA into vcn
+XN3 vcp ibias vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; 2.5 uA out of vcp
+XRS1 vcn mid vss rhigh w=0.5u l=17u b=0                                                ; 48 kOhm
+XRS2 mid vcp vss rhigh w=0.5u l=29u b=0                                                ; 80 kOhm, the main PMOS needs the larger offset at ff_hot
 
 .ends okeba_bias
