@@ -13,7 +13,7 @@ XN1 vbp ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u
 XP1 vbp vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=19.2p ad=19.2p ps=90u pd=90u
 
 * CASCODE GATES
-* Each cascode sits at the density of its main device, so the main Vds is the
+* The cascodes run at about half the density of their main devices, so the main Vds follows the
 * offset of the cascode gate from VDD/2 whatever the corner.
 XRD1 vdd mid vss rhigh w=0.5u l=40u b=0                                                ; 109 kOhm
 XRD2 mid vss vss rhigh w=0.5u l=40u b=0

@@ -171,3 +171,38 @@ lift that stretch by their gm.
 *Fix.* R2 was cut to 13 kOhm, which lowers the rising term, and R0 was raised to 760 kOhm of
 rhigh, which moves the C0 zero from 1.6 to about 0.5 MHz and restores the lead at the slow
 corners. pm_cm is now at least 61.4 deg at every crossing corner and 70.2 deg at the locked ones.
+
+Reference at 5 uA
+-----------------
+
+*Seen in the crossing run* with the reference at 5 uA and the hot corners. The stage1 sources are
+mirrors of the reference, so their current halves with it, and f3db fell to 0.746 MHz at ss_hot
+while the noise rose to 32.5 nV/rtHz at ff_hot (extracted core). At tt both hold. Three attempts
+were recorded, each a change of the bias alone, run with ``signoff sim design/crossings.toml`` on
+the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - With 5 uA
+     - At the locked corners
+   * - 1
+     - sources at about 1.6 times the reference density (XN0 16 um, XN1 25 um)
+     - f3db 0.789 MHz at ss_hot, noise 26.8 nV/rtHz at ff_hot
+     - pm_cm 51.2 deg at ss_cold and 344.4 uA at tt, so it was reverted
+   * - 2
+     - sources at about 1.25 times the reference density (XN0 18 um, XN1 22 um)
+     - f3db 0.770 MHz, noise 29.3 nV/rtHz
+     - 332.5 uA at tt, over the 330 uA carried into the drawing, so it was reverted
+   * - 3
+     - attempt 2 with the bias's own mirror and divider currents halved
+     - f3db 0.764 MHz, noise 30.6 nV/rtHz
+     - every row met and 326.1 uA, but ngspice then found the operating point of five benches only
+       through its transient fallback, and the whole run took 631 s instead of 255 s, so it was
+       reverted
+
+*Status.* The specification's reference is the bench's 10 uA, with which every row holds at every
+corner. The case stays on the pending list with its figures. A bias whose stage1 current does not
+follow the reference would close it.
