@@ -232,8 +232,9 @@ CMFB of its own choice.
      - Stage1 current follows the reference, so at 5 uA f3db falls at ss_hot and noise rises at
        ff_hot.
      - serious if the reference can be 5 uA
-     - None by sizing within the supply current. The specification's reference is the bench's
-       10 uA. At tt with 5 and 15 uA every row holds.
+     - Three attempts on the bias closed the case only at the cost of the 330 uA margin or of the
+       operating point (Design failures, Reference at 5 uA), so none was kept. The specification's
+       reference is the bench's 10 uA, and at tt with 5 and 15 uA every row holds.
      - crossing run at ref_5u, ref_15u, ref_5u_ss_hot and ref_5u_ff_hot (extracted core)
      - open as a crossing case: 0.746 MHz at ss_hot and 32.5 nV/rtHz at ff_hot with 5 uA, listed
        on the pending list
