@@ -2,7 +2,7 @@
 
 # Crossing corners
 
-Figures of the tree at commit 2311452 with local changes to doc/trade_study.md, from `signoff sim design/crossings.toml BENCH --corner C --samples 0`, one run a bench and corner. What was simulated, as signoff says it: Not a sign-off. Schematic of okeba_bias, okeba_fbnet.
+Figures of the tree at commit 6ad3ea2, from `signoff sim design/crossings.toml BENCH --corner C --samples 0`, one run a bench and corner. The cells that signoff simulated from their schematic are okeba_bias, okeba_fbnet, and every other cell is its extraction.
 
 | Corner | Output CM error (mV) | idd (uA) | f3db (MHz) | a0 (dB) | Gain (dB) | Noise (nV/rtHz) | pm_dm (deg) | pm_cm (deg) | Start-up (us) | From 0 V (us) | From VDD (us) | Input CM range (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
