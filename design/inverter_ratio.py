@@ -49,26 +49,21 @@ echo "in = $&i(vnn)"
 def run_deck(deck, pattern, timeout=120):
     """Run a deck with one thread in a folder of its own and return the matches of pattern in its output."""
     with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "run.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
-        result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
-                                cwd=folder, timeout=timeout)
-    values = re.findall(pattern, result.stdout, re.M)
+        output = run_ngspice(deck, folder, timeout)
+    values = re.findall(pattern, output, re.M)
     if not values:
-        raise RuntimeError(f"ngspice gave no result:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        raise RuntimeError(f"ngspice gave no result:\n{output[-2000:]}")
     return values
 
 
-def run_ngspice(deck, folder):
+def run_ngspice(deck, folder, timeout=None):
     """Run a deck with one thread in folder, which keeps its raw files, and return the output; raise if ngspice fails."""
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=folder)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=folder,
+                            timeout=timeout)
     output = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", output, re.M):
         raise RuntimeError(f"ngspice failed in {folder}:\n{output[-2000:]}")
