@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CORNER ?= tt
 GDS ?= build/layout/okeba_core.gds
-BENCHES := dc ac noise loop tran startup icmr
+BENCHES := dc ac noise loop tran startup icmr model
 
 # PYTHON ENVIRONMENT
 # The venv is kept outside the repository because the sign-off tool copies the
@@ -15,13 +15,13 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff rules venv layout layout-png ratio noise-parts trade crossings clean
+.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade crossings clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 # Every bench runs even after a failure, and the misses are listed at the end.
-sim: $(VENV_READY) layout
+sim: $(VENV_READY) layout model
 	@mkdir -p build/sim/$(CORNER); failed=(); \
 	for bench in $(BENCHES); do \
 		echo "=== signoff sim $$bench --corner $(CORNER)"; \
@@ -55,8 +55,33 @@ layout:
 layout-png: layout
 	$(KLAYOUT_RUN) -rd gds=build/layout/okeba_core.gds -rd png=doc/okeba_core_layout.png -r layout/picture.py
 
-signoff: $(VENV_READY) layout
-	PATH="$(SIM_PATH)" signoff run signoff/okeba.toml
+# The commit goes into the run folder after the run, because signoff empties that folder first.
+signoff: $(VENV_READY) layout model
+	commit=$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- || echo -dirty); \
+	PATH="$(SIM_PATH)" signoff run signoff/okeba.toml; status=$$?; \
+	echo "$$commit" > build/signoff/okeba/commit; exit $$status
+
+# DATASHEET
+# Reads the run of make signoff. README= leaves the README's results block alone.
+DATASHEET_OUT ?= doc
+README ?= README.md
+
+datasheet: $(VENV_READY)
+	$(PYTHON) -m okeba.datasheet --out $(DATASHEET_OUT) $(if $(README),--readme $(README))
+
+# VERILOG-A MODEL
+# The model command checks that the compiled model comes from the source in the tree, so
+# the source is kept beside it.
+MODEL_OSDI := build/model/okeba_ota.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/okeba_ota.va
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not installed or not on PATH" >&2; exit 1; }
+	mkdir -p build/model
+	openvaf $< -o $@.tmp
+	cp $< build/model/okeba_ota.va
+	mv $@.tmp $@
 
 # LAYOUT RULES
 rules: $(VENV_READY)

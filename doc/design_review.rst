@@ -70,7 +70,8 @@ Plan reviews
      - INV12 stays at L 0.18 um, where its trip point moves least at the locked corners. The
        skewed corners move the output common mode by -32.6 mV (fs) and +21.0 mV (sf), inside
        40 mV. The input common-mode range is a bench of its own.
-     - crossing run at sf and fs (extracted core); icmr bench at every corner
+     - crossing run at sf and fs (extracted core), shown in the datasheet's operating range;
+       icmr bench at every corner
      - met, within 40 mV at sf and fs; 150 mV of input common mode at every locked corner
    * - R6
      - A bench that judges settling against its own last sample passes a steady oscillation.
@@ -92,8 +93,8 @@ Plan reviews
      - minor
      - Restated as 140 to 200 runs, 9 to 13 minutes on 8 cores.
      - the CI log's run time
-     - open; the whole run of okeba.toml on the extracted core took 4 min 16 s on 8 cores, and the
-       model and the two circuit faults are not built yet
+     - met; the whole run of okeba.toml with the model command and the three circuit fault runs
+       took 5 min 2 s on 8 cores (spec 278 s, faults 24 s)
    * - S1
      - Stage2 cannot have both the assumed r and C1 under 50 fF. At L 0.13 um r is 0.08, and a
        longer L grows the gate as L squared, so a search for L that ignores C1 can pass r and

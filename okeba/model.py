@@ -1,0 +1,295 @@
+import argparse
+import filecmp
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from okeba import raw
+from okeba.measure import MeasureError, db, f3db, interp_loglog, inverting_gain, lf_gain
+
+NOISE_GAIN = 5.0          # 1 + Rf / (Rs + Rin), where the OTA gain sets the second pole
+GAIN_AT = 10.0            # Hz
+NOISE_LOW = 1e3           # Hz, flicker point of the noise fit
+NOISE_SPOT = 100e3        # Hz, white point of the noise fit and the noise row's frequency
+UNIT_NOISE = 1e-9         # V/rtHz, input noise of the calibration run
+
+MODEL_SOURCE = "model/okeba_ota.va"
+MODEL_BUILD = "build/model/okeba_ota.osdi"
+MODEL_BUILT_FROM = "build/model/okeba_ota.va"
+CORE_DECK = "bench/model/core.sp"
+STAGE_DECK = "bench/model/stage.sp"
+NGSPICE_FAILED = re.compile(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# FIT
+def ota_gain(freq, vod, vsum):
+    """OTA gain vod/vsum of the core half, which is non-inverting from its own input."""
+    vsum = np.asarray(vsum, dtype=complex)
+    if np.any(vsum == 0):
+        raise MeasureError("summing-node voltage is zero at some point, cannot divide by it")
+    gain = -np.asarray(vod, dtype=complex) / vsum
+    if gain[0].real <= 0:
+        raise MeasureError(
+            f"OTA gain at {freq[0]:g} Hz is {gain[0]:.3g}, not positive (output sign swapped?)")
+    return gain
+
+
+def crossing(freq, gain, level):
+    """First frequency at which |gain| falls below level, interpolated in log f and log |gain|."""
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError(f"gain does not fall through {level:g} inside the sweep")
+    upper = below[0]
+    lower = upper - 1
+    fraction = (math.log(level / magnitude[lower])
+                / math.log(magnitude[upper] / magnitude[lower]))
+    return math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))
+
+
+def phase_at(freq, gain, at):
+    """Unwrapped phase of gain in radians at frequency at, from 0 at the start of the sweep."""
+    phase = np.unwrap(np.angle(gain))
+    return float(np.interp(math.log(at), np.log(freq), phase))
+
+
+def fit_poles(freq, gain, noise_gain=NOISE_GAIN):
+    """DC gain, dominant pole and second pole of a two-pole fit to the OTA gain.
+
+    The dominant pole is the gain's -3 dB frequency. The second pole takes the phase that
+    is left at the frequency where the gain falls to the noise gain, near the loop's crossover.
+    """
+    freq = np.asarray(freq, dtype=float)
+    a0 = lf_gain(freq, gain, at=GAIN_AT)
+    fp1 = f3db(freq, gain)
+    at = crossing(freq, gain, noise_gain)
+    excess = -phase_at(freq, gain, at) - math.atan(at / fp1)
+    if not 0 < excess < math.pi / 2:
+        raise MeasureError(
+            f"phase beyond the dominant pole at {at:g} Hz is {math.degrees(excess):.1f} deg, "
+            "outside a second pole's 0 to 90 deg")
+    return a0, fp1, at / math.tan(excess)
+
+
+def two_pole(freq, a0, fp1, fp2):
+    s = 1j * np.asarray(freq, dtype=float)
+    return a0 / ((1 + s / fp1) * (1 + s / fp2))
+
+
+def input_offset(vod, vsum, a0):
+    """Input offset of the OTA from its output and input at the operating point."""
+    return vod / a0 - vsum
+
+
+def ota_noise(total, quiet, unit, unit_density=UNIT_NOISE):
+    """OTA input noise density from three output densities at one frequency.
+
+    total is the transistor stage, quiet the model with a silent OTA and unit the model with
+    unit_density of white input noise, so quiet holds the source and resistor noise.
+    """
+    if not total > quiet:
+        raise MeasureError(f"transistor output noise {total:.3g} is not above the resistors' {quiet:.3g}")
+    if not unit > quiet:
+        raise MeasureError(f"calibration output noise {unit:.3g} is not above the resistors' {quiet:.3g}")
+    return unit_density * math.sqrt((total ** 2 - quiet ** 2) / (unit ** 2 - quiet ** 2))
+
+
+def fit_flicker(low, white, f_low=NOISE_LOW, f_white=NOISE_SPOT):
+    """White density and flicker corner of v^2 = vn^2 (1 + fc / f) through two points."""
+    if not 0 < f_low < f_white:
+        raise MeasureError(f"noise points {f_low:g} and {f_white:g} Hz are not in order")
+    if not 0 < white <= low:
+        raise MeasureError(f"input noise {low:.3g} at {f_low:g} Hz is below {white:.3g} at {f_white:g} Hz")
+    flicker = (low ** 2 - white ** 2) / (1 / f_low - 1 / f_white)
+    white_power = white ** 2 - flicker / f_white
+    if white_power <= 0:
+        raise MeasureError("the noise at the white point is all flicker")
+    return math.sqrt(white_power), flicker / white_power
+
+
+def f3db_error(model, core):
+    if core <= 0:
+        raise MeasureError(f"core -3 dB frequency {core:g} is not positive")
+    return 100.0 * abs(model - core) / core
+
+
+# RUNS
+def _folder_link(folder, name, target):
+    path = os.path.join(folder, name)
+    if not os.path.exists(target):
+        raise SimulationError(f"{target} does not exist")
+    os.symlink(os.path.abspath(target), path)
+
+
+def prepare(folder, deck, links):
+    if os.path.exists(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    shutil.copyfile(deck, os.path.join(folder, "run.sp"))
+    for name, target in links.items():
+        _folder_link(folder, name, target)
+
+
+def run_ngspice(folder, outputs):
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or NGSPICE_FAILED.search(log):
+        raise SimulationError(f"ngspice failed in {folder} (see run.log):\n{log[-1500:]}")
+    for name in outputs:
+        if not os.path.isfile(os.path.join(folder, name)):
+            raise SimulationError(f"ngspice wrote no {name} in {folder}")
+
+
+def write_card(path, parameters, corner):
+    card = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    with open(path, "w") as handle:
+        handle.write(f"* okeba_ota fitted to the extracted core at {corner} by okeba.model\n"
+                     f".model okeba_ota_fit okeba_ota {card}\n")
+
+
+def _op_point(folder):
+    plot = raw.read_plot(os.path.join(folder, "op.raw"))
+    return {name: float(plot[name][0].real) for name in ("v(outp)", "v(outn)", "v(sump)", "v(sumn)")}
+
+
+def _noise(folder):
+    path = os.path.join(folder, "noise.raw")
+    plots = [plot for plot in raw.read(path) if "onoise_spectrum" in plot]
+    if len(plots) != 1:
+        raise MeasureError(f"{path}: {len(plots)} noise spectrum plots where one was expected")
+    plot = plots[0]
+    return plot["frequency"].real, plot["onoise_spectrum"].real
+
+
+def _closed_loop(folder):
+    plot = raw.read_plot(os.path.join(folder, "ac.raw"))
+    if not plot.complex:
+        raise MeasureError(f"{plot.path}: not a complex AC plot")
+    return plot
+
+
+def closed_loop_corner(plot):
+    freq = plot["frequency"].real
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    vsd = plot["v(srcp)"] - plot["v(srcn)"]
+    if np.any(vsd == 0):
+        raise MeasureError("v(srcp) - v(srcn) is zero at some point, cannot divide by it")
+    response = vod / vsd
+    inverting_gain(freq, response)
+    return f3db(freq, response)
+
+
+def _spot(freq, density, at):
+    return interp_loglog(freq, density, at)
+
+
+def fit_corner(folder, corner, root="."):
+    """Fit the model at one corner and return its figures."""
+    for path in (MODEL_BUILD, MODEL_BUILT_FROM):
+        if not os.path.isfile(os.path.join(root, path)):
+            raise SimulationError(f"{path} is missing; make model builds it")
+    if not filecmp.cmp(os.path.join(root, MODEL_SOURCE), os.path.join(root, MODEL_BUILT_FROM),
+                       shallow=False):
+        raise SimulationError(f"{MODEL_BUILD} was built from another {MODEL_SOURCE}; make model rebuilds it")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    shared = {"header.spice": header,
+              "circuit": os.path.join(root, "circuit"),
+              "bench": os.path.join(root, "bench")}
+
+    # EXTRACTED CORE
+    core = os.path.join(folder, "core")
+    prepare(core, os.path.join(root, CORE_DECK), {**shared, "cells.spice": netlist})
+    run_ngspice(core, ["op.raw", "ac.raw", "noise.raw"])
+    plot = _closed_loop(core)
+    freq = plot["frequency"].real
+    gain = ota_gain(freq, plot["v(outp)"] - plot["v(outn)"], plot["v(sump)"] - plot["v(sumn)"])
+    a0, fp1, fp2 = fit_poles(freq, gain)
+    point = _op_point(core)
+    vos = input_offset(point["v(outn)"] - point["v(outp)"], point["v(sump)"] - point["v(sumn)"], a0)
+    f3db_core = closed_loop_corner(plot)
+    noise_freq, noise_core = _noise(core)
+
+    # NOISE CALIBRATION
+    model_links = {**shared, "okeba_ota.osdi": os.path.join(root, MODEL_BUILD)}
+    parameters = {"a0": a0, "fp1": fp1, "fp2": fp2, "vos": vos}
+    spots = {}
+    for name, density in (("quiet", 0.0), ("unit", UNIT_NOISE)):
+        run = os.path.join(folder, name)
+        prepare(run, os.path.join(root, STAGE_DECK), model_links)
+        write_card(os.path.join(run, "params.spice"), {**parameters, "vn": density, "fc": 0.0}, corner)
+        run_ngspice(run, ["ac.raw", "noise.raw"])
+        spots[name] = _noise(run)
+    density = {}
+    for at in (NOISE_LOW, NOISE_SPOT):
+        density[at] = ota_noise(_spot(noise_freq, noise_core, at),
+                                _spot(*spots["quiet"], at), _spot(*spots["unit"], at))
+    vn, fc = fit_flicker(density[NOISE_LOW], density[NOISE_SPOT])
+
+    # FITTED MODEL
+    parameters.update(vn=vn, fc=fc)
+    write_card(os.path.join(folder, "params.spice"), parameters, corner)
+    run = os.path.join(folder, "model")
+    prepare(run, os.path.join(root, STAGE_DECK), model_links)
+    shutil.copyfile(os.path.join(folder, "params.spice"), os.path.join(run, "params.spice"))
+    run_ngspice(run, ["op.raw", "ac.raw", "noise.raw"])
+    f3db_model = closed_loop_corner(_closed_loop(run))
+    model_noise = _spot(*_noise(run), NOISE_SPOT)
+    core_noise = _spot(noise_freq, noise_core, NOISE_SPOT)
+
+    return [("f3db_error_pct", f3db_error(f3db_model, f3db_core)),
+            ("f3db_model_mhz", f3db_model / 1e6),
+            ("f3db_core_mhz", f3db_core / 1e6),
+            ("model_a0_db", db(a0)),
+            ("model_fp1_khz", fp1 / 1e3),
+            ("model_fp2_mhz", fp2 / 1e6),
+            ("model_vos_uv", vos * 1e6),
+            ("model_vn_nv", vn * 1e9),
+            ("model_fc_khz", fc / 1e3),
+            ("vn_out_core_nv", core_noise * 1e9),
+            ("vn_out_model_nv", model_noise * 1e9)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m okeba.model",
+        description="Fit the Verilog-A OTA to the extracted core at the sign-off corner, run it in "
+                    "the feedback network and print the figures as 'name = number' lines.")
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+    if not folder:
+        print("okeba.model: error: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = fit_corner(os.path.abspath(folder), corner)
+        lines = []
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is {value}")
+            lines.append(f"{name} = {value:.6g}")
+    except (MeasureError, SimulationError, raw.RawFileError, OSError) as error:
+        print(f"okeba.model: {corner}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
