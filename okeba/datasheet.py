@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -25,7 +26,7 @@ README_END = "<!-- end of results -->"
 MODEL_FIGURES = [("model_a0_db", "a0 (dB)", "{:.1f}"),
                  ("model_fp1_khz", "fp1 (kHz)", "{:.2f}"),
                  ("model_fp2_mhz", "fp2 (MHz)", "{:.1f}"),
-                 ("model_vos_uv", "vos (uV)", "{:.2g}"),
+                 ("model_vos_uv", "vos (uV)", "{:.3f}"),
                  ("model_vn_nv", "vn (nV/rtHz)", "{:.2f}"),
                  ("model_fc_khz", "fc (kHz)", "{:.0f}"),
                  ("f3db_core_mhz", "f3db extracted (MHz)", "{:.4f}"),
@@ -271,6 +272,8 @@ def plot_noise(plt, run, path):
                                "inoise_spectrum")
         axes.loglog(freq, density * 1e9, label=corner)
     axes.axhline(32, color="k", linewidth=0.8, linestyle=":")
+    low, high = axes.get_ylim()
+    axes.set_yticks([tick for tick in (10, 20, 30, 50, 100, 200, 500, 1000) if low <= tick <= high])
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("Frequency (Hz)")
@@ -338,7 +341,8 @@ def model_table(run):
         missing = [name for name, _, _ in MODEL_FIGURES if name not in figures]
         if missing:
             raise DatasheetError(f"model at {corner}: no {', '.join(missing)}")
-        rows.append([corner] + [form.format(figures[name]) for name, _, form in MODEL_FIGURES])
+        # round first, so that a systematic offset of a few pV prints as 0.000 and not -0.000
+        rows.append([corner] + [form.format(round(figures[name], 6) + 0.0) for name, _, form in MODEL_FIGURES])
     return rows
 
 
@@ -390,9 +394,9 @@ def readme_block(pairs, stamp, verdict):
             figure += f" ({other} at the other end)"
         status = line["Status"].replace(" on the schematic", "")
         rows.append([name, limit_text(row), figure, line["Where"], view(row), status])
-    return (f"From `signoff run signoff/okeba.toml` at commit {stamp}, which ended {verdict}. "
-            "The datasheet, doc/datasheet.rst, holds the figure of every row at each corner.\n\n"
-            + markdown_table(["Row", "Limit", "Worst", "Where", "View", "Status"], rows))
+    lead = textwrap.fill(f"From `signoff run signoff/okeba.toml` at commit {stamp}, which ended {verdict}. "
+                         "The datasheet holds the figure of every row at each corner.", width=100)
+    return lead + "\n\n" + markdown_table(["Row", "Limit", "Worst", "Where", "View", "Status"], rows)
 
 
 DATASHEET = """\
@@ -408,7 +412,7 @@ stages of CMOS inverters: cascode inverters with a common-mode correction input,
 inverters with Miller Rz-Cc compensation. A resistive detector and an inverter (INV12) close the
 common-mode loop. Every transistor is sg13_lv, and the stage has no trim and no logic.
 
-The figures below come from `signoff run signoff/okeba.toml` at commit {stamp} (signoff
+The figures below come from ``signoff run signoff/okeba.toml`` at commit {stamp} (signoff
 {version}, verdict {verdict}). Figures marked *extracted* simulate the drawn OTA core as extracted
 (capacitance only) inside the schematic bias and feedback network. signoff prints these rows as
 "on the schematic", because the bias and the feedback network are schematic. Figures marked
@@ -458,7 +462,8 @@ a0, input offset vos, white input noise vn with flicker corner fc, and an ideal 
 VDD/2. At each corner the model command runs the extracted core in the closed loop with the real
 loads, takes a0 and both poles from vod/vsum, vos from the operating point and vn and fc from the
 output noise at 1 kHz and 100 kHz, and then runs the fitted model in the same schematic feedback
-network. Fitted values:
+network. The locked corners carry no mismatch, so vos is the systematic offset alone. Fitted
+values:
 
 {model}
 .. figure:: datasheet/closed_loop.png
@@ -485,7 +490,7 @@ Offset and start-up
 Operating range
 ---------------
 
-The crossing corners are run by `make crossings` outside CI, on the extracted core, at commit
+The crossing corners are run by ``make crossings`` outside CI, on the extracted core, at commit
 {crossing_commit} (*Crossing corners*). They hold the skewed processes, the fast process at the
 low supply, the process against the opposite passives (the kit's res, cap and hbt corner) and the
 reference at 5 and 15 uA:
@@ -502,7 +507,7 @@ Layout
 
 .. figure:: okeba_core_layout.png
 
-   The drawn OTA core (`make layout-png`).
+   The drawn OTA core (``make layout-png``).
 """
 
 PINS = [["vdd", "supply", "1.08 to 1.32 V"],
