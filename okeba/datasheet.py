@@ -241,13 +241,6 @@ def _closed_loop(path):
     return freq, 20 * np.log10(np.abs(response))
 
 
-def _noise(path, vector):
-    plots = [plot for plot in raw.read(path) if vector in plot]
-    if len(plots) != 1:
-        raise DatasheetError(f"{path}: {len(plots)} noise plots where one was expected")
-    return plots[0]["frequency"].real, plots[0][vector].real
-
-
 def plot_closed_loop(plt, run, path):
     figure, axes = _figure(plt, "Closed-loop gain: extracted core (solid) and model (dashed)")
     for corner, colour in zip(PLOT_CORNERS, ("C0", "C1", "C2")):
@@ -268,9 +261,8 @@ def plot_noise(plt, run, path):
     from matplotlib.ticker import NullFormatter, ScalarFormatter
     figure, axes = _figure(plt, "Noise referred to the source (model)")
     for corner in PLOT_CORNERS:
-        freq, density = _noise(os.path.join(run, "spec", "model", corner, "model", "noise.raw"),
-                               "inoise_spectrum")
-        axes.loglog(freq, density * 1e9, label=corner)
+        plot = raw.read_noise(os.path.join(run, "spec", "model", corner, "model", "noise.raw"))
+        axes.loglog(plot["frequency"].real, plot["inoise_spectrum"].real * 1e9, label=corner)
     axes.axhline(32, color="k", linewidth=0.8, linestyle=":")
     low, high = axes.get_ylim()
     axes.set_yticks([tick for tick in (10, 20, 30, 50, 100, 200, 500, 1000) if low <= tick <= high])

@@ -165,11 +165,7 @@ def _op_point(folder):
 
 
 def _noise(folder):
-    path = os.path.join(folder, "noise.raw")
-    plots = [plot for plot in raw.read(path) if "onoise_spectrum" in plot]
-    if len(plots) != 1:
-        raise MeasureError(f"{path}: {len(plots)} noise spectrum plots where one was expected")
-    plot = plots[0]
+    plot = raw.read_noise(os.path.join(folder, "noise.raw"))
     return plot["frequency"].real, plot["onoise_spectrum"].real
 
 

@@ -81,11 +81,7 @@ def ac_figures(folder):
 
 # NOISE
 def noise_figures(folder):
-    path = os.path.join(folder, "noise.raw")
-    plots = [plot for plot in raw.read(path) if "inoise_spectrum" in plot]
-    if len(plots) != 1:
-        raise MeasureError(f"{path}: {len(plots)} noise spectrum plots where one was expected")
-    plot = plots[0]
+    plot = raw.read_noise(os.path.join(folder, "noise.raw"))
     freq = plot["frequency"]
     return [("vn_in_nv", interp_loglog(freq, plot["inoise_spectrum"], NOISE_SPOT) * 1e9),
             ("vn_out_nv", interp_loglog(freq, plot["onoise_spectrum"], NOISE_SPOT) * 1e9)]

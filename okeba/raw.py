@@ -197,3 +197,11 @@ def read_plot(path, plotname=None):
         if plot.plotname.lower().startswith(plotname.lower()):
             return plot
     raise RawFileError(f"{path}: no plot named '{plotname}'")
+
+
+def read_noise(path):
+    """Read the one noise spectrum plot of a raw file written after setplot noise1."""
+    plots = [plot for plot in read(path) if "onoise_spectrum" in plot]
+    if len(plots) != 1:
+        raise RawFileError(f"{path}: {len(plots)} noise spectrum plots where one was expected")
+    return plots[0]

@@ -105,3 +105,8 @@ def test_unparsable_ascii_number(rc_run, tmp_path):
     (tmp_path / "bad.raw").write_text(broken)
     with pytest.raises(RawFileError, match="unparsable"):
         raw.read(tmp_path / "bad.raw")
+
+
+def test_read_noise_needs_one_noise_plot(rc_run):
+    with pytest.raises(raw.RawFileError, match="0 noise spectrum plots"):
+        raw.read_noise(rc_run / "rc_bin.raw")
