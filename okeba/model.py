@@ -187,10 +187,6 @@ def closed_loop_corner(plot):
     return f3db(freq, response)
 
 
-def _spot(freq, density, at):
-    return interp_loglog(freq, density, at)
-
-
 def fit_corner(folder, corner, root="."):
     """Fit the model at one corner and return its figures."""
     for path in (MODEL_BUILD, MODEL_BUILT_FROM):
@@ -232,8 +228,8 @@ def fit_corner(folder, corner, root="."):
         spots[name] = _noise(run)
     density = {}
     for at in (NOISE_LOW, NOISE_SPOT):
-        density[at] = ota_noise(_spot(noise_freq, noise_core, at),
-                                _spot(*spots["quiet"], at), _spot(*spots["unit"], at))
+        density[at] = ota_noise(interp_loglog(noise_freq, noise_core, at),
+                                interp_loglog(*spots["quiet"], at), interp_loglog(*spots["unit"], at))
     vn, fc = fit_flicker(density[NOISE_LOW], density[NOISE_SPOT])
 
     # FITTED MODEL
@@ -244,8 +240,8 @@ def fit_corner(folder, corner, root="."):
     shutil.copyfile(os.path.join(folder, "params.spice"), os.path.join(run, "params.spice"))
     run_ngspice(run, ["op.raw", "ac.raw", "noise.raw"])
     f3db_model = closed_loop_corner(_closed_loop(run))
-    model_noise = _spot(*_noise(run), NOISE_SPOT)
-    core_noise = _spot(noise_freq, noise_core, NOISE_SPOT)
+    model_noise = interp_loglog(*_noise(run), NOISE_SPOT)
+    core_noise = interp_loglog(noise_freq, noise_core, NOISE_SPOT)
 
     return [("f3db_error_pct", f3db_error(f3db_model, f3db_core)),
             ("f3db_model_mhz", f3db_model / 1e6),

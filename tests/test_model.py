@@ -8,7 +8,7 @@ import pytest
 
 from conftest import CASES, ROOT, run_with_params
 from okeba import model, raw
-from okeba.measure import MeasureError
+from okeba.measure import MeasureError, interp_loglog
 
 FREQ = np.logspace(1, 9, 161)
 MODEL_RUNS = ["op.raw", "ac.raw", "noise.raw"]
@@ -160,7 +160,7 @@ def test_model_closed_loop_corner(model_runs):
 
 def test_model_noise_comes_back(model_runs):
     spectra = {name: model._noise(folder) for name, folder in model_runs.items()}
-    density = [model.ota_noise(*(model._spot(*spectra[name], at) for name in ("total", "quiet", "unit")))
+    density = [model.ota_noise(*(interp_loglog(*spectra[name], at) for name in ("total", "quiet", "unit")))
                for at in (model.NOISE_LOW, model.NOISE_SPOT)]
     assert model.fit_flicker(*density) == pytest.approx((10e-9, 20e3), rel=0.01)
 
