@@ -1,5 +1,6 @@
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -193,12 +194,11 @@ def corner_cells(row, values):
     entries = values.get(row["name"])
     if not entries:
         raise DatasheetError(f"row {row['name']} has no values")
+    if row.get("samples") and row.get("statistic"):
+        if len(entries) != 1:
+            raise DatasheetError(f"row {row['name']}: {len(entries)} statistics where one was expected")
+        return {"tt": f"{entries[0][1]:.4g} ({row['statistic']}, {row['samples']} samples)"}
     if row.get("samples"):
-        statistic = [value for where, value, _, _ in entries if "sample" not in where.split(",")[0]]
-        if len(statistic) != 1 and row.get("statistic"):
-            raise DatasheetError(f"row {row['name']}: {len(statistic)} statistics where one was expected")
-        if row.get("statistic"):
-            return {"tt": f"{statistic[0]:.4g} ({row['statistic']}, {row['samples']} samples)"}
         samples = [value for _, value, _, _ in entries]
         return {"tt": f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)} samples)"}
     cells = {}
@@ -315,14 +315,20 @@ def markdown_table(header, rows):
     return "\n".join(lines) + "\n"
 
 
+def row_label(row):
+    return row["name"] + (" (project)" if row["origin"] == "project" else "")
+
+
+def status_text(line):
+    return line["Status"].replace(" on the schematic", "")
+
+
 def spec_table(pairs, values):
     rows = []
     for row, line in pairs:
         cells = corner_cells(row, values)
-        name = row["name"] + (" (project)" if row["origin"] == "project" else "")
-        status = line["Status"].replace(" on the schematic", "")
-        rows.append([name, limit_text(row)] + [cells.get(corner, "not run") for corner in CORNERS]
-                    + [view(row), status])
+        rows.append([row_label(row), limit_text(row)] + [cells.get(corner, "not run") for corner in CORNERS]
+                    + [view(row), status_text(line)])
     return rows
 
 
@@ -379,13 +385,11 @@ def update_readme(path, block):
 def readme_block(pairs, stamp, verdict):
     rows = []
     for row, line in pairs:
-        name = row["name"] + (" (project)" if row["origin"] == "project" else "")
         figure = f"{line['Worst']} {line['Unit']}"
         if line["Least"] != line["Greatest"]:
             other = line["Greatest"] if line["Worst"] == line["Least"] else line["Least"]
             figure += f" ({other} at the other end)"
-        status = line["Status"].replace(" on the schematic", "")
-        rows.append([name, limit_text(row), figure, line["Where"], view(row), status])
+        rows.append([row_label(row), limit_text(row), figure, line["Where"], view(row), status_text(line)])
     lead = textwrap.fill(f"From `signoff run signoff/okeba.toml` at commit {stamp}, which ended {verdict}. "
                          "The datasheet holds the figure of every row at each corner.", width=100)
     return lead + "\n\n" + markdown_table(["Row", "Limit", "Worst", "Where", "View", "Status"], rows)
@@ -529,7 +533,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        import json
         with open(os.path.join(args.run, "report.json")) as handle:
             report = json.load(handle)
         verdict = "SIGNOFF " + str(report["verdict"]).upper()

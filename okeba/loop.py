@@ -93,9 +93,7 @@ def tian(vx, vy, current):
 
 def _read_run(folder, mode, injection):
     path = os.path.join(folder, run_file(mode, injection))
-    plot = raw.read_plot(path)
-    if not plot.complex:
-        raise MeasureError(f"{path}: not a complex AC plot")
+    plot = raw.read_ac(path)
     missing = [name for name in ("frequency",) + VECTORS if name not in plot]
     if missing:
         raise MeasureError(f"{path}: vectors not saved: {', '.join(missing)}")

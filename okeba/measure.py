@@ -80,6 +80,22 @@ def interp_loglog(x, y, at):
 
 
 # FREQUENCY RESPONSE
+def crossing(freq, h, level):
+    """First frequency at which |h| falls below level, interpolated in log f and log |h|, or None."""
+    freq, h = _sweep(freq, h)
+    magnitude = np.abs(h)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0 or below[0] == 0:
+        return None
+    upper = below[0]
+    lower = upper - 1
+    if magnitude[upper] <= 0:
+        raise MeasureError(f"zero response at {freq[upper]:g} Hz")
+    fraction = (math.log(level / magnitude[lower])
+                / math.log(magnitude[upper] / magnitude[lower]))
+    return math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))
+
+
 def f3db(freq, h):
     """-3 dB corner of a low-pass response, referred to its lowest-frequency magnitude."""
     freq, h = _sweep(freq, h)
@@ -87,16 +103,9 @@ def f3db(freq, h):
     level = magnitude[0] / math.sqrt(2)
     if level <= 0:
         raise MeasureError("zero response at the lowest frequency")
-    below = np.nonzero(magnitude < level)[0]
-    if below.size == 0:
+    corner = crossing(freq, h, level)
+    if corner is None:
         raise MeasureError(f"response never falls 3 dB below its value at {freq[0]:g} Hz")
-    upper = below[0]
-    lower = upper - 1
-    if magnitude[upper] <= 0:
-        raise MeasureError(f"zero response at {freq[upper]:g} Hz")
-    fraction = (math.log(level / magnitude[lower])
-                / math.log(magnitude[upper] / magnitude[lower]))
-    corner = math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))
     if freq[0] * 10 > corner:
         raise MeasureError(
             f"sweep starts at {freq[0]:g} Hz, less than a decade below the corner {corner:g} Hz")

@@ -10,7 +10,8 @@ import sys
 import numpy as np
 
 from okeba import raw
-from okeba.measure import MeasureError, db, f3db, interp_loglog, inverting_gain, lf_gain
+from okeba.measure import MeasureError, crossing, db, f3db, interp_loglog, lf_gain
+from okeba.post import ac_figures
 
 NOISE_GAIN = 5.0          # 1 + Rf / (Rs + Rin), where the OTA gain sets the second pole
 GAIN_AT = 10.0            # Hz
@@ -43,19 +44,6 @@ def ota_gain(freq, vod, vsum):
     return gain
 
 
-def crossing(freq, gain, level):
-    """First frequency at which |gain| falls below level, interpolated in log f and log |gain|."""
-    magnitude = np.abs(gain)
-    below = np.nonzero(magnitude < level)[0]
-    if below.size == 0 or below[0] == 0:
-        raise MeasureError(f"gain does not fall through {level:g} inside the sweep")
-    upper = below[0]
-    lower = upper - 1
-    fraction = (math.log(level / magnitude[lower])
-                / math.log(magnitude[upper] / magnitude[lower]))
-    return math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))
-
-
 def phase_at(freq, gain, at):
     """Unwrapped phase of gain in radians at frequency at, from 0 at the start of the sweep."""
     phase = np.unwrap(np.angle(gain))
@@ -72,6 +60,8 @@ def fit_poles(freq, gain, noise_gain=NOISE_GAIN):
     a0 = lf_gain(freq, gain, at=GAIN_AT)
     fp1 = f3db(freq, gain)
     at = crossing(freq, gain, noise_gain)
+    if at is None:
+        raise MeasureError(f"gain does not fall through {noise_gain:g} inside the sweep")
     excess = -phase_at(freq, gain, at) - math.atan(at / fp1)
     if not 0 < excess < math.pi / 2:
         raise MeasureError(
@@ -169,22 +159,9 @@ def _noise(folder):
     return plot["frequency"].real, plot["onoise_spectrum"].real
 
 
-def _closed_loop(folder):
-    plot = raw.read_plot(os.path.join(folder, "ac.raw"))
-    if not plot.complex:
-        raise MeasureError(f"{plot.path}: not a complex AC plot")
-    return plot
-
-
-def closed_loop_corner(plot):
-    freq = plot["frequency"].real
-    vod = plot["v(outp)"] - plot["v(outn)"]
-    vsd = plot["v(srcp)"] - plot["v(srcn)"]
-    if np.any(vsd == 0):
-        raise MeasureError("v(srcp) - v(srcn) is zero at some point, cannot divide by it")
-    response = vod / vsd
-    inverting_gain(freq, response)
-    return f3db(freq, response)
+def closed_loop_f3db(folder):
+    """-3 dB frequency of ac.raw in folder, measured as the ac bench measures it."""
+    return dict(ac_figures(folder))["f3db_mhz"] * 1e6
 
 
 def fit_corner(folder, corner, root="."):
@@ -207,13 +184,13 @@ def fit_corner(folder, corner, root="."):
     core = os.path.join(folder, "core")
     prepare(core, os.path.join(root, CORE_DECK), {**shared, "cells.spice": netlist})
     run_ngspice(core, ["op.raw", "ac.raw", "noise.raw"])
-    plot = _closed_loop(core)
+    plot = raw.read_ac(os.path.join(core, "ac.raw"))
     freq = plot["frequency"].real
     gain = ota_gain(freq, plot["v(outp)"] - plot["v(outn)"], plot["v(sump)"] - plot["v(sumn)"])
     a0, fp1, fp2 = fit_poles(freq, gain)
     point = _op_point(core)
     vos = input_offset(point["v(outn)"] - point["v(outp)"], point["v(sump)"] - point["v(sumn)"], a0)
-    f3db_core = closed_loop_corner(plot)
+    f3db_core = closed_loop_f3db(core)
     noise_freq, noise_core = _noise(core)
 
     # NOISE CALIBRATION
@@ -239,7 +216,7 @@ def fit_corner(folder, corner, root="."):
     prepare(run, os.path.join(root, STAGE_DECK), model_links)
     shutil.copyfile(os.path.join(folder, "params.spice"), os.path.join(run, "params.spice"))
     run_ngspice(run, ["op.raw", "ac.raw", "noise.raw"])
-    f3db_model = closed_loop_corner(_closed_loop(run))
+    f3db_model = closed_loop_f3db(run)
     model_noise = interp_loglog(*_noise(run), NOISE_SPOT)
     core_noise = interp_loglog(noise_freq, noise_core, NOISE_SPOT)
 

@@ -26,13 +26,6 @@ def _plot(folder, name):
     return raw.read_plot(os.path.join(folder, name))
 
 
-def _complex_plot(folder, name):
-    plot = _plot(folder, name)
-    if not plot.complex:
-        raise MeasureError(f"{plot.path}: not a complex AC plot")
-    return plot
-
-
 def _nonzero(values, what):
     if np.any(values == 0):
         raise MeasureError(f"{what} is zero at some point, cannot divide by it")
@@ -66,7 +59,7 @@ def dc_figures(folder):
 
 # AC
 def ac_figures(folder):
-    plot = _complex_plot(folder, "ac.raw")
+    plot = raw.read_ac(os.path.join(folder, "ac.raw"))
     freq = plot["frequency"]
     vod = plot["v(outp)"] - plot["v(outn)"]
     vsd = _nonzero(plot["v(srcp)"] - plot["v(srcn)"], "v(srcp) - v(srcn)")

@@ -199,6 +199,14 @@ def read_plot(path, plotname=None):
     raise RawFileError(f"{path}: no plot named '{plotname}'")
 
 
+def read_ac(path):
+    """Read the only plot of a raw file and check that it is a complex AC sweep."""
+    plot = read_plot(path)
+    if not plot.complex:
+        raise RawFileError(f"{path}: not a complex AC plot")
+    return plot
+
+
 def read_noise(path):
     """Read the one noise spectrum plot of a raw file written after setplot noise1."""
     plots = [plot for plot in read(path) if "onoise_spectrum" in plot]

@@ -133,7 +133,7 @@ def model_runs(tmp_path_factory, osdi):
 
 
 def test_model_poles_come_back_from_its_own_loop(model_runs):
-    plot = model._closed_loop(model_runs["total"])
+    plot = raw.read_ac(model_runs["total"] / "ac.raw")
     freq = plot["frequency"].real
     gain = model.ota_gain(freq, plot["v(outp)"] - plot["v(outn)"], plot["v(sump)"] - plot["v(sumn)"])
     assert model.fit_poles(freq, gain) == pytest.approx((5000, 4e3, 20e6), rel=0.02)
@@ -147,14 +147,13 @@ def test_model_offset_comes_back(model_runs):
 
 
 def test_model_closed_loop_corner(model_runs):
-    plot = model._closed_loop(model_runs["total"])
     freq = np.logspace(4, 8, 4001)
     s = 2j * np.pi * freq
     feedback = 20e3 / (1 + s * 20e3 * 7.4e-12)
     ota = model.two_pole(freq, 5000, 4e3, 20e6)
     response = -(feedback / 5e3) / (1 + (1 + feedback / 5e3) / ota)
     expected = freq[np.nonzero(np.abs(response) < abs(response[0]) / math.sqrt(2))[0][0]]
-    assert model.closed_loop_corner(plot) == pytest.approx(expected, rel=0.005)
+    assert model.closed_loop_f3db(model_runs["total"]) == pytest.approx(expected, rel=0.005)
     assert 0.85e6 < expected < 1.08e6
 
 
