@@ -14,7 +14,9 @@ Vmid mid 0 {vdd/2}
 Iref vdd ibias {iref}
 Rref vdd ibias 10meg
 
-Vcm cm 0 {vdd/2}
+* cm_offset moves the source common mode off VDD/2 (V).
+.param cm_offset=0
+Vcm cm 0 {vdd/2 + cm_offset}
 XSP cm inp 0 okeba_source
 XSN cm inn 0 okeba_source
 
