@@ -1,14 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, the cause and the fix. Figures are schematic and come from the bench
-named in the entry, run with ``signoff sim`` at one corner or with ``signoff run`` over all of them,
-at the state of the design that the entry describes.
-
 DC latch with a weak correction pair
 ------------------------------------
 
-*Seen in the first transistor runs at tt.* With correction devices much weaker than the main
+*Seen in the first transistor runs at tt (recorded at commit 1ba7e97, schematic).* With correction devices much weaker than the main
 pair, the stage latched into a second DC state. The common-mode loop could not sink what the main pair
 sourced, so the output common mode ran away.
 *Fix.* The correction pair was sized to carry the main pair's imbalance at every corner, with
@@ -17,7 +13,7 @@ cmfb more than 100 mV inside the rails.
 Common-mode oscillation near 15 MHz
 -----------------------------------
 
-*Seen in the first transistor runs at tt.* Each half is
+*Seen in the first transistor runs at tt (recorded at commit 1ba7e97, schematic).* Each half is
 non-inverting, so Cf returns the output common mode to the inputs as positive feedback. With INV12
 too weak at the crossover, the net common-mode loop turned positive and rang at about 15 MHz.
 *Fix.* INV12 was made strong (L 0.18 um, wide), and C0, C2 and R2 were retuned so that
@@ -27,7 +23,7 @@ reports the worst margin over every crossing, and a unit test holds it to that.
 Output sign swapped
 -------------------
 
-*Seen in the first runs, which gave a non-inverting stage.* The core half driven from
+*Seen in the first runs, which gave a non-inverting stage (recorded at commit 1ba7e97, schematic).* The core half driven from
 sump is non-inverting, so its output must be the stage's outn for the crossed feedback to be
 negative.
 *Fix.* The top level maps the core's outp port onto the stage's outn and the reverse. The
@@ -37,7 +33,7 @@ record.
 Main devices in triode
 ----------------------
 
-*Seen in the first runs over the corners.* The stage1 cascode gates
+*Seen in the first runs over the corners (recorded at commit 1ba7e97, schematic).* The stage1 cascode gates
 came from fixed drops off the reference, while the main devices sit at VDD/2 and their Vdsat
 follows supply and process. At the supply corners the main devices left saturation and the gain
 fell.
@@ -47,14 +43,14 @@ stage1 cascodes are wide, so their own Vdsat leaves room for the main device.
 Wide single-finger PMOS
 -----------------------
 
-*Seen in the inverter trip sweep.* Single PMOS fingers wider than about 20 um gave currents and
+*Seen in the inverter trip sweep (recorded at commit 1ba7e97, schematic).* Single PMOS fingers wider than about 20 um gave currents and
 trip points out of line with their narrower neighbours.
 *Fix.* Every finger is 4 um wide or less, and wide devices use several fingers.
 
 Noise over the limit
 --------------------
 
-*Seen in the noise bench at every corner.* Three recorded attempts were made on stage1:
+*Seen in the noise bench at every corner (recorded at commit db23e16, schematic).* Three recorded attempts were made on stage1:
 
 .. list-table::
    :header-rows: 1
@@ -82,13 +78,13 @@ contribution tables of ``make noise-parts`` show that flicker noise of the main 
 PMOS dominates at 100 kHz. The resistors alone give about 15.6 nV/rtHz at 85 C, so the limit is
 not out of reach in principle.
 *Fix.* Stage1 current is now set by the bias (see *Stage1 trade study*). The main devices are
-fed from shared P and N sources at 10 uA a device, with 160 um2 of PMOS and 36 um2 of NMOS gate.
+fed from shared P and N half sources that the bias sets, with 160 um2 of PMOS and 36 um2 of NMOS gate.
 The noise bench gives 18.4 (ss_cold) to 26.3 nV/rtHz (ff_hot) on the schematic, and the row is met.
 
 Common-mode margin at ff_hot
 ----------------------------
 
-*Seen in the loop bench at ff_hot.* The first cut had pm_cm of 23.7 deg there. A zero placed for
+*Seen in the loop bench at ff_hot (recorded at commit 1ba7e97, schematic).* The first cut had pm_cm of 23.7 deg there. A zero placed for
 the slow corners left a flat stretch of common-mode loop gain near 0 dB at the fast ones.
 *Fix.* R2 and C2 around INV12 and the C0 detector zero were retuned across the corners. pm_cm is now
 77.3 deg at ff_hot, and its worst is 56.6 deg at ss_cold.
@@ -96,7 +92,7 @@ the slow corners left a flat stretch of common-mode loop gain near 0 dB at the f
 -3 dB frequency at ss_hot
 -------------------------
 
-*Seen in the ac bench at ss_hot*, where the closed-loop -3 dB frequency was 0.72 MHz against the
+*Seen in the ac bench at ss_hot (recorded at commit 1ba7e97, schematic)*, where the closed-loop -3 dB frequency was 0.72 MHz against the
 0.75 MHz of the specification. The slow corner carries high rppd and cmim, and the finite OTA
 bandwidth lowers the pole further.
 *Fix.* Cf was cut by about 6% to eight 0.92 pF units. The ac bench now gives 0.766 MHz at ss_hot
@@ -105,7 +101,7 @@ and 1.257 MHz at ff_cold, a margin of 2% and 3% at the two ends of the window.
 Offset and the correction gate load
 -----------------------------------
 
-*Seen in the dc bench with 30 mismatch samples at tt and the loop bench at ff_cold.* The first cut
+*Seen in the dc bench with 30 mismatch samples at tt and the loop bench at ff_cold (recorded at commit db23e16, schematic).* The first cut
 gave an offset sigma of 2.03 mV. Growing both the main NMOS (to 14.4 um2) and the correction NMOS
 (to 4.8 um2) gave 1.35 mV, but the larger correction gates loaded the cmfb net and pm_cm fell to
 30.4 deg at ff_cold. A correction NMOS of 2.7 um2 still gave 47.5 deg.
@@ -115,7 +111,7 @@ ff_cold. A smaller offset needs a stronger INV12 as well.
 Floating source gate
 --------------------
 
-*Seen in the first dc run of the bias-set stage1 at tt.* The N half sources carried 0.29 uA in
+*Seen in the first dc run of the bias-set stage1 at tt (recorded at commit 5527a24, schematic).* The N half sources carried 0.29 uA in
 place of 10 uA, the main NMOS sat in triode and the correction NMOS took 12.6 uA to hold the
 output common mode. The bias block had a vbn port, but the reference diode drove its own ibias
 node and nothing drove vbn, which floated to 0.13 V.
@@ -126,7 +122,7 @@ Vds - Vdsat of every stage1 device, sources included, so a starved source shows 
 Main PMOS out of saturation at ff_hot
 -------------------------------------
 
-*Seen in the operating point of the first bias-set sizing.* With each cascode at the density of its
+*Seen in the operating point of the first bias-set sizing (recorded at commit db23e16, schematic).* With each cascode at the density of its
 main device, the main PMOS had a Vds of 61 mV at ff_hot, 74 mV short of its Vdsat. The cascode carries
 the correction current on top of the main current and has more body effect, so its Vgs is 20 to
 30 mV above the main device's and takes that much of the main device's room.
@@ -137,7 +133,7 @@ device's Vgs at ff_hot, which is why the main devices are not in deep weak inver
 Flat loop gain at ff_cold
 -------------------------
 
-*Seen in the loop bench at ff_cold* after Rz was raised to about 4 kOhm and INV12 halved.
+*Seen in the loop bench at ff_cold (recorded at commit 5527a24, schematic)* after Rz was raised to about 4 kOhm and INV12 halved.
 Both loops sat within 2 dB of 0 dB over more than a decade (20 to 100 MHz for DM and 40 to
 120 MHz for CM). The margins at the reported crossings were 72 and 86 deg, but a small change of
 gain after extraction would have moved each crossing far up that flat stretch.
@@ -149,7 +145,7 @@ after extraction.
 Common-mode limit cycle from a rail
 -----------------------------------
 
-*Seen in the startup bench's rail starts on the first cut*, at every locked corner. With the supply
+*Seen in the startup bench's rail starts on the first cut (recorded at commit 5527a24, schematic)*, at every locked corner. With the supply
 already up and both outputs started at 0 V or at VDD, the output common mode swung between about
 0.06 and 1.2 V with a period of about 0.67 us and never settled (cmfb swung from rail to rail at tt).
 The supply-ramp start alone settles, which is why the first cut passed its start-up row. The
@@ -162,7 +158,7 @@ startup_low and startup_high), and the stage settles within 0.2 us from either r
 Common-mode margin at the crossing corners
 ------------------------------------------
 
-*Seen in the crossing run* (``make crossings``) with R0 at 260 kOhm of rppd and R2 at 21 kOhm.
+*Seen in the crossing run (recorded at commit c66c2ff, extracted core)* (``make crossings``) with R0 at 260 kOhm of rppd and R2 at 21 kOhm.
 pm_cm was 54.8 deg with slow transistors and bcs passives at -40 C, and 45.3 deg with fast
 transistors and wcs passives at -40 C. In the second case the common-mode loop gain rose back
 above 0 dB between 30 and 170 MHz. Above the R0-C0 zero the detector and INV12 give
@@ -175,7 +171,7 @@ corners. pm_cm is now at least 61.4 deg at every crossing corner and 70.2 deg at
 Reference at 5 uA
 -----------------
 
-*Seen in the crossing run* with the reference at 5 uA and the hot corners. The stage1 sources are
+*Seen in the crossing run (recorded at commit c66c2ff, extracted core)* with the reference at 5 uA and the hot corners. The stage1 sources are
 mirrors of the reference, so their current halves with it, and f3db fell to 0.746 MHz at ss_hot
 while the noise rose to 32.5 nV/rtHz at ff_hot (extracted core). At tt both hold. Three attempts
 were recorded, each a change of the bias alone, run with ``signoff sim design/crossings.toml`` on
