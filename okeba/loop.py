@@ -1,58 +1,3 @@
-"""Loop gain of the fully differential amplifier from a pair of Tian probes.
-
-The probes break the loop at both OTA outputs. The OTA drives outp and outn,
-and everything else (feedback network, load) connects to outp_l and outn_l.
-Every probe is zero at DC, so the bias point is not disturbed, and every other
-AC source in the testbench must be left at ac 0.
-
-    * LOOP PROBES
-    vprbp outp outp_l dc 0 ac 0
-    vprbn outn outn_l dc 0 ac 0
-    iprbp 0 outp dc 0 ac 0
-    iprbn 0 outn dc 0 ac 0
-
-The four runs switch the probe AC values with alter inside one .control block
-(the sweep may be changed, but it must be the same in all four runs):
-
-    set filetype=binary
-    * DM, voltage injection
-    alter @vprbp[acmag] = 1
-    alter @vprbn[acmag] = -1
-    ac dec 50 10 10g
-    write loop_dm_v.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
-    * DM, current injection
-    alter @vprbp[acmag] = 0
-    alter @vprbn[acmag] = 0
-    alter @iprbp[acmag] = 1
-    alter @iprbn[acmag] = -1
-    ac dec 50 10 10g
-    write loop_dm_i.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
-    * CM, voltage injection
-    alter @iprbp[acmag] = 0
-    alter @iprbn[acmag] = 0
-    alter @vprbp[acmag] = 1
-    alter @vprbn[acmag] = 1
-    ac dec 50 10 10g
-    write loop_cm_v.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
-    * CM, current injection
-    alter @vprbp[acmag] = 0
-    alter @vprbn[acmag] = 0
-    alter @iprbp[acmag] = 1
-    alter @iprbn[acmag] = 1
-    ac dec 50 10 10g
-    write loop_cm_i.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
-
-Each mode is reduced to its half circuit, (p - n)/2 for DM and (p + n)/2 for
-CM. With the voltage run giving Vx = v(out) and Vy = v(out_l), and the current
-run giving I = i(vprb) (the current from out to out_l through the probe), the
-voltage and current return ratios are Tv = -Vx/Vy and Ti = (1 - I)/I, and the
-loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), after R. D. Middlebrook,
-"Measurement of loop gain in feedback systems" (Int. J. Electronics, 1975),
-and M. Tian et al., "Striving for small-signal stability" (IEEE Circuits and
-Devices Magazine, 2001). T is large, positive and real at low frequency for
-negative feedback.
-"""
-
 import os
 
 import numpy as np
@@ -79,11 +24,11 @@ def half(plot, mode, positive, negative):
 
 
 def tian(vx, vy, current):
-    """Loop gain from the voltage-run Vx, Vy and the current-run probe current.
-
-    The form is (Tv Ti - 1)/(Tv + Ti + 2) multiplied out, so it stays finite
-    for an ideal driver (current = 0) or an open load (vy = 0 at one point).
-    """
+    """Loop gain from the voltage-run Vx, Vy and the current-run probe current."""
+    # Tv = -Vx/Vy and Ti = (1 - I)/I give T = (Tv Ti - 1)/(Tv + Ti + 2), after Middlebrook,
+    # "Measurement of loop gain in feedback systems" (Int. J. Electronics, 1975), and Tian et al.,
+    # "Striving for small-signal stability" (IEEE Circuits and Devices Magazine, 2001). It is
+    # multiplied out here so that it stays finite for an ideal driver (I = 0) or an open load (Vy = 0).
     vx, vy, current = (np.asarray(value, dtype=complex) for value in (vx, vy, current))
     denominator = vy * (1 + current) - vx * current
     if np.any(denominator == 0):
@@ -115,6 +60,8 @@ def _check_probe(plot, mode, expected):
 
 def loop_gain(folder, mode):
     """Frequency and loop gain T of one mode from its two probe runs in folder."""
+    # Every other AC source of the testbench must stay at ac 0, because the probe currents and
+    # voltages are taken as the whole response to the one probe that is switched on.
     voltage_run = _read_run(folder, mode, "v")
     current_run = _read_run(folder, mode, "i")
     freq = voltage_run["frequency"]
