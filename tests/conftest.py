@@ -83,3 +83,18 @@ def rc_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc")
     run_deck(CASES / "rc_lowpass.sp", folder, ["rc_bin.raw", "rc_ascii.raw", "rc_tran.raw"])
     return folder
+
+
+def write_tran_raw(path, time, vectors):
+    """Write a real transient record as an ascii raw file in the form that ngspice writes."""
+    names = ["time"] + list(vectors)
+    lines = ["Title: written by the tests", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    kinds = ["time"] + ["voltage" if name.startswith("v(") else "current" for name in vectors]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    columns = [time] + list(vectors.values())
+    for point in range(len(time)):
+        lines.append(f" {point}\t{columns[0][point]:.15e}")
+        lines += [f"\t{column[point]:.15e}" for column in columns[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")

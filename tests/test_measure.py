@@ -60,19 +60,22 @@ def test_worst_in_both_orders():
 
 
 # FOURIER
-def test_fourier_third_harmonic():
+def test_fourier_second_and_third_harmonic():
     f0 = 100e3
     rng = np.random.default_rng(1)
     steps = rng.uniform(2e-9, 8e-9, 12000)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     amplitude = 0.4
     signal = (amplitude * np.cos(2 * np.pi * f0 * time + 0.3)
+              + amplitude * 1e-2 * np.cos(4 * np.pi * f0 * time + 0.7)
               + amplitude * 1e-3 * np.cos(6 * np.pi * f0 * time - 1.1) + 0.6)
     harmonics = fourier(time, signal, f0, periods=2, harmonics=3)
-    assert 20 * math.log10(abs(harmonics[0]) / amplitude) == pytest.approx(0, abs=0.5)
-    assert 20 * math.log10(abs(harmonics[2] / harmonics[0])) == pytest.approx(-60, abs=0.5)
-    assert abs(harmonics[1]) < 1e-6
+    assert 20 * math.log10(abs(harmonics[0]) / amplitude) == pytest.approx(0, abs=0.05)
+    assert 20 * math.log10(abs(harmonics[1] / harmonics[0])) == pytest.approx(-40, abs=0.05)
+    assert 20 * math.log10(abs(harmonics[2] / harmonics[0])) == pytest.approx(-60, abs=0.05)
     assert np.angle(harmonics[0]) == pytest.approx(0.3, abs=0.01)
+    assert np.angle(harmonics[1]) == pytest.approx(0.7, abs=0.01)
+    assert np.angle(harmonics[2]) == pytest.approx(-1.1, abs=0.01)
 
 
 def test_fourier_short_record():

@@ -6,7 +6,9 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT, STARTUP_FILES, run_post, run_with_params
+import numpy as np
+
+from conftest import CASES, ROOT, STARTUP_FILES, run_post, run_with_params, write_tran_raw
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
@@ -54,6 +56,24 @@ def test_tran(amp_run):
     assert figures["gain_db"] == pytest.approx(db(gain), abs=0.05)
     assert figures["vod_ppd_v"] == pytest.approx(0.2 * gain, rel=0.005)
     assert figures["hd3_dbc"] < -80
+
+
+def test_tran_tells_the_third_harmonic_from_the_second(tmp_path):
+    # A gain of -4 with HD2 at -50 dBc and HD3 at -70 dBc, on an uneven time step as ngspice writes it.
+    tone = 100e3
+    steps = np.random.default_rng(7).uniform(2e-9, 8e-9, 12000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    phase = 2 * np.pi * tone * time
+    source = 0.05 * np.sin(phase)
+    output = (-0.2 * np.sin(phase) + 0.2 * 10 ** (-50 / 20) * np.cos(2 * phase)
+              + 0.2 * 10 ** (-70 / 20) * np.sin(3 * phase + 0.4))
+    write_tran_raw(tmp_path / "tran.raw", time, {"v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2,
+                                                 "v(srcp)": 0.6 + source / 2, "v(srcn)": 0.6 - source / 2})
+    status, figures, errors = run_post("tran", tmp_path)
+    assert status == 0, errors
+    assert figures["hd3_dbc"] == pytest.approx(-70, abs=0.1)
+    assert figures["gain_db"] == pytest.approx(db(4), abs=0.01)
+    assert figures["vod_ppd_v"] == pytest.approx(0.4, rel=1e-3)
 
 
 # The common mode settles at VDD/2 + 3 mV through a lag of 0.2 us rising and 0.5 us falling.
