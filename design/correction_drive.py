@@ -27,9 +27,8 @@ def main():
             f"xn dn gn 0 0 {' '.join(correction_n[4:])}\n"
             f"vgp gp 0 {INSIDE}\nvdp dp 0 {vdd - DRAIN}\n"
             f"xp dp gp vdd vdd {' '.join(correction_p[4:])}\n")
-    sink, source = (abs(float(value)) for value in
-                    spice_run(corner, body, 'echo "drive = $&i(vdn) $&i(vdp)"\n',
-                              r"^drive = (\S+) (\S+)")[0])
+    point = spice_run(corner, body, ["i(vdn)", "i(vdp)"])
+    sink, source = abs(point["i(vdn)"]), abs(point["i(vdp)"])
     print(f"At {corner} ({vdd} V), with cmfb {INSIDE * 1e3:.0f} mV inside a rail and {DRAIN} V "
           f"across each device, the correction NMOS sinks {sink * 1e6:.1f} uA and the correction "
           f"PMOS sources {source * 1e6:.1f} uA.")

@@ -106,10 +106,9 @@ def main():
         if isinstance(result, Exception):
             print(f"| {corner} | failed | | |")
             continue
-        figures = result[0]
-        print(f"| {corner} | {figures.get('t_recover_us', float('nan')):.2f} | "
-              f"{figures.get('vod_burst_pp_v', float('nan')):.2f} | "
-              f"{figures.get('vod_step_v', float('nan')):.3f} |")
+        cells = [f"{result[0][figure]:.{decimals}f}" if figure in result[0] else "not printed"
+                 for figure, decimals in (("t_recover_us", 2), ("vod_burst_pp_v", 2), ("vod_step_v", 3))]
+        print(f"| {corner} | " + " | ".join(cells) + " |")
 
     print("\nRows missed at these corners, as signoff printed them (rows that the specification "
           f"sets at named corners only are left out: {', '.join(sorted(skipped))}):\n")

@@ -7,8 +7,13 @@ import argparse
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from okeba import raw  # noqa: E402
 
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
 
@@ -39,21 +44,14 @@ xp2 mid mid vdd2 vdd2 sg13_lv_pmos w={wp}u l={l}u ng=1 as={ap}p ad={ap}p ps={pp}
 vnn dn 0 {{{vdd}/2}}
 xn2 dn mid 0 0 sg13_lv_nmos w={wn}u l={l}u ng=1 as={an}p ad={an}p ps={pn}u pd={pn}u
 """
-PROBES = """echo "itied = $&i(vdd)"
-echo "trip = $&v(x)"
-echo "ip = $&i(vpp)"
-echo "in = $&i(vnn)"
-"""
+PROBES = ["i(vdd)", "v(x)", "i(vpp)", "i(vnn)"]
 
 
-def run_deck(deck, pattern, timeout=120):
-    """Run a deck with one thread in a folder of its own and return the matches of pattern in its output."""
+def simulate(deck, name, timeout=120):
+    """Run a deck with one thread in a folder of its own and return the one plot of the raw file it writes."""
     with tempfile.TemporaryDirectory() as folder:
-        output = run_ngspice(deck, folder, timeout)
-    values = re.findall(pattern, output, re.M)
-    if not values:
-        raise RuntimeError(f"ngspice gave no result:\n{output[-2000:]}")
-    return values
+        run_ngspice(deck, folder, timeout)
+        return raw.read_plot(os.path.join(folder, name))
 
 
 def run_ngspice(deck, folder, timeout=None):
@@ -70,12 +68,16 @@ def run_ngspice(deck, folder, timeout=None):
     return output
 
 
-def spice_run(corner, body, probes, pattern):
-    """Run one operating point of the netlist body at a corner and return the matches of pattern."""
+def spice_run(corner, body, vectors):
+    """Operating point of the netlist body at a corner, as a value for each of the vectors."""
     process, vdd, temp = CORNERS[corner]
     deck = (f"* inverter point\n.lib {MODELS}/models/cornerMOSlv.lib mos_{process}\n.temp {temp}\n"
-            f"{body}.control\nset num_threads=1\nop\n{probes}.endc\n.end\n")
-    return run_deck(deck, pattern)
+            f"{body}.control\nset num_threads=1\nset filetype=binary\nop\n"
+            f"write point.raw {' '.join(vectors)}\n.endc\n.end\n")
+    plot = simulate(deck, "point.raw")
+    if plot.points != 1 or not plot.plotname.lower().startswith("operating point"):
+        raise RuntimeError(f"{corner}: ngspice wrote a {plot.plotname} plot of {plot.points} points, not an operating point")
+    return {vector: float(plot[vector][0]) for vector in vectors}
 
 
 def run_point(length, corner, wn_per_l, wp_per_wn):
@@ -85,10 +87,8 @@ def run_point(length, corner, wn_per_l, wp_per_wn):
     # junctions 0.34 um deep on each side of a single finger
     body = DECK.format(vdd=vdd, l=length, wn=wn, wp=wp, an=round(wn * 0.34, 4), ap=round(wp * 0.34, 4),
                        pn=round(2 * wn + 0.68, 4), pp=round(2 * wp + 0.68, 4))
-    values = dict(spice_run(corner, body, PROBES, r"^(itied|trip|ip|in) = (\S+)"))
-    if len(values) != 4:
-        raise RuntimeError(f"ngspice gave an incomplete operating point at L={length} {corner}")
-    return {key: abs(float(value)) for key, value in values.items()} | {"vdd": vdd}
+    point = spice_run(corner, body, PROBES)
+    return {key: abs(point[vector]) for key, vector in zip(("itied", "trip", "ip", "in"), PROBES)} | {"vdd": vdd}
 
 
 def main():

@@ -23,9 +23,9 @@ def trips(corner, ln, lp, widths):
     vdd = CORNERS[corner][1]
     body = "".join(CELL.format(index=index, vdd=vdd, wp=wp, lp=lp, ln=ln, fingers=max(1, int(np.ceil(wp / 4))))
                    for index, wp in enumerate(widths))
-    probes = "".join(f'echo "R {index} $&v(x{index}) $&i(v{index})"\n' for index in range(len(widths)))
-    values = spice_run(corner, body, probes, r"^R (\d+) (\S+) (\S+)")
-    return [(float(trip) - vdd / 2, -float(current)) for _, trip, current in values]
+    vectors = [name for index in range(len(widths)) for name in (f"v(x{index})", f"i(v{index})")]
+    point = spice_run(corner, body, vectors)
+    return [(point[f"v(x{index})"] - vdd / 2, -point[f"i(v{index})"]) for index in range(len(widths))]
 
 
 def study(pair):

@@ -13,6 +13,7 @@ import tomllib
 from collections import defaultdict
 
 from inverter_ratio import MODELS, run_ngspice
+from okeba import raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -83,29 +84,23 @@ def build_deck(corner, root=ROOT):
     return header + bench_body("noise", root) + control
 
 
-def read_ascii_raw(path):
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-    start = lines.index("Variables:") + 1
-    names = [lines[start + index].split()[1] for index in range(count)]
-    start = lines.index("Values:") + 1
-    fields = " ".join(lines[start:start + count + 1]).split()
-    values = [float(field.split(",")[0]) for field in fields[1:1 + count]]
-    if len(values) != count:
-        raise RuntimeError(f"{path}: {len(values)} values for {count} variables")
-    return dict(zip(names, values))
+def read_parts(path):
+    """Noise density of every generator and the totals at the one frequency of a noise1 plot."""
+    plot = raw.read_noise(path)
+    if plot.points != 1:
+        raise RuntimeError(f"{path}: {plot.points} points where one frequency was expected")
+    return {name: float(plot[name][0].real) for name in plot.names if name != "frequency"}
 
 
 def contributions(corner, root=ROOT):
     """Output noise, its source-referred scale and the power and flicker power of every device at SPOT."""
     with tempfile.TemporaryDirectory() as folder:
-        output = run_ngspice(build_deck(corner, root), folder)
-        path = os.path.join(folder, "parts.raw")
-        if not os.path.exists(path):
-            raise RuntimeError(f"ngspice wrote no parts.raw at {corner}:\n{output[-2000:]}")
-        values = read_ascii_raw(path)
+        run_ngspice(build_deck(corner, root), folder)
+        return split_parts(read_parts(os.path.join(folder, "parts.raw")))
 
+
+def split_parts(values):
+    """Output noise, its source-referred scale and the power and flicker power of every device."""
     # ngspice lists each device's total and then its parts under longer names, so
     # only the leaves are summed.
     sources = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]

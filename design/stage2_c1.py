@@ -7,11 +7,12 @@ the stage2 input at 1 MHz with the stage2 output held at AC ground, so the Mille
 multiplication of Cc and Cgd is left out. One ngspice process with one thread a run.
 """
 import argparse
+import math
 import os
 import re
 import sys
 
-from inverter_ratio import run_deck
+from inverter_ratio import simulate
 from noise_parts import ROOT, bench_body, corner_header
 
 PROBE = 1e6
@@ -19,19 +20,16 @@ NODES = ["xdut.sump", "xdut.xc.ap", "outp", "xdut.xc.cmfb", "xdut.vcp", "xdut.vc
          "xdut.xc.sp", "xdut.xc.sn"]
 
 
-def run(deck, pattern):
-    return {key: float(value) for key, value in run_deck(deck, pattern, timeout=300)}
-
-
 def operating_point(corner):
     body = bench_body("noise")
-    probes = "".join(f'echo "{node} = $&v({node})"\n' for node in NODES)
-    deck = corner_header(corner, "stage2 input node") + body + f".control\nset num_threads=1\nop\n{probes}.endc\n.end\n"
-    point = run(deck, r"^(\S+) = (\S+)$")
-    missing = [node for node in NODES if node not in point]
-    if missing:
-        raise RuntimeError(f"operating point lacks {missing}")
-    return point
+    vectors = [f"v({node})" for node in NODES]
+    deck = (corner_header(corner, "stage2 input node") + body
+            + f".control\nset num_threads=1\nset filetype=binary\nop\nwrite point.raw {' '.join(vectors)}\n"
+            + ".endc\n.end\n")
+    plot = simulate(deck, "point.raw", timeout=300)
+    if plot.points != 1:
+        raise RuntimeError(f"{corner}: {plot.plotname} of {plot.points} points where an operating point was expected")
+    return {node: float(plot[f"v({node})"][0]) for node in NODES}
 
 
 def input_capacitance(corner, point):
@@ -53,12 +51,14 @@ def input_capacitance(corner, point):
             + stage2
             + f"vout out2 0 {point['outp']}\n"
             + f"vap drive 0 dc {point['xdut.xc.ap']} ac 1\nvsense drive ap 0\n"
-            + ".control\nset num_threads=1\n"
+            + ".control\nset num_threads=1\nset filetype=binary\n"
             + f"ac lin 1 {PROBE:g} {PROBE:g}\n"
-            + f"let c1 = imag(i(vsense))/(2*pi*{PROBE:g})\n"
-            + 'echo "c1 = $&c1"\n'
+            + "write c1.raw i(vsense)\n"
             + ".endc\n.end\n")
-    return run(deck, r"^(c1) = (\S+)$")["c1"]
+    plot = simulate(deck, "c1.raw", timeout=300)
+    if not plot.complex or plot.points != 1:
+        raise RuntimeError(f"{corner}: {plot.plotname} of {plot.points} points where one AC point was expected")
+    return float(plot["i(vsense)"][0].imag / (2 * math.pi * plot["frequency"][0]))
 
 
 def main():

@@ -10,7 +10,7 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from inverter_ratio import run_ngspice
+from inverter_ratio import run_ngspice, simulate
 from noise_parts import CORNERS, ROOT, SPOT, bench_body, contributions, corner_header, leaves
 
 sys.path.insert(0, ROOT)
@@ -237,25 +237,19 @@ def headroom(root, corner, devices):
     # and cannot fall back to a latch. Internal model nodes (with #) take no nodeset.
     nodesets = "".join(f".nodeset {name}={plot[name][-1]:.9g}\n" for name in plot.names
                        if name.startswith("v(") and "#" not in name)
-    probes = "print v(outp) v(outn)\n" + "".join(f"print @{device.spice_name}[vsat] @{device.spice_name}[vgs]\n"
-                                              for device in devices)
-    with tempfile.TemporaryDirectory() as folder:
-        output = run_ngspice(header + body + nodesets + ".control\nset num_threads=1\nop\n"
-                             + probes + ".endc\n.end\n", folder)
-    point = {name: float(value) for name, value in re.findall(r"^(v\(out[pn]\)) = (\S+)$", output, re.M)}
-    margins = {name: float(value) for name, value in re.findall(r"^@(\S+)\[vsat\] = (\S+)$", output, re.M)}
-    gates = {name: abs(float(value)) for name, value in re.findall(r"^@(\S+)\[vgs\] = (\S+)$", output, re.M)}
+    # Device parameters reach the raw file as vectors of the operating-point plot.
+    probes = "".join(f"let vsat{index} = @{device.spice_name}[vsat]\nlet vgs{index} = @{device.spice_name}[vgs]\n"
+                     for index, device in enumerate(devices))
+    vectors = ["v(outp)", "v(outn)"] + [f"{name}{index}" for index in range(len(devices)) for name in ("vsat", "vgs")]
+    point = simulate(header + body + nodesets + ".control\nset num_threads=1\nset filetype=binary\nop\n"
+                     + probes + f"write point.raw {' '.join(vectors)}\n.endc\n.end\n", "point.raw", timeout=None)
+    if point.points != 1:
+        raise RuntimeError(f"{point.plotname} of {point.points} points where an operating point was expected")
     for name, value in end.items():
-        if name not in point:
-            raise RuntimeError(f"the operating point printed no {name}")
-        if abs(point[name] - value) > OP_AGREEMENT:
-            raise RuntimeError(f"{name} is {point[name]:.4f} V at the operating point and "
+        if abs(point[name][0] - value) > OP_AGREEMENT:
+            raise RuntimeError(f"{name} is {point[name][0]:.4f} V at the operating point and "
                                f"{value:.4f} V at the end of the transient")
-    missing = [device.spice_name for device in devices
-               if device.spice_name not in margins or device.spice_name not in gates]
-    if missing:
-        raise RuntimeError(f"no vsat or vgs for {', '.join(missing)}")
-    return [(margins[device.spice_name], gates[device.spice_name]) for device in devices]
+    return [(float(point[f"vsat{index}"][0]), abs(float(point[f"vgs{index}"][0]))) for index in range(len(devices))]
 
 
 # ONE CORNER
