@@ -55,14 +55,22 @@ layout:
 layout-png: layout
 	$(KLAYOUT_RUN) -rd gds=build/layout/okeba_core.gds -rd png=doc/okeba_core_layout.png -r layout/picture.py
 
-# The commit goes into the run folder after the run, because signoff empties that folder first.
+# SIGN-OFF
+# Every configuration runs even after another fails. The commit goes into each run folder after
+# its run, because signoff empties that folder first. JOBS=N is passed to signoff run -j.
+SIGNOFF_CONFIGS := okeba okeba_schematic okeba_core
+
 signoff: $(VENV_READY) layout model
-	commit=$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- || echo -dirty); \
-	PATH="$(SIM_PATH)" signoff run signoff/okeba.toml; status=$$?; \
-	echo "$$commit" > build/signoff/okeba/commit; exit $$status
+	@commit=$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- || echo -dirty); failed=(); \
+	for name in $(SIGNOFF_CONFIGS); do \
+		echo "=== signoff run signoff/$$name.toml"; \
+		PATH="$(SIM_PATH)" signoff run signoff/$$name.toml $(if $(JOBS),-j $(JOBS)) </dev/null || failed+=($$name); \
+		if [[ -d build/signoff/$$name ]]; then echo "$$commit" > build/signoff/$$name/commit; fi; \
+	done; \
+	if (( $${#failed[@]} )); then echo "error: signoff run failed for $${failed[*]}" >&2; exit 1; fi
 
 # DATASHEET
-# Reads the run of make signoff. README= leaves the README's results block alone.
+# Reads the runs of make signoff. README= leaves the README's results block alone.
 DATASHEET_OUT ?= doc
 README ?= README.md
 
