@@ -86,7 +86,8 @@ def build_deck(corner, root=ROOT):
 
 def read_parts(path):
     """Noise density of every generator and the totals at the one frequency of a noise1 plot."""
-    plot = raw.read_noise(path)
+    # PSP lists some generators twice under one name (two _flicker parts), so repeats are numbered.
+    plot = raw.read_noise(path, numbered=True)
     if plot.points != 1:
         raise RuntimeError(f"{path}: {plot.points} points where one frequency was expected")
     return {name: float(plot[name][0].real) for name in plot.names if name != "frequency"}
@@ -113,7 +114,7 @@ def split_parts(values):
         if parent is not None:
             device = re.sub(r"^onoise_", "", parent)
         power[device] += values[name] ** 2
-        if name.endswith("_flicker"):
+        if name.split("#")[0].endswith("_flicker") or "1/f" in name:
             flicker[device] += values[name] ** 2
 
     total = values["onoise_spectrum"]

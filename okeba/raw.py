@@ -74,8 +74,10 @@ def _parse_header(blob, position, path):
         if stripped in ("Binary:", "Values:"):
             return fields, variables, stripped[:-1].lower(), position
         if in_variables and line[:1] in ("\t", " ") and stripped:
-            parts = stripped.split()
-            if len(parts) < 3 or not parts[0].isdigit():
+            # ngspice separates the fields with tabs, and a noise generator's name can hold spaces
+            # (an r3_cmc resistor's "body 1/f noise").
+            parts = [part.strip() for part in stripped.split("\t")] if "\t" in stripped else stripped.split()
+            if len(parts) < 3 or not parts[0].isdigit() or not parts[1]:
                 raise RawFileError(f"{path}: bad variable line '{stripped}'")
             if int(parts[0]) != len(variables):
                 raise RawFileError(f"{path}: variable index {parts[0]} out of order")
@@ -138,8 +140,11 @@ def _ascii_block(blob, position, count, width, is_complex, path):
 
 
 # FILE
-def read(path):
-    """Read every plot of an ngspice raw file (binary or ascii)."""
+def read(path, numbered=False):
+    """Read every plot of an ngspice raw file (binary or ascii).
+
+    A name that the header repeats is an error, or with numbered=True it is kept as NAME#2, NAME#3.
+    """
     path = os.fspath(path)
     try:
         with open(path, "rb") as handle:
@@ -164,7 +169,9 @@ def read(path):
             raise RawFileError(
                 f"{path}: header lists {len(variables)} variables, 'No. Variables' is {width}")
         if len(set(variables)) != width:
-            raise RawFileError(f"{path}: duplicate variable names")
+            if not numbered:
+                raise RawFileError(f"{path}: duplicate variable names")
+            variables = _numbered(variables, path)
         is_complex = "complex" in flags.split()
         if not is_complex and "real" not in flags.split():
             raise RawFileError(f"{path}: unknown flags '{flags}'")
@@ -184,6 +191,16 @@ def read(path):
             while blob[position:position + 1] in (b"\n", b"\r"):
                 position += 1
     return plots
+
+
+def _numbered(names, path):
+    count, renamed = {}, []
+    for name in names:
+        count[name] = count.get(name, 0) + 1
+        renamed.append(name if count[name] == 1 else f"{name}#{count[name]}")
+    if len(set(renamed)) != len(renamed):
+        raise RawFileError(f"{path}: variable names collide when repeats are numbered")
+    return renamed
 
 
 def read_plot(path, plotname=None):
@@ -207,9 +224,9 @@ def read_ac(path):
     return plot
 
 
-def read_noise(path):
+def read_noise(path, numbered=False):
     """Read the one noise spectrum plot of a raw file written after setplot noise1."""
-    plots = [plot for plot in read(path) if "onoise_spectrum" in plot]
+    plots = [plot for plot in read(path, numbered) if "onoise_spectrum" in plot]
     if len(plots) != 1:
         raise RawFileError(f"{path}: {len(plots)} noise spectrum plots where one was expected")
     return plots[0]

@@ -79,6 +79,13 @@ def loop_run(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def divider_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("divider")
+    run_deck(CASES / "divider_noise.sp", folder, ["parts.raw"])
+    return folder
+
+
+@pytest.fixture(scope="session")
 def rc_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc")
     run_deck(CASES / "rc_lowpass.sp", folder, ["rc_bin.raw", "rc_ascii.raw", "rc_tran.raw"])

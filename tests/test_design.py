@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT, run_deck
+from conftest import ROOT
 from okeba.raw import RawFileError
 
 sys.path.insert(0, str(ROOT / "design"))
@@ -12,13 +12,6 @@ import noise_parts  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
-
-
-@pytest.fixture(scope="module")
-def divider_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("divider")
-    run_deck(CASES / "divider_noise.sp", folder, ["parts.raw"])
-    return folder
 
 
 # NOISE PARTS
@@ -52,3 +45,17 @@ def test_noise_parts_must_add_up(divider_run, tmp_path):
     values["onoise_spectrum"] *= 1.1
     with pytest.raises(RuntimeError, match="add up"):
         noise_parts.split_parts(values)
+
+
+def test_noise_parts_names_with_spaces_and_repeats(divider_run, tmp_path):
+    # As PSP and r3_cmc write them: a repeated _flicker name, and a generator name with spaces.
+    text = (divider_run / "parts.raw").read_text()
+    text = (text.replace("\tonoise_r1_1overf\t", "\tonoise_r1_thermal\t")
+            .replace("\tonoise_r2_1overf\t", "\tonoise_r2_body 1/f noise\t"))
+    (tmp_path / "parts.raw").write_text(text)
+    values = noise_parts.read_parts(tmp_path / "parts.raw")
+    assert "onoise_r1_thermal#2" in values and "onoise_r2_body 1/f noise" in values
+    total, referred, power, _ = noise_parts.split_parts(values)
+    thermal = 4 * BOLTZMANN * KELVIN
+    assert power["r1"] == pytest.approx(thermal * 1e3 * 0.75 ** 2, rel=1e-3)
+    assert power["r2"] == pytest.approx(thermal * 3e3 * 0.25 ** 2, rel=1e-3)

@@ -110,3 +110,16 @@ def test_unparsable_ascii_number(rc_run, tmp_path):
 def test_read_noise_needs_one_noise_plot(rc_run):
     with pytest.raises(raw.RawFileError, match="0 noise spectrum plots"):
         raw.read_noise(rc_run / "rc_bin.raw")
+
+
+def test_names_with_spaces_and_repeats(divider_run, tmp_path):
+    text = (divider_run / "parts.raw").read_text()
+    text = (text.replace("\tonoise_r1_1overf\t", "\tonoise_r1_thermal\t")
+            .replace("\tonoise_r2_1overf\t", "\tonoise_r2_body 1/f noise\t"))
+    (tmp_path / "parts.raw").write_text(text)
+    with pytest.raises(RawFileError, match="duplicate"):
+        raw.read_noise(tmp_path / "parts.raw")
+    plot = raw.read_noise(tmp_path / "parts.raw", numbered=True)
+    assert plot.names[2:5] == ["onoise_r1", "onoise_r1_thermal", "onoise_r1_thermal#2"]
+    assert plot["onoise_r2_body 1/f noise"][0] == 0
+    assert plot["onoise_r1_thermal"][0] == 0 and plot["onoise_r1_thermal#2"][0] > 0

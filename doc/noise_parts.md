@@ -10,17 +10,17 @@ Noise at 100 kHz, ss_cold: 18.03 nV/rtHz referred to the source, 73.8 nV/rtHz at
 | r.xsn.rs | 5.07 | 7.9% | 0% |
 | n.xdut.xc.xs1n.xn1.nsg13_lv_nmos | 4.41 | 6.0% | 51% |
 | n.xdut.xc.xs1p.xn1.nsg13_lv_nmos | 4.41 | 6.0% | 51% |
-| n.xdut.xfp.xri3.nr1 | 3.67 | 4.1% | 0% |
-| n.xdut.xfn.xri3.nr1 | 3.67 | 4.1% | 0% |
-| n.xdut.xfp.xri2.nr1 | 3.67 | 4.1% | 0% |
-| n.xdut.xfn.xri2.nr1 | 3.67 | 4.1% | 0% |
-| n.xdut.xfp.xri1.nr1 | 3.67 | 4.1% | 0% |
-| n.xdut.xfn.xri1.nr1 | 3.67 | 4.1% | 0% |
+| n.xdut.xfp.xri3.nr1 | 3.73 | 4.3% | 0% |
+| n.xdut.xfn.xri3.nr1 | 3.73 | 4.3% | 0% |
+| n.xdut.xfp.xri2.nr1 | 3.73 | 4.3% | 0% |
+| n.xdut.xfn.xri2.nr1 | 3.73 | 4.3% | 0% |
+| n.xdut.xfp.xri1.nr1 | 3.73 | 4.3% | 0% |
+| n.xdut.xfn.xri1.nr1 | 3.73 | 4.3% | 0% |
 | n.xdut.xc.xs1p.xn2.nsg13_lv_nmos | 2.14 | 1.4% | 78% |
 | n.xdut.xc.xs1n.xn2.nsg13_lv_nmos | 2.14 | 1.4% | 78% |
 | n.xdut.xc.xs1p.xp2.nsg13_lv_pmos | 2.13 | 1.4% | 57% |
 | n.xdut.xc.xs1n.xp2.nsg13_lv_pmos | 2.13 | 1.4% | 57% |
-| 96 other sources | 5.63 | 9.8% | |
+| 96 other sources | 5.73 | 10.1% | |
 
 Noise at 100 kHz, ff_hot: 24.86 nV/rtHz referred to the source, 95.1 nV/rtHz at the output.
 
@@ -36,10 +36,10 @@ Noise at 100 kHz, ff_hot: 24.86 nV/rtHz referred to the source, 95.1 nV/rtHz at 
 | n.xdut.xc.xs1n.xn1.nsg13_lv_nmos | 5.63 | 5.1% | 42% |
 | n.xdut.xc.xs1p.xn2.nsg13_lv_nmos | 5.38 | 4.7% | 86% |
 | n.xdut.xc.xs1n.xn2.nsg13_lv_nmos | 5.38 | 4.7% | 86% |
-| n.xdut.xfp.xri3.nr1 | 4.16 | 2.8% | 0% |
-| n.xdut.xfn.xri3.nr1 | 4.16 | 2.8% | 0% |
-| n.xdut.xfp.xri2.nr1 | 4.16 | 2.8% | 0% |
-| n.xdut.xfn.xri2.nr1 | 4.16 | 2.8% | 0% |
-| n.xdut.xfp.xri1.nr1 | 4.16 | 2.8% | 0% |
-| n.xdut.xfn.xri1.nr1 | 4.16 | 2.8% | 0% |
-| 96 other sources | 6.90 | 7.7% | |
+| n.xdut.xfp.xri3.nr1 | 4.24 | 2.9% | 0% |
+| n.xdut.xfn.xri3.nr1 | 4.24 | 2.9% | 0% |
+| n.xdut.xfp.xri2.nr1 | 4.24 | 2.9% | 0% |
+| n.xdut.xfn.xri2.nr1 | 4.24 | 2.9% | 0% |
+| n.xdut.xfp.xri1.nr1 | 4.24 | 2.9% | 0% |
+| n.xdut.xfn.xri1.nr1 | 4.24 | 2.9% | 0% |
+| 96 other sources | 7.03 | 8.0% | |
