@@ -94,46 +94,184 @@ def test_match_table_checks_order_and_count(table):
 
 
 # CELLS
-def test_corner_cells_known_answer(values):
-    cells = datasheet.corner_cells(ROWS[0], values)
-    assert cells == {"tt": "0.9898", "ss_cold": "0.8377", "ss_hot": "0.8038", "ff_cold": "1.239",
-                     "ff_hot": "1.185"}
-    assert datasheet.corner_cells(ROWS[1], values) == {"tt": "0.5063 (sigma, 30 samples)"}
+def test_row_lines_known_answer(values):
+    assert datasheet.row_lines(ROWS[0], values["f3db"]) == [
+        ("", {"tt": "0.9898", "ss_cold": "0.8377", "ss_hot": "0.8038", "ff_cold": "1.239", "ff_hot": "1.185"})]
+    assert datasheet.row_lines(ROWS[1], values["offset_sigma"]) == [
+        ("", {"tt": "0.5063 (sigma of 30 samples)", "ss_cold": "", "ss_hot": "", "ff_cold": "", "ff_hot": ""})]
 
 
-def test_corner_cells_needs_every_corner_once(values):
-    short = {"f3db": values["f3db"][:4]}
+def test_row_lines_needs_every_corner_once(values):
     with pytest.raises(DatasheetError, match="expected"):
-        datasheet.corner_cells(ROWS[0], short)
-    twice = {"f3db": values["f3db"] + values["f3db"][:1]}
+        datasheet.row_lines(ROWS[0], values["f3db"][:4])
     with pytest.raises(DatasheetError, match="two values"):
-        datasheet.corner_cells(ROWS[0], twice)
-    stray = {"f3db": values["f3db"][:4] + [("sf", 1.0, "MHz", "schematic")]}
+        datasheet.row_lines(ROWS[0], values["f3db"] + values["f3db"][:1])
+    stray = values["f3db"][:4] + [("sf", 1.0, "MHz", "schematic")]
     with pytest.raises(DatasheetError, match="no locked corner"):
-        datasheet.corner_cells(ROWS[0], stray)
+        datasheet.row_lines(ROWS[0], stray)
     with pytest.raises(DatasheetError, match="no values"):
-        datasheet.corner_cells(ROWS[0], {})
+        datasheet.row_lines(ROWS[0], [])
 
 
-def test_row_at_named_corners(values):
+def test_row_at_named_corners_shows_the_other_corners_in_parentheses(values):
     row = {"name": "supply_current", "figure": "dc.idd_ua", "max": 350, "unit": "uA", "corners": ["tt"]}
-    assert datasheet.corner_cells(row, values) == {"tt": "322.7"}
+    bench = {"ss_cold": 127.3, "ss_hot": 180.2, "ff_cold": 620.4}
+
+    def measured(place, figure):
+        assert figure == "idd_ua"
+        return f"({bench[place]:.4g})" if place in bench else "not run"
+
+    assert datasheet.row_lines(row, values["supply_current"], measured) == [
+        ("", {"tt": "322.7", "ss_cold": "(127.3)", "ss_hot": "(180.2)", "ff_cold": "(620.4)", "ff_hot": "not run"})]
 
 
-def test_limit_text_and_view():
+MISMATCH = {"name": "output_cm_mismatch", "figure": "dc.vocm_err_mv", "samples": 5, "min": -40, "max": 40,
+            "unit": "mV"}
+SAMPLED = [-5.2, 1.5461, -10.129, 0.25, -2.0]
+
+
+@pytest.mark.parametrize("order", [SAMPLED, SAMPLED[::-1], sorted(SAMPLED), sorted(SAMPLED, reverse=True)])
+def test_sampled_row_range_in_every_order(order):
+    entries = [(f"tt sample {index}", value, "mV", "schematic") for index, value in enumerate(order, start=1)]
+    lines = datasheet.row_lines(MISMATCH, entries)
+    assert len(lines) == 1 and lines[0][1]["tt"] == "-10.13 to 1.546 (5 samples)"
+
+
+def test_sampled_row_needs_every_sample():
+    entries = [(f"tt sample {index}", value, "mV", "schematic") for index, value in enumerate(SAMPLED, start=1)]
+    with pytest.raises(DatasheetError, match="samples \\[1, 2, 3, 4\\] at tt"):
+        datasheet.row_lines(MISMATCH, entries[:4])
+    with pytest.raises(DatasheetError, match="two values"):
+        datasheet.row_lines(MISMATCH, entries[:4] + entries[:1])
+    with pytest.raises(DatasheetError, match="no sample"):
+        datasheet.row_lines(MISMATCH, entries[:4] + [("tt", 1.0, "mV", "schematic")])
+    with pytest.raises(DatasheetError, match="not the sigma of 30 samples"):
+        datasheet.row_lines(ROWS[1], [("tt, sigma of 29 samples", 0.5, "mV", "schematic")])
+
+
+AT_ROW = {"name": "pm_dm_source_cm", "figure": "loop.pm_dm_deg", "min": 55, "unit": "deg",
+          "at": {"cm_offset": [-0.05, 0.05]}, "origin": "project"}
+
+
+def test_row_at_conditions_gives_a_line_a_condition():
+    entries = [(f"{corner} cm_offset={offset}", 60 + index + (0.5 if offset > 0 else 0), "deg", "schematic")
+               for index, corner in enumerate(datasheet.CORNERS) for offset in (-0.05, 0.05)]
+    lines = datasheet.row_lines(AT_ROW, entries)
+    assert [condition for condition, _ in lines] == ["cm_offset=-0.05", "cm_offset=0.05"]
+    assert lines[0][1] == {"tt": "60", "ss_cold": "61", "ss_hot": "62", "ff_cold": "63", "ff_hot": "64"}
+    assert lines[1][1]["ff_hot"] == "64.5"
+    with pytest.raises(DatasheetError, match="at cm_offset=0.05: values at"):
+        datasheet.row_lines(AT_ROW, entries[:-1])
+    with pytest.raises(DatasheetError, match="does not set"):
+        datasheet.row_lines(AT_ROW, entries + [("tt cm_offset=0.1", 60, "deg", "schematic")])
+
+
+@pytest.mark.parametrize("where, place", [("tt", ("tt", "", None)),
+                                          ("ss_cold cm_offset=-0.05", ("ss_cold", "cm_offset=-0.05", None)),
+                                          ("tt sample 29", ("tt", "", 29)),
+                                          ("tt cm_offset=0.05 sample 3", ("tt", "cm_offset=0.05", 3))])
+def test_parse_place(where, place):
+    assert datasheet.parse_place(where) == place
+
+
+@pytest.mark.parametrize("where", ["", "sf", "tt sample x", "tt cm_offset"])
+def test_parse_place_garbled(where):
+    with pytest.raises(DatasheetError):
+        datasheet.parse_place(where)
+
+
+def test_limit_text_and_view_label():
     assert datasheet.limit_text(ROWS[0]) == "0.75 to 1.3 MHz"
     assert datasheet.limit_text(ROWS[1]) == "at most 2 mV"
     assert datasheet.limit_text({"min": 55, "unit": "deg"}) == "at least 55 deg"
-    assert datasheet.view({"figure": "model.f3db_error_pct"}) == "model"
-    assert datasheet.view({"figure": "ac.f3db_mhz"}) == "extracted"
+    assert datasheet.view_label("model", ["okeba_core"], []) == "model"
+    assert datasheet.view_label("ac", ["okeba_core"], ["okeba_bias", "okeba_fbnet"]) == "extracted core"
+    assert datasheet.view_label("ac", [], ["okeba_bias", "okeba_core", "okeba_fbnet"]) == "schematic"
 
 
 @pytest.mark.parametrize("worst, other", [("0.80377", "1.2386"), ("1.2386", "0.80377")])
 def test_readme_names_the_other_end_in_both_orders(table, worst, other):
     line = dict(table[0], Worst=worst, Least="0.80377", Greatest="1.2386")
-    block = datasheet.readme_block([(ROWS[0], line)], "abc1234", "SIGNOFF PASS")
-    assert f"| {worst} MHz ({other} at the other end) |" in block
-    assert "commit abc1234" in block
+    run = datasheet.Run("signoff/okeba.toml", "build/signoff/okeba", {"verdict": "pass"}, "abc1234")
+    block = datasheet.readme_block([(run, [(ROWS[0], line)], {"ac": "extracted core"})])
+    assert f"| {worst} MHz ({other} at the other end) | ss_hot | extracted core |" in block
+    assert "`signoff run signoff/okeba.toml` at commit abc1234, which ended SIGNOFF PASS" in block
+
+
+# RUN FOLDERS
+CORE_NETLIST = "* okeba_core, extracted by Magic\n.subckt okeba_core a b\nC0 a b 1f\n.ends okeba_core\n"
+BIAS_NETLIST = "* okeba_bias\n.subckt okeba_bias a b\nR0 a b 1k\n.ends okeba_bias\n"
+
+
+def make_run(folder, logs, netlists=(CORE_NETLIST, BIAS_NETLIST), simulated=None, verdict="pass"):
+    """A run folder of signoff/okeba.toml with a post log for each bench and place of logs."""
+    (folder / "netlists").mkdir(parents=True)
+    (folder / "netlists" / "okeba_core.spice").write_text(netlists[0])
+    (folder / "netlists" / "okeba_bias.schematic.spice").write_text(netlists[1])
+    for (bench, place), text in logs.items():
+        run = folder / "spec" / bench / place
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+        (run / "cells.spice").write_text("* The cells of bench x\n" + "\n".join(simulated or netlists))
+    (folder / "report.json").write_text(f'{{"name": "okeba", "verdict": "{verdict}", "version": "1.0"}}')
+    (folder / "commit").write_text("abc1234\n")
+    return datasheet.load_run("signoff/okeba.toml", str(folder))
+
+
+def test_load_run_needs_a_run(tmp_path):
+    with pytest.raises(DatasheetError, match="make signoff first"):
+        datasheet.load_run("signoff/okeba.toml", str(tmp_path))
+    (tmp_path / "report.json").write_text('{"name": "okeba_core", "verdict": "pass"}')
+    with pytest.raises(DatasheetError, match="not of signoff/okeba.toml"):
+        datasheet.load_run("signoff/okeba.toml", str(tmp_path))
+
+
+def test_bench_view_from_the_simulated_netlist(tmp_path):
+    run = make_run(tmp_path / "mixed", {("dc", "tt"): "idd_ua = 300\n", ("dc", "ss_cold"): "idd_ua = 120\n"})
+    assert datasheet.bench_view(run, "dc") == (("okeba_core",), ("okeba_bias",))
+    plain = make_run(tmp_path / "plain", {("dc", "tt"): "idd_ua = 300\n"}, simulated=[BIAS_NETLIST])
+    assert datasheet.bench_view(plain, "dc") == ((), ("okeba_bias",))
+    (tmp_path / "plain" / "spec" / "dc" / "tt" / "cells.spice").write_text("* nothing\n")
+    with pytest.raises(DatasheetError, match="holds none"):
+        datasheet.bench_view(plain, "dc")
+
+
+CURRENTS = [322.7, 127.3, 180.2, 620.4, 560.1]
+
+
+@pytest.mark.parametrize("currents, corner", [(CURRENTS, "ff_cold"), (CURRENTS[::-1], "ss_cold"),
+                                              (sorted(CURRENTS), "ff_hot"), (sorted(CURRENTS)[::-1], "tt")])
+def test_largest_current_in_every_order(tmp_path, currents, corner):
+    run = make_run(tmp_path, {("dc", name): f"idd_ua = {value}\n" for name, value in zip(datasheet.CORNERS, currents)})
+    assert datasheet.largest(run, "dc", "idd_ua") == (620.4, corner)
+
+
+def test_bench_figure_at_an_unjudged_corner(tmp_path):
+    run = make_run(tmp_path, {("dc", name): f"idd_ua = {value}\n" for name, value in zip(datasheet.CORNERS, CURRENTS)})
+    assert datasheet.bench_figure(run, "dc")("ss_hot", "idd_ua") == "(180.2)"
+    assert datasheet.bench_figure(run, "dc")("ss_hot cm_offset=0.05", "idd_ua") == "not run"
+    assert datasheet.bench_figure(run, "dc")("ss_hot", "vos_mv") == "no figure"
+
+
+def test_largest_needs_every_corner(tmp_path):
+    run = make_run(tmp_path, {("dc", name): f"idd_ua = {value}\n" for name, value in zip(datasheet.CORNERS[:4], CURRENTS)})
+    with pytest.raises(DatasheetError, match="no idd_ua at ff_hot"):
+        datasheet.largest(run, "dc", "idd_ua")
+
+
+def test_bench_table_every_figure_and_condition(tmp_path):
+    logs = {("loop", corner): f"pm_dm_deg = {60 + index}\npm_cm_deg = 70\n"
+            for index, corner in enumerate(datasheet.CORNERS)}
+    logs[("loop", "tt_cm_offset_-0.05")] = "pm_dm_deg = 58\npm_cm_deg = 66\n"
+    run = make_run(tmp_path, logs)
+    config = tmp_path / "okeba.toml"
+    config.write_text('[[bench]]\nname = "loop"\ndeck = "bench/loop.sp"\n'
+                      '[[spec]]\nname = "pm_dm"\nfigure = "loop.pm_dm_deg"\nmin = 55\n'
+                      'at = {cm_offset = [-0.05]}\n')
+    lines = datasheet.bench_table(run, config)
+    assert lines[0] == ["loop.pm_dm_deg", "60", "61", "62", "63", "64", "", "extracted core"]
+    assert lines[1][0] == "loop.pm_cm_deg"
+    assert lines[2] == ["loop.pm_dm_deg at cm_offset=-0.05", "58"] + ["not run"] * 4 + ["", "extracted core"]
 
 
 # LOGS AND SAMPLES
@@ -197,7 +335,8 @@ def test_update_readme_needs_its_markers(tmp_path):
 # CROSSINGS AND MODEL
 CROSSINGS = """# Crossing corners
 
-Figures of the tree at commit 6ad3ea2, from signoff sim.
+Figures of the tree at commit 6ad3ea2, from signoff sim. The cells that signoff simulated from their
+schematic are okeba_bias, okeba_fbnet, and every other cell is its extraction.
 
 | {columns} |
 |{rule}
@@ -215,8 +354,8 @@ def test_crossing_tables_known_answer(tmp_path):
     path = tmp_path / "crossings.md"
     path.write_text(CROSSINGS)
     corners = [{"name": "sf", "process": "sf", "vdd": 1.2, "temp": 27}]
-    commit, conditions, figures, overload = datasheet.crossing_tables(path, corners)
-    assert commit == "6ad3ea2"
+    commit, view, conditions, figures, overload = datasheet.crossing_tables(path, corners)
+    assert commit == "6ad3ea2" and view == "extracted core"
     assert conditions == [["sf", "sf", "1.2", "27", "typical", "10"]]
     assert figures == [["sf", "21.0", "325", "0.990", "79.4", "12.02", "21.4", "78.8", "87.0", "0.88", "0.52",
                         "0.53", "150"]]
@@ -225,6 +364,11 @@ def test_crossing_tables_known_answer(tmp_path):
         datasheet.crossing_tables(path, [])
     path.write_text(CROSSINGS.replace("at commit 6ad3ea2", "at some commit"))
     with pytest.raises(DatasheetError, match="names no commit"):
+        datasheet.crossing_tables(path, corners)
+    path.write_text(CROSSINGS.replace("are okeba_bias, okeba_fbnet", "are okeba_bias, okeba_core, okeba_fbnet"))
+    assert datasheet.crossing_tables(path, corners)[1] == "schematic"
+    path.write_text(CROSSINGS.replace("every other cell is its extraction", "the rest are extracted"))
+    with pytest.raises(DatasheetError, match="which cells"):
         datasheet.crossing_tables(path, corners)
 
 
