@@ -113,6 +113,10 @@ _PLOT_START = re.compile(rb"^Title:", re.MULTILINE)
 def _ascii_block(blob, position, count, width, is_complex, path):
     match = _PLOT_START.search(blob, position)
     end = match.start() if match else len(blob)
+    # A file cut inside its last number still has every field, so the newline that ngspice ends
+    # each value line with is required.
+    if not blob[position:end].endswith(b"\n"):
+        raise RawFileError(f"{path}: truncated ascii data (no newline after the last value)")
     text = blob[position:end].decode("latin-1")
     tokens = re.sub(r",\s+", ",", text).split()
     expected = count * (width + 1)

@@ -26,10 +26,12 @@ def test_noise_parts_of_a_divider(divider_run):
     assert set(power) == {"r1", "r2"} and not any(flicker.values())
 
 
-@pytest.mark.parametrize("keep", [0.9, 0.6])
-def test_noise_parts_truncated_file_fails(divider_run, tmp_path, keep):
+@pytest.mark.parametrize("cut", [lambda text: text.rindex("e-"), lambda text: int(len(text) * 0.9),
+                                 lambda text: int(len(text) * 0.6)],
+                         ids=["inside the last number", "at 90 percent", "at 60 percent"])
+def test_noise_parts_truncated_file_fails(divider_run, tmp_path, cut):
     text = (divider_run / "parts.raw").read_text()
-    (tmp_path / "parts.raw").write_text(text[:int(len(text) * keep)])
+    (tmp_path / "parts.raw").write_text(text[:cut(text)])
     with pytest.raises(RawFileError):
         noise_parts.read_parts(tmp_path / "parts.raw")
 

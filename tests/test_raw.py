@@ -65,6 +65,14 @@ def test_truncated_ascii(rc_run, tmp_path, keep):
         raw.read(tmp_path / "cut.raw")
 
 
+def test_ascii_cut_inside_the_last_number(rc_run, tmp_path):
+    text = (rc_run / "rc_ascii.raw").read_text()
+    exponent = text.rindex("e")
+    (tmp_path / "cut.raw").write_text(text[:exponent])
+    with pytest.raises(RawFileError, match="truncated"):
+        raw.read(tmp_path / "cut.raw")
+
+
 def test_ascii_missing_last_lines(rc_run, tmp_path):
     lines = (rc_run / "rc_ascii.raw").read_text().splitlines(keepends=True)
     (tmp_path / "cut.raw").write_text("".join(lines[:-3]))
