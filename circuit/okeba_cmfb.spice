@@ -9,9 +9,14 @@ XC0P senp mid cap_cmim w=16u l=16u             ; 0.39 pF, zero with R0 near 0.5 
 XC0N senn mid cap_cmim w=16u l=16u
 
 * INV12
-* L 0.18 um tracks VDD/2 within a few mV at the four locked corners, and the output common mode is this trip point.
-XP12 cmfb mid vdd vdd sg13_lv_pmos w=8.1u l=0.18u ng=3 as=1.94p ad=1.94p ps=12.2u pd=12.2u
-XN12 cmfb mid vss vss sg13_lv_nmos w=2.7u l=0.18u ng=1 as=0.92p ad=0.92p ps=6.08u pd=6.08u     ; three quarters of the first cut, since the main pair's CM gain is now the sources'
+* The output common mode is this trip point. Wp/Wn centres it at tt, so that sf and fs move it by
+* about 25 mV to either side.
+XP12 cmfb mid vdd vdd sg13_lv_pmos w=17u l=0.5u ng=5 as=4.08p ad=4.08p ps=22u pd=22u
+* The NMOS sets most of the trip-point mismatch. It is two 0.26 um devices in series, which gives it
+* gate area and keeps the small corner drift of a short NMOS. A single NMOS of L 0.5 um and the same
+* current moved the trip point by 39 mV from ss_cold to ff_hot.
+XN12A cmfb mid stack vss sg13_lv_nmos w=4.2u l=0.26u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
+XN12B stack mid vss vss sg13_lv_nmos w=4.2u l=0.26u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
 
 * R2-C2 AROUND INV12
 * 2C0/C2 sets the gain above the R0-C0 zero, and R2 adds lead near the crossover. A larger R2

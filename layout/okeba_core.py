@@ -115,9 +115,10 @@ def mos_row(kind, length, finger, top_edge, units, sd, gates, span, reach=None):
     """Place units left to right, centred on x = 0 below top_edge, and strap them.
 
     Each unit is (gate net, strip nets from left to right); a gate of None makes a dummy whose
-    gate and strips are tied on metal1. sd maps a net to its strap height over the activ bottom,
-    and gates lists the straps above the gate bar. Supply straps run across span, the others
-    across the row or as far out as reach gives for their net.
+    gate and strips are tied on metal1, and a strip net of None is the unstrapped joint of two
+    fingers in series. sd maps a net to its strap height over the activ bottom, and gates lists
+    the straps above the gate bar. Supply straps run across span, the others across the row or
+    as far out as reach gives for their net.
     """
     cells = [variant(kind, w=um(finger * (len(strips) - 1)), l=um(length), ng=len(strips) - 1)
              for gate, strips in units]
@@ -161,6 +162,8 @@ def mos_row(kind, length, finger, top_edge, units, sd, gates, span, reach=None):
 
         # source and drain strips
         for net, strip_x in zip(strips, xs):
+            if net is None:
+                continue
             if net not in sd_y:
                 assert gate is None, f"{net} has no strap"
                 continue
@@ -282,7 +285,7 @@ for side, half in ((-1, "p"), (1, "n")):
 
 # STAGE2 AND INV12
 # Both output inverters share one row a type, mirrored about x = 0. Rz and Cc of each half
-# sit on its own side.
+# sit on its own side. XN12A and XN12B are the two fingers of one PCell, joined at its middle strip.
 
 BAND = 8.0
 band2 = (-BAND, BAND)
@@ -292,7 +295,8 @@ ps2 = mos_row("pmos", 0.5, 3, tap("ntap1", "vdd", -BAND, BAND, band2_top - 1.3) 
     PMOS_DUMMY, ("ap", ["vdd", "outp", "vdd", "outp", "vdd", "outp"]),
     ("an", ["outn", "vdd", "outn", "vdd", "outn", "vdd"]), PMOS_DUMMY],
     {"outp": 0.5, "vdd": 1.5, "outn": 2.5}, ["ap", "vdd", "an"], band2, {"outp": 7.4, "outn": 7.4})
-p12 = mos_row("pmos", 0.18, 2.7, ps2["bottom"] - ROW_GAP, [("mid", ["vdd", "cmfb", "vdd", "cmfb"])],
+p12 = mos_row("pmos", 0.5, 3.4, ps2["bottom"] - ROW_GAP,
+              [("mid", ["vdd", "cmfb", "vdd", "cmfb", "vdd", "cmfb"])],
               {"vdd": 0.5, "cmfb": 1.6}, ["mid"], band2, {"mid": 3.3})
 well_bottom = p12["y"] - 0.8
 rect("nwell", -BAND - 1.0, well_bottom, BAND + 1.0, band2_top)
@@ -300,7 +304,7 @@ rect("nwell", -BAND - 1.0, well_bottom, BAND + 1.0, band2_top)
 ns2 = mos_row("nmos", 0.5, 3, tap("ptap1", "vss", -BAND, BAND, well_bottom - 2.0) - 1.4, [
     NMOS_DUMMY, ("ap", ["vss", "outp"]), ("an", ["outn", "vss"]), NMOS_DUMMY],
     {"outp": 0.5, "vss": 1.5, "outn": 2.5}, ["ap", "vss", "an"], band2, {"outp": 7.4, "outn": 7.4})
-n12 = mos_row("nmos", 0.18, 2.7, ns2["bottom"] - ROW_GAP, [("mid", ["vss", "cmfb"])],
+n12 = mos_row("nmos", 0.26, 4.2, ns2["bottom"] - ROW_GAP, [("mid", ["vss", None, "cmfb"])],
               {"vss": 0.5, "cmfb": 1.6}, ["mid"], band2, {"mid": 3.3})
 vss_band2 = tap("ptap1", "vss", -BAND, BAND, n12["bottom"] - 1.6)
 
