@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Run the stage's benches once at the crossing corners of design/crossings.toml and print a Markdown note."""
 import argparse
+import csv
 import os
+import statistics
+import subprocess
 import sys
 import time
 import tomllib
@@ -12,6 +15,10 @@ from trade_study import ROOT, describe, load_config, signoff_sim
 CONFIG = os.path.join("design", "crossings.toml")
 BENCHES = ["dc", "ac", "noise", "loop", "startup", "icmr"]
 OVERLOAD_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SKEW_ROW = "output_cm_skew"
+SKEW_CORNERS = ["sf", "fs"]
+SKEW_SAMPLES = 30
+SKEW_SEEDS = [3, 4]
 
 # FIGURES
 # bench, figure, label, unit, decimals
@@ -51,6 +58,52 @@ def run_bench(root, bench, corners, log):
     return results
 
 
+def run_skew(root, log):
+    """Every mismatch sample of the skew row at each seed and corner, and the row's misses."""
+    values, misses = {}, []
+    for seed in SKEW_SEEDS:
+        start = time.monotonic()
+        out = os.path.join(root, "build", "signoff", f"crossings.skew.{seed}")
+        command = ["signoff", "sim", CONFIG, "dc", "--corner", ",".join(SKEW_CORNERS), "--samples",
+                   str(SKEW_SAMPLES), "--seed", str(seed), "--schematic", "-j", "2", "--out", out]
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+        misses += [f"{line} (seed {seed})" for line in result.stdout.splitlines()
+                   if line.startswith(f"row {SKEW_ROW},") and ", met " not in line]
+        table = os.path.join(out, "spec", "values.csv")
+        if not os.path.isfile(table):
+            output = (result.stdout + result.stderr).strip()
+            raise RuntimeError(f"seed {seed}: signoff sim exited with {result.returncode}: {output[-600:]}")
+        for corner in SKEW_CORNERS:
+            values[corner, seed] = []
+        with open(table, newline="") as handle:
+            for row in csv.DictReader(handle):
+                corner, _, sample = row["where"].partition(" sample ")
+                if row["row"] == SKEW_ROW and sample:
+                    values[corner, seed].append(float(row["value"]))
+        for corner in SKEW_CORNERS:
+            if len(values[corner, seed]) != SKEW_SAMPLES:
+                found = len(values[corner, seed])
+                raise RuntimeError(f"seed {seed}: {found} samples of {SKEW_ROW} at {corner}")
+        log(f"{SKEW_ROW} seed {seed}: {time.monotonic() - start:.0f} s")
+    return values, misses
+
+
+def print_skew(root, skew, spec):
+    command = (f"signoff sim {CONFIG} dc --corner {','.join(SKEW_CORNERS)} --samples {SKEW_SAMPLES} "
+               "--seed S --schematic")
+    print(f"\nOutput common mode at {' and '.join(SKEW_CORNERS)} with {SKEW_SAMPLES} mismatch samples on the "
+          f"schematic (row {SKEW_ROW}, {spec['min']:g} to {spec['max']:g} mV), from `{command}` on "
+          f"{describe(root)}. The worst sample is the one farthest from VDD/2.\n")
+    if isinstance(skew, Exception):
+        print(f"- failed: {skew}")
+        return
+    print("| Corner | Seed | Worst (mV) | Mean (mV) | Sigma (mV) |")
+    print("|---|---|---|---|---|")
+    for (corner, seed), values in skew[0].items():
+        print(f"| {corner} | {seed} | {max(values, key=abs):.1f} | {statistics.mean(values):.1f} | "
+              f"{statistics.stdev(values):.2f} |")
+
+
 def corner_bound(specs):
     """Rows that the specification sets at named corners only, which a crossing corner does not judge."""
     return {spec["name"] for spec in specs if "corners" in spec}
@@ -59,20 +112,35 @@ def corner_bound(specs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tree", default=ROOT, help="project tree to run (default: this one)")
+    parser.add_argument("--skew-only", action="store_true", help=f"run and print the {SKEW_ROW} row alone")
     args = parser.parse_args()
     root = os.path.abspath(args.tree)
     corners = crossing_corners(root)
     _, specs = load_config(root, os.path.join(root, CONFIG))
-    skipped = corner_bound(specs)
+    skipped = corner_bound(specs) - {SKEW_ROW}
 
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
+    def skew_figures():
+        try:
+            return run_skew(root, log)
+        except RuntimeError as error:
+            return error
+
+    skew_spec = next(spec for spec in specs if spec["name"] == SKEW_ROW)
+    if args.skew_only:
+        skew = skew_figures()
+        print_skew(root, skew, skew_spec)
+        return 1 if isinstance(skew, Exception) else 0
+
     jobs = {bench: corners for bench in BENCHES}
     jobs["overload"] = OVERLOAD_CORNERS
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    with ThreadPoolExecutor(len(jobs) + 1) as pool:
         futures = {bench: pool.submit(run_bench, root, bench, names, log) for bench, names in jobs.items()}
+        skew_future = pool.submit(skew_figures)
     results = {bench: future.result() for bench, future in futures.items()}
+    skew = skew_future.result()
 
     # NOTE
     print("<!-- Generated by design/crossings.py (make crossings). Do not edit. -->\n")
@@ -111,6 +179,10 @@ def main():
               f"{figures.get('vod_burst_pp_v', float('nan')):.2f} | "
               f"{figures.get('vod_step_v', float('nan')):.3f} |")
 
+    print_skew(root, skew, skew_spec)
+    if isinstance(skew, Exception):
+        failures.append(f"{SKEW_ROW}: {skew}")
+
     print("\nRows missed at these corners, as signoff printed them (rows that the specification "
           f"sets at named corners only are left out: {', '.join(sorted(skipped))}):\n")
     missed = 0
@@ -123,6 +195,10 @@ def main():
                 if line.split(",")[0].removeprefix("row ") not in skipped:
                     print(f"- {line}")
                     missed += 1
+    if not isinstance(skew, Exception):
+        for line in skew[1]:
+            print(f"- {line}")
+            missed += 1
     if not missed:
         print("- none")
     if failures:
