@@ -28,6 +28,15 @@ Overload recovery after a 1 Vppd burst, to 0.1% of the output step:
 | ff_cold | 0.95 | 2.50 | -0.239 |
 | ff_hot | 0.99 | 2.39 | -0.240 |
 
+Output common mode at sf and fs with 30 mismatch samples on the schematic (row output_cm_skew, -40 to 40 mV), from `signoff sim design/crossings.toml dc --corner sf,fs --samples 30 --seed S --schematic` on the tree at commit c179b2b. The worst sample is the one farthest from VDD/2.
+
+| Corner | Seed | Worst (mV) | Mean (mV) | Sigma (mV) |
+|---|---|---|---|---|
+| sf | 3 | 29.6 | 24.6 | 1.73 |
+| fs | 3 | -29.4 | -26.2 | 1.75 |
+| sf | 4 | 27.6 | 24.6 | 1.37 |
+| fs | 4 | -28.9 | -26.3 | 1.37 |
+
 Rows missed at these corners, as signoff printed them (rows that the specification sets at named corners only are left out: gain_typical, hd3, supply_current):
 
 - row f3db, missed on the schematic: 0.746062 MHz (at least 0.75, at most 1.3) at ref_5u_ss_hot
