@@ -206,3 +206,65 @@ the extracted core:
 *Status.* The specification's reference is the bench's 10 uA, with which every row holds at every
 corner. The case stays on the pending list with its figures. A bias whose stage1 current does not
 follow the reference would close it.
+
+Output common mode at fs with mismatch
+--------------------------------------
+
+*Seen in the dc bench at fs with 30 mismatch samples* (``signoff sim design/crossings.toml dc
+--corner fs --samples 30 --seed 3 --schematic`` at f5b10d7). One sample gave -40.18 mV against the
+limit of 40 mV, with a mean of -33.9 mV and a sigma of 3.81 mV. Without mismatch the output common
+mode was -6.7 mV at tt, +20.3 mV at sf and -33.6 mV at fs.
+*Cause.* The output common mode is the trip point of INV12 (XP12 8.1/0.18, XN12 2.7/0.18). The P/N
+skew moves the trip point of an sg13_lv inverter by 23 to 32 mV each way at every length in the
+inverter trip table (``make ratio``), so the tt point must sit at VDD/2 and the mismatch must stay
+small. The tt point was 6.7 mV low, and XN12 had 0.49 um2 of gate with the kit's larger threshold
+mismatch coefficient (3.9 mV um for the NMOS against 2.2 for the PMOS).
+*Fix.* Three sizings were tried, with Wp/Wn set to centre sf and fs about VDD/2 and the stage's
+current at tt within 4 uA of its value before (317.3 to 321.5 uA). Attempts 1 and 2 ran on f5b10d7
+with the change in place, and attempt 3 is 92b983e. The locked corners column comes from ``signoff
+sim design/crossings.toml dc --corner tt,sf,fs,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
+--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - sf and fs, seed 3 (worst, sigma)
+     - Locked corners
+     - Outcome
+   * - 1
+     - XP12 21.6/0.7 in 6 fingers, XN12 2.2/0.36
+     - +32.5 and -29.5 mV, 2.53 and 2.57 mV
+     - -5.0 (ss_cold) to +17.0 mV (ff_hot)
+     - only 2.5 mV inside 35 mV, and XN12 still gave most of the mismatch, so it was not kept
+   * - 2
+     - XP12 22.8/0.7 in 6 fingers, XN12 2.6/0.5
+     - +30.4 and -28.3 mV, 1.97 and 1.99 mV
+     - -12.5 (ss_cold) to +26.5 mV (ff_hot)
+     - the longer NMOS made the trip point drift by 39 mV over the locked corners, against 4 mV
+       before, so it was not kept
+   * - 3
+     - XP12 17/0.5 in 5 fingers, XN12A and XN12B 4.2/0.26 in series
+     - +29.6 and -29.4 mV, 1.73 and 1.75 mV
+     - -1.1 (tt) to +8.9 mV (ff_hot)
+     - kept
+
+Two short NMOS in series give the gate area of a long one and keep most of the small corner drift
+of a short device. With seed 4, attempt 3 gives +27.6 mV at sf and -28.9 mV at fs (sigma 1.37 mV).
+The crossing run now holds this case as the row output_cm_skew at both seeds. On the extracted core
+at 5d9d781, the stage draws 321.8 uA at tt and pm_cm is at least 69.7 deg at the locked corners
+(ss_cold), within 1.5 deg of its value before the change at each corner.
+
+Common-mode margin with a high source common mode at ss_cold
+------------------------------------------------------------
+
+*Seen in the loop bench at ss_cold with the source common mode 100 mV above VDD/2*
+(``signoff sim signoff/okeba.toml loop --samples 0 --at cm_offset=-0.1,-0.05,0,0.05,0.1``,
+extracted core). pm_cm is 49.4 deg at 5d9d781 and was 46.2 deg at f5b10d7, before the change to
+INV12. At +50 mV it is 59.6 deg (57.7 before), and every other corner and offset keeps at least
+63.4 deg. pm_dm is at least 70.1 deg throughout.
+*Cause.* Not analysed yet. The margin falls only as the source common mode rises, and the CM loop
+crossover falls from 7.1 to 5.8 MHz on the way, so the stage1 devices that the input common mode
+moves are the first suspects.
+*Status.* Open. No locked row runs with a source common-mode offset.

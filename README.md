@@ -138,6 +138,8 @@ Notes on the drawing:
   for each half, so that they can take the ABBA order. LVS adds them up to the schematic width, but
   the extracted netlist simulates the narrower fingers, which carry up to 9% more current than one
   finger of the full width at the same bias (a DC sweep at tt, made outside the project).
+- XN12A and XN12B, the series NMOS of INV12, are one PCell of two fingers joined at its middle
+  strip, which has no strap.
 - R0P and R0N are 10 rhigh segments of 28 um in series, and R2 is 5 rppd segments of 10 um. LVS
   merges them into the schematic length.
 - A supply strap runs between the straps of the two halves wherever they share a row, which keeps
@@ -149,7 +151,7 @@ The sign-off of the drawing is `signoff run signoff/okeba_core.toml` (kind analo
 LVS and the capacitance extraction, the pm_dm row on the extracted core at tt, ss_cold and ff_cold,
 and the planted layout fault, in which one XN1 finger of the sump half has its drain wired to the
 sumn half (tests/faults/lvs_finger.patch), which LVS must catch. Its run at the commit that holds
-this file gives a core of 16024 um2 with 690 fF of wiring capacitance. In signoff/okeba.toml the
+this file gives a core of 16024 um2 with 693 fF of wiring capacitance. In signoff/okeba.toml the
 core is a cell with its layout, so every bench there simulates the extraction.
 
 The wiring capacitance of the main nets, each to all other nets, summed from the capacitors that
@@ -157,11 +159,11 @@ the same extraction puts on each net:
 
 | Net | Wiring (fF) |
 |---|---|
-| ap, an (stage2 inputs) | 52.8, 54.5 |
+| ap, an (stage2 inputs) | 52.9, 54.6 |
 | sump, sumn | 73.4, 77.6 |
 | sp, sn | 61.1, 17.5 |
-| cmfb | 25.2 |
-| outp, outn (inside the core) | 9.9, 9.8 |
+| cmfb | 26.4 |
+| outp, outn (inside the core) | 10.0, 9.9 |
 
 ## Verilog-A model and circuit faults
 
