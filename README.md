@@ -155,6 +155,8 @@ Notes on the drawing:
   for each half, so that they can take the ABBA order. LVS adds them up to the schematic width, but
   the extracted netlist simulates the narrower fingers, so their current can differ from that of
   the schematic device.
+- XN12A and XN12B, the series NMOS of INV12, are one PCell of two fingers joined at its middle
+  strip, which has no strap.
 - R0P and R0N are 10 rhigh segments of 28 um in series, and R2 is 5 rppd segments of 10 um. LVS
   merges them into the schematic length.
 - A supply strap runs between the straps of the two halves wherever they share a row, which keeps
@@ -174,11 +176,11 @@ the same extraction puts on each net:
 
 | Net | Wiring (fF) |
 |---|---|
-| ap, an (stage2 inputs) | 52.8, 54.5 |
+| ap, an (stage2 inputs) | 52.9, 54.6 |
 | sump, sumn | 73.4, 77.6 |
 | sp, sn | 61.1, 17.5 |
-| cmfb | 25.2 |
-| outp, outn (inside the core) | 9.9, 9.8 |
+| cmfb | 26.4 |
+| outp, outn (inside the core) | 10.0, 9.9 |
 
 ## Verilog-A model and circuit faults
 
