@@ -10,7 +10,7 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from inverter_ratio import run_ngspice, simulate
+from inverter_ratio import describe, run_ngspice, simulate
 from noise_parts import CORNERS, ROOT, SPOT, bench_body, contributions, corner_header, leaves
 
 sys.path.insert(0, ROOT)
@@ -335,18 +335,6 @@ def load_config(root, config=None):
         benches |= {bench["name"] for bench in config.get("bench", [])}
         specs += config.get("spec", [])
     return benches, specs
-
-
-def describe(root):
-    try:
-        commit = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no"],
-                                capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    changed = [line[3:] for line in status.splitlines() if line.strip()]
-    return f"the tree at commit {commit}" + (f" with local changes to {', '.join(changed)}" if changed else "")
 
 
 def format_cell(value, decimals):

@@ -17,7 +17,7 @@ Common-mode oscillation near 15 MHz
 non-inverting, so Cf returns the output common mode to the inputs as positive feedback. With INV12
 too weak at the crossover, the net common-mode loop turned positive and rang at about 15 MHz.
 *Fix.* INV12 was made strong (L 0.18 um, wide), and C0, C2 and R2 were retuned so that
-gm(corr) |A(INV12)| stays above 2 gm(main) up to the differential crossover. The loop measurement
+gm(corr) times the INV12 gain stays above 2 gm(main) up to the differential crossover. The loop measurement
 reports the worst margin over every crossing, and a unit test holds it to that.
 
 Output sign swapped
