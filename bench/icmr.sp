@@ -1,7 +1,8 @@
-* OKEBA icmr: start-up, gain and output common mode over the source common mode
+* OKEBA icmr: start-up, gain, output common mode and loop margins over the source common mode
 
 .include circuit/okeba_core.spice
-.include circuit/okeba.spice
+.include circuit/okeba_bias.spice
+.include circuit/okeba_fbnet.spice
 .include bench/fixture.spice
 
 * offset is the source common mode above VDD/2 in mV, set by the loop below.
@@ -9,36 +10,89 @@
 
 * SUPPLY AND REFERENCE
 * Every node starts at 0 V (uic) and the supply ramps in 1 us, as in the startup bench.
-Vdd vdd 0 pwl(0 0 1u {vdd})
+* The dc values are what the ac runs take for their operating point.
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Emid mid 0 vdd 0 0.5
 .param iref=10u
-Iref vdd ibias pwl(0 0 1u {iref})
+Iref vdd ibias dc {iref} pwl(0 0 1u {iref})
 Rref vdd ibias 10meg
 
 * DIFFERENTIAL SOURCE
 * The common mode scales with the supply so that it never starts below ground. The
 * differential input steps at 20 us so that the gain comes from the same run.
 Ecm cm 0 vdd 0 {0.5 + offset*1m/vdd}
-Vd vd 0 pwl(0 0 20u 0 20.01u {vstep})
+Vd vd 0 dc 0 pwl(0 0 20u 0 20.01u {vstep})
 Ep srcp cm vd 0 0.5
 En srcn cm vd 0 -0.5
 XSP srcp inp 0 okeba_source
 XSN srcn inn 0 okeba_source
 
-XDUT vdd 0 ibias inp inn outp outn okeba
+* STAGE
+* Assembled as in okeba.spice, with the probes between the core outputs (outp, outn) and
+* everything they drive (outp_l, outn_l).
+XB vdd 0 ibias vbp vbn vcp vcn okeba_bias
+XC vdd 0 sump sumn vbp vbn vcp vcn outn outp outn_l outp_l okeba_core
+XFP inp sump outp_l 0 okeba_fbnet
+XFN inn sumn outn_l 0 okeba_fbnet
+CWVCP vcp 0 20f
+CWVCN vcn 0 20f
+CWVBP vbp 0 20f
+CWVBN vbn 0 20f
+CWOP outp_l 0 30f
+CWON outn_l 0 30f
 
-XLP outp mid 0 okeba_load
-XLN outn mid 0 okeba_load
+XLP outp_l mid 0 okeba_load
+XLN outn_l mid 0 okeba_load
+
+* LOOP PROBES
+* Zero at dc and in the transient, so they only act in the ac runs.
+vprbp outp outp_l dc 0 ac 0
+vprbn outn outn_l dc 0 ac 0
+iprbp 0 outp dc 0 ac 0
+iprbn 0 outn dc 0 ac 0
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+set filetype=binary
 
 foreach mv -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150
   alterparam offset=$mv
   reset
   tran 5n 30u 0 20n uic
   write icmr_{$mv}.raw v(outp) v(outn) v(srcp) v(srcn) v(vdd)
+
+  * DM, voltage injection
+  alter @iprbp[acmag] = 0
+  alter @iprbn[acmag] = 0
+  alter @vprbp[acmag] = 1
+  alter @vprbn[acmag] = -1
+  ac dec 50 10 10g
+  write loop_dm_v_{$mv}.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
+
+  * DM, current injection
+  alter @vprbp[acmag] = 0
+  alter @vprbn[acmag] = 0
+  alter @iprbp[acmag] = 1
+  alter @iprbn[acmag] = -1
+  ac dec 50 10 10g
+  write loop_dm_i_{$mv}.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
+
+  * CM, voltage injection
+  alter @iprbp[acmag] = 0
+  alter @iprbn[acmag] = 0
+  alter @vprbp[acmag] = 1
+  alter @vprbn[acmag] = 1
+  ac dec 50 10 10g
+  write loop_cm_v_{$mv}.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
+
+  * CM, current injection
+  alter @vprbp[acmag] = 0
+  alter @vprbn[acmag] = 0
+  alter @iprbp[acmag] = 1
+  alter @iprbn[acmag] = 1
+  ac dec 50 10 10g
+  write loop_cm_i_{$mv}.raw v(outp) v(outn) v(outp_l) v(outn_l) i(vprbp) i(vprbn)
 end
 .endc
 .end

@@ -64,9 +64,9 @@ MODES = ("dm", "cm")
 VECTORS = ("v(outp)", "v(outn)", "v(outp_l)", "v(outn_l)", "i(vprbp)", "i(vprbn)")
 
 
-def run_file(mode, injection):
+def run_file(mode, injection, suffix=""):
     """Raw file name of one probe run, injection being "v" or "i"."""
-    return f"loop_{mode}_{injection}.raw"
+    return f"loop_{mode}_{injection}{suffix}.raw"
 
 
 def half(plot, mode, positive, negative):
@@ -91,8 +91,8 @@ def tian(vx, vy, current):
     return (-vx * (1 - current) - current * vy) / denominator
 
 
-def _read_run(folder, mode, injection):
-    path = os.path.join(folder, run_file(mode, injection))
+def _read_run(folder, mode, injection, suffix):
+    path = os.path.join(folder, run_file(mode, injection, suffix))
     plot = raw.read_ac(path)
     missing = [name for name in ("frequency",) + VECTORS if name not in plot]
     if missing:
@@ -113,10 +113,14 @@ def _check_probe(plot, mode, expected):
         raise MeasureError(f"{plot.path}: probe voltages do not match the {mode.upper()} {kind} run")
 
 
-def loop_gain(folder, mode):
-    """Frequency and loop gain T of one mode from its two probe runs in folder."""
-    voltage_run = _read_run(folder, mode, "v")
-    current_run = _read_run(folder, mode, "i")
+def loop_gain(folder, mode, suffix=""):
+    """Frequency and loop gain T of one mode from its two probe runs in folder.
+
+    A bench that probes the loop at several points writes one set of four files a point,
+    each name ending in its own suffix (loop_dm_v_-50.raw for suffix "_-50").
+    """
+    voltage_run = _read_run(folder, mode, "v", suffix)
+    current_run = _read_run(folder, mode, "i", suffix)
     freq = voltage_run["frequency"]
     if freq.shape != current_run["frequency"].shape or not np.allclose(
             freq, current_run["frequency"], rtol=1e-9, atol=0):

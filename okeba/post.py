@@ -18,6 +18,7 @@ FINAL_SUPPLY = 2e-6      # startup window for the final VDD
 ICMR_OFFSETS = range(-150, 151, 25)   # mV, the loop of bench/icmr.sp
 ICMR_CM_BAND = 0.040     # output common mode against VDD/2
 ICMR_GAIN_BAND = 1.0     # dB against the gain at offset 0
+ICMR_PHASE_MARGIN = 55.0 # deg, pm_dm and pm_cm
 RECOVERY_BAND = 1e-3     # overload recovery, share of the output step
 OVERLOAD_BURST_MIN = 1e-6
 
@@ -212,6 +213,16 @@ def _icmr_run(folder, offset):
         return None, f"output common mode is {common_mode * 1e3:.3g} mV off VDD/2"
     if gain >= 0:
         return None, f"gain is {gain:.3g}, not inverting"
+
+    # The loop runs are read only where the transient holds.
+    for mode in loop.MODES:
+        try:
+            freq, loop_gain = loop.loop_gain(folder, mode, f"_{offset}")
+            _, (_, margin) = phase_margin(freq, loop_gain)
+        except MeasureError as error:
+            raise MeasureError(f"{mode.upper()} loop at offset {offset}: {error}") from None
+        if margin < ICMR_PHASE_MARGIN:
+            return None, f"pm_{mode} is {margin:.1f} deg, under {ICMR_PHASE_MARGIN:g}"
     return gain, ""
 
 

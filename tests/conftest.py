@@ -36,7 +36,9 @@ def run_post(bench, folder):
 
 STARTUP_FILES = ["startup.raw", "startup_low.raw", "startup_high.raw"]
 ICMR_OFFSETS = range(-150, 151, 25)
-ICMR_FILES = [f"icmr_{offset}.raw" for offset in ICMR_OFFSETS]
+ICMR_FILES = [f"icmr_{offset}.raw" for offset in ICMR_OFFSETS] + [
+    f"loop_{mode}_{injection}_{offset}.raw"
+    for offset in ICMR_OFFSETS for mode in ("dm", "cm") for injection in ("v", "i")]
 
 
 @pytest.fixture(scope="session")

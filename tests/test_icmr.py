@@ -103,6 +103,32 @@ def test_icmr_gain_and_common_mode_bands(tmp_path, params, high):
     assert figures["icmr_low_mv"] == 75
 
 
+@pytest.mark.parametrize("params, low, high, reason", [
+    ({"weakcm": 75}, 75, 50, "+75 mV fails: pm_cm is 40.8 deg"),
+    ({"weakdm": -50}, 25, 100, "-50 mV fails: pm_dm is 38.8 deg"),
+    ({"weakdm": 100}, 75, 75, "+100 mV fails: pm_dm is 38.8 deg"),
+])
+def test_icmr_loop_margin(tmp_path, params, low, high, reason):
+    status, figures, errors = icmr_figures(tmp_path, **params)
+    assert status == 0, errors
+    assert figures == {"icmr_low_mv": low, "icmr_high_mv": high, "icmr_mv": min(low, high)}
+    assert reason in errors
+
+
+def test_icmr_non_inverting_offset_fails(tmp_path):
+    # the gain has the right size at +50 mV, so only its sign can reject it
+    status, figures, errors = icmr_figures(tmp_path, flip=50)
+    assert status == 0, errors
+    assert figures == {"icmr_low_mv": 75, "icmr_high_mv": 25, "icmr_mv": 25}
+    assert "+50 mV fails: gain is 4, not inverting" in errors
+
+
+def test_icmr_loop_margin_at_offset_zero(tmp_path):
+    status, figures, errors = icmr_figures(tmp_path, weakcm=0)
+    assert status != 0 and figures == {}
+    assert "fails at offset 0 (pm_cm is 40.8 deg" in errors
+
+
 def test_icmr_fails_without_offset_zero(tmp_path):
     status, figures, errors = icmr_figures(tmp_path, low=25)
     assert status != 0 and figures == {}
@@ -123,6 +149,15 @@ def test_icmr_broken_run_fails(icmr_run, tmp_path, name):
     status, figures, errors = run_post("icmr", tmp_path)
     assert status != 0 and figures == {}
     assert name in errors and "cannot read" in errors
+
+
+def test_icmr_missing_loop_run_fails(icmr_run, tmp_path):
+    for file in ICMR_FILES:
+        shutil.copy(icmr_run / file, tmp_path / file)
+    (tmp_path / "loop_cm_i_25.raw").unlink()
+    status, figures, errors = run_post("icmr", tmp_path)
+    assert status != 0 and figures == {}
+    assert "loop_cm_i_25.raw" in errors and "cannot read" in errors
 
 
 def test_icmr_mixed_up_run_fails(icmr_run, tmp_path):
