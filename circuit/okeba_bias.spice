@@ -10,7 +10,7 @@ XCN vbn vss cap_cmim w=10u l=10u                                                
 
 * P SOURCE GATE
 XN1 vbp ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u
-XP1 vbp vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=19.2p ad=19.2p ps=90u pd=90u
+XP1 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.6p ad=9.6p ps=45u pd=45u           ; W and L of the stage1 P source
 
 * CASCODE GATES
 * The cascodes run at about half the density of their main devices, so the main Vds follows the

@@ -17,6 +17,6 @@ XN12 cmfb mid vss vss sg13_lv_nmos w=2.7u l=0.18u ng=1 as=0.92p ad=0.92p ps=6.08
 * 2C0/C2 sets the gain above the R0-C0 zero, and R2 adds lead near the crossover. A larger R2
 * lifts a flat stretch of the CM loop gain toward 0 dB near 150 MHz at ff_cold.
 XR2 cmfb r2 vss rppd w=1u l=50u b=0            ; 13 kOhm, kept low because R2 C0 lifts the CM loop gain toward 0 dB above 50 MHz with fast transistors
-XC2 mid r2 cap_cmim w=11u l=11u                ; 0.18 pF
+XC2 mid r2 cap_cmim w=8u l=8u                  ; 0.1 pF
 
 .ends okeba_cmfb

@@ -5,7 +5,7 @@
 .subckt okeba_stage1 vdd vss in corr vbp vbn vcp vcn sp sn out
 
 * HALF SOURCES
-XP0 sp vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=19.2p ad=19.2p ps=90u pd=90u     ; 12.5 uA at tt, weak inversion for a low Vdsat at ss_cold
+XP0 sp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.6p ad=9.6p ps=45u pd=45u         ; 12.5 uA at tt, small so that sp stays light when XP0 leaves saturation
 XN0 sn vbn vss vss sg13_lv_nmos w=25u l=2u ng=5 as=6p ad=6p ps=30u pd=30u           ; 12.5 uA, matches the P source, whose mirror runs at a higher Vds
 
 * MAIN PAIR

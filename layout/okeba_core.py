@@ -239,8 +239,8 @@ NMOS_DUMMY = (None, ["vss", "vss"])
 MAIN = "ABBAABBAABBAABBA"
 
 vdd_top = tap("ntap1", "vdd", -SPAN, SPAN, -1.5)
-p0 = mos_row("pmos", 2, 5, vdd_top - 1.4, common_centroid(
-    "ABBAABBA", ("vbp", ["vdd", "sp", "vdd", "sp", "vdd"]), ("vbp", ["vdd", "sp", "vdd", "sp", "vdd"]), PMOS_DUMMY),
+p0 = mos_row("pmos", 1, 5, vdd_top - 1.4, common_centroid(
+    "ABBA", ("vbp", ["vdd", "sp", "vdd", "sp", "vdd"]), ("vbp", ["vdd", "sp", "vdd", "sp", "vdd"]), PMOS_DUMMY),
     {"vdd": 1.25, "sp": 3.75}, ["vbp"], stage1)
 p1 = mos_row("pmos", 1, 5, p0["bottom"] - ROW_GAP, common_centroid(
     MAIN, ("sump", ["sp", "xpp", "sp", "xpp", "sp"]), ("sumn", ["sp", "xpn", "sp", "xpn", "sp"]), PMOS_DUMMY),
@@ -356,12 +356,12 @@ band4_top = r0_bottom - 0.61 - 2.0
 (x_cmfb, y_cmfb), (x_r2, y_r2) = resistor(1, 50, 5, 2.5, -2.5, band4_top - 11.0, -1)
 via("via1", x_cmfb, y_cmfb)
 strap("cmfb", "m2", y_cmfb, x_cmfb - 0.3, 0.6)
-capacitor(11, 4.5, 1, band4_top)
+capacitor(8, 4.5, 1, band4_top)
 via("via1", x_r2, y_r2)
 rect("m2", x_r2 - 0.3, y_r2 - 0.2, 10.9, y_r2 + 0.2)
-rect("m5", 10.1, band4_top - 12.0, 11.1, y_r2)
+rect("m5", 10.1, band4_top - 9.0, 11.1, y_r2)
 stack(10.6, y_r2, "m2", "m5")
-c2_plate = band4_top - 5.8
+c2_plate = band4_top - 4.6
 stack(3.0, c2_plate, "m3", "tm1")
 rect("tm1", 3.0, c2_plate - 0.82, 6.5, c2_plate + 0.82)
 riser("mid", 3.0, c2_plate, p12["mid"] + 0.3)
