@@ -15,7 +15,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade crossings clean
+.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction crossings clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -109,8 +109,11 @@ noise-parts: $(VENV_READY)
 
 trade: $(VENV_READY)
 	PATH="$(SIM_PATH)" $(PYTHON) design/trade_study.py > doc/trade_study.md.tmp
-	{ echo; $(PYTHON) design/correction_drive.py; } >> doc/trade_study.md.tmp
 	mv doc/trade_study.md.tmp doc/trade_study.md
+
+correction: $(VENV_READY)
+	$(PYTHON) design/correction_drive.py > doc/correction_drive.md.tmp
+	mv doc/correction_drive.md.tmp doc/correction_drive.md
 
 crossings: $(VENV_READY)
 	PATH="$(SIM_PATH)" $(PYTHON) design/crossings.py > doc/crossings.md.tmp

@@ -1,39 +1,125 @@
 #!/usr/bin/env python3
-"""Print what the stage1 correction devices can sink and source at ss_cold with cmfb 100 mV inside a rail."""
+"""Sweep the summing-node common mode of the two stage1 halves and print what the correction path can hold."""
+import argparse
 import os
+import sys
+import tempfile
 
-from inverter_ratio import CORNERS, spice_run
+import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-INSIDE = 0.1          # cmfb from the rail
-DRAIN = 0.35          # drain of each device from its own rail
+from inverter_ratio import run_ngspice
+from noise_parts import CORNERS, ROOT, corner_header
+from trade_study import describe
+
+sys.path.insert(0, ROOT)
+from okeba import raw  # noqa: E402
+from okeba.measure import MeasureError  # noqa: E402
+
+INSIDE = 0.1          # cmfb from each rail
+STEPS = 20            # sweep intervals from VDD/4 to 3VDD/4
+SOURCES = ("n.xs1p.xp0.nsg13_lv_pmos", "n.xs1p.xn0.nsg13_lv_nmos")     # half sources of one half
+
+# STAGE
+# Both halves share sp and sn as in the core and see the same summing node, so the sweep is
+# common mode alone. Their outputs are held at the stage2 trip point.
+STAGE = """Vdd vdd 0 {vdd}
+Iref vdd ibias 10u
+Rref vdd ibias 10meg
+XB vdd 0 ibias vbp vbn vcp vcn okeba_bias
+Vsum sum 0 {middle}
+Vcmfb cmfb 0 {cmfb}
+XS1P vdd 0 sum cmfb vbp vbn vcp vcn sp sn outp okeba_stage1
+XS1N vdd 0 sum cmfb vbp vbn vcp vcn sp sn outn okeba_stage1
+Vhold outp 0 {hold}
+Vholdn outn 0 {hold}
+"""
 
 
-def device_line(name):
-    with open(os.path.join(ROOT, "circuit", "okeba_stage1.spice")) as handle:
-        for line in handle:
-            if line.split() and line.split()[0] == name:
-                return " ".join(word for word in line.split(";")[0].split()[1:])
-    raise RuntimeError(f"okeba_stage1 has no device {name}")
+def trip_point(corner):
+    """Stage2 input voltage with its input tied to its output."""
+    vdd = CORNERS[corner][1]
+    deck = (corner_header(corner, "stage2 trip point")
+            + f"Vdd vdd 0 {vdd}\nXS2 vdd 0 trip trip okeba_stage2\n"
+            + ".control\nset num_threads=1\nset filetype=binary\nop\nwrite trip.raw v(trip)\n.endc\n.end\n")
+    with tempfile.TemporaryDirectory() as folder:
+        run_ngspice(deck, folder)
+        trip = raw.read_plot(os.path.join(folder, "trip.raw"))["v(trip)"]
+    if trip.size != 1 or not 0 < trip[0] < vdd:
+        raise MeasureError(f"stage2 trip point at {corner} is {trip}, not inside the supply")
+    return float(trip[0])
+
+
+def sweep(corner, hold):
+    """Summing-node level, held current and branch current of one half, for cmfb at each end."""
+    vdd = CORNERS[corner][1]
+    ends = {"low": INSIDE, "high": vdd - INSIDE}
+    start, stop = vdd / 4, 3 * vdd / 4
+    step = (stop - start) / STEPS
+    control = ["set num_threads=1", "set filetype=binary",
+               "save v(sum) i(vhold) " + " ".join(f"@{name}[ids]" for name in SOURCES)]
+    for end, level in ends.items():
+        control += [f"alter vcmfb dc = {level}",
+                    f"dc vsum {start:.6f} {stop + step / 2:.6f} {step:.6f}",
+                    f"write {end}.raw"]
+    deck = (corner_header(corner, "correction drive") + ".option method=gear reltol=1e-4\n"
+            + STAGE.format(vdd=vdd, middle=vdd / 2, cmfb=ends["low"], hold=hold)
+            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+    results = {}
+    with tempfile.TemporaryDirectory() as folder:
+        run_ngspice(deck, folder)
+        for end in ends:
+            plot = raw.read_plot(os.path.join(folder, f"{end}.raw"))
+            level = plot["v(sum)"]
+            if level.size != STEPS + 1 or abs(level[0] - start) > 1e-6 or abs(level[-1] - stop) > 1e-6:
+                raise MeasureError(f"{plot.path}: sweep of {level.size} points from "
+                                   f"{level[0]:.4f} to {level[-1]:.4f} V")
+            # The holding source takes positive current when the stage pushes current into it.
+            held = plot["i(vhold)"]
+            branch = np.maximum(*(np.abs(plot[f"i(@{name}[ids])"]) for name in SOURCES))
+            results[end] = (level, held, branch)
+    return ends, results
 
 
 def main():
-    corner = "ss_cold"
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="ss_cold", choices=list(CORNERS))
+    args = parser.parse_args()
+    corner = args.corner
     vdd = CORNERS[corner][1]
-    correction_p = device_line("XP2").split()
-    correction_n = device_line("XN2").split()
-    body = (f"vdd vdd 0 {vdd}\n"
-            f"vgn gn 0 {vdd - INSIDE}\nvdn dn 0 {DRAIN}\n"
-            f"xn dn gn 0 0 {' '.join(correction_n[4:])}\n"
-            f"vgp gp 0 {INSIDE}\nvdp dp 0 {vdd - DRAIN}\n"
-            f"xp dp gp vdd vdd {' '.join(correction_p[4:])}\n")
-    sink, source = (abs(float(value)) for value in
-                    spice_run(corner, body, 'echo "drive = $&i(vdn) $&i(vdp)"\n',
-                              r"^drive = (\S+) (\S+)")[0])
-    print(f"At {corner} ({vdd} V), with cmfb {INSIDE * 1e3:.0f} mV inside a rail and {DRAIN} V "
-          f"across each device, the correction NMOS sinks {sink * 1e6:.1f} uA and the correction "
-          f"PMOS sources {source * 1e6:.1f} uA.")
+
+    hold = trip_point(corner)
+    ends, results = sweep(corner, hold)
+    level, source, source_branch = results["low"]
+    _, sink, sink_branch = results["high"]
+    holds = (source > 0) & (sink < 0)
+    margin = np.minimum(source / source_branch, -sink / sink_branch)
+
+    process, _, temp, _ = CORNERS[corner]
+    print("<!-- Generated by design/correction_drive.py (make correction). Do not edit. -->\n")
+    print("# Correction drive over the summing-node common mode\n")
+    print(f"Schematic figures of {describe(ROOT)}, at {corner} ({process}, {vdd:g} V, {temp} C).\n")
+    print(f"Both stage1 halves and the bias are simulated as in the core, with the summing nodes swept "
+          f"together from VDD/4 to 3VDD/4 and both stage1 outputs held at the stage2 trip point "
+          f"({hold * 1e3:.0f} mV). cmfb is held {INSIDE * 1e3:.0f} mV inside each rail, at "
+          f"{ends['low']:g} and {ends['high']:g} V.\n")
+    print("The held current is what one stage1 output sources into its holding source. The correction "
+          "path holds the branch where this current is positive with cmfb low and negative with cmfb "
+          "high. The margin is the smaller magnitude of the two as a share of the branch current, "
+          "which is the larger of the two half-source currents of that half.\n")
+    print("| Summing nodes (mV) | Held, cmfb low (uA) | Branch (uA) "
+          "| Held, cmfb high (uA) | Branch (uA) | Margin | Holds |")
+    print("|---|---|---|---|---|---|---|")
+    for index in range(level.size):
+        print(f"| {level[index] * 1e3:.0f} | {source[index] * 1e6:+.2f} | {source_branch[index] * 1e6:.2f} "
+              f"| {sink[index] * 1e6:+.2f} | {sink_branch[index] * 1e6:.2f} "
+              f"| {margin[index] * 100:.0f}% | {'yes' if holds[index] else 'no'} |")
+    worst = int(np.argmin(margin))
+    verdict = "holds the branch at every point" if holds.all() else "fails at some points"
+    print(f"\nThe correction path {verdict}, with a smallest margin of {margin[worst] * 100:.0f}% "
+          f"at {level[worst] * 1e3:.0f} mV.")
+    return 0 if holds.all() else 1
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -206,3 +206,77 @@ the extracted core:
 *Status.* The specification's reference is the bench's 10 uA, with which every row holds at every
 corner. The case stays on the pending list with its figures. A bias whose stage1 current does not
 follow the reference would close it.
+
+Common-mode margin with the source common mode above VDD/2
+-----------------------------------------------------------
+
+*Seen in the loop bench at ss_cold* with the source common mode moved off VDD/2 (``cm_offset``).
+The extracted core gave pm_cm 68.5 deg at VDD/2 but 46.2 deg at +100 mV and 51.6 deg at +150 mV,
+while the icmr row still reported 150 mV, because that bench judged gain, output common mode and
+settling only.
+
+*Cause.* Each summing node moves by 0.8 of the source common mode, and the main PMOS source sp
+follows it. At ss_cold and 1.08 V the P half source XP0 has 95 mV of Vds at VDD/2 and 36 mV at
++100 mV, where it carries 7.3 of its 10.7 uA. The correction PMOS then takes the rest of the branch,
+cmfb falls from 0.49 to 0.37 V and XN2 is all but off. With XP0 in triode, sp no longer holds the
+main pair's common-mode current, so the positive common-mode path through Cf grows against the CMFB.
+Giving the P sources a supply of their own 20, 40, 60 and 80 mV above VDD (their gates moved with
+it) gave pm_cm 53.2, 61.9, 68.8 and 72.3 deg at +100 mV, which confirms that the P source's room
+sets the margin. A larger XP0 made it worse, because the capacitance on sp grows.
+
+The attempts below were run on the schematic with the loop bench at ss_cold and +100 mV, that is,
+the deck that ``signoff sim signoff/okeba.toml loop --corner ss_cold --at cm_offset=0.1 --schematic``
+writes at 9959b3d, with each change applied to its cells. The design before the change gave
+46.5 deg there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - pm_cm (deg)
+     - Outcome
+   * - 1
+     - C2 from 0.18 to 0.1 pF (11 to 8 um)
+     - 55.6, and at least 55.6 at every locked corner at -150, -100, 0, +100 and +150 mV
+     - 0.6 deg of margin before extraction, so it was kept only as part of the fix
+   * - 2
+     - XP0 and the bias diode XP1 from 80/2 to 160/2 um, same current
+     - 42.2
+     - worse, because sp carries twice the source capacitance, so it was reverted
+   * - 3
+     - main PMOS XP1 from 160/1 to 320/0.5 um, 28 mV less Vsg at ss_cold
+     - 53.1
+     - short of 55 with a main PMOS row twice as wide, so it was reverted
+   * - 4
+     - R2 at 8 or 21 kOhm, C0 at 0.6 pF, or R0 at 380 kOhm or 1.4 MOhm, one at a time
+     - 43.8, 50.6, 54.6, 43.0, 48.0
+     - none reaches 55, so each was reverted
+   * - 5
+     - XP0 and the bias diode XP1 from 80/2 to 40/1 um, same W/L
+     - 51.4
+     - short of 55 alone
+   * - 6
+     - attempts 1 and 5 together
+     - 59.8
+     - kept
+   * - 7
+     - attempt 6 with XP0 and its bias diode at 20/0.5 um
+     - 62.1
+     - 2.3 deg more for a source at the shortest length yet, so it was not taken
+
+*Fix.* Attempt 6. The smaller P source halves the source capacitance on sp, whose extracted wiring
+also falls from 61.1 to 50.0 fF, and the smaller C2 raises the CM crossover at ss_cold from 6.6 to
+11.0 MHz (extracted, VDD/2). The extracted core now gives pm_cm 57.9 deg at ss_cold and +100 mV, its
+worst over the locked corners from -150 to +150 mV (``signoff sim signoff/okeba.toml loop --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at cm_offset=-0.15,-0.1,-0.05,0,0.05,0.1,0.15 --samples 0``).
+At VDD/2 it is 66.3 deg at ss_cold, against 68.5 deg before. At ff_cold and VDD/2 the CM crossover
+moves from 29 to 57 MHz on the schematic, and pm_cm there falls from 105.6 to 97.3 deg (94.1 deg
+extracted). The loop rows now hold pm_dm and pm_cm at plus and minus 50 mV of
+source common mode (rows pm_dm_source_cm and pm_cm_source_cm) and, as stretch rows, at plus and
+minus 150 mV, and the icmr bench counts an offset only where both margins are at least 55 deg.
+
+At the crossing corners (``signoff sim design/crossings.toml loop --at cm_offset=-0.1,0,0.1
+--schematic``) the fix lifts pm_cm at ss_bcs_cold and +100 mV from 40.2 to 50.9 deg, and lowers it
+at VDD/2 from 62.0 to 59.0 deg. At ff_wcs_cold the CM loop now crosses at 117 MHz with 87 deg, after
+a stretch within 1 to 2 dB of 0 dB from 50 to 80 MHz. Neither is a locked corner.
