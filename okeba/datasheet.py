@@ -189,6 +189,32 @@ def limit_text(row):
     return f"at most {high:g} {unit}"
 
 
+def _margin(row, value):
+    low, high = row.get("min"), row.get("max")
+    return min(math.inf if low is None else value - low, math.inf if high is None else high - value)
+
+
+def _worst_over_conditions(row, entries):
+    """The value with the least margin at each locked corner, for a row swept over its at key."""
+    count = math.prod(len(values) if isinstance(values, list) else 1 for values in row["at"].values())
+    grouped = {}
+    for where, value, _, _ in entries:
+        corner, _, condition = where.partition(" ")
+        if corner not in CORNERS:
+            raise DatasheetError(f"row {row['name']}: value at {where!r}, which is no locked corner")
+        grouped.setdefault(corner, []).append((_margin(row, value), value, condition))
+    wanted = row.get("corners", CORNERS)
+    if sorted(grouped) != sorted(wanted):
+        raise DatasheetError(f"row {row['name']}: values at {sorted(grouped)}, expected {sorted(wanted)}")
+    cells = {}
+    for corner, found in grouped.items():
+        if len(found) != count or len({condition for _, _, condition in found}) != count:
+            raise DatasheetError(f"row {row['name']}: {len(found)} values at {corner}, expected {count}")
+        _, value, condition = min(found)
+        cells[corner] = f"{value:.4g} ({condition})"
+    return cells
+
+
 def corner_cells(row, values):
     """The figure of a row at each locked corner, or its statistic at tt for a sampled row."""
     entries = values.get(row["name"])
@@ -201,6 +227,8 @@ def corner_cells(row, values):
     if row.get("samples"):
         samples = [value for _, value, _, _ in entries]
         return {"tt": f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)} samples)"}
+    if row.get("at"):
+        return _worst_over_conditions(row, entries)
     cells = {}
     for where, value, _, _ in entries:
         if where not in CORNERS:

@@ -115,6 +115,36 @@ def test_corner_cells_needs_every_corner_once(values):
         datasheet.corner_cells(ROWS[0], {})
 
 
+AT_ROW = {"name": "pm_cm_source_cm", "figure": "loop.pm_cm_deg", "min": 55, "unit": "deg",
+          "at": {"cm_offset": [-0.05, 0.05]}}
+
+
+def swept_values(tmp_path, skip=()):
+    lines = ["row,where,value,unit,netlist"]
+    for index, corner in enumerate(datasheet.CORNERS):
+        for offset, value in (("-0.05", 70.0 + index), ("0.05", 60.0 - index)):
+            if (corner, offset) not in skip:
+                lines.append(f"pm_cm_source_cm,{corner} cm_offset={offset},{value},deg,extracted")
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return datasheet.read_values(path)
+
+
+def test_row_at_conditions_gives_the_worst(tmp_path):
+    cells = datasheet.corner_cells(AT_ROW, swept_values(tmp_path))
+    assert cells == {"tt": "60 (cm_offset=0.05)", "ss_cold": "59 (cm_offset=0.05)",
+                     "ss_hot": "58 (cm_offset=0.05)", "ff_cold": "57 (cm_offset=0.05)",
+                     "ff_hot": "56 (cm_offset=0.05)"}
+    upper = dict(AT_ROW, max=65)
+    del upper["min"]
+    assert datasheet.corner_cells(upper, swept_values(tmp_path))["ff_hot"] == "74 (cm_offset=-0.05)"
+
+
+def test_row_at_conditions_needs_every_condition(tmp_path):
+    with pytest.raises(DatasheetError, match="1 values at ss_hot, expected 2"):
+        datasheet.corner_cells(AT_ROW, swept_values(tmp_path, {("ss_hot", "0.05")}))
+
+
 def test_row_at_named_corners(values):
     row = {"name": "supply_current", "figure": "dc.idd_ua", "max": 350, "unit": "uA", "corners": ["tt"]}
     assert datasheet.corner_cells(row, values) == {"tt": "322.7"}
