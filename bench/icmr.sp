@@ -10,17 +10,16 @@
 
 * SUPPLY AND REFERENCE
 * Every node starts at 0 V (uic) and the supply ramps in 1 us, as in the startup bench.
-* The dc values are what the ac runs take for their operating point.
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-Emid mid 0 vdd 0 0.5
+Vmid mid 0 dc {vdd/2} pwl(0 0 1u {vdd/2})
 .param iref=10u
 Iref vdd ibias dc {iref} pwl(0 0 1u {iref})
 Rref vdd ibias 10meg
 
 * DIFFERENTIAL SOURCE
-* The common mode scales with the supply so that it never starts below ground. The
+* The common mode ramps with the supply so that it never starts below ground. The
 * differential input steps at 20 us so that the gain comes from the same run.
-Ecm cm 0 vdd 0 {0.5 + offset*1m/vdd}
+Vcm cm 0 dc {vdd/2 + offset*1m} pwl(0 0 1u {vdd/2 + offset*1m})
 Vd vd 0 dc 0 pwl(0 0 20u 0 20.01u {vstep})
 Ep srcp cm vd 0 0.5
 En srcn cm vd 0 -0.5
@@ -61,6 +60,19 @@ foreach mv -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150
   reset
   tran 5n 30u 0 20n uic
   write icmr_{$mv}.raw v(outp) v(outn) v(srcp) v(srcn) v(vdd)
+
+  * HOLD THE SOURCES AT THEIR DC VALUES
+  * The operating point of an ac run reads the pwl sources at time 0, where the supply is
+  * off, so every pwl is held at its dc value. The reset of the next offset restores them.
+  let supply = @vdd[dc]
+  let half = @vmid[dc]
+  let common = @vcm[dc]
+  let reference = @iref[dc]
+  alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+  alter @vmid[pwl] = [ 0 $&half 1 $&half ]
+  alter @vcm[pwl] = [ 0 $&common 1 $&common ]
+  alter @iref[pwl] = [ 0 $&reference 1 $&reference ]
+  alter @vd[pwl] = [ 0 0 1 0 ]
 
   * DM, voltage injection
   alter @iprbp[acmag] = 0
