@@ -177,9 +177,10 @@ Review of the revised plan
      - serious
      - The estimate took a source out of saturation as the end of the range. A source that leaves
        saturation only raises the pair's common-mode gain a little, and the cascode gates sit at a
-       fixed offset from VDD/2, so the range is wider than estimated.
-     - icmr bench at every corner (settling, output common mode within 40 mV and gain within 1 dB
-       at each offset)
+       fixed offset from VDD/2, so the range is wider than estimated. It does cost common-mode
+       loop margin at ss_cold, which the icmr bench now judges at each offset as well.
+     - icmr bench at every corner (settling, output common mode within 40 mV, gain within 1 dB,
+       and pm_dm and pm_cm of at least 55 deg at each offset)
      - met, 150 mV each side at every locked corner
    * - F7
      - The OTA noise allowance is 18.5 nV/rtHz at its inputs, not 22.
@@ -198,9 +199,9 @@ Review of the revised plan
    * - F9
      - A bias-set stage1 can hold itself with the outputs low at ss_cold.
      - serious
-     - The correction NMOS sinks 20.6 uA and the PMOS sources 15.1 uA at ss_cold and 1.08 V with
-       cmfb 100 mV inside a rail, against 0.6 of the 12.5 uA branch (``design/correction_drive.py``
-       in ``make trade``).
+     - With cmfb 100 mV inside either rail at ss_cold and 1.08 V, the correction pair holds the
+       branch with the summing nodes anywhere from VDD/4 to 3VDD/4, with at least 19% of the branch
+       current to spare (*Correction drive over the summing-node common mode*, ``make correction``).
      - startup bench from each rail at every corner (rows startup_low and startup_high)
      - met, settled within 0.17 us from either rail
 

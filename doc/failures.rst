@@ -216,8 +216,9 @@ while the icmr row still reported 150 mV, because that bench judged gain, output
 settling only.
 
 *Cause.* Each summing node moves by 0.8 of the source common mode, and the main PMOS source sp
-follows it. At ss_cold and 1.08 V the P half source XP0 has 95 mV of Vds at VDD/2 and 36 mV at
-+100 mV, where it carries 7.3 of its 10.7 uA. The correction PMOS then takes the rest of the branch,
+follows it. In operating points of the loop bench's schematic deck at 9959b3d, at ss_cold and
+1.08 V, the P half source XP0 has 95 mV of Vds at VDD/2 and 36 mV at +100 mV, where it carries 7.3
+of its 10.7 uA. The correction PMOS then takes the rest of the branch,
 cmfb falls from 0.49 to 0.37 V and XN2 is all but off. With XP0 in triode, sp no longer holds the
 main pair's common-mode current, so the positive common-mode path through Cf grows against the CMFB.
 Giving the P sources a supply of their own 20, 40, 60 and 80 mV above VDD (their gates moved with

@@ -122,7 +122,7 @@ the half from sump and B the half from sumn, and the units right of the middle a
 
 | Row | Device | L (um) | Finger W (um) | Units a half | Order |
 |---|---|---|---|---|---|
-| P0 | XP0 | 2 | 5 | 4 of 4 fingers | ABBAABBA |
+| P0 | XP0 | 1 | 5 | 2 of 4 fingers | ABBA |
 | P1 | XP1 | 1 | 5 | 8 of 4 fingers | ABBA four times |
 | P2 | XP2 | 2 | 1 | 2 of 1 finger | ABBA |
 | P3 | XP3 | 0.5 | 5 | 8 of 4 fingers | ABBA four times |
@@ -149,7 +149,7 @@ The sign-off of the drawing is `signoff run signoff/okeba_core.toml` (kind analo
 LVS and the capacitance extraction, the pm_dm row on the extracted core at tt, ss_cold and ff_cold,
 and the planted layout fault, in which one XN1 finger of the sump half has its drain wired to the
 sumn half (tests/faults/lvs_finger.patch), which LVS must catch. Its run at the commit that holds
-this file gives a core of 16024 um2 with 690 fF of wiring capacitance. In signoff/okeba.toml the
+this file gives a core of 15958 um2 with 641 fF of wiring capacitance. In signoff/okeba.toml the
 core is a cell with its layout, so every bench there simulates the extraction.
 
 The wiring capacitance of the main nets, each to all other nets, summed from the capacitors that
@@ -158,8 +158,8 @@ the same extraction puts on each net:
 | Net | Wiring (fF) |
 |---|---|
 | ap, an (stage2 inputs) | 52.8, 54.5 |
-| sump, sumn | 73.4, 77.6 |
-| sp, sn | 61.1, 17.5 |
+| sump, sumn | 73.5, 77.4 |
+| sp, sn | 50.0, 17.5 |
 | cmfb | 25.2 |
 | outp, outn (inside the core) | 9.9, 9.8 |
 
@@ -233,7 +233,8 @@ The design runs behind the notes are also in the Makefile:
 |---|---|---|
 | `make ratio` | doc/inverter_ratio.md, doc/inverter_trip.md | single inverters over L and corner |
 | `make noise-parts` | doc/noise_parts.md | per-device noise at 100 kHz at ss_cold and ff_hot (schematic) |
-| `make trade` | doc/trade_study.md | noise, unity-gain frequency, loop margins, supply current, Vds - Vdsat of every stacked stage1 device, input common-mode range and start-up at tt, ss_cold, ss_hot and ff_hot (schematic), and the correction pair's drive at ss_cold |
+| `make trade` | doc/trade_study.md | noise, unity-gain frequency, loop margins, supply current, Vds - Vdsat of every stacked stage1 device, input common-mode range and start-up at tt, ss_cold, ss_hot and ff_hot (schematic) |
+| `make correction` | doc/correction_drive.md | the current that the correction pair leaves at the stage1 outputs with cmfb at each end and the summing nodes from VDD/4 to 3VDD/4 at ss_cold (schematic) |
 | `make crossings` | doc/crossings.md | the benches at the corners of design/crossings.toml, which CI never runs, and the overload bench |
 
 `python3 design/trade_study.py --tree PATH` makes the trade table for another tree, and both
