@@ -187,12 +187,12 @@ Review of the revised plan
      - serious
      - Stage1 at 12.5 uA a device with 160 um2 of PMOS gate.
      - OTA noise in *Stage1 trade-study figures* (schematic)
-     - met, 10.0 to 15.6 nV/rtHz at the OTA inputs
+     - met, 10.1 to 15.7 nV/rtHz at the OTA inputs
    * - F8
      - With a constant bias current, GBW is least at ss_hot, where the RC pole is lowest.
      - serious
      - Cf and Cc set for the window at ss_hot and ff_cold together. The OTA unity-gain frequency
-       at ss_hot is 34.7 MHz (schematic), below the plan's 40.5 MHz, because stage2 adds gain that
+       at ss_hot is 34.5 MHz (schematic), below the plan's 40.5 MHz, because stage2 adds gain that
        the plan's single-pole estimate left out, and the -3 dB frequency is what the row judges.
      - ac bench f3db at every corner; unity-gain frequency in *Stage1 trade-study figures*
      - met, 0.804 MHz at ss_hot

@@ -86,7 +86,7 @@ corners set the noise, and the OTA's allowance is 18.5 nV/rtHz at its own inputs
    * - total
      - 28.2 (limit 32)
 
-The run gives 17.96 (ss_cold) to 25.10 nV/rtHz (ff_hot). The OTA alone gives 10.0 to 15.6 nV/rtHz
+The run gives 17.96 (ss_cold) to 25.10 nV/rtHz (ff_hot). The OTA alone gives 10.1 to 15.7 nV/rtHz
 at its inputs (*Stage1 trade-study figures*, schematic), and the main PMOS is its largest part
 (*Noise contributions*, ``make noise-parts``). The first cut gave 41.6 to 59.7 nV/rtHz, and how
 the bias-set stage1 came about is in *Stage1 trade study*.

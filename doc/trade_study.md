@@ -2,35 +2,33 @@
 
 # Stage1 trade-study figures
 
-Schematic figures of the tree at commit decd28b, from the sign-off benches run one corner at a time with `signoff sim` and from the script's own decks.
+Schematic figures of the tree at commit d00c8f6, from the sign-off benches run one corner at a time with `signoff sim` and from the script's own decks.
 
 | Figure | Unit | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| OTA input noise at 100 kHz | nV/rtHz | allowance 18.5 | 12.7 | 10.0 | 14.1 | 15.6 |
-| Source-referred noise at 100 kHz | nV/rtHz | at most 32 | 21.4 | 18.0 | 23.9 | 24.9 |
-| OTA unity-gain frequency | MHz |  | 67.0 | 46.1 | 34.7 | 73.6 |
-| pm_dm | deg | at least 55 | 80.1 | 71.5 | 75.3 | 81.1 |
-| DM loop crossover | MHz |  | 32.6 | 26.6 | 19.3 | 32.7 |
-| pm_cm | deg | at least 55 | 87.8 | 70.7 | 72.2 | 90.0 |
-| CM loop crossover | MHz |  | 12.5 | 6.8 | 5.7 | 15.9 |
-| Supply current idd | uA | at most 350 at tt | 321.2 | 125.8 | 172.8 | 607.4 |
+| OTA input noise at 100 kHz | nV/rtHz | allowance 18.5 | 12.8 | 10.1 | 14.2 | 15.7 |
+| Source-referred noise at 100 kHz | nV/rtHz | at most 32 | 21.5 | 18.1 | 23.9 | 24.9 |
+| OTA unity-gain frequency | MHz |  | 66.6 | 45.4 | 34.5 | 73.5 |
+| pm_dm | deg | at least 55 | 80.2 | 71.9 | 75.5 | 81.1 |
+| DM loop crossover | MHz |  | 32.4 | 26.2 | 19.1 | 32.7 |
+| pm_cm | deg | at least 55 | 84.7 | 69.0 | 71.8 | 86.7 |
+| CM loop crossover | MHz |  | 21.0 | 11.3 | 9.0 | 26.3 |
+| Supply current idd | uA | at most 350 at tt | 321.0 | 125.4 | 172.6 | 607.4 |
 | Vds - Vdsat of main P (XP1) | mV |  | 80 | 158 | 78 | 6 |
-| Vds - Vdsat of main N (XN1) | mV |  | 57 | 123 | 40 | -7 |
-| Vds - Vdsat of correction P (XP2) | mV |  | 143 | 178 | 139 | 113 |
-| Vds - Vdsat of correction N (XN2) | mV |  | 169 | 217 | 143 | 114 |
+| Vds - Vdsat of main N (XN1) | mV |  | 58 | 123 | 40 | -7 |
+| Vds - Vdsat of correction P (XP2) | mV |  | 141 | 171 | 135 | 113 |
+| Vds - Vdsat of correction N (XN2) | mV |  | 172 | 224 | 147 | 114 |
 | Vds - Vdsat of cascode P (XP3) | mV |  | 104 | 140 | 60 | 53 |
 | Vds - Vdsat of cascode N (XN3) | mV |  | -0 | 32 | -17 | -10 |
-| Vds - Vdsat of source P (XP0) | mV |  | 84 | -10 | 12 | 187 |
+| Vds - Vdsat of source P (XP0) | mV |  | 84 | -9 | 12 | 186 |
 | Vds - Vdsat of source N (XN0) | mV |  | 101 | 29 | 10 | 173 |
-| Gate-source voltage of main P (XP1) | mV |  | 387 | 446 | 379 | 322 |
+| Gate-source voltage of main P (XP1) | mV |  | 386 | 445 | 378 | 322 |
 | Gate-source voltage of main N (XN1) | mV |  | 368 | 407 | 376 | 333 |
 | Lowest input common mode | mV |  | 150 | 150 | 150 | 150 |
 | Highest input common mode | mV |  | 150 | 150 | 150 | 150 |
 | Input common-mode range | mV | at least 50 | 150 | 150 | 150 | 150 |
-| Start-up from zero | us | at most 10 | 0.96 | 1.02 | 0.96 | 0.94 |
-| Start-up from the low rail | us | at most 10 | 0.04 | 0.17 | 0.16 | 0.04 |
-| Start-up from the high rail | us | at most 10 | 0.13 | 0.18 | 0.18 | 0.11 |
+| Start-up from zero | us | at most 10 | 0.95 | 0.98 | 0.94 | 0.94 |
+| Start-up from the low rail | us | at most 10 | 0.03 | 0.01 | 0.11 | 0.03 |
+| Start-up from the high rail | us | at most 10 | 0.11 | 0.12 | 0.17 | 0.09 |
 
 The OTA noise is the noise power of every device inside okeba_core (xdut.xc) at 100 kHz, referred to the source and multiplied by 4/5 (signal gain over noise gain). The unity-gain frequency is the first 0 dB crossing of vod/(v(sump) - v(sumn)) in the ac bench. Vds - Vdsat is the vsat of the PSP model at an operating point seeded from the end of a 20 us transient, the smaller of the two halves for a stage1 device, and the gate-source voltage (magnitude) of a main device is the larger of the two halves at that point.
-
-At ss_cold (1.08 V), with cmfb 100 mV inside a rail and 0.35 V across each device, the correction NMOS sinks 20.6 uA and the correction PMOS sources 15.1 uA.
