@@ -273,11 +273,15 @@ worst over the locked corners from -150 to +150 mV (``signoff sim signoff/okeba.
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at cm_offset=-0.15,-0.1,-0.05,0,0.05,0.1,0.15 --samples 0``).
 At VDD/2 it is 66.3 deg at ss_cold, against 68.5 deg before. At ff_cold and VDD/2 the CM crossover
 moves from 29 to 57 MHz on the schematic, and pm_cm there falls from 105.6 to 97.3 deg (94.1 deg
-extracted). The loop rows now hold pm_dm and pm_cm at plus and minus 50 mV of
-source common mode (rows pm_dm_source_cm and pm_cm_source_cm) and, as stretch rows, at plus and
-minus 150 mV, and the icmr bench counts an offset only where both margins are at least 55 deg.
+extracted). The loop rows now hold pm_dm and pm_cm at plus and minus 50 mV of source common mode
+(rows pm_dm_source_cm and pm_cm_source_cm) and, as stretch rows, at plus and minus 150 mV. The icmr
+bench counts an offset only where both margins are at least 55 deg, and it still gives 150 mV each
+side at every locked corner (``signoff sim signoff/okeba.toml icmr --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` at a15c4b5, extracted core).
 
-At the crossing corners (``signoff sim design/crossings.toml loop --at cm_offset=-0.1,0,0.1
---schematic``) the fix lifts pm_cm at ss_bcs_cold and +100 mV from 40.2 to 50.9 deg, and lowers it
-at VDD/2 from 62.0 to 59.0 deg. At ff_wcs_cold the CM loop now crosses at 117 MHz with 87 deg, after
-a stretch within 1 to 2 dB of 0 dB from 50 to 80 MHz. Neither is a locked corner.
+At the crossing corners the margins move as well (``signoff sim design/crossings.toml loop --corner
+sf,fs,ff_low_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --at cm_offset=-0.1,0,0.1 --samples
+0`` at 515589e, extracted core). At ss_bcs_cold pm_cm is 48.3 deg at +100 mV, against 38.9 deg
+before the change, and 55.9 deg at VDD/2, against 59.4 deg in *Crossing corners* at 6ad3ea2. At
+ff_wcs_cold the CM loop now crosses at 127 MHz with 69.7 deg, against 85.4 deg. Every other crossing
+corner keeps at least 58.2 deg from -100 to +100 mV. None of these corners is locked.
