@@ -211,15 +211,15 @@ Common-mode margin with the source common mode above VDD/2
 -----------------------------------------------------------
 
 *Seen in the loop bench at ss_cold* with the source common mode moved off VDD/2 (``cm_offset``).
-The extracted core gave pm_cm 68.5 deg at VDD/2 but 46.2 deg at +100 mV and 51.6 deg at +150 mV,
-while the icmr row still reported 150 mV, because that bench judged gain, output common mode and
-settling only.
+The extracted core at f5b10d7 gave pm_cm 68.5 deg at VDD/2 but 46.2 deg at +100 mV (``signoff sim
+signoff/okeba.toml loop --corner ss_cold --at cm_offset=-0.1,0,0.1 --samples 0``), while the icmr
+row still reported 150 mV, because that bench judged gain, output common mode and settling only.
 
 *Cause.* Each summing node moves by 0.8 of the source common mode, and the main PMOS source sp
 follows it. In operating points of the loop bench's schematic deck at 9959b3d, at ss_cold and
 1.08 V, the P half source XP0 has 95 mV of Vds at VDD/2 and 36 mV at +100 mV, where it carries 7.3
-of its 10.7 uA. The correction PMOS then takes the rest of the branch,
-cmfb falls from 0.49 to 0.37 V and XN2 is all but off. With XP0 in triode, sp no longer holds the
+of its 10.7 uA. The correction PMOS then takes the rest of the branch, cmfb falls from 0.49 to
+0.37 V and XN2 is all but off. With XP0 in triode, sp no longer holds the
 main pair's common-mode current, so the positive common-mode path through Cf grows against the CMFB.
 Giving the P sources a supply of their own 20, 40, 60 and 80 mV above VDD (their gates moved with
 it) gave pm_cm 53.2, 61.9, 68.8 and 72.3 deg at +100 mV, which confirms that the P source's room
@@ -270,7 +270,8 @@ writes at 9959b3d, with each change applied to its cells. The design before the 
 also falls from 61.1 to 50.0 fF, and the smaller C2 raises the CM crossover at ss_cold from 6.6 to
 11.0 MHz (extracted, VDD/2). The extracted core now gives pm_cm 57.9 deg at ss_cold and +100 mV, its
 worst over the locked corners from -150 to +150 mV (``signoff sim signoff/okeba.toml loop --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at cm_offset=-0.15,-0.1,-0.05,0,0.05,0.1,0.15 --samples 0``).
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at cm_offset=-0.15,-0.1,-0.05,0,0.05,0.1,0.15 --samples 0`` at
+c7c23d3).
 At VDD/2 it is 66.3 deg at ss_cold, against 68.5 deg before. At ff_cold and VDD/2 the CM crossover
 moves from 29 to 57 MHz on the schematic, and pm_cm there falls from 105.6 to 97.3 deg (94.1 deg
 extracted). The loop rows now hold pm_dm and pm_cm at plus and minus 50 mV of source common mode
