@@ -15,7 +15,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction crossings clean
+.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction currents crossings clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -122,6 +122,10 @@ trade: $(VENV_READY)
 correction: $(VENV_READY)
 	$(PYTHON) design/correction_drive.py > doc/correction_drive.md.tmp
 	mv doc/correction_drive.md.tmp doc/correction_drive.md
+
+currents: $(VENV_READY)
+	$(PYTHON) design/stage1_currents.py > doc/stage1_currents.md.tmp
+	mv doc/stage1_currents.md.tmp doc/stage1_currents.md
 
 crossings: $(VENV_READY)
 	PATH="$(SIM_PATH)" $(PYTHON) design/crossings.py > doc/crossings.md.tmp
