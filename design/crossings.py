@@ -43,19 +43,19 @@ def crossing_corners(root):
         return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
 
 
-def run_bench(root, bench, corners, log):
-    """Figures and missed rows of one bench at each corner, or the reason it failed there."""
-    results = {}
-    for corner in corners:
-        start = time.monotonic()
-        try:
-            figures, _, misses, view = signoff_sim(root, bench, corner, os.path.join(root, CONFIG),
-                                                   schematic=False)
-            results[corner] = (figures, misses, view)
-        except RuntimeError as error:
-            results[corner] = error
-        log(f"{bench} {corner}: {time.monotonic() - start:.0f} s")
-    return results
+def run_point(root, bench, corner, log):
+    """Figures and missed rows of one bench at one corner, or the reason it failed there."""
+    start = time.monotonic()
+    try:
+        # concurrent runs of one bench need folders of their own
+        out = os.path.join(root, "build", "signoff", f"crossings.{bench}.{corner}")
+        figures, _, misses, view = signoff_sim(root, bench, corner, os.path.join(root, CONFIG),
+                                               schematic=False, out=out)
+        result = (figures, misses, view)
+    except RuntimeError as error:
+        result = error
+    log(f"{bench} {corner}: {time.monotonic() - start:.0f} s")
+    return result
 
 
 def run_skew(root, log):
@@ -113,6 +113,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tree", default=ROOT, help="project tree to run (default: this one)")
     parser.add_argument("--skew-only", action="store_true", help=f"run and print the {SKEW_ROW} row alone")
+    parser.add_argument("--jobs", type=int, default=6, help="signoff sim runs at once")
     args = parser.parse_args()
     root = os.path.abspath(args.tree)
     corners = crossing_corners(root)
@@ -134,12 +135,15 @@ def main():
         print_skew(root, skew, skew_spec)
         return 1 if isinstance(skew, Exception) else 0
 
-    jobs = {bench: corners for bench in BENCHES}
-    jobs["overload"] = OVERLOAD_CORNERS
-    with ThreadPoolExecutor(len(jobs) + 1) as pool:
-        futures = {bench: pool.submit(run_bench, root, bench, names, log) for bench, names in jobs.items()}
+    # Each bench and corner is one signoff sim of one ngspice run, so the pool sets the load.
+    points = [(bench, corner) for bench in BENCHES for corner in corners]
+    points += [("overload", corner) for corner in OVERLOAD_CORNERS]
+    with ThreadPoolExecutor(args.jobs) as pool:
         skew_future = pool.submit(skew_figures)
-    results = {bench: future.result() for bench, future in futures.items()}
+        futures = {point: pool.submit(run_point, root, *point, log) for point in points}
+    results = {}
+    for (bench, corner), future in futures.items():
+        results.setdefault(bench, {})[corner] = future.result()
     skew = skew_future.result()
 
     # NOTE

@@ -167,12 +167,13 @@ def stacked(devices):
 
 
 # SIGN-OFF BENCHES
-def signoff_sim(root, bench, corner, config=None, schematic=True):
+def signoff_sim(root, bench, corner, config=None, schematic=True, out=None):
     """Figures that signoff sim prints for one bench and corner, its run folder, its missed rows
     and the line that says what was simulated."""
     config = config or os.path.join(root, "signoff", "okeba.toml")
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
     command += ["--schematic"] if schematic else []
+    command += ["--out", out] if out else []
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     prefix = f"{bench} {corner}: "
     lines = [line[len(prefix):] for line in result.stdout.splitlines() if line.startswith(prefix)]

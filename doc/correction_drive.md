@@ -2,7 +2,7 @@
 
 # Correction drive over the summing-node common mode
 
-Schematic figures of the tree at commit 6746e56, at ss_cold (ss, 1.08 V, -40 C).
+Schematic figures of the tree at commit 4a603b2 with local changes to design/crossings.py, design/trade_study.py, at ss_cold (ss, 1.08 V, -40 C).
 
 Both stage1 halves and the bias are simulated as in the core, with the summing nodes swept together from VDD/4 to 3VDD/4 and both stage1 outputs held at the stage2 trip point (513 mV). cmfb is held 100 mV inside each rail, at 0.1 and 0.98 V.
 
@@ -10,26 +10,26 @@ The held current is what one stage1 output sources into its holding source. The 
 
 | Summing nodes (mV) | Held, cmfb low (uA) | Branch (uA) | Held, cmfb high (uA) | Branch (uA) | Margin | Holds |
 |---|---|---|---|---|---|---|
-| 270 | +25.24 | 11.28 | -10.24 | 11.30 | 91% | yes |
-| 297 | +24.52 | 11.25 | -10.93 | 11.27 | 97% | yes |
-| 324 | +23.39 | 11.22 | -12.01 | 11.22 | 107% | yes |
-| 351 | +21.89 | 11.16 | -13.45 | 11.17 | 120% | yes |
-| 378 | +20.19 | 11.10 | -15.10 | 11.10 | 136% | yes |
-| 405 | +18.47 | 11.03 | -16.76 | 11.03 | 152% | yes |
-| 432 | +16.96 | 10.95 | -18.24 | 10.95 | 155% | yes |
-| 459 | +15.83 | 10.85 | -19.35 | 10.85 | 146% | yes |
-| 486 | +15.11 | 10.74 | -20.07 | 10.74 | 141% | yes |
-| 513 | +14.64 | 10.58 | -20.54 | 10.58 | 138% | yes |
-| 540 | +14.17 | 10.74 | -21.01 | 10.73 | 132% | yes |
-| 567 | +13.44 | 10.95 | -21.74 | 10.94 | 123% | yes |
-| 594 | +12.19 | 11.15 | -23.00 | 11.14 | 109% | yes |
-| 621 | +10.32 | 11.35 | -24.91 | 11.34 | 91% | yes |
-| 648 | +8.06 | 11.55 | -27.21 | 11.54 | 70% | yes |
-| 675 | +5.87 | 11.75 | -29.44 | 11.73 | 50% | yes |
-| 702 | +4.21 | 11.94 | -31.11 | 11.89 | 35% | yes |
-| 729 | +3.24 | 12.12 | -32.07 | 12.03 | 27% | yes |
-| 756 | +2.76 | 12.26 | -32.52 | 12.14 | 23% | yes |
-| 783 | +2.52 | 12.38 | -32.72 | 12.23 | 20% | yes |
-| 810 | +2.39 | 12.48 | -32.83 | 12.29 | 19% | yes |
+| 270 | +26.99 | 12.55 | -9.73 | 12.56 | 77% | yes |
+| 297 | +26.22 | 12.50 | -10.46 | 12.51 | 84% | yes |
+| 324 | +25.01 | 12.45 | -11.62 | 12.45 | 93% | yes |
+| 351 | +23.41 | 12.38 | -13.18 | 12.39 | 106% | yes |
+| 378 | +21.53 | 12.31 | -15.00 | 12.31 | 122% | yes |
+| 405 | +19.58 | 12.23 | -16.91 | 12.23 | 138% | yes |
+| 432 | +17.76 | 12.14 | -18.70 | 12.14 | 146% | yes |
+| 459 | +16.28 | 12.03 | -20.16 | 12.03 | 135% | yes |
+| 486 | +15.26 | 11.89 | -21.19 | 11.89 | 128% | yes |
+| 513 | +14.59 | 12.18 | -21.85 | 12.17 | 120% | yes |
+| 540 | +13.99 | 12.46 | -22.46 | 12.45 | 112% | yes |
+| 567 | +13.09 | 12.70 | -23.36 | 12.69 | 103% | yes |
+| 594 | +11.58 | 12.93 | -24.88 | 12.92 | 90% | yes |
+| 621 | +9.42 | 13.16 | -27.06 | 13.15 | 72% | yes |
+| 648 | +6.92 | 13.39 | -29.60 | 13.38 | 52% | yes |
+| 675 | +4.56 | 13.61 | -32.00 | 13.60 | 33% | yes |
+| 702 | +2.80 | 13.83 | -33.78 | 13.81 | 20% | yes |
+| 729 | +1.77 | 14.04 | -34.81 | 14.01 | 13% | yes |
+| 756 | +1.23 | 14.24 | -35.32 | 14.17 | 9% | yes |
+| 783 | +0.93 | 14.42 | -35.58 | 14.31 | 6% | yes |
+| 810 | +0.75 | 14.56 | -35.73 | 14.42 | 5% | yes |
 
-The correction path holds the branch at every point, with a smallest margin of 19% at 810 mV.
+The correction path holds the branch at every point, with a smallest margin of 5% at 810 mV.
