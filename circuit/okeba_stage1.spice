@@ -14,8 +14,9 @@ XN1 xn in sn vss sg13_lv_nmos w=12u l=3u ng=3 as=2.88p ad=2.88p ps=15u pd=15u   
 
 * CORRECTION PAIR
 * Long and narrow, so the current at mid-rail stays small while the rail-side drive can still
-* carry the whole branch at ss_cold with the summing nodes anywhere from VDD/4 to 3VDD/4.
-XP2 xp corr vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u        ; sources the N branch with the summing nodes at 3VDD/4
+* carry the whole branch at ss_cold with the summing nodes anywhere from VDD/4 to 3VDD/4. A wider
+* XP2 lifts the CM loop gain near 130 MHz with fast transistors and slow passives.
+XP2 xp corr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; sources the N branch with the summing nodes at 3VDD/4
 XN2 xn corr vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SHARED CASCODES

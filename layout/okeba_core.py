@@ -248,7 +248,7 @@ p0 = mos_row("pmos", 1, 5, vdd_top - 1.4, common_centroid(
 p1 = mos_row("pmos", 1, 5, p0["bottom"] - ROW_GAP, common_centroid(
     MAIN, ("sump", ["sp", "xpp", "sp", "xpp", "sp"]), ("sumn", ["sp", "xpn", "sp", "xpn", "sp"]), PMOS_DUMMY),
     {"xpp": 1.0, "sp": 2.5, "xpn": 4.0}, ["sump", "vdd", "sumn"], stage1)
-p2 = mos_row("pmos", 2, 1.25, p1["bottom"] - ROW_GAP, common_centroid(
+p2 = mos_row("pmos", 2, 1, p1["bottom"] - ROW_GAP, common_centroid(
     "ABBA", ("cmfb", ["vdd", "xpp"]), ("cmfb", ["vdd", "xpn"]), PMOS_DUMMY),
     {"xpp": 0.5, "vdd": -0.7, "xpn": -1.5}, ["cmfb"], stage1)
 p3 = mos_row("pmos", 0.5, 5, p2["bottom"] - ROW_GAP, common_centroid(
