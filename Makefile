@@ -127,9 +127,11 @@ currents: $(VENV_READY)
 	$(PYTHON) design/stage1_currents.py > doc/stage1_currents.md.tmp
 	mv doc/stage1_currents.md.tmp doc/stage1_currents.md
 
+# Exit 3 means the note is complete and lists runs that failed, so it is kept and make still fails.
 crossings: $(VENV_READY)
-	PATH="$(SIM_PATH)" $(PYTHON) design/crossings.py > doc/crossings.md.tmp
-	mv doc/crossings.md.tmp doc/crossings.md
+	status=0; PATH="$(SIM_PATH)" $(PYTHON) design/crossings.py > doc/crossings.md.tmp || status=$$?; \
+	if (( status == 0 || status == 3 )); then mv doc/crossings.md.tmp doc/crossings.md; fi; \
+	exit $$status
 
 clean:
 	rm -rf build
