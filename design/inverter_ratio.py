@@ -55,7 +55,8 @@ def describe(root):
                                 capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "a tree outside git"
-    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    # The notes in doc/ are outputs, so regenerating one does not change the tree that is run.
+    changed = [line[3:] for line in status.splitlines() if line.strip() and not line[3:].startswith("doc/")]
     return f"the tree at commit {commit}" + (f" with local changes to {', '.join(changed)}" if changed else "")
 
 
