@@ -2,7 +2,7 @@
 
 # Correction drive over the summing-node common mode
 
-Schematic figures of the tree at commit 4a603b2 with local changes to design/crossings.py, design/trade_study.py, at ss_cold (ss, 1.08 V, -40 C).
+Schematic figures of the tree at commit 6f51a4f, at ss_cold (ss, 1.08 V, -40 C).
 
 Both stage1 halves and the bias are simulated as in the core, with the summing nodes swept together from VDD/4 to 3VDD/4 and both stage1 outputs held at the stage2 trip point (513 mV). cmfb is held 100 mV inside each rail, at 0.1 and 0.98 V.
 
