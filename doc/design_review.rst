@@ -1,18 +1,17 @@
 Design review
 =============
 
-Each finding below has a failing case worked through by its reviewer, and the table keeps how the
-design answers it and the bench, test or run that covers it. R1 to R8 come from the review of the
-plan, S1 from its second review, F1 to F5 from the review after the first cut, F6 to F9 from the
-review of the revised plan, and N1 to N5 from the review of the bias-set stage1 as built.
+OKEBA's OTA takes its stage1 current from bias-set half sources, closes its common-mode loop
+through INV12 into the correction pair, and is drawn in its core. The plan, the first cut and each
+change of architecture were tried by reviewers who had only the specification and the plan, and
+each fault that they could show is kept here with the design's answer and the bench, test or run
+that covers it. What the design has not reached is marked open and also stands on the pending
+list.
 
-Unless a row says otherwise, figures come from the ``signoff run`` of the CI configuration at
-the commit that holds this table. Its rows simulate the drawn okeba_core as extracted (capacitance
-only) inside the schematic bias and feedback network, over the five locked corners and 30 fixed-seed
-mismatch samples at tt. Figures marked schematic come from ``make trade``
-(*Stage1 trade-study figures*), ``make crossings`` (*Crossing corners*) or the design scripts
-named in the row. "Open" marks what the design has not reached, and every open item also stands
-on the pending list.
+Status figures without a run of their own come from ``make signoff`` at commit bf52591, whose main
+configuration simulates the drawn okeba_core as extracted (capacitance only) inside the schematic
+bias and feedback network, over the five locked corners and 30 fixed-seed mismatch samples at tt.
+Schematic figures name their run.
 
 Plan reviews
 ------------
@@ -33,12 +32,13 @@ Plan reviews
        tens of MHz.
      - serious
      - Stage1 is bias-set, so the main pair's common-mode gain is that of its sources and the
-       positive path is weak. Small correction devices, INV12 at L 0.18 um, R2-C2 and the R0-C0
+       positive path is weak. Small correction devices, INV12, R2-C2 and the R0-C0
        zero tuned over the locked and crossing corners. The loop is broken at the outputs, so the
        positive path is inside the measurement.
      - loop bench pm_cm at every corner; unit test of a loop gain that crosses 0 dB twice, where
        the worst crossing must be reported
-     - met, 68.5 deg worst (ss_cold)
+     - met, 65.0 deg worst (ss_cold), and at least 61.7 deg with the source common mode 50 mV
+       either side of VDD/2
    * - R2
      - With r = 0.08, stage2 cannot keep its second pole 1.5 times above GBW at every corner within
        350 uA, and an Rz set for ss_cold puts an Rz-C1 pole inside the loop at ff_hot.
@@ -46,7 +46,7 @@ Plan reviews
      - Stage2 at L 0.5 um (r = 0.31), Cc 1.6 pF and Rz about 3 kOhm. Rz was chosen for a clean
        crossing at ff_cold, where a larger Rz flattened the loop gain near 0 dB.
      - loop bench pm_dm at every corner
-     - met, 70.3 deg worst (ss_cold)
+     - met, 69.3 deg worst (ss_cold)
    * - R3
      - Noise was budgeted at ss_hot, yet stage1 has four times less current at ss_cold, and
        flicker noise was still to be added.
@@ -55,24 +55,24 @@ Plan reviews
        devices carry 160 um2 (P) and 36 um2 (N) of gate against flicker noise.
      - noise bench at every corner; per-device table at ss_cold and ff_hot (``make noise-parts``,
        schematic)
-     - met, 17.96 to 25.10 nV/rtHz (ff_hot)
+     - met, 17.84 to 24.50 nV/rtHz (ff_hot)
    * - R4
      - With rppd's temperature coefficients, f0 = 1.04 MHz lands 1% under the upper limit at
        ff_cold.
      - minor
      - Cf of eight 0.92 pF units (7.4 pF), trimmed for the OTA's finite GBW.
      - ac bench f3db at every corner
-     - met, 0.804 (ss_hot) to 1.239 MHz (ff_cold), 7% and 4.7% inside the window
+     - met, 0.809 (ss_hot) to 1.246 MHz (ff_cold), 7.9% and 4.2% inside the window
    * - R5
      - The output common-mode budget had no term for sf and fs, where a short-L trip point moves
        30 to 40 mV, nor for an input common mode 150 mV off.
      - minor
-     - INV12 stays at L 0.18 um, where its trip point moves least at the locked corners. The
-       skewed corners move the output common mode by -32.6 mV (fs) and +21.0 mV (sf), inside
-       40 mV. The input common-mode range is a bench of its own.
+     - INV12 is centred at tt and has the gate area to hold its mismatch (N7). The input
+       common-mode range is a bench of its own.
      - crossing run at sf and fs (extracted core), shown in the datasheet's operating range;
        icmr bench at every corner
-     - met, within 40 mV at sf and fs; 150 mV of input common mode at every locked corner
+     - met, +30.0 to -29.1 mV at sf and fs with mismatch; 150 mV of input common mode at every locked
+       corner
    * - R6
      - A bench that judges settling against its own last sample passes a steady oscillation.
      - minor
@@ -102,9 +102,9 @@ Plan reviews
        fail the phase margin later.
      - minor
      - C1 is larger than 50 fF, but at L 0.5 um r is 0.31 and the margins hold with the real C1.
-       The wide stage1 P cascode adds its drain, so C1 is now 178 to 193 fF on the schematic.
-     - ``design/stage2_c1.py`` at tt, ss_cold and ff_hot; loop bench at every corner
-     - met; extraction adds 52 to 53 fF of wiring on ap and an
+       The wide stage1 P cascode adds its drain, so C1 is 180 to 197 fF on the schematic.
+     - ``design/stage2_c1.py`` at tt, ss_cold and ff_hot (bf52591); loop bench at every corner
+     - met; extraction adds 53 to 55 fF of wiring on ap and an (okeba_core.toml run at bf52591)
 
 Review after the first cut
 --------------------------
@@ -126,7 +126,7 @@ Review after the first cut
      - Stage1 current set by the bias, chosen by a trade study with figures. More area on the
        self-biased stage still gave 37.5 to 50.4 nV/rtHz and pm_dm below 55 deg.
      - noise bench at every corner; *Stage1 trade study*; ``make noise-parts``
-     - met, 25.10 nV/rtHz worst (ff_hot)
+     - met, 24.50 nV/rtHz worst (ff_hot)
    * - F2
      - The stage latches with the input common mode 100 mV below VDD/2 at ff_hot.
      - serious
@@ -134,7 +134,7 @@ Review after the first cut
        mode no longer drags the outputs down.
      - icmr bench at every corner, project rows input_cm_range (at least 50 mV) and
        input_cm_range_goal (stretch, 150 mV)
-     - met, 150 mV each side at every locked and crossing corner
+     - met, 150 mV each side at every locked corner; the crossing corners are under N6
    * - F3
      - Long stage1 gates cost differential phase margin at the fast corners (26 deg at ff_cold and
        ff_hot).
@@ -142,15 +142,15 @@ Review after the first cut
      - Phase was budgeted with the stage1 devices that noise needs, and Cc was raised to 1.6 pF for
        their gm.
      - loop bench at every corner
-     - met, pm_dm 70.3 deg worst
+     - met, pm_dm 69.3 deg worst
    * - F4
      - Schematic margins too thin to survive extraction.
      - serious
      - Schematic targets met before drawing: phase margins of 60 deg, f3db 3% inside, noise at
        most 30, offset sigma at most 1.4 mV, supply current at most 330 uA.
      - the rows of okeba.toml, now on the extracted core
-     - met; extracted pm_dm 70.3, pm_cm 68.5, f3db 0.804 to 1.239 MHz, noise 25.1 nV/rtHz,
-       offset sigma 0.51 mV, 322.7 uA
+     - met; extracted pm_dm 69.3, pm_cm 65.0, f3db 0.809 to 1.246 MHz, noise 24.5 nV/rtHz,
+       offset sigma 0.65 mV, 326.7 uA
    * - F5
      - The README's two commands fail on a fresh machine.
      - minor
@@ -185,7 +185,8 @@ Review of the revised plan
    * - F7
      - The OTA noise allowance is 18.5 nV/rtHz at its inputs, not 22.
      - serious
-     - Stage1 at 12.5 uA a device with 160 um2 of PMOS gate.
+     - Stage1 at 11 to 15 uA a device over the corners (*Stage1 currents*, ``make currents``) with
+       160 um2 of PMOS gate.
      - OTA noise in *Stage1 trade-study figures* (schematic)
      - met, 10.1 to 15.7 nV/rtHz at the OTA inputs
    * - F8
@@ -195,13 +196,13 @@ Review of the revised plan
        at ss_hot is 34.5 MHz (schematic), below the plan's 40.5 MHz, because stage2 adds gain that
        the plan's single-pole estimate left out, and the -3 dB frequency is what the row judges.
      - ac bench f3db at every corner; unity-gain frequency in *Stage1 trade-study figures*
-     - met, 0.804 MHz at ss_hot
+     - met, 0.809 MHz at ss_hot
    * - F9
      - A bias-set stage1 can hold itself with the outputs low at ss_cold.
      - serious
      - With cmfb 100 mV inside either rail at ss_cold and 1.08 V, the correction pair holds the
-       branch with the summing nodes anywhere from VDD/4 to 3VDD/4, with at least 19% of the branch
-       current to spare (*Correction drive over the summing-node common mode*, ``make correction``).
+       branch with the summing nodes anywhere from VDD/4 to 3VDD/4 (*Correction drive over the
+       summing-node common mode*, ``make correction``, and N6).
      - startup bench from each rail at every corner (rows startup_low and startup_high)
      - met, settled within 0.17 us from either rail
 
@@ -227,20 +228,19 @@ CMFB of its own choice.
        stand-in stage2 gave f3db 0.741 MHz at ss_hot.
      - serious
      - No change. With the real stage2 (P 15/0.5, N 3/0.5 um, about 170 uA) the OTA has more
-       gain at 1 MHz than the stand-in, and the ac bench gives 0.804 MHz at ss_hot on the
+       gain at 1 MHz than the stand-in, and the ac bench gives 0.809 MHz at ss_hot on the
        extracted core.
      - ac bench f3db at ss_hot
-     - met, 0.804 MHz
+     - met, 0.809 MHz
    * - N2
      - Stage1 current follows the reference, so at 5 uA f3db falls at ss_hot and noise rises at
        ff_hot.
      - serious if the reference can be 5 uA
-     - Three attempts on the bias closed the case only at the cost of the 330 uA margin or of the
-       operating point (Design failures, Reference at 5 uA), so none was kept. The specification's
-       reference is the bench's 10 uA, and at tt with 5 and 15 uA every row holds.
-     - crossing run at ref_5u, ref_15u, ref_5u_ss_hot and ref_5u_ff_hot (extracted core)
-     - open as a crossing case: 0.746 MHz at ss_hot and 32.5 nV/rtHz at ff_hot with 5 uA, listed
-       on the pending list
+     - The half sources run at about 1.4 times the reference density (N8, and Design failures,
+       Reference at 5 uA, attempt 4).
+     - crossing run at ref_5u, ref_15u and the reference at 5 uA at the other four locked
+       corners (extracted core)
+     - met, see N8
    * - N3
      - The cascode offsets from VDD/2 shrink at ff_hot (rhigh's spread and temperature
        coefficient), and the main devices sat 46 to 65 mV below their saturation voltage there.
@@ -249,23 +249,125 @@ CMFB of its own choice.
        main and cascode together is only the main device's Vgs at ff_hot, about 0.33 V, so the
        offset is now split to leave no device more than 17 mV short.
      - Vds - Vdsat of every stage1 device in *Stage1 trade-study figures*; a0 in the ac bench
-     - met; a0 70.4 dB worst (ff_hot), from 63.7 before the change
+     - met; a0 70.5 dB worst (ss_hot), from 63.7 before the change
    * - N4
      - The P and N half sources differed by 27% because the P mirror runs at a higher Vds, so the
        correction pair carried a class-AB standing current.
      - minor
-     - The N half source was widened to 25 um, so both carry about 12.5 uA at tt. The correction
+     - The N half source was widened to 25 um, and the bias's P mirror input is narrower than its
+       N diode, so both sources carry about 14 uA at tt (*Stage1 currents*). The correction
        devices stay at L 2 um, because L 3 um took pm_cm to 56.7 deg at ss_cold.
-     - per-device noise in ``make noise-parts``; loop bench
-     - met; the correction pair gives 21.6% of the noise power at ff_hot (schematic)
+     - per-device noise in ``make noise-parts``; ``make currents``; loop bench
+     - met; the correction pair gives 20.0% of the noise power at ff_hot (``make noise-parts`` at
+       6f51a4f, schematic)
    * - N5
      - The output common mode is -33 mV at fs, and with INV12's mismatch the worst sample would
        be near -45 mV.
      - minor
-     - None. The mismatch row is held at tt, as the specification sets it. At fs without
-       mismatch the error is -32.6 mV, inside 40 mV.
-     - crossing run at sf and fs
-     - met at the crossing corners; mismatch at fs not run
+     - The case came true with mismatch at fs (N7), and INV12 was resized for it.
+     - crossing row output_cm_skew at sf and fs with 30 samples at two seeds
+     - met, see N7
+
+Review of the signed-off stage
+------------------------------
+
+The stage as signed off was run again at conditions that CI did not cover and tried as a new user
+would. N6 to N12 continue the N series.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - N6
+     - With the source common mode above VDD/2 the common-mode loop lost its margin at ss_cold:
+       pm_cm 46.2 deg at +100 mV against 68.5 at VDD/2 (extracted core, f5b10d7). The P half source
+       had 95 mV of Vds at VDD/2, and the icmr row still reported 150 mV because it judged gain,
+       output common mode and settling only.
+     - serious
+     - The P half source and its bias diode are halved to 40/1 um, which halves the capacitance on
+       sp, and C2 is cut to 0.1 pF, which raises the common-mode crossover at ss_cold (Design
+       failures, Common-mode margin with the source common mode above VDD/2). The icmr bench now
+       measures both loop margins at every offset and counts an offset only where both hold 55 deg.
+     - loop rows pm_dm_source_cm and pm_cm_source_cm at plus and minus 50 mV at every locked
+       corner, stretch rows at plus and minus 150 mV, the icmr row; unit tests of a loop that fails
+       at one offset and of a non-inverting offset
+     - met at the locked corners: pm_cm at least 61.7 deg at plus and minus 50 mV (ss_cold,
+       +50 mV), 58.5 deg at 100 mV and 60.0 deg at 150 mV, and the icmr row 150 mV each side.
+       Open at the crossing corners ss_bcs_cold, ss_bcs_hot and ff_wcs_cold (pm_cm 53.6, 55.7 and
+       51.7 deg at VDD/2, ``make crossings`` at bf52591), listed on the pending list
+   * - N6, DC
+     - With its outputs at VDD a biquad behind the stage puts the core's summing nodes at 0.81 V at
+       1.08 V, where only the correction PMOS can pull stage1's outputs up against the N source.
+     - serious
+     - The correction devices as sized source and sink the whole stage1 branch with the summing
+       nodes anywhere from VDD/4 to 3VDD/4 at ss_cold and 1.08 V, with cmfb 100 mV inside each
+       rail. A correction PMOS of 2.5 um in place of 2 um gave 29% of the branch to spare at
+       3VDD/4 but cost the common-mode margin at ff_wcs_cold (Design failures, Correction PMOS at
+       2.5 um), so it was not kept.
+     - ``make correction`` (*Correction drive over the summing-node common mode*, schematic)
+     - met, with 5% of the branch current to spare at 3VDD/4 (``make correction`` at 6f51a4f)
+   * - N7
+     - Output common mode at fs with 30 mismatch samples (seed 3, schematic, f5b10d7): -40.18 mV at
+       one sample, mean -33.9 mV, sigma 3.81 mV, against 40 mV.
+     - serious
+     - INV12 is centred at tt and given gate area: XP12 17/0.5 um and two NMOS of 4.2/0.26 um in
+       series (Design failures, Output common mode at fs with mismatch).
+     - crossing row output_cm_skew at sf and fs with 30 samples at seeds 3 and 4 (``make
+       crossings``, schematic)
+     - met, +30.0 to -29.1 mV over both seeds (``make crossings`` at bf52591)
+   * - N8
+     - The pending reason of the 5 uA reference said that the bias of attempt 2 cost a limit, yet it
+       met f3db and noise with 332.5 uA at tt, inside 350 uA.
+     - minor
+     - The half sources run at about 1.4 times the reference density (bias XN0 18 um, XN1 19.5 um),
+       so the reference at 5 uA holds every row, and the tt current stays under 335 uA on the
+       extracted core (Design failures, Reference at 5 uA, attempt 4).
+     - crossing corners ref_5u, ref_5u_ss_cold, ref_5u_ss_hot, ref_5u_ff_cold, ref_5u_ff_hot
+       (``make crossings``, extracted core)
+     - met; with 5 uA every row holds at the five locked corners (f3db 0.758 MHz at ss_hot,
+       noise 30.7 nV/rtHz at ff_hot, ``make crossings`` at bf52591), and the stage draws 326.7 uA
+       at tt with 10 uA
+   * - N9
+     - The datasheet gave the supply current at tt only, while the dc bench measures 127 uA at
+       ss_cold to 620 uA at ff_cold.
+     - serious
+     - The datasheet prints every figure that a bench measures at every corner, the largest supply
+       current and where, and the area and wiring capacitance of the drawn core with their run.
+     - ``make datasheet`` in CI, from the runs of every configuration
+     - met
+   * - N10
+     - The datasheet marked every row "extracted", although the bias and the feedback network are
+       schematic and the specification sets four rows on the schematic.
+     - minor
+     - Each figure's view is read from the run and labelled model, schematic or extracted core (in
+       the schematic bias and feedback network). signoff/okeba_schematic.toml runs the four
+       schematic rows with every cell from its schematic.
+     - ``make datasheet`` in CI; unit tests of the view and of both runs
+     - met
+   * - N11
+     - Five measurements had tests that survived a broken code under test: the icmr gain sign, HD3
+       from the wrong harmonic, the datasheet's worst-of pick of the mismatch samples, a values.csv
+       with too few samples, and the design scripts' own raw reader, which read a truncated file
+       as a figure.
+     - serious
+     - A known-answer case for each, and the design scripts read raw files through okeba.raw and
+       measure through okeba.measure.
+     - pytest; each new case was seen to fail on a scratch copy with its code broken
+     - met
+   * - N12
+     - A module opened with a 50-line docstring, two notes opened with an outline, the pending
+       reasons strung clauses with semicolons, and the README cited a DC sweep made outside the
+       project.
+     - minor
+     - Restyled, and the claim was dropped.
+     - reading
+     - met
 
 The plan review also lists checks that found no fault when the plan was read: the polarity of the
 crossed feedback network, the headroom of the stack at ss_cold and ff_hot, a second DC state with

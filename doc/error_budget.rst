@@ -2,10 +2,11 @@ Error budget
 ============
 
 The budget was set before the blocks were sized and is kept here with the measured figures
-beside it. Budget figures are hand calculations. Every other figure comes from the ``signoff run``
-of the CI configuration at the commit that holds this note (the drawn core extracted, inside the
-schematic bias and feedback network, five locked corners, 30 fixed-seed mismatch samples at tt),
-unless a line says otherwise.
+beside it. Budget figures are hand calculations. Measured figures come from ``make signoff`` at
+commit bf52591 unless a line names another run. Its main configuration simulates the drawn core
+as extracted inside the schematic bias and feedback network, and signoff/okeba_schematic.toml
+simulates every cell from its schematic, both over the five locked corners with 30 fixed-seed
+mismatch samples at tt.
 
 Offset
 ------
@@ -35,7 +36,8 @@ input offset times 5/4 (noise gain 5 over signal gain 4). The terms add as squar
      - 1.4
      - limit 2, stretch 1
 
-The run gives 0.51 mV, inside the stretch goal of 1 mV as well. The first cut, self-biased with
+The run gives 0.65 mV with the core extracted and 0.55 mV on the schematic, inside the stretch
+goal of 1 mV as well. The first cut, self-biased with
 14.4 um2 of main NMOS, gave 1.82 mV. The split between the blocks was not measured. The main
 devices of the bias-set stage1 are large for flicker noise, so their share is well under budget,
 and the correction devices now carry a tenth of the main gm.
@@ -60,7 +62,7 @@ The closed-loop gain is Rf/(Rin + Rs), 20 kOhm over 5 kOhm, with Rs the fixed 2 
      - 11.5 dB at ff_cold
 
 The tran bench gives 11.97 dB at tt and 11.63 to 12.27 dB over the corners. The OTA's open-loop
-gain with its real loads is 70.4 dB at ff_hot and up to 83.0 dB elsewhere, so its term is smaller
+gain with its real loads is 70.5 dB at ss_hot and up to 82.3 dB elsewhere, so its term is smaller
 than budgeted.
 
 Noise
@@ -86,7 +88,8 @@ corners set the noise, and the OTA's allowance is 18.5 nV/rtHz at its own inputs
    * - total
      - 28.2 (limit 32)
 
-The run gives 17.96 (ss_cold) to 25.10 nV/rtHz (ff_hot). The OTA alone gives 10.1 to 15.7 nV/rtHz
+The run gives 17.84 (ss_cold) to 24.50 nV/rtHz (ff_hot) with the core extracted and 17.83 to
+24.26 nV/rtHz on the schematic. The OTA alone gives 10.1 to 15.7 nV/rtHz
 at its inputs (*Stage1 trade-study figures*, schematic), and the main PMOS is its largest part
 (*Noise contributions*, ``make noise-parts``). The first cut gave 41.6 to 59.7 nV/rtHz, and how
 the bias-set stage1 came about is in *Stage1 trade study*.
@@ -110,10 +113,11 @@ Output common mode
    * - total
      - 34 (limit 40)
 
-The run gives -5.9 to -2.1 mV over the corners (worst at tt) and -10.1 to +1.5 mV over the 30
-mismatch samples at tt. The crossing run (*Crossing corners*, extracted core) gives -32.6 mV at fs
-and +21.0 mV at sf, and an input common mode of VDD/2 plus or minus 150 mV moves the output common
-mode by less than 8 mV on the schematic.
+The run gives -0.3 to +9.7 mV over the corners (worst at ff_hot) and -2.2 to +1.6 mV over the 30
+mismatch samples at tt with the core extracted, and -0.7 to +9.2 mV and -3.8 to +2.8 mV on the
+schematic. The crossing run (*Crossing corners*, schematic, 30 samples at seeds 3 and 4) gives
++30.0 to -29.1 mV at sf and fs, worst at sf with seed 3. The icmr bench holds the output common mode within 40 mV at every source
+common-mode offset that it counts.
 
 Supply current
 --------------
@@ -134,5 +138,7 @@ Supply current
    * - total
      - 325 (limit 350)
 
-The run gives 322.7 uA at tt, 1.2 V and 27 C, inside the margin target of 330 uA. The split between
-the blocks is not measured by any committed run.
+The run gives 326.7 uA at tt, 1.2 V and 27 C with the core extracted and 325.1 uA on the
+schematic, inside the margin target of 330 uA. The largest current over the locked corners is in
+the datasheet. The split between the blocks is not measured by any committed run, but the stage1
+device currents are in *Stage1 currents* (``make currents``, schematic).

@@ -166,7 +166,9 @@ above 0 dB between 30 and 170 MHz. Above the R0-C0 zero the detector and INV12 g
 lift that stretch by their gm.
 *Fix.* R2 was cut to 13 kOhm, which lowers the rising term, and R0 was raised to 760 kOhm of
 rhigh, which moves the C0 zero from 1.6 to about 0.5 MHz and restores the lead at the slow
-corners. pm_cm is now at least 61.4 deg at every crossing corner and 70.2 deg at the locked ones.
+corners. pm_cm was then at least 61.4 deg at every crossing corner and 70.2 deg at the locked
+ones. The later change for the source common mode cost part of this margin again (Common-mode
+margin at the crossing corners after the source common-mode fix).
 
 Reference at 5 uA
 -----------------
@@ -198,10 +200,23 @@ the extracted core:
      - every row met and 326.1 uA, but ngspice then found the operating point of five benches only
        through its transient fallback, and the whole run took 631 s instead of 255 s, so it was
        reverted
+   * - 4
+     - attempt 2 with the bias's P mirror input at 19.5 um in place of 22 um, on the design with
+       the P half source at 40/1 um (bf52591)
+     - every row met at the five locked corners, f3db 0.758 MHz at ss_hot and noise 30.7 nV/rtHz
+       at ff_hot (``make crossings`` at bf52591)
+     - every row met (``make signoff`` at bf52591), 326.7 uA at tt with the core extracted, so it
+       was kept
 
-*Status.* The specification's reference is the bench's 10 uA, with which every row holds at every
-corner. The case stays on the pending list with its figures. A bias whose stage1 current does not
-follow the reference would close it.
+Attempt 2 itself was run again on the tree of f5b10d7, before the P half source was halved, with
+the loop bench's source common-mode offset. It gave pm_cm 46.3 deg at ss_cold with the source
+common mode 50 mV above VDD/2, so the larger stage1 current needs the source fix first. The P
+mirror input of attempt 4 is narrower than attempt 2's, because the P half source at L 1 um runs at
+a higher Vds than its diode and carried 15.9 uA against the N source's 14.0 uA at tt with 22 um
+(``design/stage1_currents.py`` on the tree of 2c7acd3 with attempt 2's bias).
+
+*Status.* Closed by attempt 4. The reference at 5 uA now holds every row at the five locked
+corners in the crossing run.
 
 Output common mode at fs with mismatch
 --------------------------------------
@@ -331,3 +346,51 @@ sf,fs,ff_low_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --at cm_offset=-0
 before the change, and 55.9 deg at VDD/2, against 59.4 deg in *Crossing corners* at 6ad3ea2. At
 ff_wcs_cold the CM loop now crosses at 127 MHz with 69.7 deg, against 85.4 deg. Every other crossing
 corner keeps at least 58.2 deg from -100 to +100 mV. None of these corners is locked.
+
+Correction PMOS at 2.5 um
+-------------------------
+
+*Seen in the crossing run* (``make crossings`` at 281a010, extracted core). With the sources of
+attempt 4 above, the correction drive at ss_cold left only 5% of the branch current to spare with
+the summing nodes at 3VDD/4 (``make correction`` at 4a603b2), so XP2 was widened from 2 to
+2.5 um. That gave 29%, and every locked row still held (``make signoff`` at 281a010), but pm_cm at
+ff_wcs_cold (fast transistors, slow passives, -40 C) fell to 35.9 deg, against 51.7 deg with XP2
+at 2 um (``signoff sim design/crossings.toml loop`` on both trees).
+*Cause.* A wider XP2 adds correction gm, which lifts the flat stretch of the CM loop gain near
+130 MHz that fast transistors give, so the crossover moves onto it.
+*Fix.* XP2 stays at 2 um. The correction path still holds the branch at every point of the sweep.
+
+Common-mode margin at the crossing corners after the source common-mode fix
+---------------------------------------------------------------------------
+
+*Seen in the crossing run* (``make crossings`` at bf52591, extracted core). pm_cm fell to 53.6 deg at
+ss_bcs_cold, 55.7 deg at ss_bcs_hot (54.3 deg with the source common mode 50 mV below VDD/2) and
+51.7 deg at ff_wcs_cold, against 59.4, 62.4 and 85.4 deg in the crossing run at 6ad3ea2. The icmr
+bench then finds no range at ss_bcs_cold and ff_wcs_cold and 25 mV at ss_bcs_hot.
+*Cause.* C2 at 0.1 pF raises the CM gain above the R0-C0 zero (2 C0/C2), which the source
+common-mode fix needs at ss_cold, and the corners with passives against transistors sit at the two
+ends of that trade. Three changes were tried against it on the schematic, each with the loop bench
+at ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_cold and ss_cold (``signoff sim design/crossings.toml
+loop --schematic`` on 281a010 with each change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - pm_cm at ss_bcs_cold, ff_wcs_cold (deg)
+     - Outcome
+   * - 1
+     - XP2 from 2.5 back to 2 um
+     - 57.0 and 68.3, against 54.2 and 50.9 (extracted at bf52591: 53.6 and 51.7)
+     - kept, but still under 55 on the extracted core
+   * - 2
+     - C2 back to 0.18 pF
+     - 62.6 and 56.1
+     - not kept, because it undoes the source common-mode fix at ss_cold
+   * - 3
+     - the bias of the sources back at the reference density
+     - 55.0 and 50.9
+     - not kept, because it reopens the 5 uA reference case for 0.8 deg
+
+*Status.* Open as crossing cases on the pending list. No locked corner misses.

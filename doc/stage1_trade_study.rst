@@ -24,8 +24,9 @@ for the OTA noise and the operating point. The runs were:
   common-mode benches merged in);
 - a1, the same tree with the main PMOS at 15/4 um and the main NMOS at 4.8/12 um, twice the W and
   L of the first cut, everything else unchanged (a patch kept outside the repository);
-- b, the bias-set stage1, from the generated table *Stage1 trade-study figures*, made by
-  ``make trade`` at the commit that holds this note.
+- b, the bias-set stage1, from ``make trade`` on the tree that was recorded as commit 1007a4a
+  with this table. The generated table *Stage1 trade-study figures* gives the design's later
+  figures and names its own commit.
 
 OTA noise is the noise of every device inside the core at 100 kHz, referred to the source and
 then to the OTA's own inputs by the factor 4/5. Its allowance is 18.5 nV/rtHz, which leaves room

@@ -24,8 +24,9 @@ transistor is sg13_lv with its bulk on its rail, and the stage runs from 1.08 to
         +--------------------------------------------------------------------+
 ```
 
-The stage1 main devices take their current from P and N half sources that the bias sets, 12.5 uA
-a device at every corner, and the two halves share those sources. This keeps the main pair in weak
+The stage1 main devices take their current from P and N half sources that the bias sets, about
+11 to 15 uA a device over the locked corners (*Stage1 currents*, `make currents`), and the two
+halves share those sources. This keeps the main pair in weak
 to moderate inversion with 160 um2 of PMOS gate against flicker noise, and holds the pair's
 common-mode gain to that of its sources. Why the design went this way is in *Stage1 trade study*.
 
@@ -106,15 +107,25 @@ must be sized for it.
 <!-- end of results -->
 
 The items still open are listed in `signoff/pending`, which CI prints: the biquad, which is not
-built, and the 5 uA reference at the hot corners, a crossing case outside CI that misses f3db and
-noise. The drawn core's own configuration, `signoff run signoff/okeba_core.toml`, ends SIGNOFF
-PASS.
+built, and three crossing corners with passives against transistors (ss_bcs_cold, ss_bcs_hot
+and ff_wcs_cold), where pm_cm falls under 55 deg, to 51.7 deg at worst, and the icmr bench finds
+less than 50 mV of range. The drawn core's own configuration, `signoff run
+signoff/okeba_core.toml`, ends SIGNOFF PASS.
+
+The input common-mode range is where every row holds, phase margins included. The icmr bench
+counts a source common-mode offset only where the stage starts, holds its gain and output common
+mode, and keeps pm_dm and pm_cm of at least 55 deg, and it gives 150 mV each side at every locked
+corner. The loop bench with the source common mode swept from -150 to +150 mV in steps of 50 mV
+gives pm_dm of at least 68.9 deg and pm_cm of at least 58.5 deg at every locked corner, worst at
+ss_cold with the source common mode 100 mV above VDD/2 (the loop rows of `make signoff` at
+bf52591 for 0, 50 and 150 mV each side, and `signoff sim signoff/okeba.toml loop --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at cm_offset=-0.1,0.1` at bf52591 for 100 mV, extracted core).
 
 The margins that the design carried into the drawing were phase margins of 60 deg, f3db 3% inside
 the window, noise of 30 nV/rtHz, offset sigma of 1.4 mV and 330 uA, and the extracted core keeps
 all of them. The runs outside CI, at sf, fs, the mixed process and passive corners, ff at 1.08 V,
-the reference at 5 and 15 uA and a 1 Vppd overload burst, are in *Crossing corners*
-(`make crossings`, extracted core).
+the reference at 5 uA at every locked corner and at 15 uA at tt, the output common mode at sf and
+fs with mismatch, and a 1 Vppd overload burst, are in *Crossing corners* (`make crossings`).
 
 ## Layout
 
@@ -172,13 +183,13 @@ the core and its wiring capacitance from that run, with its commit. In signoff/o
 is a cell with its layout, so every bench there simulates the extraction.
 
 The wiring capacitance of the main nets, each to all other nets, summed from the capacitors that
-the same extraction puts on each net:
+`signoff run signoff/okeba_core.toml` extracted at commit bf52591 (644 fF in all):
 
 | Net | Wiring (fF) |
 |---|---|
 | ap, an (stage2 inputs) | 52.9, 54.6 |
-| sump, sumn | 73.4, 77.6 |
-| sp, sn | 61.1, 17.5 |
+| sump, sumn | 73.5, 77.4 |
+| sp, sn | 50.0, 17.5 |
 | cmfb | 26.4 |
 | outp, outn (inside the core) | 10.0, 9.9 |
 
@@ -292,6 +303,7 @@ The design runs behind the notes are also in the Makefile:
 | `make noise-parts` | doc/noise_parts.md | per-device noise at 100 kHz at ss_cold and ff_hot (schematic) |
 | `make trade` | doc/trade_study.md | noise, unity-gain frequency, loop margins, supply current, Vds - Vdsat of every stacked stage1 device, input common-mode range and start-up at tt, ss_cold, ss_hot and ff_hot (schematic) |
 | `make correction` | doc/correction_drive.md | the current that the correction pair leaves at the stage1 outputs with cmfb at each end and the summing nodes from VDD/4 to 3VDD/4 at ss_cold (schematic) |
+| `make currents` | doc/stage1_currents.md | the drain current of every stage1 device at each locked corner (schematic) |
 | `make crossings` | doc/crossings.md | the benches at the corners of design/crossings.toml, which CI never runs, and the overload bench |
 
 `python3 design/trade_study.py --tree PATH` makes the trade table for another tree, and both
