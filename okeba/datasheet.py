@@ -812,7 +812,7 @@ CONDITIONS = [["Supply", "1.08 to 1.32 V"],
               ["Reference", "10 uA with 10 MOhm in parallel (5 and 15 uA run as crossing corners)"],
               ["Source", "2 kOhm with 1 pF to ground on each input"],
               ["Load", "2 pF, and 20 kOhm rppd to VDD/2 with 0.25 pF, on each output"],
-              ["Input common mode", "VDD/2, held over plus and minus 150 mV by the icmr bench"]]
+              ["Input common mode", "VDD/2, over the range of the input_cm_range row below"]]
 
 
 def read_run_tables(run):
