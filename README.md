@@ -284,20 +284,22 @@ machine. The last line of each run is its verdict, and only SIGNOFF PASS is sign
 `make test`, `make sim`, `make rules` or `make datasheet` fails, or when a configuration ends
 SIGNOFF FAIL or ERROR, and passes on OPEN.
 
-The run times below were measured on this machine, which has 8 cores and was shared with other
-jobs at the time (load average 4 to 6), with the tree between commits f5b10d7 and ac53aec, which
-change no circuit or bench.
+The run times below were measured on this machine, which has 8 cores. The first group comes from
+the tree between commits f5b10d7 and ac53aec, with other jobs on the machine (load average 4 to 6).
+The second group comes from commits 281a010 to 9d3ecc4, after the icmr bench began to measure the
+loop margins at each offset, which makes it the longest bench.
 
 | Target | Wall time | Cores used |
 |---|---|---|
 | `make layout model` | 3 s | 1 |
 | `make test` | 15 s | up to 2 |
-| `make sim` | 2 min 47 s | 1 (one bench at a time) |
 | `make rules` | under 1 s | 1 |
-| `make signoff JOBS=3` | 11 min 16 s for the three runs (okeba_schematic alone 60 s, okeba_core alone 21 s) | 3 |
 | `make datasheet` | 2 s | 1 |
 | `make ratio` | 6 s | 4 |
 | `make noise-parts` | 2 s | 1 |
+| `make sim` | 3 min 8 s | 1 (one bench at a time) |
+| `make signoff JOBS=8` | 6 min 44 s for the three runs at 281a010 (okeba.toml's rows 342 s) | 8 |
+| `make crossings` | 11 min 2 s at bf52591 | 6 runs at once, and 2 cores for the mismatch rows |
 
 The design runs behind the notes are also in the Makefile:
 
