@@ -93,9 +93,8 @@ Plan reviews
      - minor
      - Restated as 140 to 200 runs, 9 to 13 minutes on 8 cores.
      - the CI log's run time
-     - met; ``make signoff`` at 8762d91, the whole run of okeba.toml with the model command and
-       the three circuit fault runs, took 5 min 13 s on 8 cores (spec 284 s, faults 25 s), and
-       ``.ci/run`` on a fresh clone of 8cc33cc took 9 min 11 s in all
+     - met; ``.ci/run`` on a fresh clone of d19560d took 12 min 8 s on 8 cores in all, of which the
+       rows of okeba.toml took 455 s, because the icmr bench now runs the loop at 13 offsets
    * - S1
      - Stage2 cannot have both the assumed r and C1 under 50 fF. At L 0.13 um r is 0.08, and a
        longer L grows the gate as L squared, so a search for L that ignores C1 can pass r and
