@@ -7,7 +7,7 @@ import tempfile
 
 import numpy as np
 
-from inverter_ratio import describe, run_ngspice
+from inverter_ratio import describe, run_ngspice, simulate
 from noise_parts import CORNERS, ROOT, corner_header
 
 sys.path.insert(0, ROOT)
@@ -40,9 +40,7 @@ def trip_point(corner):
     deck = (corner_header(corner, "stage2 trip point")
             + f"Vdd vdd 0 {vdd}\nXS2 vdd 0 trip trip okeba_stage2\n"
             + ".control\nset num_threads=1\nset filetype=binary\nop\nwrite trip.raw v(trip)\n.endc\n.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        run_ngspice(deck, folder)
-        trip = raw.read_plot(os.path.join(folder, "trip.raw"))["v(trip)"]
+    trip = simulate(deck, "trip.raw")["v(trip)"]
     if trip.size != 1 or not 0 < trip[0] < vdd:
         raise MeasureError(f"stage2 trip point at {corner} is {trip}, not inside the supply")
     return float(trip[0])

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Run the stage's benches once at the crossing corners of design/crossings.toml and print a Markdown note."""
 import argparse
-import csv
 import os
 import statistics
 import subprocess
@@ -11,6 +10,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from trade_study import ROOT, describe, load_config, signoff_sim
+
+sys.path.insert(0, ROOT)
+from okeba.datasheet import DatasheetError, read_values  # noqa: E402
 
 CONFIG = os.path.join("design", "crossings.toml")
 BENCHES = ["dc", "ac", "noise", "loop", "startup", "icmr"]
@@ -76,11 +78,14 @@ def run_skew(root, log):
             raise RuntimeError(f"seed {seed}: signoff sim exited with {result.returncode}: {output[-600:]}")
         for corner in SKEW_CORNERS:
             values[corner, seed] = []
-        with open(table, newline="") as handle:
-            for row in csv.DictReader(handle):
-                corner, _, sample = row["where"].partition(" sample ")
-                if row["row"] == SKEW_ROW and sample:
-                    values[corner, seed].append(float(row["value"]))
+        try:
+            rows = read_values(table).get(SKEW_ROW, [])
+        except DatasheetError as error:
+            raise RuntimeError(f"seed {seed}: {error}") from None
+        for where, value, _, _ in rows:
+            corner, _, sample = where.partition(" sample ")
+            if sample:
+                values[corner, seed].append(value)
         for corner in SKEW_CORNERS:
             if len(values[corner, seed]) != SKEW_SAMPLES:
                 found = len(values[corner, seed])

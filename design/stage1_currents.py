@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
 """Print the drain current of each stage1 device at the locked corners, from the dc bench's settled transient."""
 import argparse
-import os
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
-from inverter_ratio import describe, run_ngspice
+from inverter_ratio import describe, simulate
 from noise_parts import CORNERS, ROOT, bench_body, corner_header
 
 sys.path.insert(0, ROOT)
-from okeba import raw  # noqa: E402
 from okeba.measure import MeasureError, window_mean  # noqa: E402
 
 SETTLE = 20e-6        # the dc bench steps its input at 20 us
@@ -33,13 +30,11 @@ def currents(corner):
     deck = (corner_header(corner, "stage1 currents") + bench_body("dc")
             + ".control\nset num_threads=1\nset filetype=binary\n"
             + f"save {saves}\ntran 5n {SETTLE}\nwrite currents.raw {saves}\n.endc\n.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        run_ngspice(deck, folder)
-        plot = raw.read_plot(os.path.join(folder, "currents.raw"))
-        time = plot["time"]
-        if time[-1] < SETTLE * 0.999:
-            raise MeasureError(f"{plot.path}: transient ends at {time[-1]:.3g} s")
-        return {name: abs(window_mean(time, plot[name], SETTLE - WINDOW, SETTLE)) for name in names}
+    plot = simulate(deck, "currents.raw")
+    time = plot["time"]
+    if time[-1] < SETTLE * 0.999:
+        raise MeasureError(f"{plot.path}: transient ends at {time[-1]:.3g} s")
+    return {name: abs(window_mean(time, plot[name], SETTLE - WINDOW, SETTLE)) for name in names}
 
 
 def main():
