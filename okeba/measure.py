@@ -137,13 +137,8 @@ def inverting_gain(freq, h, tolerance=30.0):
     return float(abs(h[0]))
 
 
-def phase_margin(freq, loop_gain):
-    """Phase margin at each 0 dB crossing of the loop gain T, and the worst of them.
-
-    T is taken positive real at low frequency for negative feedback, so the
-    margin is 180 + angle(T) with the phase unwrapped from the lowest point.
-    Returns (crossings, worst_crossing), each crossing a (frequency, margin_deg) pair.
-    """
+def _loop_phase(freq, loop_gain):
+    """Checked sweep of a loop gain T with its phase in degrees, unwrapped from the lowest point."""
     freq, loop_gain = _sweep(freq, loop_gain, "loop gain")
     magnitude = np.abs(loop_gain)
     if magnitude[0] < 1:
@@ -155,22 +150,71 @@ def phase_margin(freq, loop_gain):
         raise MeasureError(
             f"loop gain phase at {freq[0]:g} Hz is {phase[0]:.1f} deg, "
             "the feedback is positive (sign swapped?)")
+    return freq, loop_gain, phase
 
-    level = np.log10(magnitude)
-    logf = np.log10(freq)
-    crossings = []
-    for index in range(freq.size - 1):
+
+def _crossings(logf, level, values):
+    """Where level changes sign between two points, log f and values interpolated there."""
+    found = []
+    for index in range(logf.size - 1):
         if (level[index] >= 0) == (level[index + 1] >= 0):
             continue
         fraction = level[index] / (level[index] - level[index + 1])
-        crossing = 10 ** (logf[index] + fraction * (logf[index + 1] - logf[index]))
-        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
-        crossings.append((float(crossing), float(180.0 + angle)))
+        found.append((float(10 ** (logf[index] + fraction * (logf[index + 1] - logf[index]))),
+                      float(values[index] + fraction * (values[index + 1] - values[index]))))
+    return found
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin at each 0 dB crossing of the loop gain T, and the worst of them.
+
+    T is taken positive real at low frequency for negative feedback, so the
+    margin is 180 + angle(T) with the phase unwrapped from the lowest point.
+    Returns (crossings, worst_crossing), each crossing a (frequency, margin_deg) pair.
+    """
+    freq, loop_gain, phase = _loop_phase(freq, loop_gain)
+    crossings = _crossings(np.log10(freq), np.log10(np.abs(loop_gain)), 180.0 + phase)
     if not crossings:
         raise MeasureError("|T| does not cross 0 dB within the sweep")
 
     margins = [margin for _, margin in crossings]
     return crossings, crossings[margins.index(worst(margins, "min"))]
+
+
+def gain_margin(freq, loop_gain):
+    """Gain margin at each frequency where T reaches -180 deg (mod 360), and the worst of them.
+
+    The margin is -20 log10 |T| there, so a crossing with |T| above 1 gives a negative margin.
+    Returns (crossings, worst_crossing), each crossing a (frequency, margin_db) pair.
+    """
+    freq, loop_gain, phase = _loop_phase(freq, loop_gain)
+    margin_db = -20 * np.log10(np.abs(loop_gain))
+    lowest = int(np.ceil((np.min(phase) - 180) / 360))
+    highest = int(np.floor((np.max(phase) - 180) / 360))
+    crossings = []
+    for turn in range(lowest, highest + 1):
+        crossings += _crossings(np.log10(freq), phase - (180 + 360 * turn), margin_db)
+    crossings.sort()
+    if not crossings:
+        raise MeasureError(
+            f"the phase of T never reaches -180 deg within the sweep (least {np.min(phase):.1f} deg)")
+
+    margins = [margin for _, margin in crossings]
+    return crossings, crossings[margins.index(worst(margins, "min"))]
+
+
+def return_difference(freq, loop_gain):
+    """Least |1 + T| over the sweep, the distance of the loop gain from the critical point.
+
+    Returns (frequency, least |1 + T|). A least value at the end of the sweep is undecided.
+    """
+    freq, loop_gain, _ = _loop_phase(freq, loop_gain)
+    distance = np.abs(1 + loop_gain)
+    index = int(np.argmin(distance))
+    if index == freq.size - 1:
+        raise MeasureError(
+            f"|1 + T| is least at the end of the sweep ({freq[-1]:g} Hz), extend the sweep")
+    return float(freq[index]), float(distance[index])
 
 
 # TIME WINDOWS

@@ -6,9 +6,10 @@ import sys
 import numpy as np
 
 from okeba import loop, raw
-from okeba.measure import (MeasureError, NotSettled, db, f3db, fourier, interp_loglog,
-                           inverting_gain, lf_gain, phase_margin, settle_time, step_gain,
-                           window_mean, window_pp, working_range, worst)
+from okeba.measure import (MeasureError, NotSettled, db, f3db, fourier, gain_margin,
+                           interp_loglog, inverting_gain, lf_gain, phase_margin,
+                           return_difference, settle_time, step_gain, window_mean, window_pp,
+                           working_range, worst)
 
 WINDOW = 1e-6            # dc averaging windows
 SETTLED_PP = 1e-3        # largest vod ripple in a dc window
@@ -85,9 +86,15 @@ def noise_figures(folder):
 def _loop_figures(folder, mode):
     freq, loop_gain = loop.loop_gain(folder, mode)
     _, (crossing, margin) = phase_margin(freq, loop_gain)
+    _, (critical, gain_margin_db) = gain_margin(freq, loop_gain)
+    closest, distance = return_difference(freq, loop_gain)
     return [(f"pm_{mode}_deg", margin),
             (f"ugf_{mode}_mhz", crossing / 1e6),
-            (f"t0_{mode}_db", db(loop_gain[0]))]
+            (f"t0_{mode}_db", db(loop_gain[0])),
+            (f"gain_margin_{mode}_db", gain_margin_db),
+            (f"f180_{mode}_mhz", critical / 1e6),
+            (f"return_min_{mode}", distance),
+            (f"f_return_min_{mode}_mhz", closest / 1e6)]
 
 
 def loop_dm_figures(folder):

@@ -6,25 +6,45 @@ import pytest
 
 from conftest import CASES, LOOP_FILES, run_deck, run_post
 from okeba.loop import tian
-from okeba.measure import MeasureError, phase_margin
+from okeba.measure import MeasureError, gain_margin, phase_margin, return_difference
 
-DM = (1000.0, 1e3, 2e6)     # T0, poles
-CM = (300.0, 3e3, 8e6)
+DM = (1000.0, 1e3, 2e6, 20e6)     # T0, poles of tests/cases/loop_ideal.sp
+CM = (300.0, 3e3, 8e6, 40e6)
+TWO_POLE = (1000.0, 1e3, 2e6)
+
+
+def poles(freq, gain, *corners):
+    response = gain * np.ones_like(np.asarray(freq, dtype=complex))
+    for corner in corners:
+        response = response / (1 + 1j * np.asarray(freq) / corner)
+    return response
 
 
 def two_pole(freq, gain, first, second):
-    return gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+    return poles(freq, gain, first, second)
 
 
-def analytic_margin(gain, first, second):
-    low, high = first, 1e10
+def bisect(inside, low, high):
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(two_pole(middle, gain, first, second)) > 1:
+        if inside(middle):
             low = middle
         else:
             high = middle
-    return low, 180 + math.degrees(np.angle(two_pole(low, gain, first, second)))
+    return low
+
+
+def analytic_margin(gain, *corners):
+    crossing = bisect(lambda f: abs(poles(f, gain, *corners)) > 1, corners[0], 1e10)
+    return crossing, 180 + math.degrees(np.angle(poles(crossing, gain, *corners)))
+
+
+def analytic_gain_margin(gain, *corners):
+    # the phase of a pole chain falls monotonically, so -180 deg is passed once
+    def phase(f):
+        return -sum(math.degrees(math.atan(f / corner)) for corner in corners)
+    critical = bisect(lambda f: phase(f) > -180, corners[0], 1e12)
+    return critical, -20 * math.log10(abs(poles(critical, gain, *corners)))
 
 
 # TIAN FORMULA
@@ -59,8 +79,8 @@ def test_worst_of_two_crossings(margins, at):
 
 def test_phase_margin_two_pole():
     freq = np.logspace(1, 9, 401)
-    crossings, (crossing, margin) = phase_margin(freq, two_pole(freq, *DM))
-    expected_crossing, expected_margin = analytic_margin(*DM)
+    crossings, (crossing, margin) = phase_margin(freq, two_pole(freq, *TWO_POLE))
+    expected_crossing, expected_margin = analytic_margin(*TWO_POLE)
     assert len(crossings) == 1
     assert margin == pytest.approx(expected_margin, abs=0.2)
     assert crossing == pytest.approx(expected_crossing, rel=0.01)
@@ -78,22 +98,99 @@ def test_phase_margin_beyond_180():
 def test_phase_margin_refusals():
     freq = np.logspace(1, 9, 401)
     with pytest.raises(MeasureError, match="positive"):
-        phase_margin(freq, -two_pole(freq, *DM))
+        phase_margin(freq, -two_pole(freq, *TWO_POLE))
     with pytest.raises(MeasureError, match="no loop gain"):
         phase_margin(freq, two_pole(freq, 0.5, 1e3, 2e6))
     with pytest.raises(MeasureError, match="does not cross"):
-        phase_margin(freq[:100], two_pole(freq[:100], *DM))
+        phase_margin(freq[:100], two_pole(freq[:100], *TWO_POLE))
+
+
+# GAIN MARGIN
+def test_gain_margin_three_equal_poles():
+    # T0 / (1 + jf/p)^3 reaches -180 deg at f = sqrt(3) p, where |T| = T0 / 8
+    freq = np.logspace(2, 10, 801)
+    crossings, (critical, margin) = gain_margin(freq, poles(freq, 2.0, 1e6, 1e6, 1e6))
+    assert len(crossings) == 1
+    assert critical == pytest.approx(math.sqrt(3) * 1e6, rel=0.002)
+    assert margin == pytest.approx(20 * math.log10(8 / 2.0), abs=0.01)
+
+
+def test_gain_margin_unstable_loop_is_negative():
+    freq = np.logspace(2, 10, 801)
+    _, (_, margin) = gain_margin(freq, poles(freq, 16.0, 1e6, 1e6, 1e6))
+    assert margin == pytest.approx(-20 * math.log10(2), abs=0.01)
+
+
+def critical_pair(first_margin, second_margin):
+    # the phase passes -180 deg at 1 MHz (down), 3.2 MHz (up) and 10 MHz (down again), and |T|
+    # falls as a power of f, so first_margin holds at 1 MHz and second_margin at 10 MHz
+    freq = np.logspace(3, 9, 601)
+    x = np.log10(freq)
+    phase = np.interp(x, [3, 5.9, 6.1, 6.4, 6.6, 6.9, 7.1, 9],
+                      [-10, -170, -190, -190, -170, -170, -190, -260])
+    level = np.interp(x, [3, 6, 7, 9], [40, -first_margin, -second_margin, -80])
+    return freq, 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("margins, at", [((8.0, 14.0), 1e6), ((14.0, 8.0), 1e7)])
+def test_worst_of_several_phase_crossings(margins, at):
+    crossings, (critical, margin) = gain_margin(*critical_pair(*margins))
+    assert len(crossings) == 3
+    assert [crossings[0][1], crossings[-1][1]] == pytest.approx(margins, abs=0.05)
+    assert margin == pytest.approx(8.0, abs=0.05)
+    assert critical == pytest.approx(at, rel=0.01)
+
+
+def test_gain_margin_refusals():
+    freq = np.logspace(1, 9, 401)
+    with pytest.raises(MeasureError, match="never reaches -180"):
+        gain_margin(freq, two_pole(freq, *TWO_POLE))
+    with pytest.raises(MeasureError, match="positive"):
+        gain_margin(freq, -poles(freq, 1000.0, 1e3, 2e6, 2e7))
+
+
+# LEAST RETURN DIFFERENCE
+@pytest.mark.parametrize("gain", [1.0, 4.0])
+def test_return_difference_integrator_and_pole(gain):
+    # T = K / (jw (1 + jw)) with w in units of the pole: |1 + T|^2 = ((K - x)^2 + x) / (x^2 + x)
+    # with x = w^2 is least where 2 x^2 - 2 K x - K = 0. The integrator sits at 1e-5 of the pole
+    # so that the loop gain starts positive real.
+    pole = 1e6
+    freq = np.logspace(-1, 9, 2001)
+    loop_gain = gain / ((1e-5 + 1j * freq / pole) * (1 + 1j * freq / pole))
+    x = (gain + math.sqrt(gain ** 2 + 2 * gain)) / 2
+    least = math.sqrt(((gain - x) ** 2 + x) / (x ** 2 + x))
+    at, distance = return_difference(freq, loop_gain)
+    assert distance == pytest.approx(least, rel=2e-3)
+    assert at == pytest.approx(math.sqrt(x) * pole, rel=0.02)
+
+
+def test_return_difference_refuses_a_minimum_at_the_sweep_end():
+    freq = np.logspace(1, 6, 201)
+    with pytest.raises(MeasureError, match="end of the sweep"):
+        return_difference(freq, poles(freq, 1000.0, 1e3, 2e6, 2e7))
 
 
 # IDEAL LOOP IN NGSPICE
 def test_ideal_loop_margins(loop_run):
     status, figures, errors = run_post("loop", loop_run)
     assert status == 0, errors
-    for mode, (gain, first, second) in (("dm", DM), ("cm", CM)):
-        crossing, margin = analytic_margin(gain, first, second)
+    for mode, (gain, *corners) in (("dm", DM), ("cm", CM)):
+        crossing, margin = analytic_margin(gain, *corners)
         assert figures[f"pm_{mode}_deg"] == pytest.approx(margin, abs=1.0)
         assert figures[f"ugf_{mode}_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
         assert figures[f"t0_{mode}_db"] == pytest.approx(20 * math.log10(gain), abs=0.05)
+
+        critical, margin_db = analytic_gain_margin(gain, *corners)
+        assert figures[f"gain_margin_{mode}_db"] == pytest.approx(margin_db, abs=0.1)
+        assert figures[f"f180_{mode}_mhz"] == pytest.approx(critical / 1e6, rel=0.02)
+
+        # least |1 + T| of the pole chain on a fine grid
+        freq = np.logspace(1, 9, 400001)
+        distance = np.abs(1 + poles(freq, gain, *corners))
+        assert figures[f"return_min_{mode}"] == pytest.approx(distance.min(), rel=0.005)
+        assert figures[f"f_return_min_{mode}_mhz"] == pytest.approx(
+            freq[distance.argmin()] / 1e6, rel=0.05)
 
 
 def test_swapped_outputs_fail_the_dm_loop(tmp_path):

@@ -1,9 +1,10 @@
 OKEBA loop probe check, ideal fully differential OTA with known loop gains
 
-* The OTA is a pair of ideal two-pole gain stages, one per mode, driving the
+* The OTA is a pair of ideal three-pole gain stages, one per mode, driving the
 * outputs through 1k. The feedback divider halves the load-side voltage and
 * is the only load (2k), so T = g * 0.5 * 2/3 for each mode:
-* DM T0 = 1000 with poles at 1 kHz and 2 MHz, CM T0 = 300 with poles at 3 kHz and 8 MHz.
+* DM T0 = 1000 with poles at 1 kHz, 2 MHz and 20 MHz,
+* CM T0 = 300 with poles at 3 kHz, 8 MHz and 40 MHz.
 
 .param gdm=3000 gcm=900
 
@@ -14,6 +15,9 @@ cdm1 dm1f 0 159.1549n
 edm2 dm2 0 dm1f 0 1
 rdm2 dm2 dm2f 1k
 cdm2 dm2f 0 79.57747p
+edm3 dm3 0 dm2f 0 1
+rdm3 dm3 dm3f 1k
+cdm3 dm3f 0 7.957747p
 
 * CM STAGE
 bcm cm1 0 v = -gcm*((v(sump)+v(sumn))/2-0.6)
@@ -22,10 +26,13 @@ ccm1 cm1f 0 53.05165n
 ecm2 cm2 0 cm1f 0 1
 rcm2 cm2 cm2f 1k
 ccm2 cm2f 0 19.89437p
+ecm3 cm3 0 cm2f 0 1
+rcm3 cm3 cm3f 1k
+ccm3 cm3f 0 3.978874p
 
 * OUTPUTS
-bop outpd 0 v = 0.6 + v(cm2f) + v(dm2f)/2
-bon outnd 0 v = 0.6 + v(cm2f) - v(dm2f)/2
+bop outpd 0 v = 0.6 + v(cm3f) + v(dm3f)/2
+bon outnd 0 v = 0.6 + v(cm3f) - v(dm3f)/2
 rop outpd outp 1k
 ron outnd outn 1k
 
