@@ -9,7 +9,7 @@ XN out in vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.
 
 * MILLER RZ-CC
 * The bottom plate of Cc sits on the Rz side to keep it off the high-impedance input.
-XRZ out z vss rppd w=1u l=11u b=0                                                          ; about 3 kOhm, a left-half-plane zero that leaves a clean crossing at ff_cold
-XCC in z cap_cmim w=32.7u l=32.7u                                                          ; 1.6 pF, sets GBW
+XRZ out z vss rppd w=1u l=7.5u b=0                                                         ; about 2 kOhm, keeps the zero above the ff_cold crossover so |T| falls past it
+XCC in z cap_cmim w=38u l=38u                                                              ; 2.2 pF, sets GBW, and lets Rz shrink without losing phase at ss_cold
 
 .ends okeba_stage2

@@ -308,6 +308,8 @@ n12 = mos_row("nmos", 0.26, 4.2, ns2["bottom"] - ROW_GAP, [("mid", ["vss", None,
               {"vss": 0.5, "cmfb": 1.6}, ["mid"], band2, {"mid": 3.3})
 vss_band2 = tap("ptap1", "vss", -BAND, BAND, n12["bottom"] - 1.6)
 
+CC_SIZE = 38.0
+RZ_LENGTH = 7.5
 cc_top = band2_top - 3.0
 for side, half in ((-1, "p"), (1, "n")):
     riser("vdd", side * 4.5, p12["vdd"] - 0.3, p2["vdd"] + 0.3)
@@ -315,7 +317,7 @@ for side, half in ((-1, "p"), (1, "n")):
 
     # Rz from the output to the Cc bottom plate
     x = side * 10.5
-    (_, rz_high), (_, rz_low) = resistor(1, 11, 1, 0, x - 0.5, ps2["top"] - 11.0)
+    (_, rz_high), (_, rz_low) = resistor(1, RZ_LENGTH, 1, 0, x - 0.5, ps2["top"] - RZ_LENGTH)
     stack(x, rz_high, "m1", "m4")
     strap("out" + half, "m4", rz_high, x, side * 6.6)
     riser("out" + half, side * 7.0, ns2["out" + half] - 0.3, rz_high + 0.3)
@@ -323,7 +325,7 @@ for side, half in ((-1, "p"), (1, "n")):
     rect("m5", x, rz_low - 0.5, side * 13.5, rz_low + 0.5)
 
     # Cc, top plate on the stage2 input
-    capacitor(32.7, 13.0, side, band2_top)
+    capacitor(CC_SIZE, 13.0, side, band2_top)
     strap("a" + half, "m4", cc_top, side * 1.2, side * 11.7)
     riser("a" + half, side * 1.5, ns2["a" + half] - 0.3, p3["a" + half] + 0.3)
     stack(side * 11.5, cc_top, "m4", "tm1")
@@ -333,7 +335,7 @@ for side, half in ((-1, "p"), (1, "n")):
 # CMFB DETECTOR
 # R0P and R0N are mirror images about x = 0 with their mid ends on the inside.
 
-band3_top = min(band2_top - 33.9, vss_band2 - 0.8) - 2.5
+band3_top = min(band2_top - CC_SIZE - 1.2, vss_band2 - 0.8) - 2.5
 strap("mid", "m4", band3_top + 0.8, -45.5, 45.5)
 R0_SEGMENTS = 10
 R0_LENGTH = 280.0
