@@ -88,6 +88,13 @@ def divider_run(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def rc_noise_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc_noise")
+    run_deck(CASES / "rc_noise.sp", folder, ["noise.raw"])
+    return folder
+
+
+@pytest.fixture(scope="session")
 def rc_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc")
     run_deck(CASES / "rc_lowpass.sp", folder, ["rc_bin.raw", "rc_ascii.raw", "rc_tran.raw"])

@@ -49,6 +49,16 @@ def test_noise(amp_run):
     assert figures["vn_out_nv"] == pytest.approx(density * response * 1e9, rel=0.01)
 
 
+def test_noise_spot_on_a_falling_density(rc_noise_run):
+    # 10 kOhm behind a 50 kHz pole, read through a flat gain of 2
+    status, figures, errors = run_post("noise", rc_noise_run)
+    assert status == 0, errors
+    pole = 1 / (2 * math.pi * 10e3 * 318.31e-12)
+    density = math.sqrt(4 * BOLTZMANN * KELVIN * 10e3) / abs(1 + 1j * 100e3 / pole)
+    assert figures["vn_out_nv"] == pytest.approx(density * 1e9, rel=0.01)
+    assert figures["vn_in_nv"] == pytest.approx(density / 2 * 1e9, rel=0.01)
+
+
 def test_tran(amp_run):
     status, figures, errors = run_post("tran", amp_run)
     assert status == 0, errors
