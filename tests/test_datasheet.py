@@ -274,6 +274,24 @@ def test_bench_table_every_figure_and_condition(tmp_path):
     assert lines[2] == ["loop.pm_dm_deg at cm_offset=-0.05", "58"] + ["not run"] * 4 + ["", "extracted core"]
 
 
+OFFSETS = [0.31, -0.84, 1.27, 0.05]
+
+
+@pytest.mark.parametrize("order", [OFFSETS, OFFSETS[::-1], sorted(OFFSETS), sorted(OFFSETS, reverse=True)])
+def test_bench_table_spread_over_the_samples(tmp_path, order):
+    logs = {("dc", "tt"): "vos_mv = 0.02\nidd_ua = 322.7\n"}
+    for index, value in enumerate(order, start=1):
+        logs[("dc", f"tt_sample_{index}")] = f"vos_mv = {value}\nidd_ua = {330 - 10 * value:.1f}\n"
+    run = make_run(tmp_path, logs)
+    config = tmp_path / "okeba.toml"
+    config.write_text('[[bench]]\nname = "dc"\ndeck = "bench/dc.sp"\n'
+                      '[[spec]]\nname = "offset_sigma"\nfigure = "dc.vos_mv"\nmax = 2\nsamples = 4\n'
+                      'statistic = "sigma"\n')
+    lines = datasheet.bench_table(run, config)
+    assert lines == [["dc.vos_mv", "0.02"] + ["not run"] * 4 + ["-0.84 to 1.27", "extracted core"],
+                     ["dc.idd_ua", "322.7"] + ["not run"] * 4 + ["317.3 to 338.4", "extracted core"]]
+
+
 # LOGS AND SAMPLES
 def test_read_figures_known_answer(tmp_path):
     path = tmp_path / "command.log"
