@@ -350,6 +350,65 @@ def test_update_readme_needs_its_markers(tmp_path):
         datasheet.update_readme(path, "new\n")
 
 
+# NETLISTS
+LEVEL = """* Level netlist
+.subckt top vdd vss in out
+XB vdd vss bias bias_cell
+XC vdd vss bias sum out core_cell   ; the core
+XF in sum out vss half w=1u l=2u
++ b=0
+
+* WIRE LOADS
+CWB bias vss 20f
+CWO out vss 0.03p
+.ends top
+"""
+
+
+def test_wire_loads_known_answer(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(LEVEL)
+    loads, bare = datasheet.wire_loads(path, "top")
+    assert loads == {"bias": 20.0, "out": 30.0} and bare == ["sum"]
+    assert datasheet.load_text(loads, bare) == "20 fF on bias, and 30 fF on out. The net sum carries none."
+    assert datasheet.load_text({"a": 20.0, "b": 20.0}, []) == "20 fF on each of a and b."
+    assert datasheet.device_counts(path, "top") == {"bias_cell": 1, "core_cell": 1, "half": 1}
+
+
+@pytest.mark.parametrize("text, message", [
+    (LEVEL.replace("CWO out vss 0.03p", "RWO out vss 1k"), "neither a block nor a wire load"),
+    (LEVEL.replace("0.03p", "30q"), "not a SPICE value"),
+    (LEVEL.replace("CWO out vss", "CWO out bias"), "not a wire load to a supply"),
+    (LEVEL.replace(".ends top", ""), "no complete .subckt top"),
+    (LEVEL.replace("CWB bias vss 20f\nCWO out vss 0.03p\n", ""), "carries no wire load")])
+def test_wire_loads_garbled(tmp_path, text, message):
+    path = tmp_path / "top.spice"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.wire_loads(path, "top")
+
+
+def test_stage_netlists_of_the_tree_are_read():
+    loads, _ = datasheet.wire_loads(*datasheet.STAGE_NETLIST)
+    assert loads and all(value > 0 for value in loads.values())
+    counts = datasheet.device_counts(*datasheet.FEEDBACK_NETLIST)
+    assert datasheet.feedback_text(counts, datasheet.FEEDBACK_NETLIST[0]).startswith(f"{counts['rppd']} rppd")
+    with pytest.raises(DatasheetError, match="alone"):
+        datasheet.feedback_text(dict(counts, rhigh=1), datasheet.FEEDBACK_NETLIST[0])
+
+
+def test_input_range_names_the_end_of_the_sweep():
+    entries = [(corner, 150.0, "mV", "schematic") for corner in datasheet.CORNERS]
+    assert datasheet.input_range_text(entries) == (
+        "VDD/2, and at least 150 mV each side at every locked corner, the end of the icmr sweep")
+    short = [(corner, 75.0 if corner == "ss_cold" else 150.0, "mV", "schematic") for corner in datasheet.CORNERS]
+    assert datasheet.input_range_text(short) == "VDD/2, and 75 mV each side at ss_cold, the least over the locked corners"
+    with pytest.raises(DatasheetError, match="expected one at each"):
+        datasheet.input_range_text(entries[:4])
+    with pytest.raises(DatasheetError, match="expected one at each"):
+        datasheet.input_range_text(entries + entries[:1])
+
+
 # CROSSINGS AND MODEL
 CROSSINGS = """# Crossing corners
 
