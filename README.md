@@ -9,20 +9,28 @@ transistor is sg13_lv with its bulk on its rail, and the stage runs from 1.08 to
 85 C. It has no trim and no logic.
 
 ```
-            Rin 3k        Rf 20k || Cf            (crossed: outp feeds sumn, outn feeds sump)
- inp --[2k src]--/\/\--+--/\/\--||--+
-                       |            |
-                     sump          outn
-                       |            ^
-        +--------------v------------+----------------------+
-        | stage1 p: main in=sump, corr in=cmfb -> ap -> stage2 p -> outp ---+--> senp
-        | stage1 n: main in=sumn, corr in=cmfb -> an -> stage2 n -> outn ---+--> senn
-        |      main pairs fed from the shared sources sp (vbp) and sn (vbn)  |
-        |      Miller Rz-Cc around each stage2                               |
-        | cmfb: R0||C0 from senp, senn -> mid -> INV12 (R2-C2) -> cmfb       |
-        | bias: 10 uA at ibias -> vbp, vbn (sources), vcp, vcn (cascodes)    |
-        +--------------------------------------------------------------------+
+                  Rin 3k               Rf 20k || Cf 7.4 pF
+ inp --[2k src]--/\/\--+----------------/\/\--||---------------+
+                       |                                       |
+ inn --[2k src]--/\/\--|----+-----------/\/\--||----------+    |
+                       |    |                             |    |
+                     sump sumn                          outn outp
+                       |    |                             ^    ^
+        +--------------v----v-----------------------------+----+----------+
+        | stage1 p: main in=sump, corr in=cmfb -> ap -> stage2 p -> outn  |
+        | stage1 n: main in=sumn, corr in=cmfb -> an -> stage2 n -> outp  |
+        |   main pairs fed from the shared sources sp (vbp) and sn (vbn)  |
+        |   Miller Rz-Cc around each stage2                               |
+        | cmfb: R0||C0 from outn, outp -> mid -> INV12 (R2-C2) -> cmfb    |
+        | bias: 10 uA at ibias -> vbp, vbn (sources), vcp, vcn (cascodes) |
+        +-----------------------------------------------------------------+
 ```
+
+Each feedback half returns from the output of its own letter (Rf and Cf from outp to sump and from
+outn to sumn). The core half with its input at sump is non-inverting, so it drives outn, and outp
+is the inverted output of inp. At low frequency vod = outp - outn = -4 vid, where vid is the
+mixer's differential voltage ahead of its 2 kOhm (srcp - srcn in the benches), as the dc bench
+measures it.
 
 The stage1 main devices take their current from P and N half sources that the bias sets, about
 11 to 15 uA a device over the locked corners (*Stage1 currents*, `make currents`), and the two
@@ -42,17 +50,31 @@ common-mode gain to that of its sources. Why the design went this way is in *Sta
 | OTA core | circuit/okeba_core.spice | vdd vss sump sumn vbp vbn vcp vcn outp outn senp senn |
 | Stage | circuit/okeba.spice | vdd vss ibias inp inn outp outn |
 
+The pins of the stage:
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | substrate and every NMOS bulk |
+| ibias | input | 10 uA reference current into the bias, from vdd |
+| inp, inn | input | differential input vid from the mixer through its 2 kOhm, common mode VDD/2 |
+| outp, outn | output | differential output, vod = outp - outn = -4 vid at low frequency (outp is the inverted output of inp), common mode VDD/2, into 2 pF and the ADC driver |
+
 The level files okeba_core and okeba only place the leaves. The core is drawn, so its wiring comes
 from extraction, and okeba carries the estimated wire loads of the nets between the bias, the core
 and the feedback network. The core keeps its sense pins apart from its outputs so that the loop
-bench can break both the differential and the common-mode loop at the outputs.
+bench can break both the differential and the common-mode loop at the outputs. In okeba the core's
+port outp drives the stage's outn (with senp on it) and the port outn drives outp. bench/loop.sp
+names its probe nets after the core's ports, so its outp_l is the stage's outn, while bench/icmr.sp
+names them after the stage's pins.
 
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure that a bench measures at
 each locked corner (tt, ss_cold, ss_hot, ff_cold, ff_hot), the largest supply current, the model's
-fitted parameters, the plots, the operating range from the crossing corners and the area of the
-drawn core. `make datasheet` writes it and the table below from the three runs of `make signoff`:
+fitted parameters, the plots, the operating range from the crossing corners, the area of the
+drawn core, and the blocks that are still schematic with the wire loads they are simulated with.
+`make datasheet` writes it and the table below from the three runs of `make signoff`:
 
 - `signoff run signoff/okeba.toml`, every row of the specification with the drawn core as extracted
   (capacitance only) inside the schematic bias and feedback network, and 30 fixed-seed mismatch
@@ -116,14 +138,23 @@ and ff_wcs_cold), where pm_cm falls under 55 deg, to 51.7 deg at worst, and the 
 less than 50 mV of range. The drawn core's own configuration, `signoff run
 signoff/okeba_core.toml`, ends SIGNOFF PASS.
 
-The input common-mode range is where every row holds, phase margins included. The icmr bench
-counts a source common-mode offset only where the stage starts, holds its gain and output common
-mode, and keeps pm_dm and pm_cm of at least 55 deg, and it gives 150 mV each side at every locked
-corner. The loop bench with the source common mode swept from -150 to +150 mV in steps of 50 mV
-gives pm_dm of at least 68.9 deg and pm_cm of at least 58.5 deg at every locked corner, worst at
-ss_cold with the source common mode 100 mV above VDD/2 (the loop rows of `make signoff` at
-bf52591 for 0, 50 and 150 mV each side, and `signoff sim signoff/okeba.toml loop --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at cm_offset=-0.1,0.1` at bf52591 for 100 mV, extracted core).
+The icmr bench steps the source common mode from -150 to +150 mV around VDD/2 in steps of 25 mV.
+It counts an offset towards the input common-mode range only where that offset and every offset
+nearer VDD/2 meet all of these:
+
+- the stage settles after the supply ramp from 0 V
+- the gain is inverting and within 1 dB of the gain at VDD/2
+- the output common mode is within 40 mV of VDD/2
+- pm_dm and pm_cm are both at least 55 deg
+
+It judges no other row. The range is at least 150 mV each side at every locked corner, the end of
+the sweep (row input_cm_range of `signoff run signoff/okeba.toml` at bf52591, extracted core).
+
+The loop bench with the source common mode swept from -150 to +150 mV in steps of 50 mV gives pm_dm
+of at least 68.9 deg and pm_cm of at least 58.5 deg at every locked corner, worst at ss_cold with
+the source common mode 100 mV above VDD/2 (the loop rows of `make signoff` at bf52591 for 0, 50 and
+150 mV each side, and `signoff sim signoff/okeba.toml loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--at cm_offset=-0.1,0.1` at bf52591 for 100 mV, extracted core).
 
 The margins that the design carried into the drawing were phase margins of 60 deg, f3db 3% inside
 the window, noise of 30 nV/rtHz, offset sigma of 1.4 mV and 330 uA, and the extracted core keeps
