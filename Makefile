@@ -15,7 +15,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction currents crossings clean
+.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction currents headroom crossings clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -126,6 +126,11 @@ correction: $(VENV_READY)
 currents: $(VENV_READY)
 	$(PYTHON) design/stage1_currents.py > doc/stage1_currents.md.tmp
 	mv doc/stage1_currents.md.tmp doc/stage1_currents.md
+
+# A failed run leaves no note behind.
+headroom: $(VENV_READY)
+	$(PYTHON) design/headroom.py > doc/headroom.md.tmp || { rm -f doc/headroom.md.tmp; exit 1; }
+	mv doc/headroom.md.tmp doc/headroom.md
 
 # Exit 3 means the note is complete and lists runs that failed, so it is kept and make still fails.
 crossings: $(VENV_READY)

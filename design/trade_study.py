@@ -217,10 +217,11 @@ def ota_noise(root, corner, core):
     return sum(inside) ** 0.5 * referred * SIGNAL_OVER_NOISE_GAIN, total * referred
 
 
-def headroom(root, corner, devices):
-    """Vds - Vdsat of each device at the operating point that a settled transient leads to."""
+def settled_point(root, corner, devices, parameters, bench="noise"):
+    """Operating-point parameters of each device, at the point that a settled transient of the
+    bench's circuit leads to."""
     header = corner_header(corner, "settled operating point", root) + ".option method=gear reltol=1e-4\n"
-    body = bench_body("noise", root)
+    body = bench_body(bench, root)
     with tempfile.TemporaryDirectory() as folder:
         run_ngspice(header + body + ".control\nset num_threads=1\n"
                     f"tran 5n {SETTLE_TIME:g} {SETTLE_TIME - SETTLE_WINDOW:g}\n"
@@ -239,9 +240,9 @@ def headroom(root, corner, devices):
     nodesets = "".join(f".nodeset {name}={plot[name][-1]:.9g}\n" for name in plot.names
                        if name.startswith("v(") and "#" not in name)
     # Device parameters reach the raw file as vectors of the operating-point plot.
-    probes = "".join(f"let vsat{index} = @{device.spice_name}[vsat]\nlet vgs{index} = @{device.spice_name}[vgs]\n"
-                     for index, device in enumerate(devices))
-    vectors = ["v(outp)", "v(outn)"] + [f"{name}{index}" for index in range(len(devices)) for name in ("vsat", "vgs")]
+    probes = "".join(f"let {name}{index} = @{device.spice_name}[{name}]\n"
+                     for index, device in enumerate(devices) for name in parameters)
+    vectors = ["v(outp)", "v(outn)"] + [f"{name}{index}" for index in range(len(devices)) for name in parameters]
     point = simulate(header + body + nodesets + ".control\nset num_threads=1\nset filetype=binary\nop\n"
                      + probes + f"write point.raw {' '.join(vectors)}\n.endc\n.end\n", "point.raw", timeout=None)
     if point.points != 1:
@@ -250,7 +251,17 @@ def headroom(root, corner, devices):
         if abs(point[name][0] - value) > OP_AGREEMENT:
             raise RuntimeError(f"{name} is {point[name][0]:.4f} V at the operating point and "
                                f"{value:.4f} V at the end of the transient")
-    return [(float(point[f"vsat{index}"][0]), abs(float(point[f"vgs{index}"][0]))) for index in range(len(devices))]
+    return point_values(point, len(devices), parameters)
+
+
+def point_values(point, count, parameters):
+    """Value of each parameter of each device from an operating-point plot."""
+    return [{name: float(point[f"{name}{index}"][0].real) for name in parameters} for index in range(count)]
+
+
+def headroom(root, corner, devices):
+    """Vds - Vdsat and the magnitude of Vgs of each device at the settled operating point."""
+    return [(device["vsat"], abs(device["vgs"])) for device in settled_point(root, corner, devices, ("vsat", "vgs"))]
 
 
 # ONE CORNER
