@@ -22,7 +22,7 @@ XN2 pc ibias vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10
 XP2 pc pc vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u
 XP3 vcn pc vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=4.8p ad=4.8p ps=24u pd=24u          ; 2.5 uA into vcn
 XN3 vcp ibias vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; 2.5 uA out of vcp
-XRS1 vcn mid vss rhigh w=0.5u l=17u b=0                                                ; 48 kOhm
+XRS1 vcn mid vss rppd w=0.5u l=76u b=0                                                 ; about 40 kOhm, rppd for its small spread, so the N cascode and main NMOS share the headroom at ss_hot
 XRS2 mid vcp vss rhigh w=0.5u l=29u b=0                                                ; 80 kOhm, the main PMOS needs the larger offset at ff_hot
 
 .ends okeba_bias
