@@ -310,6 +310,7 @@ The design runs behind the notes are also in the Makefile:
 | `make trade` | doc/trade_study.md | noise, unity-gain frequency, loop margins, supply current, Vds - Vdsat of every stacked stage1 device, input common-mode range and start-up at tt, ss_cold, ss_hot and ff_hot (schematic) |
 | `make correction` | doc/correction_drive.md | the current that the correction pair leaves at the stage1 outputs with cmfb at each end and the summing nodes from VDD/4 to 3VDD/4 at ss_cold (schematic) |
 | `make currents` | doc/stage1_currents.md | the drain current of every stage1 device at each locked corner (schematic) |
+| `make headroom` | doc/headroom.md | Vds - Vdsat, Vds, Vdsat and the drain current of every stage1, stage2 and bias device at each locked corner (schematic) |
 | `make crossings` | doc/crossings.md | the benches at the corners of design/crossings.toml, which CI never runs, and the overload bench |
 
 `python3 design/trade_study.py --tree PATH` makes the trade table for another tree, and both
@@ -323,5 +324,5 @@ draws the datasheet's plots, and klayout is installed from PyPI for layout/rules
 
 The datasheet is doc/datasheet.rst. The notes in doc/ are *Stage1 trade study*, *Operating point and choice of L*, *Error budget*,
 *Design review* and *Design failures*. The generated tables are *Stage1 trade-study figures*,
-*Crossing corners*, *Noise contributions*, *Inverter current ratio against L* and *Inverter trip
+*Device headroom*, *Crossing corners*, *Noise contributions*, *Inverter current ratio against L* and *Inverter trip
 point against L*.

@@ -2,57 +2,51 @@
 
 # Device headroom
 
-Schematic figures of the tree at commit ac7c41c, from the dc bench's circuit with the bench 10 uA reference. Each figure is the PSP operating-point output of the device at an operating point seeded from the end of a 20 us transient, before the bench's input step. Vds, Vdsat and the drain current are magnitudes. A cell with two figures gives both halves, XS1P and XS1N for stage1, XS2P and XS2N for stage2.
+Schematic figures of the tree at commit 25eda5d, from the dc bench's circuit with the bench 10 uA reference. Each figure is the PSP operating-point output of the device at an operating point seeded from the end of a 20 us transient, before the bench's input step. Vds, Vdsat and the drain current are magnitudes. A cell with two figures gives both halves, XS1P and XS1N for stage1, XS2P and XS2N for stage2.
 
 Devices with Vds below Vdsat:
 
-- stage1 XN3 (XS1P) at tt, -22.5 mV
-- stage1 XN3 (XS1N) at tt, -22.5 mV
 - stage1 XP0 (XS1P) at ss_cold, -14.7 mV
 - stage1 XP0 (XS1N) at ss_cold, -14.7 mV
-- stage1 XN3 (XS1P) at ss_cold, -2.1 mV
-- stage1 XN3 (XS1N) at ss_cold, -2.1 mV
-- stage1 XN0 (XS1P) at ss_hot, -2.5 mV
-- stage1 XN0 (XS1N) at ss_hot, -2.5 mV
-- stage1 XN3 (XS1P) at ss_hot, -38.2 mV
-- stage1 XN3 (XS1N) at ss_hot, -38.2 mV
-- stage1 XN3 (XS1P) at ff_hot, -24.6 mV
-- stage1 XN3 (XS1N) at ff_hot, -24.6 mV
+- stage1 XN0 (XS1P) at ss_hot, -4.1 mV
+- stage1 XN0 (XS1N) at ss_hot, -4.1 mV
+- stage1 XN3 (XS1P) at ff_hot, -21.0 mV
+- stage1 XN3 (XS1N) at ff_hot, -21.0 mV
 
 ## Vds - Vdsat (mV)
 
 | Block | Device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Stage1 | P half source (XP0) | 77.7 / 77.7 | -14.7 / -14.7 | 5.6 / 5.6 | 158.1 / 158.1 | 178.3 / 178.3 |
-| Stage1 | N half source (XN0) | 90.2 / 90.2 | 19.6 / 19.6 | -2.5 / -2.5 | 186.1 / 186.1 | 162.3 / 162.3 |
-| Stage1 | main P (XP1) | 104.0 / 104.0 | 187.9 / 187.9 | 101.9 / 101.9 | 99.4 / 99.4 | 24.0 / 24.0 |
-| Stage1 | main N (XN1) | 79.9 / 79.9 | 156.9 / 156.9 | 61.3 / 61.3 | 89.5 / 89.5 | 5.9 / 5.9 |
-| Stage1 | correction P (XP2) | 153.6 / 153.6 | 186.1 / 186.1 | 144.0 / 144.0 | 143.0 / 143.0 | 119.9 / 119.9 |
-| Stage1 | correction N (XN2) | 198.9 / 198.9 | 267.6 / 267.6 | 176.8 / 176.8 | 214.3 / 214.3 | 132.0 / 132.0 |
-| Stage1 | P cascode (XP3) | 83.4 / 83.4 | 112.3 / 112.3 | 40.0 / 40.0 | 133.5 / 133.5 | 39.6 / 39.6 |
-| Stage1 | N cascode (XN3) | -22.5 / -22.5 | -2.1 / -2.1 | -38.2 / -38.2 | 7.1 / 7.1 | -24.6 / -24.6 |
-| Stage2 | output P (XP) | 359.5 / 359.5 | 395.4 / 395.4 | 326.6 / 326.6 | 378.0 / 378.0 | 317.9 / 317.9 |
-| Stage2 | output N (XN) | 336.4 / 336.4 | 389.6 / 389.6 | 307.3 / 307.3 | 368.2 / 368.2 | 284.1 / 284.1 |
+| Stage1 | N half source (XN0) | 88.6 / 88.6 | 16.9 / 16.9 | -4.1 / -4.1 | 184.8 / 184.8 | 162.1 / 162.1 |
+| Stage1 | main P (XP1) | 103.3 / 103.3 | 185.1 / 185.1 | 101.3 / 101.3 | 98.8 / 98.8 | 24.0 / 24.0 |
+| Stage1 | main N (XN1) | 31.4 / 31.4 | 57.2 / 57.2 | 15.7 / 15.7 | 44.2 / 44.2 | 2.5 / 2.5 |
+| Stage1 | correction P (XP2) | 153.6 / 153.6 | 184.5 / 184.5 | 144.2 / 144.2 | 143.1 / 143.1 | 119.9 / 119.9 |
+| Stage1 | correction N (XN2) | 149.1 / 149.1 | 165.6 / 165.6 | 129.7 / 129.7 | 167.9 / 167.9 | 128.5 / 128.5 |
+| Stage1 | P cascode (XP3) | 84.1 / 84.1 | 115.2 / 115.2 | 40.6 / 40.6 | 134.2 / 134.2 | 39.6 / 39.6 |
+| Stage1 | N cascode (XN3) | 27.9 / 27.9 | 100.5 / 100.5 | 9.4 / 9.4 | 54.0 / 54.0 | -21.0 / -21.0 |
+| Stage2 | output P (XP) | 359.6 / 359.6 | 395.4 / 395.4 | 326.6 / 326.6 | 378.1 / 378.1 | 317.9 / 317.9 |
+| Stage2 | output N (XN) | 336.4 / 336.4 | 389.6 / 389.6 | 307.3 / 307.3 | 368.1 / 368.1 | 284.1 / 284.1 |
 | Bias | N source diode (XN0) | 145.3 | 245.7 | 129.2 | 167.4 | 50.9 |
 | Bias | P source mirror (XN1) | 647.1 | 484.3 | 493.3 | 810.0 | 821.8 |
 | Bias | P source diode (XP1) | 286.5 | 382.1 | 277.2 | 292.5 | 186.4 |
 | Bias | cascode mirror (XN2) | 650.7 | 487.8 | 496.3 | 814.4 | 825.5 |
 | Bias | cascode mirror diode (XP2) | 282.8 | 378.2 | 273.9 | 288.1 | 183.0 |
-| Bias | vcn current (XP3) | 226.7 | 118.3 | 148.1 | 316.2 | 336.5 |
-| Bias | vcp current (XN3) | 220.0 | 117.4 | 121.7 | 329.8 | 325.0 |
+| Bias | vcn current (XP3) | 285.5 | 236.0 | 205.0 | 369.5 | 340.7 |
+| Bias | vcp current (XN3) | 220.8 | 120.9 | 122.5 | 330.5 | 325.0 |
 
 ## Vds (mV)
 
 | Block | Device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Stage1 | P half source (XP0) | 211 / 211 | 93 / 93 | 158 / 158 | 269 / 269 | 333 / 333 |
-| Stage1 | N half source (XN0) | 223 / 223 | 126 / 126 | 154 / 154 | 293 / 293 | 319 / 319 |
-| Stage1 | main P (XP1) | 217 / 217 | 276 / 276 | 233 / 233 | 190 / 190 | 157 / 157 |
-| Stage1 | main N (XN1) | 249 / 249 | 290 / 290 | 259 / 259 | 228 / 228 | 210 / 210 |
-| Stage1 | correction P (XP2) | 428 / 428 | 369 / 369 | 392 / 392 | 460 / 460 | 491 / 491 |
-| Stage1 | correction N (XN2) | 472 / 472 | 416 / 416 | 413 / 413 | 520 / 520 | 529 / 529 |
-| Stage1 | P cascode (XP3) | 196 / 196 | 199 / 199 | 170 / 170 | 226 / 226 | 174 / 174 |
-| Stage1 | N cascode (XN3) | 104 / 104 | 96 / 96 | 106 / 106 | 114 / 114 | 127 / 127 |
+| Stage1 | N half source (XN0) | 222 / 222 | 123 / 123 | 153 / 153 | 291 / 291 | 319 / 319 |
+| Stage1 | main P (XP1) | 216 / 216 | 273 / 273 | 233 / 233 | 190 / 190 | 157 / 157 |
+| Stage1 | main N (XN1) | 201 / 201 | 191 / 191 | 214 / 214 | 183 / 183 | 206 / 206 |
+| Stage1 | correction P (XP2) | 427 / 427 | 366 / 366 | 391 / 391 | 459 / 459 | 491 / 491 |
+| Stage1 | correction N (XN2) | 423 / 423 | 315 / 315 | 367 / 367 | 475 / 475 | 525 / 525 |
+| Stage1 | P cascode (XP3) | 196 / 196 | 202 / 202 | 170 / 170 | 226 / 226 | 174 / 174 |
+| Stage1 | N cascode (XN3) | 154 / 154 | 197 / 197 | 152 / 152 | 160 / 160 | 130 / 130 |
 | Stage2 | output P (XP) | 601 / 601 | 539 / 539 | 538 / 538 | 658 / 658 | 651 / 651 |
 | Stage2 | output N (XN) | 599 / 599 | 541 / 541 | 542 / 542 | 662 / 662 | 669 / 669 |
 | Bias | N source diode (XN0) | 277 | 351 | 285 | 273 | 207 |
@@ -60,8 +54,8 @@ Devices with Vds below Vdsat:
 | Bias | P source diode (XP1) | 420 | 490 | 430 | 404 | 341 |
 | Bias | cascode mirror (XN2) | 784 | 594 | 653 | 921 | 982 |
 | Bias | cascode mirror diode (XP2) | 416 | 486 | 427 | 399 | 338 |
-| Bias | vcn current (XP3) | 360 | 226 | 301 | 427 | 491 |
-| Bias | vcp current (XN3) | 353 | 224 | 278 | 436 | 482 |
+| Bias | vcn current (XP3) | 419 | 344 | 358 | 480 | 495 |
+| Bias | vcp current (XN3) | 354 | 227 | 279 | 437 | 482 |
 
 ## Vdsat (mV)
 
@@ -70,11 +64,11 @@ Devices with Vds below Vdsat:
 | Stage1 | P half source (XP0) | 134 / 134 | 107 / 107 | 153 / 153 | 111 / 111 | 155 / 155 |
 | Stage1 | N half source (XN0) | 133 / 133 | 106 / 106 | 157 / 157 | 107 / 107 | 157 / 157 |
 | Stage1 | main P (XP1) | 113 / 113 | 88 / 88 | 131 / 131 | 91 / 91 | 133 / 133 |
-| Stage1 | main N (XN1) | 169 / 169 | 133 / 133 | 197 / 197 | 138 / 138 | 204 / 204 |
-| Stage1 | correction P (XP2) | 274 / 274 | 183 / 183 | 248 / 248 | 317 / 317 | 371 / 371 |
-| Stage1 | correction N (XN2) | 273 / 273 | 148 / 148 | 236 / 236 | 306 / 306 | 397 / 397 |
+| Stage1 | main N (XN1) | 170 / 170 | 134 / 134 | 198 / 198 | 139 / 139 | 204 / 204 |
+| Stage1 | correction P (XP2) | 274 / 274 | 181 / 181 | 247 / 247 | 316 / 316 | 371 / 371 |
+| Stage1 | correction N (XN2) | 274 / 274 | 149 / 149 | 237 / 237 | 307 / 307 | 397 / 397 |
 | Stage1 | P cascode (XP3) | 112 / 112 | 87 / 87 | 130 / 130 | 92 / 92 | 134 / 134 |
-| Stage1 | N cascode (XN3) | 127 / 127 | 99 / 99 | 144 / 144 | 107 / 107 | 151 / 151 |
+| Stage1 | N cascode (XN3) | 126 / 126 | 97 / 97 | 143 / 143 | 106 / 106 | 151 / 151 |
 | Stage2 | output P (XP) | 241 / 241 | 143 / 143 | 212 / 212 | 280 / 280 | 333 / 333 |
 | Stage2 | output N (XN) | 263 / 263 | 152 / 152 | 234 / 234 | 294 / 294 | 385 / 385 |
 | Bias | N source diode (XN0) | 132 | 105 | 156 | 106 | 156 |
@@ -90,19 +84,19 @@ Devices with Vds below Vdsat:
 | Block | Device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Stage1 | P half source (XP0) | 13.62 / 13.62 | 11.37 / 11.37 | 12.53 / 12.53 | 14.86 / 14.86 | 15.03 / 15.03 |
-| Stage1 | N half source (XN0) | 14.04 / 14.04 | 12.47 / 12.47 | 13.30 / 13.30 | 14.79 / 14.79 | 15.35 / 15.35 |
+| Stage1 | N half source (XN0) | 14.03 / 14.03 | 12.44 / 12.44 | 13.28 / 13.28 | 14.78 / 14.78 | 15.35 / 15.35 |
 | Stage1 | main P (XP1) | 13.62 / 13.62 | 11.37 / 11.37 | 12.53 / 12.53 | 14.86 / 14.86 | 15.03 / 15.03 |
-| Stage1 | main N (XN1) | 14.04 / 14.04 | 12.47 / 12.47 | 13.30 / 13.30 | 14.79 / 14.79 | 15.35 / 15.35 |
-| Stage1 | correction P (XP2) | 4.31 / 4.31 | 2.18 / 2.18 | 2.35 / 2.35 | 8.56 / 8.56 | 7.20 / 7.20 |
-| Stage1 | correction N (XN2) | 3.88 / 3.88 | 1.09 / 1.09 | 1.58 / 1.58 | 8.62 / 8.62 | 6.89 / 6.89 |
-| Stage1 | P cascode (XP3) | 17.93 / 17.93 | 13.55 / 13.55 | 14.88 / 14.88 | 23.42 / 23.42 | 22.24 / 22.24 |
-| Stage1 | N cascode (XN3) | 17.93 / 17.93 | 13.55 / 13.55 | 14.88 / 14.88 | 23.42 / 23.42 | 22.24 / 22.24 |
-| Stage2 | output P (XP) | 85.70 / 85.70 | 28.74 / 28.74 | 40.02 / 40.02 | 179.71 / 179.71 | 159.28 / 159.28 |
+| Stage1 | main N (XN1) | 14.03 / 14.03 | 12.44 / 12.44 | 13.28 / 13.28 | 14.78 / 14.78 | 15.35 / 15.35 |
+| Stage1 | correction P (XP2) | 4.28 / 4.28 | 2.14 / 2.14 | 2.33 / 2.33 | 8.52 / 8.52 | 7.20 / 7.20 |
+| Stage1 | correction N (XN2) | 3.87 / 3.87 | 1.08 / 1.08 | 1.58 / 1.58 | 8.60 / 8.60 | 6.89 / 6.89 |
+| Stage1 | P cascode (XP3) | 17.90 / 17.90 | 13.51 / 13.51 | 14.85 / 14.85 | 23.38 / 23.38 | 22.23 / 22.23 |
+| Stage1 | N cascode (XN3) | 17.90 / 17.90 | 13.51 / 13.51 | 14.86 / 14.86 | 23.38 / 23.38 | 22.23 / 22.23 |
+| Stage2 | output P (XP) | 85.70 / 85.70 | 28.74 / 28.74 | 40.01 / 40.01 | 179.71 / 179.71 | 159.28 / 159.28 |
 | Stage2 | output N (XN) | 85.77 / 85.77 | 28.64 / 28.64 | 39.88 / 39.88 | 179.49 / 179.49 | 158.36 / 158.36 |
 | Bias | N source diode (XN0) | 10.09 | 10.07 | 10.08 | 10.10 | 10.11 |
 | Bias | P source mirror (XN1) | 14.09 | 12.88 | 13.17 | 15.22 | 15.05 |
 | Bias | P source diode (XP1) | 14.09 | 12.88 | 13.17 | 15.22 | 15.05 |
 | Bias | cascode mirror (XN2) | 3.65 | 3.35 | 3.41 | 3.94 | 3.89 |
 | Bias | cascode mirror diode (XP2) | 3.65 | 3.35 | 3.41 | 3.94 | 3.89 |
-| Bias | vcn current (XP3) | 3.63 | 3.25 | 3.38 | 3.95 | 3.92 |
-| Bias | vcp current (XN3) | 3.03 | 2.69 | 2.88 | 3.22 | 3.31 |
+| Bias | vcn current (XP3) | 3.65 | 3.30 | 3.39 | 3.97 | 3.92 |
+| Bias | vcp current (XN3) | 3.04 | 2.70 | 2.89 | 3.22 | 3.31 |
