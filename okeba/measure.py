@@ -185,7 +185,11 @@ def gain_margin(freq, loop_gain):
     """Gain margin at each frequency where T reaches -180 deg (mod 360), and the worst of them.
 
     The margin is -20 log10 |T| there, so a crossing with |T| above 1 gives a negative margin.
-    Returns (crossings, worst_crossing), each crossing a (frequency, margin_db) pair.
+    A phase that turns back before -180 deg has no crossing, and the margin is then read where
+    the phase comes closest to it, which understates the true (unbounded) margin. A closest point
+    at the end of the sweep is undecided.
+    Returns (crossings, worst), each crossing a (frequency, margin_db) pair and worst a crossing
+    or the closest point.
     """
     freq, loop_gain, phase = _loop_phase(freq, loop_gain)
     margin_db = -20 * np.log10(np.abs(loop_gain))
@@ -195,12 +199,18 @@ def gain_margin(freq, loop_gain):
     for turn in range(lowest, highest + 1):
         crossings += _crossings(np.log10(freq), phase - (180 + 360 * turn), margin_db)
     crossings.sort()
-    if not crossings:
-        raise MeasureError(
-            f"the phase of T never reaches -180 deg within the sweep (least {np.min(phase):.1f} deg)")
+    if crossings:
+        margins = [margin for _, margin in crossings]
+        return crossings, crossings[margins.index(worst(margins, "min"))]
 
-    margins = [margin for _, margin in crossings]
-    return crossings, crossings[margins.index(worst(margins, "min"))]
+    # no crossing: the point of the phase nearest -180 deg
+    turned = (phase + 180) % 360
+    nearest = int(np.argmin(np.minimum(turned, 360 - turned)))
+    if nearest == freq.size - 1:
+        raise MeasureError(
+            f"the phase of T never reaches -180 deg within the sweep and is still heading for it "
+            f"at {freq[-1]:g} Hz ({phase[-1]:.1f} deg)")
+    return [], (float(freq[nearest]), float(margin_db[nearest]))
 
 
 def return_difference(freq, loop_gain):

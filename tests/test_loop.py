@@ -141,6 +141,24 @@ def test_worst_of_several_phase_crossings(margins, at):
     assert critical == pytest.approx(at, rel=0.01)
 
 
+def test_gain_margin_of_a_phase_that_turns_back():
+    # with the first pole far below, the phase of T0 (1 + jf/z) / ((1 + jf/p1) (1 + jf/p2)) is
+    # -90 - atan(f/p2) + atan(f/z), nearest -180 deg at f = sqrt(p2 z) (-168.6 deg for z = 100 p2)
+    freq = np.logspace(-2, 10, 1201)
+    p1, p2, zero = 1.0, 1e6, 1e8
+    loop_gain = 1e6 * (1 + 1j * freq / zero) / ((1 + 1j * freq / p1) * (1 + 1j * freq / p2))
+    crossings, (nearest, margin) = gain_margin(freq, loop_gain)
+    at = math.sqrt(p2 * zero)
+    assert crossings == []
+    assert nearest == pytest.approx(at, rel=0.03)
+    expected = -20 * math.log10(abs(1e6 * (1 + 1j * at / zero) / ((1 + 1j * at / p1) * (1 + 1j * at / p2))))
+    assert margin == pytest.approx(expected, abs=0.05)
+
+    # the same loop cut off before its phase turns is undecided
+    with pytest.raises(MeasureError, match="never reaches -180"):
+        gain_margin(freq[:800], loop_gain[:800])
+
+
 def test_gain_margin_refusals():
     freq = np.logspace(1, 9, 401)
     with pytest.raises(MeasureError, match="never reaches -180"):
