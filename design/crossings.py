@@ -34,6 +34,10 @@ COLUMNS = [
     ("noise", "vn_in_nv", "Noise", "nV/rtHz", 1),
     ("loop", "pm_dm_deg", "pm_dm", "deg", 1),
     ("loop", "pm_cm_deg", "pm_cm", "deg", 1),
+    ("loop", "gain_margin_dm_db", "Gain margin DM", "dB", 1),
+    ("loop", "gain_margin_cm_db", "Gain margin CM", "dB", 1),
+    ("loop", "return_min_dm", "Least abs(1 + T) DM", "", 2),
+    ("loop", "return_min_cm", "Least abs(1 + T) CM", "", 2),
     ("startup", "t_settle_us", "Start-up", "us", 2),
     ("startup", "t_settle_low_us", "From 0 V", "us", 2),
     ("startup", "t_settle_high_us", "From VDD", "us", 2),
@@ -161,7 +165,8 @@ def main():
     print(f"Figures of {describe(root)}, from `signoff sim {CONFIG} BENCH --corner C "
           "--samples 0`, one run a bench and corner. The cells that signoff simulated from their "
           f"schematic are {', '.join(schematic) or 'none'}, and every other cell is its extraction.\n")
-    print("| Corner | " + " | ".join(f"{label} ({unit})" for _, _, label, unit, _ in COLUMNS) + " |")
+    print("| Corner | " + " | ".join(f"{label} ({unit})" if unit else label
+                                     for _, _, label, unit, _ in COLUMNS) + " |")
     print("|---" * (len(COLUMNS) + 1) + "|")
     failures = []
     for corner in corners:

@@ -46,8 +46,9 @@ MODEL_FIGURES = [("model_a0_db", "a0 (dB)", "{:.1f}"),
                  ("f3db_error_pct", "error (%)", "{:.2f}")]
 
 CROSSING_COLUMNS = ["Corner", "Output CM error (mV)", "idd (uA)", "f3db (MHz)", "a0 (dB)", "Gain (dB)",
-                    "Noise (nV/rtHz)", "pm_dm (deg)", "pm_cm (deg)", "Start-up (us)", "From 0 V (us)",
-                    "From VDD (us)", "Input CM range (mV)"]
+                    "Noise (nV/rtHz)", "pm_dm (deg)", "pm_cm (deg)", "Gain margin DM (dB)",
+                    "Gain margin CM (dB)", "Least abs(1 + T) DM", "Least abs(1 + T) CM", "Start-up (us)",
+                    "From 0 V (us)", "From VDD (us)", "Input CM range (mV)"]
 OVERLOAD_COLUMNS = ["Corner", "Recovery (us)", "Output during the burst (Vppd)", "Output step (V)"]
 
 

@@ -417,7 +417,7 @@ schematic are okeba_bias, okeba_fbnet, and every other cell is its extraction.
 
 | {columns} |
 |{rule}
-| sf | 21.0 | 325 | 0.990 | 79.4 | 12.02 | 21.4 | 78.8 | 87.0 | 0.88 | 0.52 | 0.53 | 150 |
+| sf | 21.0 | 325 | 0.990 | 79.4 | 12.02 | 21.4 | 78.8 | 87.0 | 17.9 | 25.3 | 0.82 | 0.89 | 0.88 | 0.52 | 0.53 | 150 |
 
 Overload:
 
@@ -434,8 +434,8 @@ def test_crossing_tables_known_answer(tmp_path):
     commit, view, conditions, figures, overload = datasheet.crossing_tables(path, corners)
     assert commit == "6ad3ea2" and view == "extracted core"
     assert conditions == [["sf", "sf", "1.2", "27", "typical", "10"]]
-    assert figures == [["sf", "21.0", "325", "0.990", "79.4", "12.02", "21.4", "78.8", "87.0", "0.88", "0.52",
-                        "0.53", "150"]]
+    assert figures == [["sf", "21.0", "325", "0.990", "79.4", "12.02", "21.4", "78.8", "87.0", "17.9", "25.3",
+                        "0.82", "0.89", "0.88", "0.52", "0.53", "150"]]
     assert overload == [["tt", "1.20", "2.23", "-0.249"]]
     with pytest.raises(DatasheetError, match="not in the crossing configuration"):
         datasheet.crossing_tables(path, [])
