@@ -394,3 +394,101 @@ loop --schematic`` on 281a010 with each change):
      - not kept, because it reopens the 5 uA reference case for 0.8 deg
 
 *Status.* Open as crossing cases on the pending list. No locked corner misses.
+
+Gain margin at ff_cold
+----------------------
+
+*Seen in the loop bench at ff_cold* (``signoff sim signoff/okeba.toml loop --corner ff_cold`` at
+d31b066, extracted core). The CM loop crossed at 69 MHz with 85.6 deg of phase margin, but the
+gain margin was 8.0 dB (DM, -180 deg at 203 MHz) and 9.6 dB (CM, at 216 MHz), with a least
+abs(1 + T) of 0.55 and 0.60. The CM loop gain stayed within 2 dB of 0 dB from 50 to
+100 MHz. At ff_wcs_cold the CM crossing moved onto that stretch, at 133 MHz with 51.7 deg, 5.5 dB
+of gain margin and a least abs(1 + T) of 0.39.
+*Cause.* The Rz-Cc zero sat close to the crossover at ff_cold, so |T| fell slowly above it and
+was only 8 to 10 dB below 0 dB where the higher poles took the phase to -180 deg, within a factor
+of three of the DM crossing. The CM loop runs through the same stage2, and C2 at 0.1 pF had
+already raised its gain above the R0-C0 zero. The loop post judged the phase at each crossing
+only.
+*Fix.* The loop post prints the gain margin and the least abs(1 + T) of both loops, and both are
+rows (10 dB and 0.5) at every locked corner. Cc was raised from 1.6 to 2.2 pF and Rz cut from
+about 3 to 2 kOhm. The larger Cc lowers GBW at ff_cold and the smaller Rz moves the zero up, so |T|
+falls further before the phase reaches -180 deg. The attempts were run
+on the loop deck of the extracted core at d31b066, with the part values edited in its netlist
+(a scratch run, which agreed with a new extraction of the final sizes within 0.1 deg):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+     - Outcome
+   * - 1
+     - Rz alone at 5, 7 and 9 um (about 1.3, 1.9 and 2.4 kOhm) with Cc at 1.6 pF
+     - gain margin above 10 dB at ff_cold, but pm_dm at ss_cold 48.7, 56.5 and 63.5 deg and pm_cm
+       at ss_cold with the source common mode 50 mV up 50.9, 54.6 and 58.2 deg
+     - not kept, the slow corners lose what ff_cold gains
+   * - 2
+     - a cmim across Rz (12 and 18 um square)
+     - ff_cold gain margin 6.5 and 5.7 dB
+     - not kept, the extra zero-pole pair brings the phase down sooner
+   * - 3
+     - an rppd of 40 or 80 um in series between cmfb and the correction gates, a pole on the
+       correction path
+     - the CM stretch at ff_cold falls, but pm_cm at ss_bcs_cold 51.3 and 48.6 deg and at ss_cold
+       with the source common mode 150 mV up 55.2 and 51.9 deg
+     - not kept, it costs the slow corners their CM margin
+   * - 4
+     - a larger R2 around INV12
+     - pm_cm at the slow corners rises, but the CM gain margin at ff_wcs_cold falls to 7.2 and
+       5.7 dB for the two values tried
+     - not kept
+   * - 5
+     - Cc of 1.9 and 2.0 pF (35.1 and 36.6 um square) with Rz of 8 and 9 um
+     - between attempt 1 and the final sizes
+     - not kept
+   * - 6
+     - Cc 2.2 pF (38 um square) and Rz 7.5 um (about 2 kOhm), R2-C2 unchanged
+     - see below
+     - kept
+
+*Status.* With the new vcn divider of the headroom fix as well (``signoff sim
+signoff/okeba.toml loop`` at every locked corner at 5b71be0, extracted core), the least gain margin
+is 12.2 dB (DM) and 14.2 dB (CM) at ff_cold, with a least abs(1 + T) of 0.72 and 0.75. At ff_cold
+the CM loop gain now falls 1.7 dB below 0 dB at 50 MHz, 3.7 dB at 70 MHz and 5.8 dB at 100 MHz.
+The lowest phase margins are 69.5 deg (DM) and 59.7 deg (CM, source common mode 150 mV below VDD/2)
+at ss_cold. At ff_wcs_cold, a crossing corner, the CM loop now crosses at 45 MHz with 106.3 deg,
+and its gain margin is 9.3 dB with a least abs(1 + T) of 0.60 (``signoff sim design/crossings.toml
+loop --corner ff_wcs_cold --samples 0`` at 5b71be0), against 51.7 deg, 5.5 dB and 0.39 before.
+The -3 dB frequency at ss_hot falls a little with the larger Cc, and its figure is in the datasheet.
+
+Gain margin of a phase that turns back
+--------------------------------------
+
+*Seen in the loop bench at ff_hot with the source common mode 150 mV above VDD/2*
+(``signoff sim signoff/okeba.toml loop --corner ff_hot`` at 5b71be0). The CM loop's phase came down
+to -176.0 deg at 229 MHz, where |T| is -33.9 dB, and turned back up, so it had no -180 deg crossing
+within the sweep to 10 GHz. The post refused the run, and with it every row of that run.
+*Fix.* With no crossing, the gain margin is read where the phase comes nearest -180 deg, which
+understates the true margin. A phase still heading for -180 deg at the end of the sweep stays
+undecided. A unit test gives a loop whose phase turns back at a known frequency, and the same loop
+cut off before it turns.
+
+N cascode below its saturation voltage
+--------------------------------------
+
+*Seen in the headroom note* (``make headroom`` at ac7c41c, schematic). The N cascode XN3 was
+22.5 mV short of its saturation voltage at tt, 2.1 mV at ss_cold, 38.2 mV at ss_hot and 24.6 mV at
+ff_hot, while the operating-point note still said that no device was more than 17 mV short.
+*Cause.* vcn came from 48 kOhm of rhigh, whose spread and temperature coefficient moved the
+cascode gate against the main NMOS below it.
+*Fix.* vcn is set through about 40 kOhm of rppd (25eda5d). XN3 is then saturated at tt, ss_cold,
+ss_hot and ff_cold. At ff_hot it is 21.0 mV short with the main NMOS 2.5 mV clear, because the two
+have 18.5 mV less between the N source and the stage2 trip point than their two saturation
+voltages. XN3 at twice the width (32 um) was tried in a scratch copy of 5b71be0
+(``design/headroom.py ff_hot ss_hot``, schematic): its saturation voltage at ff_hot fell by 9 mV
+only, to 142 mV, so the pair stayed 10 mV short, and XN3 fell out of saturation at ss_hot by
+12.7 mV. It was not kept. What is left is a trade through the Vgs of the main NMOS, whose W/L also sets
+GBW and the flicker noise. A larger Vgs lowers sn and gives the N cascode room at ff_hot, but takes
+it from the N source, which is already 4.1 mV short at ss_hot. It stays as it is, and a0 holds its
+row at ff_hot.
