@@ -3,6 +3,7 @@
 .include circuit/okeba_core.spice
 .include circuit/okeba.spice
 .include bench/fixture.spice
+.include bench/nodeset.spice
 
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}

@@ -3,6 +3,7 @@
 .include circuit/okeba_core.spice
 .include circuit/okeba.spice
 .include bench/fixture.spice
+.include bench/nodeset.spice
 
 .param vstep=20m
 

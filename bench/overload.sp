@@ -3,6 +3,7 @@
 .include circuit/okeba_core.spice
 .include circuit/okeba.spice
 .include bench/fixture.spice
+.include bench/nodeset.spice
 
 * Three periods of 100 kHz at 1 Vppd from 5 us drive the outputs into the rails. The source
 * then steps to 62.5 mV at 35 us with a 10 ns edge, for half of the 0.5 Vppd full scale.

@@ -3,6 +3,7 @@
 .include circuit/okeba_core.spice
 .include circuit/okeba.spice
 .include bench/fixture.spice
+.include bench/nodeset.spice
 
 * 62.5 mV peak differential at the source gives 0.5 Vppd at the output for a gain of 4.
 .param vpeak=62.5m

@@ -1,0 +1,101 @@
+import re
+
+import pytest
+
+from conftest import ROOT
+
+# The model command links the corner's core netlist in as cells.spice.
+STAND_INS = {"cells.spice": ["circuit/okeba_core.spice"]}
+# Below this cell the extraction flattens and renames every net.
+EXTRACTED = "okeba_core"
+DECKS = sorted(ROOT.glob("bench/*.sp")) + sorted(ROOT.glob("bench/model/*.sp"))
+HINT = re.compile(r"v\(\s*([^)\s]+)\s*\)\s*=", re.IGNORECASE)
+
+
+def _lines(path):
+    """Lines of a deck with its .include files in place, continuations joined and comments cut."""
+    lines = []
+    for raw_line in path.read_text().splitlines():
+        line = raw_line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        include = re.match(r"\.include\s+\"?([^\"\s]+)", line, re.IGNORECASE)
+        if include:
+            name = include.group(1)
+            target = ROOT / name
+            if target.is_file():
+                lines += _lines(target)
+            else:
+                for stand_in in STAND_INS.get(name, []):
+                    lines += _lines(ROOT / stand_in)
+            continue
+        lines.append(line)
+    return lines
+
+
+def _netlist(lines):
+    """Nets and instances of the top level and of each subcircuit, in lower case."""
+    cells = {"": {"nets": set(), "instances": {}}}
+    current = ""
+    control = False
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        if control or words[0].startswith("."):
+            if words[0] == ".subckt":
+                current = words[1]
+                cells[current] = {"nets": set(words[2:]), "instances": {}}
+            elif words[0] == ".ends":
+                current = ""
+            continue
+        nodes = [word for word in words[1:] if "=" not in word and not word.startswith("{")]
+        if words[0].startswith("x"):
+            cells[current]["instances"][words[0]] = nodes[-1]
+            nodes = nodes[:-1]
+        cells[current]["nets"].update(nodes)
+    return cells
+
+
+def _hints(lines):
+    return [name.lower() for line in lines if re.match(r"\.(nodeset|ic)\b", line, re.IGNORECASE)
+            for name in HINT.findall(line)]
+
+
+def _resolve(cells, name):
+    """Why a hinted net does not exist in both views, or None when it does."""
+    *path, net = name.split(".")
+    cell = ""
+    for instance in path:
+        if cell == EXTRACTED:
+            return f"{name} reaches below {EXTRACTED}, whose extracted nets have other names"
+        if instance not in cells[cell]["instances"]:
+            return f"{name}: no instance {instance}"
+        cell = cells[cell]["instances"][instance]
+        if cell not in cells:
+            return f"{name}: no subcircuit {cell}"
+    if net not in cells[cell]["nets"]:
+        return f"{name}: no net {net} in {cell or 'the top level'}"
+    return None
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=[deck.relative_to(ROOT).as_posix() for deck in DECKS])
+def test_hints_name_existing_nets(deck):
+    lines = _lines(deck)
+    cells = _netlist(lines)
+    problems = [problem for name in _hints(lines) if (problem := _resolve(cells, name))]
+    assert not problems, "\n".join(problems)
+
+
+def test_a_missing_net_is_found():
+    cells = _netlist([".subckt okeba_core a b", "M1 a b c d nmos", ".ends",
+                      ".subckt okeba a", "XC a a okeba_core", ".ends", "XDUT n okeba"])
+    assert _resolve(cells, "xdut.xc.c") is None
+    assert "no net" in _resolve(cells, "xdut.xc.e")
+    assert "no instance" in _resolve(cells, "xdut.xb.c")
+    assert "below okeba_core" in _resolve(cells, "xdut.xc.xs1p.xp")
