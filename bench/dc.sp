@@ -31,7 +31,9 @@ XLN outn mid 0 okeba_load
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 5n 40u
+
+* The figures are means over settled 1 us windows, so steps of up to 100 ns are fine enough.
+tran 100n 40u
 write dc.raw v(outp) v(outn) v(srcp) v(srcn) v(vdd) i(vdd)
 .endc
 .end

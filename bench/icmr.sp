@@ -76,7 +76,9 @@ set filetype=binary
 foreach mv -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150
   alterparam offset=$mv
   reset
-  tran 5n 30u 0 20n uic
+  * The run only has to show a settled start-up and the settled levels either side of the
+  * step, so steps of up to 100 ns are fine enough.
+  tran 100n 30u 0 100n uic
   write icmr_{$mv}.raw v(outp) v(outn) v(srcp) v(srcn) v(vdd)
 
   * HOLD THE SOURCES AT THEIR DC VALUES

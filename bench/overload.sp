@@ -30,7 +30,10 @@ XLN outn mid 0 okeba_load
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 5n 60u 0 5n
+
+* The recovery ends where the output enters a band of 0.1 % of its step (0.25 mV). It drifts
+* with longer steps, so steps stay at 10 ns or less.
+tran 10n 60u 0 10n
 write overload.raw v(outp) v(outn) v(srcp) v(srcn) v(vdd)
 .endc
 .end

@@ -37,19 +37,21 @@ XLN outn mid 0 okeba_load
 set num_threads=1
 
 * SUPPLY RAMP
-tran 5n 30u 0 20n uic
+* The settling times are judged against 10 us and read to about 1 ns. The step control resolves
+* the band crossings, so steps of up to 100 ns are enough here and in the two runs below.
+tran 100n 30u 0 100n uic
 write startup.raw v(outp) v(outn) v(vdd)
 
 * OUTPUTS FROM 0 V
 alterparam up=1
 reset
-tran 5n 30u 0 20n uic
+tran 100n 30u 0 100n uic
 write startup_low.raw v(outp) v(outn) v(vdd)
 
 * OUTPUTS FROM VDD
 alterparam rail=1
 reset
-tran 5n 30u 0 20n uic
+tran 100n 30u 0 100n uic
 write startup_high.raw v(outp) v(outn) v(vdd)
 .endc
 .end

@@ -29,7 +29,10 @@ XLN outn mid 0 okeba_load
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 5n 50u 0 5n
+
+* HD3 near -100 dBc comes from an FFT of the last two periods. Steps of up to 20 ns keep it within
+* 0.01 dB of a 5 ns step, and longer ones begin to move it.
+tran 20n 50u 0 20n
 write tran.raw v(outp) v(outn) v(srcp) v(srcn)
 .endc
 .end
