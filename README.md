@@ -328,9 +328,29 @@ loop margins at each offset, which makes it the longest bench.
 | `make datasheet` | 2 s | 1 |
 | `make ratio` | 6 s | 4 |
 | `make noise-parts` | 2 s | 1 |
-| `make sim` | 3 min 8 s | 1 (one bench at a time) |
+| `make sim` | 1 min 4 s at d29fce1, against 3 min 23 s at 5b71be0 | up to 3 (under `taskset -c 0-2`), one bench at a time |
 | `make signoff JOBS=8` | 6 min 44 s for the three runs at 281a010 (okeba.toml's rows 342 s) | 8 |
 | `make crossings` | 11 min 2 s at bf52591 | 6 runs at once, and 2 cores for the mismatch rows |
+
+Each transient steps only as finely as its figures need. Without TMAX, ngspice caps the step at
+TSTEP, so a 5 ns TSTEP held the whole run to 5 ns steps. The benches also give the operating point
+hints at the settled values of the locked corners, so that no .op needs ngspice's transient
+fallback. The table gives the run time of one bench at one corner on one core
+(`signoff sim signoff/okeba.toml BENCH --corner C --samples 0 -j 1`, extracted core), at d29fce1
+and at 5b71be0, before the steps were set.
+
+| Bench | Longest step | What sets it | tt | ss_cold | tt, ss_cold at 5b71be0 |
+|---|---|---|---|---|---|
+| dc | 100 ns | means over settled 1 us windows | 3.5 s | 3.5 s | 14.0 s, 18.1 s |
+| icmr | 100 ns | settled start-up and settled levels either side of the step | 30.1 s | 35.1 s | 120.7 s, 157.6 s |
+| startup | 100 ns | settling times to about 1 ns | 6.1 s | 6.4 s | 15.6 s, 15.5 s |
+| tran | 20 ns | HD3 near -100 dBc within 0.01 dB | 7.8 s | 8.6 s | 29.1 s, 34.2 s |
+| loop, five offsets | no transient | | 8.4 s | 8.4 s | 27.7 s, 63.2 s |
+| overload (`design/crossings.toml`) | 10 ns | recovery into a 0.25 mV band | 20.0 s | 19.1 s | 38 s, 53.1 s |
+
+The 30 mismatch samples of the dc bench at tt take 23 s on 3 cores
+(`signoff sim signoff/okeba.toml dc --corner tt --samples 30 -j 3` at d29fce1), against 219 s at
+5b71be0.
 
 The design runs behind the notes are also in the Makefile:
 
