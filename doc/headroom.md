@@ -2,7 +2,7 @@
 
 # Device headroom
 
-Schematic figures of the tree at commit 25eda5d, from the dc bench's circuit with the bench 10 uA reference. Each figure is the PSP operating-point output of the device at an operating point seeded from the end of a 20 us transient, before the bench's input step. Vds, Vdsat and the drain current are magnitudes. A cell with two figures gives both halves, XS1P and XS1N for stage1, XS2P and XS2N for stage2.
+Schematic figures of the tree at commit 55b2157, from the dc bench's circuit with the bench 10 uA reference. Each figure is the PSP operating-point output of the device at an operating point seeded from the end of a 20 us transient, before the bench's input step. Vds, Vdsat and the drain current are magnitudes. A cell with two figures gives both halves, XS1P and XS1N for stage1, XS2P and XS2N for stage2.
 
 Devices with Vds below Vdsat:
 
