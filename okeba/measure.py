@@ -185,9 +185,9 @@ def gain_margin(freq, loop_gain):
     """Gain margin at each frequency where T reaches -180 deg (mod 360), and the worst of them.
 
     The margin is -20 log10 |T| there, so a crossing with |T| above 1 gives a negative margin.
-    A phase that turns back before -180 deg has no crossing, and the margin is then read where
-    the phase comes closest to it, which understates the true (unbounded) margin. A closest point
-    at the end of the sweep is undecided.
+    With no crossing the margin is read where the phase comes closest to -180 deg, which
+    understates the true (unbounded) one. When that point is the end of the sweep the figure is a
+    bound that holds only while |T| keeps falling, so a |T| that is not falling there is undecided.
     Returns (crossings, worst), each crossing a (frequency, margin_db) pair and worst a crossing
     or the closest point.
     """
@@ -206,10 +206,10 @@ def gain_margin(freq, loop_gain):
     # no crossing: the point of the phase nearest -180 deg
     turned = (phase + 180) % 360
     nearest = int(np.argmin(np.minimum(turned, 360 - turned)))
-    if nearest == freq.size - 1:
+    if nearest == freq.size - 1 and margin_db[-1] <= margin_db[-2]:
         raise MeasureError(
-            f"the phase of T never reaches -180 deg within the sweep and is still heading for it "
-            f"at {freq[-1]:g} Hz ({phase[-1]:.1f} deg)")
+            f"the phase of T never reaches -180 deg within the sweep, and at {freq[-1]:g} Hz "
+            f"({phase[-1]:.1f} deg) it still heads for it while |T| is not falling")
     return [], (float(freq[nearest]), float(margin_db[nearest]))
 
 

@@ -154,15 +154,32 @@ def test_gain_margin_of_a_phase_that_turns_back():
     expected = -20 * math.log10(abs(1e6 * (1 + 1j * at / zero) / ((1 + 1j * at / p1) * (1 + 1j * at / p2))))
     assert margin == pytest.approx(expected, abs=0.05)
 
-    # the same loop cut off before its phase turns is undecided
+    # cut off at 1 MHz, before the phase turns, the margin is read at the end of the sweep,
+    # where |T| is 1/sqrt(2)
+    crossings, (end, margin) = gain_margin(freq[:801], loop_gain[:801])
+    assert crossings == []
+    assert end == pytest.approx(1e6)
+    assert margin == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+def test_gain_margin_refuses_a_rising_loop_gain_at_the_sweep_end():
+    # the phase heads for -180 deg to the end while |T| turns up over the last decade
+    freq = np.logspace(3, 9, 601)
+    x = np.log10(freq)
+    phase = np.interp(x, [3, 6, 9], [-10, -120, -175])
+    level = np.interp(x, [3, 6, 8, 9], [40, 0, -30, -20])
+    loop_gain = 10 ** (level / 20) * np.exp(1j * np.radians(phase))
     with pytest.raises(MeasureError, match="never reaches -180"):
-        gain_margin(freq[:800], loop_gain[:800])
+        gain_margin(freq, loop_gain)
+    # the same loop with |T| still falling is read at the end
+    level = np.interp(x, [3, 6, 9], [40, 0, -60])
+    _, (end, margin) = gain_margin(freq, 10 ** (level / 20) * np.exp(1j * np.radians(phase)))
+    assert end == pytest.approx(1e9)
+    assert margin == pytest.approx(60.0, abs=0.01)
 
 
 def test_gain_margin_refusals():
     freq = np.logspace(1, 9, 401)
-    with pytest.raises(MeasureError, match="never reaches -180"):
-        gain_margin(freq, two_pole(freq, *TWO_POLE))
     with pytest.raises(MeasureError, match="positive"):
         gain_margin(freq, -poles(freq, 1000.0, 1e3, 2e6, 2e7))
 
