@@ -33,13 +33,13 @@ XRF20 rf19 fb vss rppd w=1u l=3.6u b=0
 
 * CF, 8 UNITS
 * Bottom plates on the output node, so their parasitic loads the low-impedance side.
-XCF1 sum fb cap_cmim w=24.7u l=24.7u        ; 0.92 pF
-XCF2 sum fb cap_cmim w=24.7u l=24.7u
-XCF3 sum fb cap_cmim w=24.7u l=24.7u
-XCF4 sum fb cap_cmim w=24.7u l=24.7u
-XCF5 sum fb cap_cmim w=24.7u l=24.7u
-XCF6 sum fb cap_cmim w=24.7u l=24.7u
-XCF7 sum fb cap_cmim w=24.7u l=24.7u
-XCF8 sum fb cap_cmim w=24.7u l=24.7u
+XCF1 sum fb cap_cmim w=24.53u l=24.53u      ; 0.91 pF
+XCF2 sum fb cap_cmim w=24.53u l=24.53u
+XCF3 sum fb cap_cmim w=24.53u l=24.53u
+XCF4 sum fb cap_cmim w=24.53u l=24.53u
+XCF5 sum fb cap_cmim w=24.53u l=24.53u
+XCF6 sum fb cap_cmim w=24.53u l=24.53u
+XCF7 sum fb cap_cmim w=24.53u l=24.53u
+XCF8 sum fb cap_cmim w=24.53u l=24.53u
 
 .ends okeba_fbnet
