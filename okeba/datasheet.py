@@ -809,7 +809,7 @@ Block diagram
 
     inp --[2k source]-- Rin 3k --+-- sump                       outp --+-- 2 pF, ADC driver
                                  |                                     |
-                                 +------ Rf 20k || Cf 7.4 pF ----------+  (sump's half drives outn)
+                                 +------ Rf 20k || Cf 7.3 pF ----------+  (sump's half drives outn)
                                  |
                    +-------------v------------------------------------------+
                    | stage1 (cascode inverters) -> stage2 (inverters) -> out |

@@ -9,7 +9,7 @@ transistor is sg13_lv with its bulk on its rail, and the stage runs from 1.08 to
 85 C. It has no trim and no logic.
 
 ```
-                  Rin 3k               Rf 20k || Cf 7.4 pF
+                  Rin 3k               Rf 20k || Cf 7.3 pF
  inp --[2k src]--/\/\--+----------------/\/\--||---------------+
                        |                                       |
  inn --[2k src]--/\/\--|----+-----------/\/\--||----------+    |
