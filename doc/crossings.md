@@ -2,57 +2,55 @@
 
 # Crossing corners
 
-Figures of the tree at commit bf52591, from `signoff sim design/crossings.toml BENCH --corner C --samples 0`, one run a bench and corner. The cells that signoff simulated from their schematic are okeba_bias, okeba_fbnet, and every other cell is its extraction.
+Figures of the tree at commit cc50b63, from `signoff sim design/crossings.toml BENCH --corner C --samples 0`, one run a bench and corner. The cells that signoff simulated from their schematic are okeba_bias, okeba_fbnet, and every other cell is its extraction.
 
-| Corner | Output CM error (mV) | idd (uA) | f3db (MHz) | a0 (dB) | Gain (dB) | Noise (nV/rtHz) | pm_dm (deg) | pm_cm (deg) | Start-up (us) | From 0 V (us) | From VDD (us) | Input CM range (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf | 25.5 | 328 | 0.996 | 79.3 | 12.02 | 21.0 | 77.4 | 79.0 | 0.88 | 0.47 | 0.51 | 150 |
-| fs | -25.1 | 326 | 0.997 | 69.1 | 12.01 | 21.2 | 77.6 | 79.0 | 1.25 | 0.08 | 0.11 | 150 |
-| ff_low_hot | 4.2 | 326 | 1.188 | 67.1 | 11.68 | 23.5 | 72.6 | 69.1 | 0.92 | 0.03 | 0.10 | 150 |
-| ss_bcs_cold | 1.8 | 142 | 1.229 | 78.2 | 11.65 | 17.6 | 59.7 | 53.6 | 1.23 | 0.04 | 0.10 | failed |
-| ss_bcs_hot | 2.3 | 184 | 1.176 | 66.6 | 11.68 | 23.5 | 65.2 | 55.7 | 0.94 | 0.04 | 0.22 | 25 |
-| ff_wcs_cold | 2.5 | 618 | 0.853 | 63.3 | 12.28 | 18.8 | 59.5 | 51.7 | 0.93 | 0.03 | 0.07 | failed |
-| ff_wcs_hot | 9.7 | 570 | 0.821 | 62.6 | 12.31 | 24.6 | 85.2 | 95.9 | 0.92 | 0.03 | 0.10 | 150 |
-| ref_5u | -0.7 | 299 | 0.944 | 73.5 | 12.01 | 24.3 | 86.4 | 78.4 | 0.93 | 0.05 | 0.10 | 150 |
-| ref_15u | 0.2 | 353 | 1.017 | 64.2 | 12.00 | 20.0 | 70.5 | 78.9 | 0.99 | 0.07 | 0.11 | 150 |
-| ref_5u_ss_cold | 1.1 | 114 | 0.806 | 79.2 | 12.30 | 19.4 | 77.9 | 66.7 | 0.95 | 0.07 | 0.11 | 150 |
-| ref_5u_ff_cold | 2.3 | 591 | 1.194 | 79.0 | 11.65 | 22.0 | 88.2 | 85.4 | 0.94 | 0.04 | 0.04 | 150 |
-| ref_5u_ss_hot | 1.5 | 155 | 0.758 | 66.4 | 12.33 | 26.7 | 83.2 | 67.6 | 0.92 | 0.05 | 0.15 | 150 |
-| ref_5u_ff_hot | 9.3 | 545 | 1.115 | 62.3 | 11.66 | 30.7 | 88.2 | 80.0 | 0.93 | 0.04 | 0.08 | 150 |
+| Corner | Output CM error (mV) | idd (uA) | f3db (MHz) | a0 (dB) | Gain (dB) | Noise (nV/rtHz) | pm_dm (deg) | pm_cm (deg) | Gain margin DM (dB) | Gain margin CM (dB) | Least abs(1 + T) DM | Least abs(1 + T) CM | Start-up (us) | From 0 V (us) | From VDD (us) | Input CM range (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf | 25.5 | 328 | 0.978 | 78.7 | 12.02 | 21.1 | 81.0 | 76.8 | 17.7 | 22.0 | 0.81 | 0.87 | 0.88 | 0.48 | 0.53 | 150 |
+| fs | -25.1 | 326 | 0.979 | 76.4 | 12.02 | 21.2 | 81.3 | 76.9 | 17.8 | 21.8 | 0.82 | 0.87 | 1.05 | 0.08 | 0.11 | 150 |
+| ff_low_hot | 4.2 | 326 | 1.160 | 67.1 | 11.68 | 23.6 | 76.9 | 68.4 | 19.6 | 25.7 | 0.80 | 0.83 | 0.92 | 0.03 | 0.11 | 150 |
+| ss_bcs_cold | 1.8 | 142 | 1.209 | 76.0 | 11.65 | 17.6 | 62.1 | 54.7 | 18.7 | 16.9 | 0.70 | 0.70 | 1.10 | 0.04 | 0.11 | failed |
+| ss_bcs_hot | 2.3 | 184 | 1.145 | 66.1 | 11.68 | 23.5 | 69.6 | 55.9 | 18.1 | 19.1 | 0.73 | 0.73 | 0.94 | 0.01 | 0.23 | 25 |
+| ff_wcs_cold | 2.5 | 618 | 0.845 | 81.8 | 12.30 | 18.8 | 94.4 | 106.3 | 10.1 | 9.3 | 0.64 | 0.60 | 0.93 | 0.03 | 0.04 | 150 |
+| ff_wcs_hot | 9.7 | 570 | 0.806 | 68.5 | 12.33 | 24.6 | 91.7 | 91.3 | 14.9 | 17.1 | 0.78 | 0.81 | 0.92 | 0.03 | 0.11 | 150 |
+| ref_5u | -0.7 | 299 | 0.908 | 67.7 | 12.01 | 24.6 | 90.2 | 76.6 | 19.5 | 24.6 | 0.85 | 0.87 | 0.93 | 0.05 | 0.10 | 150 |
+| ref_15u | 0.1 | 353 | 1.006 | 75.1 | 12.02 | 20.0 | 76.3 | 76.7 | 16.6 | 21.6 | 0.79 | 0.87 | 0.95 | 0.07 | 0.12 | 150 |
+| ref_5u_ss_cold | 1.0 | 114 | 0.781 | 70.5 | 12.30 | 19.6 | 80.8 | 66.3 | 23.0 | 23.6 | 0.82 | 0.80 | 0.93 | 0.06 | 0.12 | 150 |
+| ref_5u_ff_cold | 2.3 | 591 | 1.161 | 72.8 | 11.65 | 22.3 | 92.0 | 88.7 | 13.9 | 15.4 | 0.77 | 0.77 | 0.93 | 0.04 | 0.04 | 150 |
+| ref_5u_ss_hot | 1.5 | 155 | 0.722 | 61.9 | 12.31 | 27.1 | 88.4 | 66.7 | 23.5 | 26.7 | 0.84 | 0.82 | 0.91 | 0.01 | 0.15 | 150 |
+| ref_5u_ff_hot | 9.3 | 545 | 1.063 | 62.0 | 11.66 | 30.7 | 93.5 | 78.0 | 18.1 | 27.9 | 0.84 | 0.89 | 0.93 | 0.04 | 0.08 | 150 |
 
 Overload recovery after a 1 Vppd burst, to 0.1% of the output step:
 
 | Corner | Recovery (us) | Output during the burst (Vppd) | Output step (V) |
 |---|---|---|---|
-| tt | 1.20 | 2.24 | -0.249 |
-| ss_cold | 1.43 | 2.05 | -0.258 |
-| ss_hot | 1.49 | 1.98 | -0.259 |
-| ff_cold | 0.94 | 2.51 | -0.239 |
-| ff_hot | 0.99 | 2.41 | -0.240 |
+| tt | 1.22 | 2.24 | -0.249 |
+| ss_cold | 1.45 | 2.05 | -0.258 |
+| ss_hot | 1.53 | 1.98 | -0.259 |
+| ff_cold | 0.95 | 2.51 | -0.239 |
+| ff_hot | 1.01 | 2.41 | -0.240 |
 
-Output common mode at sf and fs with 30 mismatch samples on the schematic (row output_cm_skew, -40 to 40 mV), from `signoff sim design/crossings.toml dc --corner sf,fs --samples 30 --seed S --schematic` on the tree at commit bf52591. The worst sample is the one farthest from VDD/2.
+Output common mode at sf and fs with 30 mismatch samples on the schematic (row output_cm_skew, -40 to 40 mV), from `signoff sim design/crossings.toml dc --corner sf,fs --samples 30 --seed S --schematic` on the tree at commit cc50b63. The worst sample is the one farthest from VDD/2.
 
 | Corner | Seed | Worst (mV) | Mean (mV) | Sigma (mV) |
 |---|---|---|---|---|
-| sf | 3 | 30.0 | 24.9 | 1.73 |
+| sf | 3 | 29.9 | 24.9 | 1.73 |
 | fs | 3 | -29.1 | -25.8 | 1.75 |
-| sf | 4 | 27.8 | 24.9 | 1.37 |
+| sf | 4 | 27.8 | 24.8 | 1.37 |
 | fs | 4 | -28.6 | -25.9 | 1.38 |
 
 Rows missed at these corners, as signoff printed them (rows that the specification sets at named corners only are left out: gain_typical, hd3, supply_current):
 
-- row pm_cm, missed on the schematic: 53.5975 deg (at least 55) at ss_bcs_cold
-- row pm_cm_source_cm, missed on the schematic: 50.1503 deg (at least 55) at ss_bcs_cold cm_offset=0.05; 2 values from 50.15 to 52.881, 2 outside
-- row pm_cm_source_cm_goal, missed on the schematic: 48.9283 deg (at least 55) at ss_bcs_cold cm_offset=0.15; 2 values from 48.928 to 50.902, 2 outside
-- row pm_cm_source_cm, missed on the schematic: 54.3235 deg (at least 55) at ss_bcs_hot cm_offset=-0.05; 2 values from 54.324 to 55.9, 1 outside
-- row pm_cm_source_cm_goal, missed on the schematic: 52.0584 deg (at least 55) at ss_bcs_hot cm_offset=0.15; 2 values from 52.058 to 53.707, 2 outside
-- row pm_cm, missed on the schematic: 51.6699 deg (at least 55) at ff_wcs_cold
-- row pm_cm_source_cm, missed on the schematic: 51.6238 deg (at least 55) at ff_wcs_cold cm_offset=-0.05; 2 values from 51.624 to 51.781, 2 outside
-- row pm_cm_source_cm_goal, missed on the schematic: 51.7513 deg (at least 55) at ff_wcs_cold cm_offset=-0.15; 2 values from 51.751 to 52.363, 2 outside
+- row f3db, missed on the schematic: 0.72162 MHz (at least 0.75, at most 1.3) at ref_5u_ss_hot
+- row pm_cm, missed on the schematic: 54.656 deg (at least 55) at ss_bcs_cold
+- row pm_cm_source_cm, missed on the schematic: 51.5939 deg (at least 55) at ss_bcs_cold cm_offset=0.05; 2 values from 51.594 to 53.551, 2 outside
+- row pm_cm_source_cm_goal, missed on the schematic: 50.2954 deg (at least 55) at ss_bcs_cold cm_offset=0.15; 2 values from 50.295 to 50.86, 2 outside
+- row pm_cm_source_cm, missed on the schematic: 54.4117 deg (at least 55) at ss_bcs_hot cm_offset=-0.05; 2 values from 54.412 to 56.075, 1 outside
+- row pm_cm_source_cm_goal, missed on the schematic: 51.6764 deg (at least 55) at ss_bcs_hot cm_offset=0.15; 2 values from 51.676 to 52.942, 2 outside
+- row gain_margin_cm, missed on the schematic: 9.3333 dB (at least 10) at ff_wcs_cold
 - row input_cm_range, missed on the schematic: 25 mV (at least 50) at ss_bcs_hot
 - row input_cm_range_goal, missed on the schematic: 25 mV (at least 150) at ss_bcs_hot
 
 Runs that failed:
 
-- icmr at ss_bcs_cold: signoff sim icmr: the post of bench icmr exited with 1: okeba.post icmr: icmr failed: the stage fails at offset 0 (pm_cm is 53.6 deg, under 55), so there is no range; see build/signoff/crossings.icmr.ss_bcs_cold/spec/icmr/ss_bcs_cold/post.log
-- icmr at ff_wcs_cold: signoff sim icmr: the post of bench icmr exited with 1: okeba.post icmr: icmr failed: the stage fails at offset 0 (pm_cm is 51.7 deg, under 55), so there is no range; see build/signoff/crossings.icmr.ff_wcs_cold/spec/icmr/ff_wcs_cold/post.log
+- icmr at ss_bcs_cold: signoff sim icmr: the post of bench icmr exited with 1: okeba.post icmr: icmr failed: the stage fails at offset 0 (pm_cm is 54.7 deg, under 55), so there is no range; see build/signoff/crossings.icmr.ss_bcs_cold/spec/icmr/ss_bcs_cold/post.log
