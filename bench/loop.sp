@@ -41,17 +41,15 @@ iprbp 0 outp dc 0 ac 0
 iprbn 0 outn dc 0 ac 0
 
 * OPERATING POINT
-* Settled values of the five locked corners, fitted as straight lines in VDD, on nets that the
-* schematic and the extracted core share. The summing nodes sit 0.8 of the source common-mode
-* offset above VDD/2, as the feedback divider sets them, and the stage1 sources follow them.
-* Without these hints the .op fails at some corners and offsets, and ngspice falls back to a
-* transient op, which reaches the same point more slowly.
+* Settled values of the five locked corners, fitted as straight lines in VDD, on the core's ports
+* only, because a layout fault leaves its inner nets without names. The summing nodes sit 0.8 of the
+* source common-mode offset above VDD/2, as the feedback divider sets them. From these hints the
+* .op is reached by source stepping, which takes more than ngspice's default steps. Without either,
+* ngspice falls back to a transient op, which reaches the same point more slowly.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/2 + 0.8*cm_offset} v(sumn)={vdd/2 + 0.8*cm_offset}
-.nodeset v(xc.ap)={0.58 + 0.54*(vdd - 1.2)} v(xc.an)={0.58 + 0.54*(vdd - 1.2)}
-.nodeset v(xc.cmfb)={0.515 + 0.64*(vdd - 1.2)}
-.nodeset v(xc.sp)={0.99 + 0.27*(vdd - 1.2) + 0.65*cm_offset} v(xc.sn)={0.22 + 0.7*(vdd - 1.2) + 0.65*cm_offset}
 .nodeset v(vbp)={0.78 + 1.36*(vdd - 1.2)} v(vbn)={0.28 - 0.32*(vdd - 1.2)}
 .nodeset v(vcp)={0.355 + 0.86*(vdd - 1.2)} v(vcn)={0.78 + 0.43*(vdd - 1.2)}
+.options srcsteps=100
 
 .control
 set num_threads=1

@@ -6,7 +6,8 @@ from conftest import ROOT
 
 # The model command links the corner's core netlist in as cells.spice.
 STAND_INS = {"cells.spice": ["circuit/okeba_core.spice"]}
-# Below this cell the extraction flattens and renames every net.
+# The extraction of this cell keeps only its port names when LVS does not match, as in a layout
+# fault run, so a hint may name its ports and nothing inside it.
 EXTRACTED = "okeba_core"
 DECKS = sorted(ROOT.glob("bench/*.sp")) + sorted(ROOT.glob("bench/model/*.sp"))
 HINT = re.compile(r"v\(\s*([^)\s]+)\s*\)\s*=", re.IGNORECASE)
@@ -38,7 +39,7 @@ def _lines(path):
 
 def _netlist(lines):
     """Nets and instances of the top level and of each subcircuit, in lower case."""
-    cells = {"": {"nets": set(), "instances": {}}}
+    cells = {"": {"nets": set(), "ports": set(), "instances": {}}}
     current = ""
     control = False
     for line in lines:
@@ -50,7 +51,7 @@ def _netlist(lines):
         if control or words[0].startswith("."):
             if words[0] == ".subckt":
                 current = words[1]
-                cells[current] = {"nets": set(words[2:]), "instances": {}}
+                cells[current] = {"nets": set(words[2:]), "ports": set(words[2:]), "instances": {}}
             elif words[0] == ".ends":
                 current = ""
             continue
@@ -81,6 +82,8 @@ def _resolve(cells, name):
             return f"{name}: no subcircuit {cell}"
     if net not in cells[cell]["nets"]:
         return f"{name}: no net {net} in {cell or 'the top level'}"
+    if cell == EXTRACTED and net not in cells[cell]["ports"]:
+        return f"{name} is inside {EXTRACTED}, whose extracted nets have other names in a layout fault"
     return None
 
 
@@ -95,7 +98,9 @@ def test_hints_name_existing_nets(deck):
 def test_a_missing_net_is_found():
     cells = _netlist([".subckt okeba_core a b", "M1 a b c d nmos", ".ends",
                       ".subckt okeba a", "XC a a okeba_core", ".ends", "XDUT n okeba"])
-    assert _resolve(cells, "xdut.xc.c") is None
+    assert _resolve(cells, "xdut.xc.b") is None
+    assert _resolve(cells, "xdut.a") is None
+    assert "inside okeba_core" in _resolve(cells, "xdut.xc.c")
     assert "no net" in _resolve(cells, "xdut.xc.e")
     assert "no instance" in _resolve(cells, "xdut.xb.c")
     assert "below okeba_core" in _resolve(cells, "xdut.xc.xs1p.xp")
