@@ -51,22 +51,24 @@ iprbp 0 outp dc 0 ac 0
 iprbn 0 outn dc 0 ac 0
 
 * OPERATING POINT
-* Hints for the .op of the ac runs, on the core's ports only, because a layout fault leaves its
-* inner nets without names. They are the settled values of the five locked corners, fitted as
-* straight lines in VDD. The summing nodes sit 0.8 of the source common-mode offset above VDD/2, as
-* the feedback divider sets them. From these hints the .op is reached by source stepping, which
-* takes more than ngspice's default steps. Without either, ngspice falls back to a transient op,
-* which reaches the same point more slowly.
+* Hints for the .op of the ac runs, on nets that the schematic and the extracted core share. They
+* are the settled values of the five locked corners, fitted as straight lines in VDD. The summing
+* nodes sit 0.8 of the source common-mode offset above VDD/2, as the feedback divider sets them,
+* and the stage1 sources follow them. Without the hints the .op fails at some offsets, and ngspice
+* falls back to a transient op, which reaches the same point more slowly.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/2 + 0.8m*offset} v(sumn)={vdd/2 + 0.8m*offset}
+.nodeset v(xc.ap)={0.58 + 0.54*(vdd - 1.2)} v(xc.an)={0.58 + 0.54*(vdd - 1.2)}
+.nodeset v(xc.cmfb)={0.515 + 0.64*(vdd - 1.2)}
+.nodeset v(xc.sp)={0.99 + 0.27*(vdd - 1.2) + 0.65m*offset} v(xc.sn)={0.22 + 0.7*(vdd - 1.2) + 0.65m*offset}
 .nodeset v(vbp)={0.78 + 1.36*(vdd - 1.2)} v(vbn)={0.28 - 0.32*(vdd - 1.2)}
 .nodeset v(vcp)={0.355 + 0.86*(vdd - 1.2)} v(vcn)={0.78 + 0.43*(vdd - 1.2)}
 
 * ngspice also starts a uic transient from the hints, so .ic puts the same nets back at 0 V. It
 * acts only at the uic start and leaves the .op of the ac runs alone.
-.ic v(outp)=0 v(outn)=0 v(sump)=0 v(sumn)=0
+.ic v(outp)=0 v(outn)=0 v(sump)=0 v(sumn)=0 v(xc.ap)=0 v(xc.an)=0 v(xc.cmfb)=0 v(xc.sp)=0 v(xc.sn)=0
 .ic v(vbp)=0 v(vbn)=0 v(vcp)=0 v(vcn)=0
 
-.options method=gear reltol=1e-4 srcsteps=100
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 set filetype=binary

@@ -41,15 +41,14 @@ iprbp 0 outp dc 0 ac 0
 iprbn 0 outn dc 0 ac 0
 
 * OPERATING POINT
-* Settled values of the five locked corners, fitted as straight lines in VDD, on the core's ports
-* only, because a layout fault leaves its inner nets without names. The summing nodes sit 0.8 of the
-* source common-mode offset above VDD/2, as the feedback divider sets them. From these hints the
-* .op is reached by source stepping, which takes more than ngspice's default steps. Without either,
-* ngspice falls back to a transient op, which reaches the same point more slowly.
+* Settled values of the five locked corners, fitted as straight lines in VDD. The summing nodes sit
+* 0.8 of the source common-mode offset above VDD/2, as the feedback divider sets them. The layout
+* fault of this bench's row leaves the core's inner nets without names, so the hints stay on its
+* ports. With the source common mode off VDD/2 at ss_cold and ss_hot the .op can still fail, and
+* ngspice then falls back to a transient op, which reaches the same point to 0.1 mV.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/2 + 0.8*cm_offset} v(sumn)={vdd/2 + 0.8*cm_offset}
 .nodeset v(vbp)={0.78 + 1.36*(vdd - 1.2)} v(vbn)={0.28 - 0.32*(vdd - 1.2)}
 .nodeset v(vcp)={0.355 + 0.86*(vdd - 1.2)} v(vcn)={0.78 + 0.43*(vdd - 1.2)}
-.options srcsteps=100
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 import re
+import tomllib
 
 import pytest
 
@@ -6,8 +7,8 @@ from conftest import ROOT
 
 # The model command links the corner's core netlist in as cells.spice.
 STAND_INS = {"cells.spice": ["circuit/okeba_core.spice"]}
-# The extraction of this cell keeps only its port names when LVS does not match, as in a layout
-# fault run, so a hint may name its ports and nothing inside it.
+# Below this cell the extraction flattens and renames every net. Its own nets keep their names
+# only when LVS matches, which a layout fault breaks.
 EXTRACTED = "okeba_core"
 DECKS = sorted(ROOT.glob("bench/*.sp")) + sorted(ROOT.glob("bench/model/*.sp"))
 HINT = re.compile(r"v\(\s*([^)\s]+)\s*\)\s*=", re.IGNORECASE)
@@ -68,7 +69,27 @@ def _hints(lines):
             for name in HINT.findall(line)]
 
 
-def _resolve(cells, name):
+def _layout_fault_decks():
+    """Decks of the benches whose rows a layout fault of a configuration in signoff/ must fail."""
+    benches, figures, faults = {}, {}, []
+    for path in sorted(ROOT.glob("signoff/*.toml")):
+        config = tomllib.loads(path.read_text())
+        benches.update({bench["name"]: bench.get("deck") for bench in config.get("bench", [])})
+        figures.update({spec["name"]: spec["figure"] for spec in config.get("spec", [])})
+        faults += config.get("fault", [])
+    decks = set()
+    for fault in faults:
+        patch = (ROOT / fault["patch"]).read_text()
+        kind, _, row = fault["fails"].partition(":")
+        if kind == "spec" and re.search(r"^\+\+\+ b/layout/", patch, re.MULTILINE):
+            decks.add(ROOT / benches[figures[row].split(".")[0]])
+    return decks
+
+
+LAYOUT_FAULT_DECKS = _layout_fault_decks()
+
+
+def _resolve(cells, name, ports_only=False):
     """Why a hinted net does not exist in both views, or None when it does."""
     *path, net = name.split(".")
     cell = ""
@@ -82,7 +103,7 @@ def _resolve(cells, name):
             return f"{name}: no subcircuit {cell}"
     if net not in cells[cell]["nets"]:
         return f"{name}: no net {net} in {cell or 'the top level'}"
-    if cell == EXTRACTED and net not in cells[cell]["ports"]:
+    if ports_only and cell == EXTRACTED and net not in cells[cell]["ports"]:
         return f"{name} is inside {EXTRACTED}, whose extracted nets have other names in a layout fault"
     return None
 
@@ -91,16 +112,21 @@ def _resolve(cells, name):
 def test_hints_name_existing_nets(deck):
     lines = _lines(deck)
     cells = _netlist(lines)
-    problems = [problem for name in _hints(lines) if (problem := _resolve(cells, name))]
+    ports_only = deck in LAYOUT_FAULT_DECKS
+    problems = [problem for name in _hints(lines) if (problem := _resolve(cells, name, ports_only))]
     assert not problems, "\n".join(problems)
+
+
+def test_the_layout_fault_runs_the_loop_bench():
+    assert LAYOUT_FAULT_DECKS == {ROOT / "bench/loop.sp"}
 
 
 def test_a_missing_net_is_found():
     cells = _netlist([".subckt okeba_core a b", "M1 a b c d nmos", ".ends",
                       ".subckt okeba a", "XC a a okeba_core", ".ends", "XDUT n okeba"])
-    assert _resolve(cells, "xdut.xc.b") is None
-    assert _resolve(cells, "xdut.a") is None
-    assert "inside okeba_core" in _resolve(cells, "xdut.xc.c")
+    assert _resolve(cells, "xdut.xc.c") is None
+    assert _resolve(cells, "xdut.xc.b", ports_only=True) is None
+    assert "inside okeba_core" in _resolve(cells, "xdut.xc.c", ports_only=True)
     assert "no net" in _resolve(cells, "xdut.xc.e")
     assert "no instance" in _resolve(cells, "xdut.xb.c")
     assert "below okeba_core" in _resolve(cells, "xdut.xc.xs1p.xp")
