@@ -2,7 +2,7 @@
 
 # Crossing corners
 
-Figures of the tree at commit cc50b63, from `signoff sim design/crossings.toml BENCH --corner C --samples 0`, one run a bench and corner. The cells that signoff simulated from their schematic are okeba_bias, okeba_fbnet, and every other cell is its extraction.
+Figures of the tree at commit 8bfb9a0 with local changes to signoff/pending, from `signoff sim design/crossings.toml BENCH --corner C --samples 0`, one run a bench and corner. The cells that signoff simulated from their schematic are okeba_bias, okeba_fbnet, and every other cell is its extraction.
 
 | Corner | Output CM error (mV) | idd (uA) | f3db (MHz) | a0 (dB) | Gain (dB) | Noise (nV/rtHz) | pm_dm (deg) | pm_cm (deg) | Gain margin DM (dB) | Gain margin CM (dB) | Least abs(1 + T) DM | Least abs(1 + T) CM | Start-up (us) | From 0 V (us) | From VDD (us) | Input CM range (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -16,7 +16,7 @@ Figures of the tree at commit cc50b63, from `signoff sim design/crossings.toml B
 | ref_5u | -0.7 | 299 | 0.908 | 67.7 | 12.01 | 24.6 | 90.2 | 76.6 | 19.5 | 24.6 | 0.85 | 0.87 | 0.93 | 0.05 | 0.10 | 150 |
 | ref_15u | 0.1 | 353 | 1.006 | 75.1 | 12.02 | 20.0 | 76.3 | 76.7 | 16.6 | 21.6 | 0.79 | 0.87 | 0.95 | 0.07 | 0.12 | 150 |
 | ref_5u_ss_cold | 1.0 | 114 | 0.781 | 70.5 | 12.30 | 19.6 | 80.8 | 66.3 | 23.0 | 23.6 | 0.82 | 0.80 | 0.93 | 0.06 | 0.12 | 150 |
-| ref_5u_ff_cold | 2.3 | 591 | 1.161 | 72.8 | 11.65 | 22.3 | 92.0 | 88.7 | 13.9 | 15.4 | 0.77 | 0.77 | 0.93 | 0.04 | 0.04 | 150 |
+| ref_5u_ff_cold | 2.3 | 591 | 1.161 | 72.8 | 11.65 | 22.3 | 92.1 | 88.7 | 13.9 | 15.4 | 0.78 | 0.77 | 0.93 | 0.04 | 0.04 | 150 |
 | ref_5u_ss_hot | 1.5 | 155 | 0.722 | 61.9 | 12.31 | 27.1 | 88.4 | 66.7 | 23.5 | 26.7 | 0.84 | 0.82 | 0.91 | 0.01 | 0.15 | 150 |
 | ref_5u_ff_hot | 9.3 | 545 | 1.063 | 62.0 | 11.66 | 30.7 | 93.5 | 78.0 | 18.1 | 27.9 | 0.84 | 0.89 | 0.93 | 0.04 | 0.08 | 150 |
 
@@ -30,7 +30,7 @@ Overload recovery after a 1 Vppd burst, to 0.1% of the output step:
 | ff_cold | 0.95 | 2.51 | -0.239 |
 | ff_hot | 1.01 | 2.41 | -0.240 |
 
-Output common mode at sf and fs with 30 mismatch samples on the schematic (row output_cm_skew, -40 to 40 mV), from `signoff sim design/crossings.toml dc --corner sf,fs --samples 30 --seed S --schematic` on the tree at commit cc50b63. The worst sample is the one farthest from VDD/2.
+Output common mode at sf and fs with 30 mismatch samples on the schematic (row output_cm_skew, -40 to 40 mV), from `signoff sim design/crossings.toml dc --corner sf,fs --samples 30 --seed S --schematic` on the tree at commit 8bfb9a0 with local changes to signoff/pending. The worst sample is the one farthest from VDD/2.
 
 | Corner | Seed | Worst (mV) | Mean (mV) | Sigma (mV) |
 |---|---|---|---|---|
@@ -42,11 +42,11 @@ Output common mode at sf and fs with 30 mismatch samples on the schematic (row o
 Rows missed at these corners, as signoff printed them (rows that the specification sets at named corners only are left out: gain_typical, hd3, supply_current):
 
 - row f3db, missed on the schematic: 0.72162 MHz (at least 0.75, at most 1.3) at ref_5u_ss_hot
-- row pm_cm, missed on the schematic: 54.656 deg (at least 55) at ss_bcs_cold
-- row pm_cm_source_cm, missed on the schematic: 51.5939 deg (at least 55) at ss_bcs_cold cm_offset=0.05; 2 values from 51.594 to 53.551, 2 outside
-- row pm_cm_source_cm_goal, missed on the schematic: 50.2954 deg (at least 55) at ss_bcs_cold cm_offset=0.15; 2 values from 50.295 to 50.86, 2 outside
+- row pm_cm, missed on the schematic: 54.6562 deg (at least 55) at ss_bcs_cold
+- row pm_cm_source_cm, missed on the schematic: 51.5953 deg (at least 55) at ss_bcs_cold cm_offset=0.05; 2 values from 51.595 to 53.551, 2 outside
+- row pm_cm_source_cm_goal, missed on the schematic: 50.2978 deg (at least 55) at ss_bcs_cold cm_offset=0.15; 2 values from 50.298 to 50.861, 2 outside
 - row pm_cm_source_cm, missed on the schematic: 54.4117 deg (at least 55) at ss_bcs_hot cm_offset=-0.05; 2 values from 54.412 to 56.075, 1 outside
-- row pm_cm_source_cm_goal, missed on the schematic: 51.6764 deg (at least 55) at ss_bcs_hot cm_offset=0.15; 2 values from 51.676 to 52.942, 2 outside
+- row pm_cm_source_cm_goal, missed on the schematic: 51.6905 deg (at least 55) at ss_bcs_hot cm_offset=0.15; 2 values from 51.691 to 52.941, 2 outside
 - row gain_margin_cm, missed on the schematic: 9.3333 dB (at least 10) at ff_wcs_cold
 - row input_cm_range, missed on the schematic: 25 mV (at least 50) at ss_bcs_hot
 - row input_cm_range_goal, missed on the schematic: 25 mV (at least 150) at ss_bcs_hot
