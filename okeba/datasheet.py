@@ -87,7 +87,8 @@ def read_values(path):
 def _cells(line, path, number):
     if not (line.startswith("|") and line.endswith("|")):
         raise DatasheetError(f"{path}:{number}: not a table line")
-    return [cell.strip() for cell in line[1:-1].split("|")]
+    # a cell may hold an escaped pipe
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
 
 def read_markdown_table(path, header, start=0):

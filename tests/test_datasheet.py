@@ -73,6 +73,14 @@ def test_markdown_table_known_answer(table):
     assert table[0]["Where"] == "ss_hot"
 
 
+def test_markdown_table_escaped_pipe(tmp_path):
+    # signoff escapes the pipes of a row's description
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit |\n|---|---|\n| least \\|1 + T\\| of the loop | at least 0.5 |\n")
+    assert datasheet.read_markdown_table(path, ["Row", "Limit"]) == [
+        {"Row": "least |1 + T| of the loop", "Limit": "at least 0.5"}]
+
+
 @pytest.mark.parametrize("text, message", [
     (TABLE.replace("| Greatest |", "| Most |"), "no table"),
     (TABLE.replace("|---|---|---|---|---|---|---|---|", "| x |"), "separator"),
