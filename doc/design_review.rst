@@ -8,10 +8,10 @@ each fault that they could show is kept here with the design's answer and the be
 that covers it. What the design has not reached is marked open and also stands on the pending
 list.
 
-Status figures without a run of their own come from ``make signoff`` at commit bf52591, whose main
-configuration simulates the drawn okeba_core as extracted (capacitance only) inside the schematic
-bias and feedback network, over the five locked corners and 30 fixed-seed mismatch samples at tt.
-Schematic figures name their run.
+Status figures without a run of their own come from ``make signoff`` at commit bf52591, except in
+the last section, which names its own. The main configuration simulates the drawn okeba_core as
+extracted (capacitance only) inside the schematic bias and feedback network, over the five locked
+corners and 30 fixed-seed mismatch samples at tt. Schematic figures name their run.
 
 Plan reviews
 ------------
@@ -374,3 +374,101 @@ the outputs at a rail, the reference at 5 and 15 uA, DC gain with the resistive 
 distortion at 0.5 Vppd. The polarity, the loads and the distortion are inside the ac, dc and tran
 benches at every corner. The second DC state and the headroom did show faults later (F2, F9, N3),
 and the reference at 5 uA is N2.
+
+Review of the loops and the CI time
+-----------------------------------
+
+The signed-off stage was tried again at corners that CI does not cover, for how close each loop
+comes to the critical point, and for what CI spends its time on. N13 to N20 continue the N series.
+Their status figures come from ``make signoff`` at d83e4dc unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - N13
+     - Both loops had less than 10 dB of gain margin at ff_cold (8.0 dB DM, 9.6 dB CM, least
+       abs(1 + T) 0.55 and 0.60), and the CM loop gain stayed within 2 dB of 0 dB from 50 to
+       100 MHz. At ff_wcs_cold the CM crossing moved onto that stretch: 51.7 deg, 5.5 dB and 0.39.
+       The loop post judged the phase at each crossing only.
+     - serious
+     - The loop post prints each loop's gain margin and least abs(1 + T). Cc is raised from 1.6 to
+       2.2 pF and Rz cut from about 3 to 2 kOhm, so that |T| is well below 0 dB where the phase
+       reaches -180 deg (*Design failures*, "Gain margin at ff_cold", with six attempts).
+     - rows gain_margin_dm, gain_margin_cm (10 dB), return_dm and return_cm (0.5) at every locked
+       corner; unit tests of three equal poles, an unstable loop, three -180 deg crossings in both
+       orders, a phase that turns back, the refusals, and an integrator with a pole worked by hand;
+       the crossing run
+     - met at the locked corners: gain margin 12.3 dB (DM) and 14.2 dB (CM), least abs(1 + T)
+       0.72 and 0.75, both at ff_cold, and 11.8 dB and 0.71 with the source common mode 150 mV up.
+       At the crossing corners ff_wcs_cold now holds pm_cm 106.3 deg with a CM gain margin of
+       9.3 dB, and ss_bcs_cold and ss_bcs_hot stay under 55 deg (pending, ``make crossings`` at
+       8bfb9a0)
+   * - N14
+     - The N cascode sat 22.5 mV below its saturation voltage at tt and 38.2 mV at ss_hot, XP0
+       14.7 mV at ss_cold and XN0 2.5 mV at ss_hot, and the operating-point note said otherwise.
+     - minor
+     - vcn is set through about 40 kOhm of rppd in place of 48 kOhm of rhigh, which saturates the
+       N cascode at four of the five corners with the main NMOS still saturated at ff_hot. Three
+       devices stay short at one corner each, because the stack has no room for them there
+       (*Design failures*, "N cascode below its saturation voltage").
+     - ``make headroom`` (*Device headroom*, schematic); a0 in the ac bench
+     - open in part: XN3 21.0 mV short at ff_hot, XP0 14.7 mV at ss_cold and XN0 4.1 mV at ss_hot
+       (``make headroom`` at 55b2157); a0 at least 71.0 dB (ff_hot)
+   * - N15
+     - NOISE_SPOT at 150, 50 or 10 kHz in okeba/post.py left every test passing, because the test
+       amplifier's noise is flat near 100 kHz.
+     - serious
+     - A resistor behind one RC pole at 50 kHz, whose density falls at 100 kHz, checked to 1%.
+     - pytest (test_noise_spot_on_a_falling_density), seen to fail with the spot at 150, 50 and
+       10 kHz in a scratch copy
+     - met
+   * - N16
+     - min in place of max in the spread column of the datasheet's bench table left every test
+       passing.
+     - minor
+     - Unequal samples fed in four orders.
+     - pytest (test_bench_table_spread_over_the_samples), seen to fail with max replaced by min and
+       min by max in a scratch copy
+     - met
+   * - N17
+     - The README and the datasheet named the inverted output differently, and neither pin table
+       said which output is inverted.
+     - minor
+     - Both pin tables say that vod = -4 vid at low frequency, and the README drawing uses the
+       stage's pin names.
+     - reading
+     - met
+   * - N18
+     - The README said more about the input range than the icmr bench judges.
+     - minor
+     - The README and the datasheet list what the bench judges (settling, gain within 1 dB, output
+       common mode within 40 mV, both phase margins) and that 150 mV is the end of its sweep.
+     - reading
+     - met
+   * - N19
+     - The datasheet gave the core's area without saying that the bias and both feedback halves
+       are schematic.
+     - minor
+     - The datasheet says what is drawn and what is schematic, with the wire loads of
+       circuit/okeba.spice read from the circuit files, and the core's area.
+     - ``make datasheet`` in CI
+     - met
+   * - N20
+     - CI took 16 min 5 s on a clean clone, most of it on transients held at a 5 ns step, and the
+       operating points of dc, loop, icmr and noise converged only by ngspice's transient
+       fallback.
+     - serious
+     - Every transient steps as finely as its figures need (dc, icmr and startup 100 ns, tran
+       20 ns, overload 10 ns), checked against the old steps at tt, ss_cold and ff_hot. Every
+       deck hints the operating point at the settled values. The loop bench hints on the core's
+       ports only, because the Rz layout fault leaves the core's inner nets without names, and its
+       few fallbacks reach the direct point to 0.1 mV.
+     - CI's run time on a clean clone, recorded in the README
+     - @@N20@@

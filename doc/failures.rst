@@ -215,8 +215,55 @@ mirror input of attempt 4 is narrower than attempt 2's, because the P half sourc
 a higher Vds than its diode and carried 15.9 uA against the N source's 14.0 uA at tt with 22 um
 (``design/stage1_currents.py`` on the tree of 2c7acd3 with attempt 2's bias).
 
-*Status.* Closed by attempt 4. The reference at 5 uA now holds every row at the five locked
-corners in the crossing run.
+*Status.* Closed by attempt 4 at bf52591, and open again since Cc went from 1.6 to 2.2 pF for
+the gain margin at ff_cold ("Gain margin at ff_cold"). With 5 uA, f3db at ss_hot is 0.722 MHz
+against at least 0.75 (``make crossings`` at cc50b63), with the Cf units already re-centred. Every
+other row holds at the five locked corners with 5 uA. Cc and Rz were scanned on the extracted core
+(a scratch copy of 2a16835 with each pair of values in the circuit and the layout script, and
+``signoff sim signoff/okeba.toml loop --corner ff_cold,ss_cold`` and ``ac --corner ss_hot``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc, Rz
+     - f3db at ss_hot (MHz)
+     - Gain margin at ff_cold, DM and CM (dB)
+     - Least pm_dm and pm_cm at ss_cold, any source common mode (deg)
+   * - 1.6 pF, 9 um
+     - 0.810
+     - 10.0 and 11.7
+     - 63.2 and 58.2
+   * - 1.6 pF, 8 um
+     - 0.810
+     - 11.1 and 12.9
+     - 59.9 and 56.4
+   * - 1.9 pF, 8 um
+     - 0.798
+     - 11.4 and 13.2
+     - 65.3 and 58.6
+   * - 1.9 pF, 8.5 um
+     - 0.798
+     - 10.8 and 12.5
+     - 67.1 and 59.6
+   * - 2.0 pF, 8 um
+     - 0.789
+     - 11.5 and 13.3
+     - 68.6 and 59.8
+   * - 2.0 pF, 7.5 um
+     - 0.790
+     - 12.1 and 14.0
+     - 66.7 and 58.8
+   * - 2.2 pF, 7.5 um (kept)
+     - 0.781
+     - 12.2 and 14.2
+     - 69.5 and 59.7
+
+These figures are before the Cf units were re-centred, which raises f3db by about 1.3% at every
+corner. The 5 uA case costs f3db about 8.6% at ss_hot, so it needs about 0.82 MHz there with
+10 uA, and then f3db at ff_cold comes within 2% of its 1.3 MHz limit. Only Cc at 1.6 pF reaches
+that, and it leaves pm_cm at ss_cold 1.4 to 3.2 deg from its limit with the source common mode
+off VDD/2, and the gain margin at ff_cold at 10.0 to 11.1 dB. The reference at 5 uA is a crossing
+case, so the gain margin is kept and the case stands on the pending list.
 
 Output common mode at fs with mismatch
 --------------------------------------
@@ -460,7 +507,11 @@ The lowest phase margins are 69.5 deg (DM) and 59.7 deg (CM, source common mode 
 at ss_cold. At ff_wcs_cold, a crossing corner, the CM loop now crosses at 45 MHz with 106.3 deg,
 and its gain margin is 9.3 dB with a least abs(1 + T) of 0.60 (``signoff sim design/crossings.toml
 loop --corner ff_wcs_cold --samples 0`` at 5b71be0), against 51.7 deg, 5.5 dB and 0.39 before.
-The -3 dB frequency at ss_hot falls a little with the larger Cc, and its figure is in the datasheet.
+The larger Cc lowered f3db at ss_hot from 0.809 to 0.781 MHz, 4.1% inside its limit against
+6.5% at ff_cold (1.215 MHz). The Cf units were then cut from 24.7 to 24.53 um square (0.91 pF), which
+centres the window at 0.791 MHz at ss_hot and 1.231 MHz at ff_cold (``signoff sim signoff/okeba.toml
+ac --corner C --samples 0`` at 64ca33f). With the reference at 5 uA, f3db at
+ss_hot then falls under its limit (see "Reference at 5 uA").
 
 Gain margin of a phase that turns back
 --------------------------------------
@@ -469,10 +520,14 @@ Gain margin of a phase that turns back
 (``signoff sim signoff/okeba.toml loop --corner ff_hot`` at 5b71be0). The CM loop's phase came down
 to -176.0 deg at 229 MHz, where |T| is -33.9 dB, and turned back up, so it had no -180 deg crossing
 within the sweep to 10 GHz. The post refused the run, and with it every row of that run.
+The crossing run then found the same at ref_5u_ss_cold with the source common mode 150 mV up,
+where the CM loop's phase was still falling at 10 GHz (-147.9 deg) with |T| at -68.7 dB (``make
+crossings`` at bd3cef9).
 *Fix.* With no crossing, the gain margin is read where the phase comes nearest -180 deg, which
-understates the true margin. A phase still heading for -180 deg at the end of the sweep stays
-undecided. A unit test gives a loop whose phase turns back at a known frequency, and the same loop
-cut off before it turns.
+understates the true margin. When that point is the end of the sweep, the figure is the margin
+there, a bound that holds while |T| keeps falling, and a |T| that is not falling at the end leaves
+the margin undecided. Unit tests give a loop whose phase turns back at a known frequency, the same
+loop cut off before it turns, and a loop whose |T| turns up at the end of the sweep.
 
 N cascode below its saturation voltage
 --------------------------------------

@@ -329,10 +329,10 @@ def limit_text(row):
     unit = row.get("unit", "")
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
-        return f"{low:g} to {high:g} {unit}"
+        return f"{low:g} to {high:g} {unit}".rstrip()
     if low is not None:
-        return f"at least {low:g} {unit}"
-    return f"at most {high:g} {unit}"
+        return f"at least {low:g} {unit}".rstrip()
+    return f"at most {high:g} {unit}".rstrip()
 
 
 def _text(value):
@@ -770,7 +770,7 @@ def readme_block(runs, supply=""):
     for run, pairs, labels in runs:
         lead.append(f"`{run.command}` at commit {run.stamp}, which ended {run.verdict}")
         for row, line in pairs:
-            figure = f"{line['Worst']} {line['Unit']}"
+            figure = f"{line['Worst']} {line['Unit']}".rstrip()
             if line["Least"] != line["Greatest"]:
                 other = line["Greatest"] if line["Worst"] == line["Least"] else line["Least"]
                 figure += f" ({other} at the other end)"
@@ -919,7 +919,7 @@ Only the OTA core (okeba_core: both cascode-inverter halves, both output inverte
 Miller Rz-Cc, and the CMFB) is drawn. It is {area:.0f} um2 and carries {wiring:.0f} fF of wiring
 capacitance, from ``{core_command}`` at commit {core_stamp}, which ended {core_verdict}.
 
-The bias (okeba_bias) and both feedback halves (okeba_fbnet, each with {feedback} of 7.4 pF)
+The bias (okeba_bias) and both feedback halves (okeba_fbnet, each with {feedback} of 7.3 pF)
 are simulated from their schematics. The nets between these blocks carry the wire loads that the
 stage netlist (okeba) gives them: {loads} Every figure in this datasheet assumes these loads
 until the whole channel is drawn.
