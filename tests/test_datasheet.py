@@ -267,16 +267,20 @@ def test_largest_needs_every_corner(tmp_path):
         datasheet.largest(run, "dc", "idd_ua")
 
 
+def bench_table_of(tmp_path, logs, config_text):
+    run = make_run(tmp_path, logs)
+    config = tmp_path / "okeba.toml"
+    config.write_text(config_text)
+    return datasheet.bench_table(run, config)
+
+
 def test_bench_table_every_figure_and_condition(tmp_path):
     logs = {("loop", corner): f"pm_dm_deg = {60 + index}\npm_cm_deg = 70\n"
             for index, corner in enumerate(datasheet.CORNERS)}
     logs[("loop", "tt_cm_offset_-0.05")] = "pm_dm_deg = 58\npm_cm_deg = 66\n"
-    run = make_run(tmp_path, logs)
-    config = tmp_path / "okeba.toml"
-    config.write_text('[[bench]]\nname = "loop"\ndeck = "bench/loop.sp"\n'
-                      '[[spec]]\nname = "pm_dm"\nfigure = "loop.pm_dm_deg"\nmin = 55\n'
-                      'at = {cm_offset = [-0.05]}\n')
-    lines = datasheet.bench_table(run, config)
+    lines = bench_table_of(tmp_path, logs, '[[bench]]\nname = "loop"\ndeck = "bench/loop.sp"\n'
+                           '[[spec]]\nname = "pm_dm"\nfigure = "loop.pm_dm_deg"\nmin = 55\n'
+                           'at = {cm_offset = [-0.05]}\n')
     assert lines[0] == ["loop.pm_dm_deg", "60", "61", "62", "63", "64", "", "extracted core"]
     assert lines[1][0] == "loop.pm_cm_deg"
     assert lines[2] == ["loop.pm_dm_deg at cm_offset=-0.05", "58"] + ["not run"] * 4 + ["", "extracted core"]
@@ -290,12 +294,9 @@ def test_bench_table_spread_over_the_samples(tmp_path, order):
     logs = {("dc", "tt"): "vos_mv = 0.02\nidd_ua = 322.7\n"}
     for index, value in enumerate(order, start=1):
         logs[("dc", f"tt_sample_{index}")] = f"vos_mv = {value}\nidd_ua = {330 - 10 * value:.1f}\n"
-    run = make_run(tmp_path, logs)
-    config = tmp_path / "okeba.toml"
-    config.write_text('[[bench]]\nname = "dc"\ndeck = "bench/dc.sp"\n'
-                      '[[spec]]\nname = "offset_sigma"\nfigure = "dc.vos_mv"\nmax = 2\nsamples = 4\n'
-                      'statistic = "sigma"\n')
-    lines = datasheet.bench_table(run, config)
+    lines = bench_table_of(tmp_path, logs, '[[bench]]\nname = "dc"\ndeck = "bench/dc.sp"\n'
+                           '[[spec]]\nname = "offset_sigma"\nfigure = "dc.vos_mv"\nmax = 2\nsamples = 4\n'
+                           'statistic = "sigma"\n')
     assert lines == [["dc.vos_mv", "0.02"] + ["not run"] * 4 + ["-0.84 to 1.27", "extracted core"],
                      ["dc.idd_ua", "322.7"] + ["not run"] * 4 + ["317.3 to 338.4", "extracted core"]]
 
