@@ -471,4 +471,5 @@ Their status figures come from ``make signoff`` at d83e4dc unless they name anot
        ports only, because the Rz layout fault leaves the core's inner nets without names, and its
        few fallbacks reach the direct point to 0.1 mV.
      - CI's run time on a clean clone, recorded in the README
-     - @@N20@@
+     - met: ``.ci/run`` took 3 min 29 s on a clean clone of f5e42d0 with an empty HOME, and the
+       three sign-off runs 1 min 56 s in ``make signoff JOBS=8`` at d83e4dc

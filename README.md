@@ -349,7 +349,7 @@ loop margins at each offset, which makes it the longest bench.
 | `make sim` | 1 min 4 s at d29fce1, against 3 min 23 s at 5b71be0 | up to 3 (under `taskset -c 0-2`), one bench at a time |
 | `make signoff JOBS=8` | 1 min 56 s for the three runs at d83e4dc, against 6 min 44 s at 281a010 | 8 |
 | `make crossings` | 2 min 48 s at 8bfb9a0, against 11 min 2 s at bf52591 | 6 runs at once, and 2 cores for the mismatch rows |
-| `.ci/run` on a clean clone, empty HOME | @@CI@@ | 8 |
+| `.ci/run` on a clean clone, empty HOME | 3 min 29 s at f5e42d0 with the venv built from PyPI, against 14 min 37 s at d31b066 before the steps were set | 8 |
 
 Each transient steps only as finely as its figures need. Without TMAX, ngspice caps the step at
 TSTEP, so a 5 ns TSTEP held the whole run to 5 ns steps. The benches also give the operating point
