@@ -372,7 +372,9 @@ and at 5b71be0, before the steps were set.
 | loop, five offsets | no transient | | 8.4 s | 8.4 s | 27.7 s, 63.2 s |
 | overload (`design/crossings.toml`) | 10 ns | recovery into a 0.25 mV band | 20.0 s | 19.1 s | 38 s, 53.1 s |
 
-The 30 mismatch samples of the dc bench at tt take 23 s on 3 cores
+With the new steps every figure of dc, icmr, startup, tran, loop, noise, ac and the model agrees
+with the 5 ns runs to within 0.3% of its margin to the limit, at tt and ss_cold and for tran also at
+ff_hot (the same runs at d29fce1 and 5b71be0). The 30 mismatch samples of the dc bench at tt take 23 s on 3 cores
 (`signoff sim signoff/okeba.toml dc --corner tt --samples 30 -j 3` at d29fce1), against 219 s at
 5b71be0.
 
