@@ -16,6 +16,7 @@ from noise_parts import CORNERS, ROOT, SPOT, bench_body, contributions, corner_h
 sys.path.insert(0, ROOT)
 from okeba import raw  # noqa: E402
 from okeba.measure import inverting_gain, phase_margin, window_pp  # noqa: E402
+from okeba.spice import statements  # noqa: E402
 
 DEFAULT_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 OTA_ALLOWANCE = 18.5           # nV/rtHz at the OTA inputs
@@ -76,24 +77,6 @@ class Device:
 
 
 # NETLIST
-def statements(path, title=False):
-    """Statements of a SPICE file up to its control block, continuation lines joined and comments dropped."""
-    result = []
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    for line in lines[1:] if title else lines:
-        line = line.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.lower().startswith(".control"):
-            break
-        if line.startswith("+") and result:
-            result[-1] += " " + line[1:]
-        else:
-            result.append(line)
-    return result
-
-
 def netlist(root, bench):
     """Subcircuits of the leaves and the bench's includes, and the instances of the bench's own top level."""
     subckts, top = {}, []

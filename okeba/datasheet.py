@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from okeba import post, raw
+from okeba.spice import SpiceError, statements
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 PLOT_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -488,20 +489,13 @@ def spice_value(text, what):
 def subckt_cards(path, name):
     """Ports and element cards of one subcircuit, each card split into words."""
     ports, cards = None, []
-    for line in Path(path).read_text().splitlines():
-        line = line.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
+    for line in statements(path):
         words = line.split()
         if ports is None:
             if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
                 ports = words[2:]
         elif words[0].lower() == ".ends":
             return ports, cards
-        elif line.startswith("+"):
-            if not cards:
-                raise DatasheetError(f"{path}: continuation line before any card of {name}")
-            cards[-1] += line[1:].split()
         elif words[0].startswith("."):
             raise DatasheetError(f"{path}: {words[0]} inside {name} is not read")
         else:
@@ -1058,7 +1052,7 @@ def main(argv=None):
         if args.readme:
             update_readme(args.readme, readme_block([(main_run, pairs, labels),
                                                      (schematic_run, schematic_pairs, schematic_labels)], supply))
-    except (DatasheetError, raw.RawFileError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (DatasheetError, SpiceError, raw.RawFileError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"okeba.datasheet: error: {error}", file=sys.stderr)
         return 1
     return 0

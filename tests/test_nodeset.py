@@ -4,6 +4,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT
+from okeba.spice import statements
 
 # The model command links the corner's core netlist in as cells.spice.
 STAND_INS = {"cells.spice": ["circuit/okeba_core.spice"]}
@@ -15,26 +16,20 @@ HINT = re.compile(r"v\(\s*([^)\s]+)\s*\)\s*=", re.IGNORECASE)
 
 
 def _lines(path):
-    """Lines of a deck with its .include files in place, continuations joined and comments cut."""
+    """Statements of a deck with its .include files in place."""
     lines = []
-    for raw_line in path.read_text().splitlines():
-        line = raw_line.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
+    for line in statements(path):
         include = re.match(r"\.include\s+\"?([^\"\s]+)", line, re.IGNORECASE)
-        if include:
-            name = include.group(1)
-            target = ROOT / name
-            if target.is_file():
-                lines += _lines(target)
-            else:
-                for stand_in in STAND_INS.get(name, []):
-                    lines += _lines(ROOT / stand_in)
+        if not include:
+            lines.append(line)
             continue
-        lines.append(line)
+        name = include.group(1)
+        target = ROOT / name
+        if target.is_file():
+            lines += _lines(target)
+        else:
+            for stand_in in STAND_INS.get(name, []):
+                lines += _lines(ROOT / stand_in)
     return lines
 
 
@@ -42,14 +37,9 @@ def _netlist(lines):
     """Nets and instances of the top level and of each subcircuit, in lower case."""
     cells = {"": {"nets": set(), "ports": set(), "instances": {}}}
     current = ""
-    control = False
     for line in lines:
         words = line.lower().split()
-        if words[0] == ".control":
-            control = True
-        elif words[0] == ".endc":
-            control = False
-        if control or words[0].startswith("."):
+        if words[0].startswith("."):
             if words[0] == ".subckt":
                 current = words[1]
                 cells[current] = {"nets": set(words[2:]), "ports": set(words[2:]), "instances": {}}
