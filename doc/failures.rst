@@ -547,3 +547,18 @@ only, to 142 mV, so the pair stayed 10 mV short, and XN3 fell out of saturation 
 GBW and the flicker noise. A larger Vgs lowers sn and gives the N cascode room at ff_hot, but takes
 it from the N source, which is already 4.1 mV short at ss_hot. It stays as it is, and a0 holds its
 row at ff_hot.
+
+Operating-point hints inside the core under a layout fault
+----------------------------------------------------------
+
+*Seen in the fault runs of* ``make signoff`` *at a8bd9a8.* The Rz fault gave no value for pm_dm, so
+signoff could not see it fail. ngspice stopped on ``.nodeset v(xc.ap)`` with a syntax error.
+*Cause.* With the Rz heads joined, LVS no longer matches, and the extraction names the core's inner
+nets by position (net_n51_06_n17 and the like), so a hint on xc.ap names a net that does not exist.
+Source stepping in 100 steps from hints on the core's ports alone was tried next. It made the .op
+fail outright in the icmr deck at tt and in the dc, ac, noise, tran and model decks at ss_cold
+(``make signoff`` at 6c470d0, stopped once it had shown this), so it was dropped.
+*Fix.* The loop bench, which the Rz fault runs, hints on the core's ports only, and its few
+fallbacks reach the direct point to 0.1 mV. The other decks keep their inner hints. A unit test
+finds the decks that a layout fault runs, from the configurations in signoff/, and refuses a hint
+inside okeba_core in them.
