@@ -152,6 +152,49 @@ def startup_high_figures(folder):
     return _settle_figure(folder, "startup_high.raw", "t_settle_high_us")
 
 
+# CHAIN STARTUP
+CHAIN_RELEASE = 5e-6     # end of the rail hold in bench/chain_startup.sp
+
+
+def _chain_settle(folder, name, figure, since=0.0):
+    """Settling time of the chain, where both the stage's and the biquad's outputs hold."""
+    plot = _plot(folder, name)
+    time = plot["time"]
+    supply = window_mean(time, plot["v(vdd)"], time[-1] - FINAL_SUPPLY, time[-1])
+    if supply <= 0:
+        raise MeasureError(f"final VDD is {supply:.3g} V, the supply did not come up")
+    after = time >= since
+    settled = []
+    for positive, negative in (("v(xdut.midp)", "v(xdut.midn)"), ("v(outp)", "v(outn)")):
+        vocm_err = (plot[positive] + plot[negative]) / 2 - supply / 2
+        vod = plot[positive] - plot[negative]
+        try:
+            settled.append(settle_time(time[after], vocm_err[after], vod[after]))
+        except MeasureError as error:
+            raise MeasureError(f"{plot.path}: {positive}, {negative}: {error}") from None
+    return [(figure, (max(settled) - since) * 1e6)]
+
+
+def chain_startup_figures(folder):
+    return _chain_settle(folder, "chain_startup.raw", "t_settle_us")
+
+
+def chain_startup_low_figures(folder):
+    return _chain_settle(folder, "chain_startup_low.raw", "t_settle_low_us")
+
+
+def chain_startup_high_figures(folder):
+    return _chain_settle(folder, "chain_startup_high.raw", "t_settle_high_us")
+
+
+def chain_startup_hold_figures(folder):
+    plot = _plot(folder, "chain_startup_hold.raw")
+    held = plot["time"][plot["v(hold)"] > 0.5]
+    if held.size == 0 or abs(held[-1] - CHAIN_RELEASE) > 0.1e-6:
+        raise MeasureError(f"{plot.path}: the rail hold does not end at {CHAIN_RELEASE:g} s")
+    return _chain_settle(folder, "chain_startup_hold.raw", "t_release_us", CHAIN_RELEASE)
+
+
 # OVERLOAD
 def overload_figures(folder):
     plot = _plot(folder, "overload.raw")
@@ -261,6 +304,8 @@ BENCHES = {
     "tran": (tran_figures,),
     "startup": (startup_figures, startup_low_figures, startup_high_figures),
     "icmr": (icmr_figures,),
+    "chain_startup": (chain_startup_figures, chain_startup_low_figures,
+                      chain_startup_high_figures, chain_startup_hold_figures),
     "overload": (overload_figures,),
 }
 

@@ -1,0 +1,27 @@
+* One channel: the OKEBA stage, then the biquad on a second OTA core
+
+.subckt okeba_channel vdd vss vbp vbn vcp vcn inp inn outp outn
+
+* STAGE
+* As in okeba, the core half from sump drives the crossed output.
+XA vdd vss sump sumn vbp vbn vcp vcn midn midp midn midp okeba_core
+XFP inp sump midp vss okeba_fbnet
+XFN inn sumn midn vss okeba_fbnet
+
+* BIQUAD
+* H(0) = -1 on top of the stage's -4, so the channel is non-inverting.
+XB vdd vss bsump bsumn vbp vbn vcp vcn outn outp outn outp okeba_core
+XM midp midn bsump bsumn outp outn vss okeba_mfb
+
+* WIRE LOADS
+* The bias nets run to both cores.
+CWVCP vcp vss 40f
+CWVCN vcn vss 40f
+CWVBP vbp vss 40f
+CWVBN vbn vss 40f
+CWMP midp vss 30f
+CWMN midn vss 30f
+CWOP outp vss 30f
+CWON outn vss 30f
+
+.ends okeba_channel
