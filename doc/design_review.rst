@@ -473,3 +473,77 @@ Their status figures come from ``make signoff`` at d83e4dc unless they name anot
      - CI's run time on a clean clone, recorded in the README
      - met: ``.ci/run`` took 3 min 29 s on a clean clone of f5e42d0 with an empty HOME, and the
        three sign-off runs 1 min 56 s in ``make signoff JOBS=8`` at d83e4dc
+
+Review of the I/Q pair plan
+---------------------------
+
+Before the biquad was built, one reviewer with only the specification and the plan's section on
+the pair worked cases through it. Q1 to Q5 are its findings. Status figures come from
+``make signoff`` at STATUS_COMMIT unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - Q1
+     - With the biquad's outputs at VDD at ss_cold and 1.08 V, its summing nodes sit near 0.81 V
+       (common-mode factor 0.5 at DC), the main PMOS has at most 0.27 V of drive, the N source
+       holds stage1's outputs low and only the correction PMOS can pull them up. Capacitors at X
+       do not act at DC.
+     - serious
+     - Tried first, on the shortest bench, before anything else was sized. bench/chain_startup.sp
+       holds the biquad's outputs at VDD through 100 Ohm switches while the supply ramps, lets
+       the chain settle around that state and opens the switches at 5 us. At ss_cold and 1.08 V
+       (extracted core, ``signoff sim signoff/okeba.toml chain_startup --corner ss_cold`` at
+       0013cf4) the held state had the biquad's outputs at 1.047 V and its summing nodes at
+       0.794 V, and after the release the chain left that state by itself and settled in
+       0.80 us. The core was therefore not changed, and the stage's rows did not need a new run.
+     - rows chain_startup, chain_startup_low, chain_startup_high and chain_startup_release at
+       every locked corner
+     - Q1_STATUS
+   * - Q2
+     - The chain's -3 dB frequency cannot catch a wrong OTA model. A model with its GBW halved
+       moves it by only -4.7 to -5.8%, and doubled by +2.4 to +2.7%, because the biquad's rise in
+       Q cancels its fall in w0.
+     - serious
+     - The model command runs the chain with okeba_ota in both positions and with the
+       transistors, and compares the biquad's loop crossover frequency (within 10%) as well as
+       the chain's -3 dB frequency (within 5%).
+     - rows model_chain_crossover and model_chain_f3db at every locked corner, and a unit test in
+       which a model with its GBW halved fails the crossover row
+     - Q2_STATUS
+   * - Q3
+     - Two references 10% apart put about 8% of GBW difference between the channels, 1.8 to 2.1%
+       of complex error and 39.6 to 40.9 dB of image rejection before any resistor mismatch.
+     - serious
+     - One okeba_bias and one 10 uA reference drive all four cores of the pair
+       (circuit/okeba_iq.spice). The rppd units were chosen after their mismatch against area
+       was measured (*rppd mismatch against area*).
+     - row pair_irr at each of 30 mismatch samples at tt, with the crosstalk between the channels
+       printed beside it
+     - Q3_STATUS
+   * - Q4
+     - The plan's OTA noise term left out flicker noise. Backed out of the stage's 25.1 nV/rtHz
+       at ff_hot, the OTA gives about 16 nV/rtHz at 100 kHz, so the biquad's OTA adds 8.2
+       source-referred and the chain is about 30.3 nV/rtHz against 32.
+     - minor
+     - The budget was restated with about 5% of margin. The chain's noise is taken from .noise
+       with every device and resistor of both cores and the biquad network.
+     - row chain_noise at every locked corner
+     - Q4_STATUS
+   * - Q5
+     - The biquad's stronger positive common-mode path lies below 5 MHz (factor 0.60 at f0, 0.77
+       above 10 MHz), and the stage in the chain drives R1 in place of 2 pF and the ADC driver,
+       so neither OTA's margins in the chain were known.
+     - minor
+     - Both OTAs' loops are measured in the chain, each broken at its own OTA's outputs with the
+       other closed.
+     - rows chain_pm, chain_gain_margin and chain_return for the stage's and the biquad's DM and
+       CM loops at every locked corner
+     - Q5_STATUS

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from okeba import post, raw
+from okeba import measure, post, raw
 from okeba.spice import SpiceError, statements
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -658,6 +658,65 @@ def plot_startup(plt, run, label, path):
     _save(figure, path)
 
 
+def _differential(plot, positive, negative, source=("v(srcp)", "v(srcn)")):
+    drive = plot[source[0]] - plot[source[1]]
+    return plot["frequency"].real, (plot[positive] - plot[negative]) / drive
+
+
+def butterworth3(freq, gain, f3db):
+    """Third-order Butterworth low-pass with its -3 dB point at f3db and a low-frequency gain."""
+    s = 1j * np.asarray(freq) / f3db
+    return gain / ((1 + s) * (1 + s + s * s))
+
+
+def plot_chain_response(plt, run, path):
+    figure, axes = _figure(plt, "Chain response: transistors (solid), model (dashed), Butterworth (dotted)")
+    for corner, colour in zip(PLOT_CORNERS, ("C0", "C1", "C2")):
+        freq, response = _differential(
+            raw.read_ac(os.path.join(run, "spec", "chain_ac", corner, "chain_ac.raw")), "v(outp)", "v(outn)")
+        keep = (freq >= 10e3) & (freq <= 20e6)
+        gain = 20 * np.log10(np.abs(response))
+        axes.semilogx(freq[keep], gain[keep], "-", color=colour, label=corner)
+        ideal = butterworth3(freq, abs(response[0]), measure.f3db(freq, response))
+        axes.semilogx(freq[keep], 20 * np.log10(np.abs(ideal[keep])), ":", color=colour)
+        model_freq, model = _differential(
+            raw.read_ac(os.path.join(run, "spec", "model", corner, "chain_model", "chain.raw")),
+            "v(outp_l)", "v(outn_l)")
+        keep = (model_freq >= 10e3) & (model_freq <= 20e6)
+        axes.semilogx(model_freq[keep], 20 * np.log10(np.abs(model[keep])), "--", color=colour)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("vod / vid (dB)")
+    axes.set_ylim(-50, 20)
+    axes.legend(fontsize=8)
+    _save(figure, path)
+
+
+def plot_chain_noise(plt, run, path):
+    from matplotlib.ticker import NullFormatter, ScalarFormatter
+    figure, axes = _figure(plt, "Chain noise referred to the source (transistors)")
+    for corner in CORNERS:
+        plot = raw.read_noise(os.path.join(run, "spec", "chain_noise", corner, "chain_noise.raw"))
+        axes.loglog(plot["frequency"].real, plot["inoise_spectrum"].real * 1e9, label=corner)
+    axes.axhline(32, color="k", linewidth=0.8, linestyle=":")
+    low, high = axes.get_ylim()
+    axes.set_yticks([tick for tick in (10, 20, 30, 50, 100, 200, 500, 1000) if low <= tick <= high])
+    axes.yaxis.set_major_formatter(ScalarFormatter())
+    axes.yaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("nV/rtHz")
+    axes.legend(fontsize=8)
+    _save(figure, path)
+
+
+def plot_image_rejection(plt, samples, label, path):
+    figure, axes = _figure(plt, f"Image rejection, {len(samples)} mismatch samples at tt ({label})")
+    axes.hist(samples, bins=12, color="C0", edgecolor="k")
+    axes.axvline(40, color="k", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("Least image rejection from 0.1 to 1 MHz (dB)")
+    axes.set_ylabel("Samples")
+    _save(figure, path)
+
+
 # TEXT
 def list_table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
@@ -891,6 +950,45 @@ Offset and start-up
 
    Each output against the supply during the 1 us supply ramp at tt (solid) and ss_cold (dashed).
 
+I/Q pair
+--------
+
+A channel is the stage followed by a second-order multiple-feedback (Rauch) low-pass biquad on a
+second copy of the OTA core, and the pair is two identical channels on one bias and one 10 uA
+reference. The stage's real pole and the biquad's complex pair make a third-order Butterworth
+response near 1 MHz. The biquad network has per half R1 from the stage's output to X, R3 from X
+to the summing node, R2 from X to the crossed output and C2 from the summing node to the crossed
+output, with C1 between the two X nodes. {mfb}
+
+::
+
+            stage (gain -4)                       biquad (H(0) = -1)
+    ip --[2k]-- Rin --+-- Rf || Cf --+          R1    X     R3          C2
+    in --[2k]-- Rin --+--   ...    --+  midp --/\\/\\--+--/\\/\\--+-- bsum --||--+
+                      |              |  midn          |        |             |
+                  [ core A ] --------+            C1 (X to X) [ core B ] ----+--> oip, oin
+                      ^                           R2 from X to the crossed output
+                      |
+    ibias --> okeba_bias (one for the pair) --> vbp vbn vcp vcn --> all four cores
+
+{pair_pins}
+Figures of the pair's benches at each locked corner ({pair_view}):
+
+{pair_figures}
+.. figure:: datasheet/chain_response.png
+
+   Chain response at tt, ss_cold and ff_hot: transistors, the Verilog-A model in both OTA
+   positions, and the ideal third-order Butterworth at the chain's own -3 dB frequency and gain.
+
+.. figure:: datasheet/chain_noise.png
+
+   Chain noise referred to the differential source, with the 32 nV/rtHz limit at 100 kHz dotted.
+
+.. figure:: datasheet/image_rejection.png
+
+   Least image rejection from 0.1 to 1 MHz over the 30 mismatch samples of the pair at tt, with
+   the 40 dB limit dotted.
+
 Operating range
 ---------------
 
@@ -930,6 +1028,25 @@ PINS = [["vdd", "supply", "1.08 to 1.32 V"],
         ["outp, outn", "output", "differential output, vod = outp - outn = -4 vid at low frequency (outp is "
          "the inverted output of inp), common mode VDD/2, into 2 pF and the ADC driver"]]
 
+PAIR_PINS = [["vdd", "supply", "1.08 to 1.32 V"],
+             ["vss", "ground", "substrate and every NMOS bulk"],
+             ["ibias", "input", "10 uA reference current for both channels, from vdd"],
+             ["ip, in", "input", "I channel's differential input from the mixer through its 2 kOhm, common mode VDD/2"],
+             ["qp, qn", "input", "Q channel's differential input, as ip and in"],
+             ["oip, oin", "output", "I channel's output, oip - oin = +4 (ip - in) at low frequency, common mode "
+              "VDD/2, into 2 pF and the ADC driver"],
+             ["oqp, oqn", "output", "Q channel's output, as oip and oin"]]
+
+PAIR_FIGURES = [("Pair current (mA)", "pair_dc", "idd_ma"),
+                ("Biquad output CM error (mV)", "pair_dc", "vocm_err_mv"),
+                ("Chain gain (dB)", "chain_ac", "chain_gain_db"),
+                ("Chain f3db (MHz)", "chain_ac", "chain_f3db_mhz"),
+                ("Peaking (dB)", "chain_ac", "chain_peaking_db"),
+                ("Attenuation at 3 f3db (dB)", "chain_ac", "chain_attenuation_db"),
+                ("Noise at 100 kHz (nV/rtHz)", "chain_noise", "chain_noise_nv"),
+                ("Crosstalk at 100 kHz (dB)", "pair_irr", "crosstalk_100k_db"),
+                ("Crosstalk at 1 MHz (dB)", "pair_irr", "crosstalk_1m_db")]
+
 CONDITIONS = [["Supply", "1.08 to 1.32 V"],
               ["Temperature", "-40 to 85 C"],
               ["Reference", "10 uA with 10 MOhm in parallel (5 and 15 uA run as crossing corners)"],
@@ -946,6 +1063,48 @@ def read_run_tables(run):
     views = {bench: bench_view(run, bench) for bench in dict.fromkeys(row["figure"].split(".")[0] for row, _ in pairs)}
     labels = {bench: view_label(bench, *view) for bench, view in views.items()}
     return pairs, values, views, labels
+
+
+def pair_table(run):
+    """The pair's main figures at each locked corner, one line a figure."""
+    lines = []
+    for heading, bench, name in PAIR_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            figures = run.bench_log(bench, corner)
+            if figures is None or name not in figures:
+                raise DatasheetError(f"{run.folder}: bench {bench} gave no {name} at {corner}")
+            cells.append(_text(figures[name]))
+        lines.append([heading] + cells)
+    return lines
+
+
+MFB_ELEMENTS = [("R1", "XR1"), ("R3", "XR3"), ("R2", "XR2"), ("C2", "XC2"), ("C1", "XC1")]
+MFB_HALVES = {"R1": "PN", "R3": "PN", "R2": "PN", "C2": "PN", "C1": "X"}
+
+
+def mfb_text(path, name="okeba_mfb"):
+    """Unit counts of the biquad network's elements, read from its netlist by instance name."""
+    counts, sizes = {}, {}
+    for words in subckt_cards(path, name)[1]:
+        for element, prefix in MFB_ELEMENTS:
+            match = re.fullmatch(prefix + r"([PNX])\d+", words[0], re.IGNORECASE)
+            if match and match[1].upper() in MFB_HALVES[element]:
+                key = (element, match[1].upper())
+                counts[key] = counts.get(key, 0) + 1
+                cell = _instance(words)[1]
+                sizes.setdefault(cell, " ".join(word for word in words if word.lower().startswith(("w=", "l="))))
+    halves = []
+    for element, _ in MFB_ELEMENTS[:-1]:
+        found = {counts.get((element, half), 0) for half in "PN"}
+        if len(found) != 1 or 0 in found:
+            raise DatasheetError(f"{path}: {name} has no {element} of equal units on both halves")
+        halves.append(f"{element} {found.pop()}")
+    if not counts.get(("C1", "X")) or len(sizes) != 2:
+        raise DatasheetError(f"{path}: {name} has no C1 between the halves, or more than one unit of a kind")
+    units = " and ".join(f"{cell} ({size})" for cell, size in sizes.items())
+    return (f"Each element is a count of equal units of {units}. The netlist ({path}) has "
+            f"{', '.join(halves)} units on each half and C1 {counts[('C1', 'X')]} units between the halves.")
 
 
 def supply_text(runs):
@@ -973,6 +1132,7 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--stage-netlist", default=STAGE_NETLIST[0], help="netlist of the stage, for its wire loads")
     parser.add_argument("--feedback-netlist", default=FEEDBACK_NETLIST[0], help="netlist of a feedback half")
+    parser.add_argument("--mfb-netlist", default="circuit/okeba_mfb.spice", help="netlist of the biquad network")
     parser.add_argument("--out", default="doc", help="folder for datasheet.rst and its plots")
     parser.add_argument("--readme", help="README whose results block is rewritten")
     args = parser.parse_args(argv)
@@ -1019,6 +1179,13 @@ def main(argv=None):
         plot_startup(plt, main_run.folder, view_label("startup", *bench_view(main_run, "startup")),
                      os.path.join(plots, "startup.png"))
 
+        pair = pair_table(main_run)
+        irr = sample_figures(os.path.join(main_run.folder, "spec", "pair_irr"), "irr_db")
+        pair_label = view_label("pair_irr", *bench_view(main_run, "pair_irr"))
+        plot_chain_response(plt, main_run.folder, os.path.join(plots, "chain_response.png"))
+        plot_chain_noise(plt, main_run.folder, os.path.join(plots, "chain_noise.png"))
+        plot_image_rejection(plt, irr, pair_label, os.path.join(plots, "image_rejection.png"))
+
         pending = pending_items(args.pending)
         runs = [main_run, schematic_run, core_run]
         figure_header = ["Figure"] + list(CORNERS) + ["tt samples", "View"]
@@ -1046,6 +1213,9 @@ def main(argv=None):
                                             "Iref (uA)"], conditions),
             crossings=list_table(CROSSING_COLUMNS, crossings),
             overload=list_table(OVERLOAD_COLUMNS, overload),
+            mfb=mfb_text(args.mfb_netlist), pair_pins=list_table(["Pin", "Direction", "Description"], PAIR_PINS,
+                                                                 [12, 10, 60]),
+            pair_view=pair_label, pair_figures=list_table(["Figure"] + list(CORNERS), pair),
             area=area, wiring=wiring, feedback=feedback, loads=loads, core_command=core_run.command,
             core_stamp=core_run.stamp, core_verdict=core_run.verdict)
         Path(args.out, "datasheet.rst").write_text(text)

@@ -470,3 +470,46 @@ def test_model_table_needs_every_figure_at_every_corner(tmp_path):
     (tmp_path / "spec" / "model" / "ff_hot" / "command.log").write_text("model_a0_db = 70\n")
     with pytest.raises(DatasheetError, match="model at ff_hot: no"):
         datasheet.model_table(tmp_path)
+
+
+# I/Q PAIR
+def test_butterworth3_known_answer():
+    import numpy as np
+    freq = np.array([1e3, 1e6, 3e6])
+    response = datasheet.butterworth3(freq, 4.0, 1e6)
+    assert abs(response[0]) == pytest.approx(4.0, rel=1e-5)
+    # -3.01 dB at its corner and 28.6 dB down at three times the corner
+    assert 20 * np.log10(abs(response[1]) / 4.0) == pytest.approx(-3.0103, abs=1e-3)
+    assert 20 * np.log10(abs(response[2]) / 4.0) == pytest.approx(-28.63, abs=0.01)
+    assert 20 * np.log10(abs(datasheet.butterworth3(freq, 4.0, 2e6)[1]) / 4.0) == pytest.approx(-0.0672, abs=1e-3)
+
+
+def test_pair_table_needs_every_corner(tmp_path):
+    figures = {bench: "" for _, bench, _ in datasheet.PAIR_FIGURES}
+    for _, bench, name in datasheet.PAIR_FIGURES:
+        figures[bench] += f"{name} = 1.5\n"
+    run = make_run(tmp_path / "full", {(bench, corner): text for bench, text in figures.items()
+                                       for corner in datasheet.CORNERS})
+    lines = datasheet.pair_table(run)
+    assert len(lines) == len(datasheet.PAIR_FIGURES)
+    assert all(line[1:] == ["1.5"] * len(datasheet.CORNERS) for line in lines)
+    short = make_run(tmp_path / "short", {(bench, corner): text for bench, text in figures.items()
+                                          for corner in datasheet.CORNERS if corner != "ss_hot"})
+    with pytest.raises(DatasheetError, match="at ss_hot"):
+        datasheet.pair_table(short)
+
+
+def test_mfb_text_reads_the_unit_counts(tmp_path):
+    netlist = tmp_path / "mfb.spice"
+    netlist.write_text(".subckt okeba_mfb inp inn sump sumn outp outn vss\n"
+                       + "".join(f"XR{index}P{unit} a b vss rppd w=2u l=7u b=0\nXR{index}N{unit} a b vss rppd w=2u l=7u b=0\n"
+                                 for index in (1, 2, 3) for unit in (1, 2, 3))
+                       + "XC2P1 a b cap_cmim w=20u l=20u\nXC2N1 a b cap_cmim w=20u l=20u\n"
+                       + "".join(f"XC1X{unit} a b cap_cmim w=20u l=20u\n" for unit in (1, 2, 3, 4, 5))
+                       + ".ends okeba_mfb\n")
+    text = datasheet.mfb_text(str(netlist))
+    assert "R1 3, R3 3, R2 3, C2 1 units on each half and C1 5 units" in text
+    assert "rppd (w=2u l=7u)" in text
+    netlist.write_text(netlist.read_text().replace("XC1X", "XC9X"))
+    with pytest.raises(DatasheetError, match="no C1 between"):
+        datasheet.mfb_text(str(netlist))

@@ -68,6 +68,58 @@ port outp drives the stage's outn (with senp on it) and the port outn drives out
 names its probe nets after the core's ports, so its outp_l is the stage's outn, while bench/icmr.sp
 names them after the stage's pins.
 
+## I/Q pair
+
+A channel is the stage followed by a second-order multiple-feedback (Rauch) low-pass biquad on a
+second copy of the OTA core. The stage's real pole and the biquad's complex pair make a
+third-order Butterworth response with its -3 dB frequency near 1 MHz. The I and Q channels are
+identical and share only the bias, its 10 uA reference and the supply, because two references
+would put their mismatch into the I/Q phase through the OTAs' GBW.
+
+```
+            stage (gain -4)                        biquad (H(0) = -1, Q near 1)
+ ip --[2k]-- Rin --+-- Rf || Cf --+           R1     X      R3          C2
+ in --[2k]-- Rin --+--   ...    --+  midp --/\/\--+--/\/\--+-- bsum --||--+
+                   |              |  midn           |         |             |
+               [ core A ] --------+             C1 (X to X) [ core B ] ------+--> oip, oin
+                   ^                            R2 from X to the crossed output    2 pF, ADC driver
+                   |
+ ibias --> okeba_bias (one for the pair) --> vbp vbn vcp vcn --> cores A and B of I and of Q
+```
+
+Per half, R1 runs from the stage's output to X, R3 from X to the biquad's summing node, R2 from X
+to the crossed output and C2 from the summing node to the crossed output. C1 lies between the two
+X nodes. R1 = R2 = R3 gives H(0) = -1, so the channel is non-inverting with a gain of 4: oip - oin
+= +4 (ip - in) at low frequency. Every resistor is a chain of the stage's 1 kOhm rppd units and
+every capacitor a count of equal cap_cmim units, so the biquad's f0 moves with the stage's pole
+over the corners. circuit/okeba_mfb.py types out circuit/okeba_mfb.spice from the unit counts,
+with the reason for each count.
+
+| Block | File | Ports |
+|---|---|---|
+| Biquad network | circuit/okeba_mfb.spice (from circuit/okeba_mfb.py) | inp inn sump sumn outp outn vss |
+| Channel | circuit/okeba_channel.spice | vdd vss vbp vbn vcp vcn inp inn outp outn |
+| I/Q pair | circuit/okeba_iq.spice | vdd vss ibias ip in qp qn oip oin oqp oqn |
+
+The pins of the pair:
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | substrate and every NMOS bulk |
+| ibias | input | 10 uA reference current for both channels, from vdd |
+| ip, in | input | I channel's differential input from the mixer through its 2 kOhm, common mode VDD/2 |
+| qp, qn | input | Q channel's differential input, as ip and in |
+| oip, oin | output | I channel's output, oip - oin = +4 (ip - in) at low frequency, common mode VDD/2, into 2 pF and the ADC driver |
+| oqp, oqn | output | Q channel's output, as oip and oin |
+
+The channel and the pair are levels that place the leaves. The cores are the drawn okeba_core as
+extracted, and the bias, the feedback halves and the biquad network are schematic, with estimated
+wire loads on the nets between them (40 fF on each bias net and 30 fF on each stage and biquad
+output in a channel, 60 fF more on each bias net in the pair).
+
+PAIR_RESULTS
+
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure that a bench measures at
