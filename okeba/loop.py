@@ -8,6 +8,9 @@ from okeba.measure import MeasureError
 MODES = ("dm", "cm")
 VECTORS = ("v(outp)", "v(outn)", "v(outp_l)", "v(outn_l)", "i(vprbp)", "i(vprbn)")
 
+# the same six in the chain, where the stage's probes sit on its mid nets
+STAGE_VECTORS = ("v(midp)", "v(midn)", "v(midp_l)", "v(midn_l)", "i(vprbmp)", "i(vprbmn)")
+
 
 def run_file(mode, injection, suffix=""):
     """Raw file name of one probe run, injection being "v" or "i"."""
@@ -36,46 +39,51 @@ def tian(vx, vy, current):
     return (-vx * (1 - current) - current * vy) / denominator
 
 
-def _read_run(folder, mode, injection, suffix):
+def _read_run(folder, mode, injection, suffix, vectors=VECTORS):
     path = os.path.join(folder, run_file(mode, injection, suffix))
     plot = raw.read_ac(path)
-    missing = [name for name in ("frequency",) + VECTORS if name not in plot]
+    missing = [name for name in ("frequency",) + tuple(vectors) if name not in plot]
     if missing:
         raise MeasureError(f"{path}: vectors not saved: {', '.join(missing)}")
     return plot
 
 
-def _check_probe(plot, mode, expected):
+def _check_probe(plot, mode, expected, vectors=VECTORS):
     # the probe voltages tell which alter settings were active in a run
-    probe_p = plot["v(outp)"] - plot["v(outp_l)"]
-    probe_n = plot["v(outn)"] - plot["v(outn_l)"]
+    drive_p, drive_n, load_p, load_n = vectors[:4]
+    probe_p = plot[drive_p] - plot[load_p]
+    probe_n = plot[drive_n] - plot[load_n]
     sign = -1 if mode == "dm" else 1
     drive = (probe_p + sign * probe_n) / 2
     leak = (probe_p - sign * probe_n) / 2
-    size = 1e-6 + 1e-9 * np.max(np.abs(plot["v(outp)"]) + np.abs(plot["v(outn)"]))
+    size = 1e-6 + 1e-9 * np.max(np.abs(plot[drive_p]) + np.abs(plot[drive_n]))
     if np.max(np.abs(drive - expected)) > size or np.max(np.abs(leak)) > size:
         kind = "voltage" if expected else "current"
         raise MeasureError(f"{plot.path}: probe voltages do not match the {mode.upper()} {kind} run")
 
 
-def loop_gain(folder, mode, suffix=""):
+def loop_gain(folder, mode, suffix="", vectors=VECTORS):
     """Frequency and loop gain T of one mode from its two probe runs in folder.
 
     A bench that probes the loop at several points writes one set of four files a point, each
-    name ending in its own suffix (loop_dm_v_-50.raw for suffix "_-50").
+    name ending in its own suffix (loop_dm_v_-50.raw for suffix "_-50"). vectors names the driven
+    outputs, their loads and the two probe currents, in the order of VECTORS.
     """
     # Every other AC source of the testbench must stay at ac 0, because the probe currents and
     # voltages are taken as the whole response to the one probe that is switched on.
-    voltage_run = _read_run(folder, mode, "v", suffix)
-    current_run = _read_run(folder, mode, "i", suffix)
+    if len(vectors) != len(VECTORS):
+        raise ValueError(f"vectors must name {len(VECTORS)} vectors, not {len(vectors)}")
+    voltage_run = _read_run(folder, mode, "v", suffix, vectors)
+    current_run = _read_run(folder, mode, "i", suffix, vectors)
     freq = voltage_run["frequency"]
     if freq.shape != current_run["frequency"].shape or not np.allclose(
             freq, current_run["frequency"], rtol=1e-9, atol=0):
         raise MeasureError(f"{mode.upper()} voltage and current runs have different sweeps")
-    _check_probe(voltage_run, mode, 1.0)
-    _check_probe(current_run, mode, 0.0)
+    _check_probe(voltage_run, mode, 1.0, vectors)
+    _check_probe(current_run, mode, 0.0, vectors)
 
-    vx = half(voltage_run, mode, "v(outp)", "v(outn)")
-    vy = half(voltage_run, mode, "v(outp_l)", "v(outn_l)")
-    current = half(current_run, mode, "i(vprbp)", "i(vprbn)")
+    drive_p, drive_n, load_p, load_n, probe_p, probe_n = vectors
+    vx = half(voltage_run, mode, drive_p, drive_n)
+    vy = half(voltage_run, mode, load_p, load_n)
+    current = half(current_run, mode, probe_p, probe_n)
     return freq, tian(vx, vy, current)
