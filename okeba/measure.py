@@ -382,3 +382,34 @@ def working_range(offsets, works):
             furthest = abs(offset)
         reach.append(furthest)
     return tuple(reach)
+
+
+# I/Q PAIR
+def furthest(values, centre=0.0):
+    """The value furthest from centre, with its sign; a tie goes to the higher value."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to pick the furthest from")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("non-finite value among the candidates")
+    return max(values, key=lambda value: (abs(value - centre), value))
+
+
+def image_rejection(ratio):
+    """Image rejection in dB of an I/Q pair from the complex ratio of its two outputs (Q over I).
+
+    With g = abs(ratio) and phi = angle(ratio), IRR = 10 log10((1 + 2 g cos phi + g^2) /
+    (1 - 2 g cos phi + g^2)). Accepts an array and returns one figure a point.
+    """
+    ratio = np.asarray(ratio, dtype=complex)
+    if not np.all(np.isfinite(ratio)):
+        raise MeasureError("non-finite I/Q ratio")
+    if np.any(ratio == 0):
+        raise MeasureError("one channel has no output, the I/Q ratio is zero")
+
+    # The two quadratics are abs(1 + ratio)^2 and abs(1 - ratio)^2. They are taken in that form
+    # because 1 - 2 g cos phi + g^2 loses most of its digits for a pair that matches well.
+    image = np.abs(1 - ratio) ** 2
+    if np.any(image == 0):
+        raise MeasureError("the channels match exactly, so the image rejection is unbounded")
+    return 10 * np.log10(np.abs(1 + ratio) ** 2 / image)

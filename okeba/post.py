@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from okeba import loop, raw
-from okeba.measure import (MeasureError, NotSettled, db, f3db, fourier, gain_margin,
-                           interp_loglog, inverting_gain, lf_gain, phase_margin,
+from okeba.measure import (MeasureError, NotSettled, db, f3db, fourier, furthest, gain_margin,
+                           image_rejection, interp_loglog, inverting_gain, lf_gain, phase_margin,
                            return_difference, settle_time, step_gain, window_mean, window_pp,
                            working_range, worst)
 
@@ -195,6 +195,139 @@ def chain_startup_hold_figures(folder):
     return _chain_settle(folder, "chain_startup_hold.raw", "t_release_us", CHAIN_RELEASE)
 
 
+# CHAIN LOOP
+CHAIN_PROBES = {"stage": loop.STAGE_VECTORS, "biquad": loop.VECTORS}
+
+
+def _chain_loop_figures(folder, mode, position):
+    freq, loop_gain = loop.loop_gain(folder, mode, f"_{position}", CHAIN_PROBES[position])
+    _, (crossing, margin) = phase_margin(freq, loop_gain)
+    _, (critical, gain_margin_db) = gain_margin(freq, loop_gain)
+    closest, distance = return_difference(freq, loop_gain)
+    name = f"{mode}_{position}"
+    return [(f"pm_{name}_deg", margin),
+            (f"ugf_{name}_mhz", crossing / 1e6),
+            (f"t0_{name}_db", db(loop_gain[0])),
+            (f"gain_margin_{name}_db", gain_margin_db),
+            (f"f180_{name}_mhz", critical / 1e6),
+            (f"return_min_{name}", distance),
+            (f"f_return_min_{name}_mhz", closest / 1e6)]
+
+
+def chain_loop_dm_stage_figures(folder):
+    return _chain_loop_figures(folder, "dm", "stage")
+
+
+def chain_loop_cm_stage_figures(folder):
+    return _chain_loop_figures(folder, "cm", "stage")
+
+
+def chain_loop_dm_biquad_figures(folder):
+    return _chain_loop_figures(folder, "dm", "biquad")
+
+
+def chain_loop_cm_biquad_figures(folder):
+    return _chain_loop_figures(folder, "cm", "biquad")
+
+
+# PAIR DC
+PAIR_CHANNELS = {"i": ("v(oip)", "v(oin)"), "q": ("v(oqp)", "v(oqn)")}
+
+
+def pair_dc_figures(folder):
+    plot = _plot(folder, "pair_dc.raw")
+    time = plot["time"]
+    last = (time[-1] - WINDOW, time[-1])
+    half_supply = plot["v(vdd)"] / 2
+
+    figures = []
+    for channel, (positive, negative) in PAIR_CHANNELS.items():
+        vocm_err = (plot[positive] + plot[negative]) / 2 - half_supply
+        vod = plot[positive] - plot[negative]
+        for name, signal in (("common mode", vocm_err), ("differential", vod)):
+            swing = window_pp(time, signal, *last)
+            if swing > SETTLED_PP:
+                raise NotSettled(f"{plot.path}: {channel.upper()} {name} output moves "
+                                 f"{swing * 1e3:.3g} mV p-p in the last {WINDOW:g} s")
+        figures.append((f"vocm_err_{channel}_mv", window_mean(time, vocm_err, *last) * 1e3))
+
+    idd = -window_mean(time, plot["i(vdd)"], *last)
+    if idd <= 0:
+        raise MeasureError(f"supply current i(vdd) gives idd = {idd:.3g} A, not positive")
+    return figures + [("vocm_err_mv", furthest(value for _, value in figures)),
+                      ("idd_ma", idd * 1e3)]
+
+
+# PAIR IMAGE REJECTION
+IRR_BAND = (100e3, 1e6)
+CROSSTALK_SPOTS = {"100k": 100e3, "1m": 1e6}
+
+
+def _pair_sweep(folder, name):
+    plot = raw.read_ac(os.path.join(folder, name))
+    freq = plot["frequency"]
+    if freq[0] > IRR_BAND[0] * (1 + 1e-6) or freq[-1] < IRR_BAND[1] * (1 - 1e-6):
+        raise MeasureError(f"{plot.path}: sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover "
+                           f"{IRR_BAND[0]:g} to {IRR_BAND[1]:g} Hz")
+    return plot, freq
+
+
+def _spot(freq, values, at):
+    index = int(np.argmin(np.abs(np.log(freq / at))))
+    if abs(freq[index] / at - 1) > 1e-3:
+        raise MeasureError(f"no sweep point at {at:g} Hz")
+    return values[index]
+
+
+def pair_irr_figures(folder):
+    plot, freq = _pair_sweep(folder, "pair_irr.raw")
+    input_i = _nonzero(plot["v(ip)"] - plot["v(in)"], "v(ip) - v(in)")
+    input_q = _nonzero(plot["v(qp)"] - plot["v(qn)"], "v(qp) - v(qn)")
+    if np.max(np.abs(input_q / input_i - 1)) > 0.1:
+        raise MeasureError(f"{plot.path}: the two channels are not driven alike")
+    output_i = _nonzero(plot["v(oip)"] - plot["v(oin)"], "v(oip) - v(oin)")
+    ratio = (plot["v(oqp)"] - plot["v(oqn)"]) / output_i
+
+    band = (freq >= IRR_BAND[0] * (1 - 1e-6)) & (freq <= IRR_BAND[1] * (1 + 1e-6))
+    rejection = image_rejection(ratio[band])
+    worst_point = int(np.argmin(rejection))
+    return [("irr_db", rejection[worst_point]),
+            ("f_irr_min_mhz", freq[band][worst_point] / 1e6),
+            ("gain_error_1m_pct", (abs(_spot(freq, ratio, 1e6)) - 1) * 100),
+            ("phase_error_1m_deg", math.degrees(np.angle(_spot(freq, ratio, 1e6))))]
+
+
+def pair_crosstalk_figures(folder):
+    plot, freq = _pair_sweep(folder, "pair_crosstalk.raw")
+    input_i = _nonzero(plot["v(ip)"] - plot["v(in)"], "v(ip) - v(in)")
+    held = np.abs(plot["v(qp)"] - plot["v(qn)"]) / np.abs(input_i)
+    if np.max(held) > 1e-3:
+        raise MeasureError(f"{plot.path}: the Q input is driven, not held at VDD/2")
+    coupling = (plot["v(oqp)"] - plot["v(oqn)"]) / input_i
+    return [(f"crosstalk_{label}_db", db(_spot(freq, coupling, at)))
+            for label, at in CROSSTALK_SPOTS.items()]
+
+
+# CHAIN TRAN
+def chain_tran_figures(folder):
+    plot = _plot(folder, "chain_tran.raw")
+    time = plot["time"]
+    output = fourier(time, plot["v(outp)"] - plot["v(outn)"], TONE, periods=2, harmonics=3)
+    source = fourier(time, plot["v(srcp)"] - plot["v(srcn)"], TONE, periods=2, harmonics=1)
+    if abs(source[0]) < 1e-6:
+        raise MeasureError(f"{plot.path}: no 100 kHz tone at v(srcp) - v(srcn)")
+
+    # the stage inverts and the biquad inverts again
+    ratio = output[0] / source[0]
+    phase = math.degrees(np.angle(ratio))
+    if abs(phase) > 30.0:
+        raise MeasureError(f"{plot.path}: vod/vsd phase at 100 kHz is {phase:.1f} deg, "
+                           "not non-inverting (output sign swapped?)")
+    return [("gain_db", db(ratio)),
+            ("hd3_dbc", db(output[2] / output[0])),
+            ("vod_ppd_v", 2 * abs(output[0]))]
+
+
 # OVERLOAD
 def overload_figures(folder):
     plot = _plot(folder, "overload.raw")
@@ -306,6 +439,11 @@ BENCHES = {
     "icmr": (icmr_figures,),
     "chain_startup": (chain_startup_figures, chain_startup_low_figures,
                       chain_startup_high_figures, chain_startup_hold_figures),
+    "chain_loop": (chain_loop_dm_stage_figures, chain_loop_cm_stage_figures,
+                   chain_loop_dm_biquad_figures, chain_loop_cm_biquad_figures),
+    "pair_dc": (pair_dc_figures,),
+    "pair_irr": (pair_irr_figures, pair_crosstalk_figures),
+    "chain_tran": (chain_tran_figures,),
     "overload": (overload_figures,),
 }
 
