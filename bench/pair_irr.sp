@@ -6,7 +6,9 @@
 .include bench/fixture.spice
 
 * qdrive = 1 drives both channels from the one differential source. qdrive = 0 holds the Q
-* source halves at VDD/2, so that only the I channel is driven.
+* source halves at VDD/2, so that only the I channel is driven. Without mismatch the two channels
+* are the same netlist, and both figures then show only numerical error (IRR above 200 dB and
+* crosstalk below -120 dB at every locked corner), so they are read from mismatch samples.
 .param qdrive=1
 
 * SUPPLY AND REFERENCE
