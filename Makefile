@@ -15,7 +15,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction currents headroom crossings clean
+.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction currents headroom crossings rppd-mismatch clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -131,6 +131,11 @@ currents: $(VENV_READY)
 headroom: $(VENV_READY)
 	$(PYTHON) design/headroom.py > doc/headroom.md.tmp || { rm -f doc/headroom.md.tmp; exit 1; }
 	mv doc/headroom.md.tmp doc/headroom.md
+
+# A failed run leaves no note behind.
+rppd-mismatch: $(VENV_READY)
+	$(PYTHON) design/rppd_mismatch.py > doc/rppd_mismatch.rst.tmp || { rm -f doc/rppd_mismatch.rst.tmp; exit 1; }
+	mv doc/rppd_mismatch.rst.tmp doc/rppd_mismatch.rst
 
 # Exit 3 means the note is complete and lists runs that failed, so it is kept and make still fails.
 crossings: $(VENV_READY)

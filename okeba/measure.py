@@ -382,3 +382,60 @@ def working_range(offsets, works):
             furthest = abs(offset)
         reach.append(furthest)
     return tuple(reach)
+
+
+# CHAIN RESPONSE
+def noninverting_gain(freq, h, tolerance=30.0):
+    """Lowest-frequency magnitude of a non-inverting response; raise unless its phase is near 0 degrees."""
+    freq, h = _sweep(freq, h)
+    phase = math.degrees(np.angle(h[0]))
+    if abs(phase) > tolerance:
+        raise MeasureError(
+            f"phase at {freq[0]:g} Hz is {phase:.1f} deg, not within {tolerance:g} deg of 0 "
+            "(output sign swapped?)")
+    return float(abs(h[0]))
+
+
+def peaking(freq, h):
+    """dB by which the largest magnitude exceeds the lowest-frequency one, 0 when none does."""
+    freq, h = _sweep(freq, h)
+    magnitude = np.abs(h)
+    return max(0.0, db(np.max(magnitude)) - db(magnitude[0]))
+
+
+def attenuation(freq, h, factor=3.0):
+    """dB by which the magnitude at factor times the -3 dB frequency lies below the lowest-frequency one."""
+    corner = f3db(freq, h)
+    freq, h = _sweep(freq, h)
+    return db(h[0]) - db(interp_loglog(freq, np.abs(h), factor * corner))
+
+
+def butterworth_deviation(freq, h, order=3, span=3.0):
+    """Largest difference in dB, up to span times the -3 dB frequency, between h over its
+    lowest-frequency magnitude and a Butterworth low-pass of that -3 dB frequency, with its sign."""
+    corner = f3db(freq, h)
+    freq, h = _sweep(freq, h)
+    if freq[-1] < span * corner:
+        raise MeasureError(f"sweep ends at {freq[-1]:g} Hz, below {span:g} times {corner:g} Hz")
+    inside = freq <= span * corner
+    ideal = -10 * np.log10(1 + (freq[inside] / corner) ** (2 * order))
+    actual = 20 * np.log10(np.abs(h[inside]) / abs(h[0]))
+    difference = actual - ideal
+    return float(difference[np.argmax(np.abs(difference))])
+
+
+def second_order(freq, h):
+    """Natural frequency and Q of a low-pass pair, h positive at low frequency.
+
+    The natural frequency is where the phase first reaches -90 deg, and Q is the magnitude there
+    over the lowest-frequency one, as for an ideal second-order low-pass.
+    """
+    freq, h = _sweep(freq, h)
+    phase = np.degrees(np.unwrap(np.angle(h)))
+    if abs(phase[0]) > 30:
+        raise MeasureError(f"phase at {freq[0]:g} Hz is {phase[0]:.1f} deg, not near 0")
+    found = _crossings(np.log10(freq), phase + 90, np.log10(np.abs(h)))
+    if not found:
+        raise MeasureError("phase never reaches -90 deg within the sweep")
+    natural, log_magnitude = found[0]
+    return natural, float(10 ** log_magnitude / abs(h[0]))

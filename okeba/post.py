@@ -6,9 +6,10 @@ import sys
 import numpy as np
 
 from okeba import loop, raw
-from okeba.measure import (MeasureError, NotSettled, db, f3db, fourier, gain_margin,
-                           interp_loglog, inverting_gain, lf_gain, phase_margin,
-                           return_difference, settle_time, step_gain, window_mean, window_pp,
+from okeba.measure import (MeasureError, NotSettled, attenuation, butterworth_deviation, db, f3db,
+                           fourier, gain_margin, interp_loglog, inverting_gain, lf_gain,
+                           noninverting_gain, peaking, phase_margin, return_difference,
+                           second_order, settle_time, step_gain, window_mean, window_pp,
                            working_range, worst)
 
 WINDOW = 1e-6            # dc averaging windows
@@ -195,6 +196,50 @@ def chain_startup_hold_figures(folder):
     return _chain_settle(folder, "chain_startup_hold.raw", "t_release_us", CHAIN_RELEASE)
 
 
+# CHAIN RESPONSE
+def chain_ac_figures(folder):
+    plot = raw.read_ac(os.path.join(folder, "chain_ac.raw"))
+    freq = plot["frequency"]
+    source = _nonzero(plot["v(srcp)"] - plot["v(srcn)"], "v(srcp) - v(srcn)")
+    middle = _nonzero(plot["v(midp)"] - plot["v(midn)"], "v(midp) - v(midn)")
+    output = plot["v(outp)"] - plot["v(outn)"]
+
+    response = output / source
+    gain = noninverting_gain(freq, response)
+    inverting_gain(freq, middle / source)
+    inverting_gain(freq, output / middle)
+    natural, quality = second_order(freq, -output / middle)
+    return [("chain_gain_db", db(gain)),
+            ("chain_f3db_mhz", f3db(freq, response) / 1e6),
+            ("chain_peaking_db", peaking(freq, response)),
+            ("chain_attenuation_db", attenuation(freq, response)),
+            ("chain_butterworth_db", butterworth_deviation(freq, response)),
+            ("stage_f3db_mhz", f3db(freq, middle / source) / 1e6),
+            ("biquad_f0_mhz", natural / 1e6),
+            ("biquad_q", quality)]
+
+
+# CHAIN NOISE
+def chain_noise_figures(folder):
+    plot = raw.read_noise(os.path.join(folder, "chain_noise.raw"))
+    freq = plot["frequency"]
+    return [("chain_noise_nv", interp_loglog(freq, plot["inoise_spectrum"], NOISE_SPOT) * 1e9),
+            ("chain_noise_out_nv", interp_loglog(freq, plot["onoise_spectrum"], NOISE_SPOT) * 1e9)]
+
+
+def chain_noise_share_figures(folder):
+    """The stage's and the biquad's shares of the source-referred noise, which add as squares."""
+    chain = raw.read_noise(os.path.join(folder, "chain_noise.raw"))
+    stage = raw.read_noise(os.path.join(folder, "chain_noise_stage.raw"))
+    total = interp_loglog(chain["frequency"], chain["inoise_spectrum"], NOISE_SPOT)
+    own = interp_loglog(stage["frequency"], stage["inoise_spectrum"], NOISE_SPOT)
+    if own >= total:
+        raise MeasureError(f"the stage alone gives {own * 1e9:.4g} nV/rtHz, not less than the chain's "
+                           f"{total * 1e9:.4g}")
+    return [("stage_noise_nv", own * 1e9),
+            ("biquad_noise_nv", math.sqrt(total ** 2 - own ** 2) * 1e9)]
+
+
 # OVERLOAD
 def overload_figures(folder):
     plot = _plot(folder, "overload.raw")
@@ -306,6 +351,8 @@ BENCHES = {
     "icmr": (icmr_figures,),
     "chain_startup": (chain_startup_figures, chain_startup_low_figures,
                       chain_startup_high_figures, chain_startup_hold_figures),
+    "chain_ac": (chain_ac_figures,),
+    "chain_noise": (chain_noise_figures, chain_noise_share_figures),
     "overload": (overload_figures,),
 }
 
