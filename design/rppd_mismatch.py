@@ -272,11 +272,14 @@ def main():
     measured = sigmas["narrow"] / sigmas["wide"]
     print(f"\nThe wide unit has {area_ratio:.2f} times the narrow one's area, so the 1/sqrt(area) law "
           f"expects its sigma to fall by {math.sqrt(area_ratio):.2f}. It falls by {measured:.2f}, "
-          f"{measured / math.sqrt(area_ratio):.2f} times the law, because the W term of the card "
-          "falls faster than the area term. A string of units matches 1/sqrt(N) of its unit, since "
+          f"{measured / math.sqrt(area_ratio):.2f} times the law, because the W and L terms of the card "
+          "fall faster than the area term. A string of units matches 1/sqrt(N) of its unit, since "
           "every unit draws on its own. The mean with mismatch lies above the nominal value, because "
           "the kit draws each number of standard deviations about 1 and not about 0, which moves "
-          "every unit the same way and leaves their ratios alone.\n")
+          "every unit the same way and leaves their ratios alone. The biquad's C2 "
+          f"({BIQUAD['c2']} cmim units) and C1 ({BIQUAD['c1']} units) then carry "
+          f"{cmim / math.sqrt(BIQUAD['c2']) * 100:.3f}% and {cmim / math.sqrt(BIQUAD['c1']) * 100:.3f}%, "
+          "far below the resistors' share.\n")
 
     print("Image rejection\n---------------\n")
     print(f"We estimated the image rejection that these passives alone leave, in sets of {PAIRS} I/Q "
