@@ -184,12 +184,15 @@ def image_rejection(unit_sigma, nominal, seed):
     for _ in range(PAIRS):
         in_phase = chain_response(BAND, draw_channel(rng, unit_sigma, nominal))
         quadrature = chain_response(BAND, draw_channel(rng, unit_sigma, nominal))
-        ratio = quadrature / in_phase
-        gain, phase = np.abs(ratio), np.angle(ratio)
-        rejection = 10 * np.log10((1 + 2 * gain * np.cos(phase) + gain ** 2)
-                                  / (1 - 2 * gain * np.cos(phase) + gain ** 2))
-        worst.append(float(np.min(rejection)))
+        worst.append(float(np.min(rejection(quadrature / in_phase))))
     return worst
+
+
+def rejection(ratio):
+    """Image rejection in dB from the complex ratio of the Q channel's response to the I channel's."""
+    gain, phase = np.abs(ratio), np.angle(ratio)
+    return 10 * np.log10((1 + 2 * gain * np.cos(phase) + gain ** 2)
+                         / (1 - 2 * gain * np.cos(phase) + gain ** 2))
 
 
 def nominal_values(resistor, capacitor):

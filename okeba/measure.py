@@ -417,9 +417,13 @@ def butterworth_deviation(freq, h, order=3, span=3.0):
     freq, h = _sweep(freq, h)
     if freq[-1] < span * corner:
         raise MeasureError(f"sweep ends at {freq[-1]:g} Hz, below {span:g} times {corner:g} Hz")
-    inside = freq <= span * corner
-    ideal = -10 * np.log10(1 + (freq[inside] / corner) ** (2 * order))
-    actual = 20 * np.log10(np.abs(h[inside]) / abs(h[0]))
+    # the end of the span is interpolated, so the figure does not depend on where the points fall
+    end = span * corner
+    inside = freq < end
+    points = np.append(freq[inside], end)
+    magnitude = np.append(np.abs(h[inside]), interp_loglog(freq, np.abs(h), end))
+    ideal = -10 * np.log10(1 + (points / corner) ** (2 * order))
+    actual = 20 * np.log10(magnitude / abs(h[0]))
     difference = actual - ideal
     return float(difference[np.argmax(np.abs(difference))])
 
