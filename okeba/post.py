@@ -206,6 +206,8 @@ def chain_ac_figures(folder):
 
     response = output / source
     gain = noninverting_gain(freq, response)
+
+    # the stage and the biquad each invert
     inverting_gain(freq, middle / source)
     inverting_gain(freq, output / middle)
     natural, quality = second_order(freq, -output / middle)
@@ -228,7 +230,11 @@ def chain_noise_figures(folder):
 
 
 def chain_noise_share_figures(folder):
-    """The stage's and the biquad's shares of the source-referred noise, which add as squares."""
+    """The stage's and the biquad's shares of the source-referred noise, which add as squares.
+
+    The stage's share is the noise at its own outputs inside the chain, so it also holds the little
+    that the biquad's sources put there.
+    """
     chain = raw.read_noise(os.path.join(folder, "chain_noise.raw"))
     stage = raw.read_noise(os.path.join(folder, "chain_noise_stage.raw"))
     total = interp_loglog(chain["frequency"], chain["inoise_spectrum"], NOISE_SPOT)
