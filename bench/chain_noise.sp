@@ -51,6 +51,7 @@ write chain_noise.raw frequency inoise_spectrum onoise_spectrum
 
 * STAGE ALONE
 * The stage's outputs inside the chain, referred to the same source, give the stage's share.
+* This run's spectrum is plot noise3, after the first run's noise1 and noise2.
 noise v(xdut.midp,xdut.midn) vd dec 20 1k 10meg
 setplot noise3
 write chain_noise_stage.raw frequency inoise_spectrum onoise_spectrum
