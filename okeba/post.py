@@ -6,9 +6,11 @@ import sys
 import numpy as np
 
 from okeba import loop, raw
-from okeba.measure import (MeasureError, NotSettled, db, f3db, fourier, furthest, gain_margin,
-                           image_rejection, interp_loglog, inverting_gain, lf_gain, phase_margin,
-                           return_difference, settle_time, step_gain, window_mean, window_pp,
+from okeba.measure import (MeasureError, NotSettled, attenuation, butterworth_deviation, db, f3db,
+                           fourier, furthest, gain_margin, image_rejection, interp_loglog,
+                           inverting_gain, lf_gain, noninverting_gain, peaking, phase_margin,
+                           return_difference, second_order, settle_time, step_gain, window_mean,
+                           window_pp,
                            working_range, worst)
 
 WINDOW = 1e-6            # dc averaging windows
@@ -326,6 +328,54 @@ def chain_tran_figures(folder):
     return [("gain_db", db(ratio)),
             ("hd3_dbc", db(output[2] / output[0])),
             ("vod_ppd_v", 2 * abs(output[0]))]
+# CHAIN RESPONSE
+def chain_ac_figures(folder):
+    plot = raw.read_ac(os.path.join(folder, "chain_ac.raw"))
+    freq = plot["frequency"]
+    source = _nonzero(plot["v(srcp)"] - plot["v(srcn)"], "v(srcp) - v(srcn)")
+    middle = _nonzero(plot["v(midp)"] - plot["v(midn)"], "v(midp) - v(midn)")
+    output = plot["v(outp)"] - plot["v(outn)"]
+
+    response = output / source
+    gain = noninverting_gain(freq, response)
+
+    # the stage and the biquad each invert
+    inverting_gain(freq, middle / source)
+    inverting_gain(freq, output / middle)
+    natural, quality = second_order(freq, -output / middle)
+    return [("chain_gain_db", db(gain)),
+            ("chain_f3db_mhz", f3db(freq, response) / 1e6),
+            ("chain_peaking_db", peaking(freq, response)),
+            ("chain_attenuation_db", attenuation(freq, response)),
+            ("chain_butterworth_db", butterworth_deviation(freq, response)),
+            ("stage_f3db_mhz", f3db(freq, middle / source) / 1e6),
+            ("biquad_f0_mhz", natural / 1e6),
+            ("biquad_q", quality)]
+
+
+# CHAIN NOISE
+def chain_noise_figures(folder):
+    plot = raw.read_noise(os.path.join(folder, "chain_noise.raw"))
+    freq = plot["frequency"]
+    return [("chain_noise_nv", interp_loglog(freq, plot["inoise_spectrum"], NOISE_SPOT) * 1e9),
+            ("chain_noise_out_nv", interp_loglog(freq, plot["onoise_spectrum"], NOISE_SPOT) * 1e9)]
+
+
+def chain_noise_share_figures(folder):
+    """The stage's and the biquad's shares of the source-referred noise, which add as squares.
+
+    The stage's share is the noise at its own outputs inside the chain, so it also holds the little
+    that the biquad's sources put there.
+    """
+    chain = raw.read_noise(os.path.join(folder, "chain_noise.raw"))
+    stage = raw.read_noise(os.path.join(folder, "chain_noise_stage.raw"))
+    total = interp_loglog(chain["frequency"], chain["inoise_spectrum"], NOISE_SPOT)
+    own = interp_loglog(stage["frequency"], stage["inoise_spectrum"], NOISE_SPOT)
+    if own >= total:
+        raise MeasureError(f"the stage alone gives {own * 1e9:.4g} nV/rtHz, not less than the chain's "
+                           f"{total * 1e9:.4g}")
+    return [("stage_noise_nv", own * 1e9),
+            ("biquad_noise_nv", math.sqrt(total ** 2 - own ** 2) * 1e9)]
 
 
 # OVERLOAD
@@ -444,6 +494,8 @@ BENCHES = {
     "pair_dc": (pair_dc_figures,),
     "pair_irr": (pair_irr_figures, pair_crosstalk_figures),
     "chain_tran": (chain_tran_figures,),
+    "chain_ac": (chain_ac_figures,),
+    "chain_noise": (chain_noise_figures, chain_noise_share_figures),
     "overload": (overload_figures,),
 }
 
