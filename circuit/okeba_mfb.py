@@ -18,8 +18,8 @@ C2_REASON = "3.63 pF, which with C1 puts f0 near the stage's pole"
 C1_UNITS = 17
 C1_REASON = ("15.4 pF, one unit under Q = 1, because the OTA's finite GBW raises Q by about 4% "
              "and the chain then stays within 0.25 dB of a third-order Butterworth")
-CI_UNITS = 2
-CI_REASON = ("1.8 pF, the stage's differential load in place of the 2 pF and ADC driver of its own bench, "
+CL_UNITS = 2
+CL_REASON = ("1.8 pF, the stage's differential load in place of the 2 pF and ADC driver of its own bench, "
              "which holds its DM gain margin above 10 dB at ff_cold")
 
 
@@ -67,11 +67,11 @@ def netlist():
         top, bottom = ("xp", "xn") if index % 2 else ("xn", "xp")
         line = f"XC1X{index} {top} {bottom} {C_UNIT}"
         lines.append(f"{line}    ; {C1_REASON}" if index == 1 else line)
-    lines += ["", "* CI BETWEEN THE INPUTS"]
-    for index in range(1, CI_UNITS + 1):
+    lines += ["", "* CL BETWEEN THE INPUTS"]
+    for index in range(1, CL_UNITS + 1):
         top, bottom = ("inp", "inn") if index % 2 else ("inn", "inp")
-        line = f"XCIX{index} {top} {bottom} {C_UNIT}"
-        lines.append(f"{line}    ; {CI_REASON}" if index == 1 else line)
+        line = f"XCLX{index} {top} {bottom} {C_UNIT}"
+        lines.append(f"{line}    ; {CL_REASON}" if index == 1 else line)
     lines += ["", ".ends okeba_mfb"]
     return "\n".join(lines) + "\n"
 

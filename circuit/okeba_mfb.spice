@@ -128,8 +128,8 @@ XC1X15 xp xn cap_cmim w=24.53u l=24.53u
 XC1X16 xn xp cap_cmim w=24.53u l=24.53u
 XC1X17 xp xn cap_cmim w=24.53u l=24.53u
 
-* CI BETWEEN THE INPUTS
-XCIX1 inp inn cap_cmim w=24.53u l=24.53u    ; 1.8 pF, the stage's differential load in place of the 2 pF and ADC driver of its own bench, which holds its DM gain margin above 10 dB at ff_cold
-XCIX2 inn inp cap_cmim w=24.53u l=24.53u
+* CL BETWEEN THE INPUTS
+XCLX1 inp inn cap_cmim w=24.53u l=24.53u    ; 1.8 pF, the stage's differential load in place of the 2 pF and ADC driver of its own bench, which holds its DM gain margin above 10 dB at ff_cold
+XCLX2 inn inp cap_cmim w=24.53u l=24.53u
 
 .ends okeba_mfb

@@ -562,3 +562,37 @@ fail outright in the icmr deck at tt and in the dc, ac, noise, tran and model de
 fallbacks reach the direct point to 0.1 mV. The other decks keep their inner hints. A unit test
 finds the decks that a layout fault runs, from the configurations in signoff/, and refuses a hint
 inside okeba_core in them.
+
+Stage gain margin in the chain at ff_cold
+-----------------------------------------
+
+*Seen in the chain loop bench* (``signoff sim signoff/okeba.toml chain_loop --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`` at 71ba785, extracted core). With its loop broken at its own
+outputs in the chain, the stage had a DM gain margin of 7.5 dB at ff_cold (least abs(1 + T) 0.56),
+against 12.3 dB on its own bench. Its phase margin was 100 deg.
+*Cause.* In the chain the stage's outputs drive only R1 into the biquad's X nodes and 30 fF of
+wiring, not the 2 pF and ADC driver of its own bench. The loop's phase reached -180 deg at
+289 MHz, where abs(T) was still only 7.5 dB under 0 dB. Raising the wiring load of each mid
+net to 0.5 pF gave 8.8 dB, and to 2 pF 11.8 dB, in scratch copies of the ff_cold deck.
+*Fix.* The biquad network carries CL, cmim units between its inputs, which load the stage's
+differential mode only. One unit (0.9 pF) gave 11.3 dB at ff_cold and a least pm_dm of 71.8 deg at
+ss_cold. Two units (1.8 pF) give 13.8 dB and 63.9 deg, and were kept for the margin at the
+crossing corners. There the phase reaches -180 deg at 209 MHz. The figures come from
+``signoff sim`` of chain_loop at the five corners, in a scratch copy of 3eeaeb6 with the units
+added to the deck, and again after CL went into the network. The stage's CM loop and the biquad's
+loops did not move.
+
+Model crossover of the biquad loop at the slow corners
+------------------------------------------------------
+
+*Seen in the model command's chain runs* (``signoff sim signoff/okeba.toml model --corner C`` at
+85c2da2, extracted core). The model's biquad loop crossover was 15.4% under the transistors' at
+ss_cold and 11.4% at ss_hot, against 10%. The chain's -3 dB frequency agreed within 0.8%.
+*Cause.* The two-pole fit takes the OTA gain vod/vsum in the closed-loop stage, which includes the
+OTA's output resistance against the stage's loads. Separated with a second AC run that injects a
+current at the outputs, the OTA is close to an integrator with a left-half-plane zero up to
+60 MHz, behind about 1.5 kOhm (differential) at ss_cold. The fitted second pole at 11.5 MHz was
+that resistance against Cf and the load, and it does not carry over to the biquad, whose
+feedback capacitor is half of Cf.
+*Attempts.* (1) The two-pole fit with a stiff output, as above. (2) The model with its output
+resistance and a zero, fitted to the separated gain: MODEL_ATTEMPT_2.

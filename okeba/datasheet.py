@@ -1079,8 +1079,8 @@ def pair_table(run):
     return lines
 
 
-MFB_ELEMENTS = [("R1", "XR1"), ("R3", "XR3"), ("R2", "XR2"), ("C2", "XC2"), ("C1", "XC1"), ("CI", "XCI")]
-MFB_HALVES = {"R1": "PN", "R3": "PN", "R2": "PN", "C2": "PN", "C1": "X", "CI": "X"}
+MFB_ELEMENTS = [("R1", "XR1"), ("R3", "XR3"), ("R2", "XR2"), ("C2", "XC2"), ("C1", "XC1"), ("CL", "XCL")]
+MFB_HALVES = {"R1": "PN", "R3": "PN", "R2": "PN", "C2": "PN", "C1": "X", "CL": "X"}
 
 
 def mfb_text(path, name="okeba_mfb"):
@@ -1100,12 +1100,12 @@ def mfb_text(path, name="okeba_mfb"):
         if len(found) != 1 or 0 in found:
             raise DatasheetError(f"{path}: {name} has no {element} of equal units on both halves")
         halves.append(f"{element} {found.pop()}")
-    if not counts.get(("C1", "X")) or not counts.get(("CI", "X")) or len(sizes) != 2:
-        raise DatasheetError(f"{path}: {name} has no C1 or CI between the halves, or more than one unit of a kind")
+    if not counts.get(("C1", "X")) or not counts.get(("CL", "X")) or len(sizes) != 2:
+        raise DatasheetError(f"{path}: {name} has no C1 or CL between the halves, or more than one unit of a kind")
     units = " and ".join(f"{cell} ({size})" for cell, size in sizes.items())
     return (f"Each element is a count of equal units of {units}. The netlist ({path}) has "
             f"{', '.join(halves)} units on each half, C1 {counts[('C1', 'X')]} units between the X nodes and "
-            f"CI {counts[('CI', 'X')]} units between the inputs, where it loads the stage's outputs.")
+            f"CL {counts[('CL', 'X')]} units between the inputs, where it loads the stage's outputs.")
 
 
 def supply_text(runs):

@@ -506,11 +506,11 @@ def test_mfb_text_reads_the_unit_counts(tmp_path):
                                  for index in (1, 2, 3) for unit in (1, 2, 3))
                        + "XC2P1 a b cap_cmim w=20u l=20u\nXC2N1 a b cap_cmim w=20u l=20u\n"
                        + "".join(f"XC1X{unit} a b cap_cmim w=20u l=20u\n" for unit in (1, 2, 3, 4, 5))
-                       + "XCIX1 a b cap_cmim w=20u l=20u\n"
+                       + "XCLX1 a b cap_cmim w=20u l=20u\n"
                        + ".ends okeba_mfb\n")
     text = datasheet.mfb_text(str(netlist))
-    assert "R1 3, R3 3, R2 3, C2 1 units on each half, C1 5 units between the X nodes and CI 1 units" in text
+    assert "R1 3, R3 3, R2 3, C2 1 units on each half, C1 5 units between the X nodes and CL 1 units" in text
     assert "rppd (w=2u l=7u)" in text
     netlist.write_text(netlist.read_text().replace("XC1X", "XC9X"))
-    with pytest.raises(DatasheetError, match="no C1 or CI between"):
+    with pytest.raises(DatasheetError, match="no C1 or CL between"):
         datasheet.mfb_text(str(netlist))
