@@ -15,7 +15,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction currents headroom crossings rppd-mismatch clean
+.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction currents headroom crossings chain-crossings rppd-mismatch clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -141,6 +141,11 @@ rppd-mismatch: $(VENV_READY)
 crossings: $(VENV_READY)
 	status=0; PATH="$(SIM_PATH)" $(PYTHON) design/crossings.py > doc/crossings.md.tmp || status=$$?; \
 	if (( status == 0 || status == 3 )); then mv doc/crossings.md.tmp doc/crossings.md; fi; \
+	exit $$status
+
+chain-crossings: $(VENV_READY)
+	status=0; PATH="$(SIM_PATH)" $(PYTHON) design/chain_crossings.py > doc/chain_crossings.md.tmp || status=$$?; \
+	if (( status == 0 || status == 3 )); then mv doc/chain_crossings.md.tmp doc/chain_crossings.md; fi; \
 	exit $$status
 
 clean:
