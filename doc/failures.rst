@@ -582,6 +582,24 @@ crossing corners. There the phase reaches -180 deg at 209 MHz. The figures come 
 added to the deck, and again after CL went into the network. The stage's CM loop and the biquad's
 loops did not move.
 
+Common-mode gain margin of the chain at ff_wcs_cold
+---------------------------------------------------
+
+*Seen in* ``make chain-crossings`` *at 13908ce* (extracted core). At ff_wcs_cold, fast transistors
+with slow passives, the CM gain margin in the chain is 7.5 dB for the stage's OTA (least
+abs(1 + T) 0.52) and 8.0 dB for the biquad's (0.54), against 10 dB. The stage on its own bench
+gives 9.3 dB there (*Gain margin at ff_cold*). Every locked corner holds at least 12.3 dB.
+*Cause.* The stage's own CM margin falls at the same corner, so the core's CM loop with slow
+passives is where it starts. In the chain the stage's outputs carry only R1 and the wiring in
+common mode, because CL loads the differential mode alone, and the biquad's feedback capacitor C2
+is half of the stage's Cf, which takes another 1.3 to 1.8 dB.
+*Attempt.* Grounded cmim units on each stage output, on top of CL, in a scratch copy of 13908ce
+(``signoff sim design/crossings.toml chain_loop --corner ff_wcs_cold,ss_bcs_cold``): one unit
+(0.9 pF) a side gave 7.0 dB and two units 8.2 dB, while the stage's DM phase margin at
+ss_bcs_cold fell from 59.2 to 56.8 and 54.8 deg. It does not reach 10 dB and does nothing for the
+biquad's loop, so it was not kept. The remedy lies in the CMFB loop of the core, the trade of
+*Gain margin at ff_cold*, and the case stays listed in signoff/pending.
+
 Model crossover of the biquad loop at the slow corners
 ------------------------------------------------------
 
