@@ -382,3 +382,31 @@ def working_range(offsets, works):
             furthest = abs(offset)
         reach.append(furthest)
     return tuple(reach)
+
+
+# MODEL CHAIN
+def noninverting_gain(freq, h, tolerance=30.0):
+    """Lowest-frequency magnitude of a non-inverting response; raise unless its phase is near 0."""
+    freq, h = _sweep(freq, h)
+    phase = math.degrees(np.angle(h[0]))
+    if abs(phase) > tolerance:
+        raise MeasureError(
+            f"phase at {freq[0]:g} Hz is {phase:.1f} deg, not within {tolerance:g} deg "
+            "of 0 (output sign swapped?)")
+    return float(abs(h[0]))
+
+
+def crossover(freq, loop_gain):
+    """Unity-gain frequency of a loop gain T, where |T| last falls through 1 within the sweep.
+
+    Interpolated in log f and log |T|. T must be a negative-feedback loop gain, as for
+    phase_margin, and below 1 at the end of the sweep.
+    """
+    freq, loop_gain, _ = _loop_phase(freq, loop_gain)
+    magnitude = np.abs(loop_gain)
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"|T| is {magnitude[-1]:.3g} at {freq[-1]:g} Hz, the end of the sweep")
+    upper = int(np.nonzero(magnitude >= 1)[0][-1]) + 1
+    lower = upper - 1
+    fraction = math.log(magnitude[lower]) / math.log(magnitude[lower] / magnitude[upper])
+    return math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))

@@ -9,8 +9,9 @@ import sys
 
 import numpy as np
 
-from okeba import raw
-from okeba.measure import MeasureError, crossing, db, f3db, interp_loglog, lf_gain
+from okeba import loop, raw
+from okeba.measure import (MeasureError, crossing, crossover, db, f3db, interp_loglog, lf_gain,
+                           noninverting_gain)
 from okeba.post import ac_figures
 
 NOISE_GAIN = 5.0          # 1 + Rf / (Rs + Rin), where the OTA gain sets the second pole
@@ -24,6 +25,10 @@ MODEL_BUILD = "build/model/okeba_ota.osdi"
 MODEL_BUILT_FROM = "build/model/okeba_ota.va"
 CORE_DECK = "bench/model/core.sp"
 STAGE_DECK = "bench/model/stage.sp"
+CHAIN_DECK = "bench/model/chain.sp"
+CHAIN_CORES = {"core": "bench/model/transistor_core.spice", "model": "bench/model/ota_core.spice"}
+CHAIN_RUNS = ["op.raw", "chain.raw", "loop_dm_v.raw", "loop_dm_i.raw"]
+CHAIN_OP_BAND = 0.1       # V, stage and biquad outputs against VDD/2 before the AC runs count
 NGSPICE_FAILED = re.compile(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", re.M)
 
 
@@ -106,10 +111,41 @@ def fit_flicker(low, white, f_low=NOISE_LOW, f_white=NOISE_SPOT):
     return math.sqrt(white_power), flicker / white_power
 
 
-def f3db_error(model, core):
+def error_pct(model, core):
+    """Unsigned error of the model's figure in percent of the transistors' figure."""
     if core <= 0:
-        raise MeasureError(f"core -3 dB frequency {core:g} is not positive")
+        raise MeasureError(f"transistor figure {core:g} is not positive")
     return 100.0 * abs(model - core) / core
+
+
+# CHAIN
+def chain_operating_point(folder):
+    """Refuse a chain whose stage or biquad outputs are not near VDD/2 at the operating point."""
+    path = os.path.join(folder, "op.raw")
+    plot = raw.read_plot(path)
+    half_supply = float(plot["v(supply)"][0].real) / 2
+    for name in ("v(midp)", "v(midn)", "v(outp_l)", "v(outn_l)"):
+        offset = float(plot[name][0].real) - half_supply
+        if not abs(offset) <= CHAIN_OP_BAND:
+            raise MeasureError(f"{path}: {name} is {offset * 1e3:.0f} mV from VDD/2, "
+                               "not at the chain's operating point")
+
+
+def chain_f3db(folder):
+    """-3 dB frequency of the chain from the differential source to the biquad outputs."""
+    plot = raw.read_ac(os.path.join(folder, "chain.raw"))
+    freq = plot["frequency"].real
+    source = plot["v(srcp)"] - plot["v(srcn)"]
+    if np.any(source == 0):
+        raise MeasureError("v(srcp) - v(srcn) is zero at some point, cannot divide by it")
+    response = (plot["v(outp_l)"] - plot["v(outn_l)"]) / source
+    noninverting_gain(freq, response)
+    return f3db(freq, response)
+
+
+def biquad_crossover(folder):
+    """Crossover frequency of the biquad's differential loop, from the Tian probe runs."""
+    return crossover(*loop.loop_gain(folder, "dm"))
 
 
 # RUNS
@@ -220,7 +256,19 @@ def fit_corner(folder, corner, root="."):
     model_noise = interp_loglog(*_noise(run), NOISE_SPOT)
     core_noise = interp_loglog(noise_freq, noise_core, NOISE_SPOT)
 
-    return [("f3db_error_pct", f3db_error(f3db_model, f3db_core)),
+    # CHAIN
+    chain = {}
+    for name, links in (("core", {**model_links, "cells.spice": netlist}), ("model", model_links)):
+        run = os.path.join(folder, f"chain_{name}")
+        prepare(run, os.path.join(root, CHAIN_DECK),
+                {**links, "core.spice": os.path.join(root, CHAIN_CORES[name])})
+        shutil.copyfile(os.path.join(folder, "params.spice"), os.path.join(run, "params.spice"))
+        run_ngspice(run, CHAIN_RUNS)
+        chain_operating_point(run)
+        chain[name] = (biquad_crossover(run), chain_f3db(run))
+    (crossover_core, chain_f3db_core), (crossover_model, chain_f3db_model) = chain["core"], chain["model"]
+
+    return [("f3db_error_pct", error_pct(f3db_model, f3db_core)),
             ("f3db_model_mhz", f3db_model / 1e6),
             ("f3db_core_mhz", f3db_core / 1e6),
             ("model_a0_db", db(a0)),
@@ -230,14 +278,21 @@ def fit_corner(folder, corner, root="."):
             ("model_vn_nv", vn * 1e9),
             ("model_fc_khz", fc / 1e3),
             ("vn_out_core_nv", core_noise * 1e9),
-            ("vn_out_model_nv", model_noise * 1e9)]
+            ("vn_out_model_nv", model_noise * 1e9),
+            ("chain_crossover_error_pct", error_pct(crossover_model, crossover_core)),
+            ("chain_crossover_model_mhz", crossover_model / 1e6),
+            ("chain_crossover_core_mhz", crossover_core / 1e6),
+            ("chain_f3db_error_pct", error_pct(chain_f3db_model, chain_f3db_core)),
+            ("chain_f3db_model_mhz", chain_f3db_model / 1e6),
+            ("chain_f3db_core_mhz", chain_f3db_core / 1e6)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m okeba.model",
         description="Fit the Verilog-A OTA to the extracted core at the sign-off corner, run it in "
-                    "the feedback network and print the figures as 'name = number' lines.")
+                    "the feedback network and in the chain against the transistors, and print the "
+                    "figures as 'name = number' lines.")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 

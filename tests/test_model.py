@@ -99,11 +99,11 @@ def test_fit_flicker_points_in_both_orders():
 
 
 def test_f3db_error_is_unsigned_and_relative():
-    assert model.f3db_error(1.05, 1.0) == pytest.approx(5.0)
-    assert model.f3db_error(0.95, 1.0) == pytest.approx(5.0)
-    assert model.f3db_error(1.0, 0.5) == pytest.approx(100.0)
+    assert model.error_pct(1.05, 1.0) == pytest.approx(5.0)
+    assert model.error_pct(0.95, 1.0) == pytest.approx(5.0)
+    assert model.error_pct(1.0, 0.5) == pytest.approx(100.0)
     with pytest.raises(MeasureError):
-        model.f3db_error(1.0, 0.0)
+        model.error_pct(1.0, 0.0)
 
 
 # VERILOG-A MODEL IN NGSPICE
