@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, run_with_params
-from okeba import model, raw
+from okeba import measure, model, raw
 from okeba.measure import MeasureError, interp_loglog
 
 FREQ = np.logspace(1, 9, 161)
@@ -98,10 +98,12 @@ def test_fit_flicker_points_in_both_orders():
         model.fit_flicker(100e-9, 10e-9, f_low=1e3, f_white=1.001e3)
 
 
-def test_f3db_error_is_unsigned_and_relative():
+def test_error_is_unsigned_and_relative_to_the_transistors():
     assert model.error_pct(1.05, 1.0) == pytest.approx(5.0)
     assert model.error_pct(0.95, 1.0) == pytest.approx(5.0)
     assert model.error_pct(1.0, 0.5) == pytest.approx(100.0)
+    assert model.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert model.error_pct(1.0, 1.1) == pytest.approx(100 / 11)
     with pytest.raises(MeasureError):
         model.error_pct(1.0, 0.0)
 
@@ -218,3 +220,155 @@ def test_command_refuses_a_stale_model(tmp_path):
     (root / model.MODEL_BUILD).write_text("")
     with pytest.raises(model.SimulationError, match="another"):
         model.fit_corner(str(tmp_path / "run"), "tt", root=str(root))
+
+
+# CHAIN MEASUREMENTS
+TT_CARD = {"a0": 8391.38, "fp1": 3837.86, "fp2": 21.2374e6}     # tests/cases/model_chain.sp
+CHAIN_PARTS = {"rs": 2e3, "cs": 1e-12, "rin": 3e3, "rf": 20e3, "cf": 7.28e-12,
+               "r1": 15e3, "r2": 15e3, "r3": 15e3, "c1": 16.38e-12, "c2": 3.64e-12}
+
+
+def one_pole_loop(freq, t0, pole):
+    return t0 / (1 + 1j * freq / pole)
+
+
+def test_crossover_known_answer():
+    freq = np.logspace(1, 9, 401)
+    loop_gain = one_pole_loop(freq, 1e4, 2e3)
+    assert measure.crossover(freq, loop_gain) == pytest.approx(2e3 * math.sqrt(1e8 - 1), rel=1e-4)
+    assert measure.crossover(freq, 2 * loop_gain) == pytest.approx(4e7, rel=1e-4)
+    second = loop_gain / (1 + 1j * freq / 20e6)
+    expected = 20e6 * math.sqrt((math.sqrt(5) - 1) / 2)
+    assert measure.crossover(freq, second) == pytest.approx(expected, rel=1e-3)
+
+
+def test_crossover_takes_the_last_fall_through_0_db():
+    freq = np.logspace(1, 9, 401)
+    loop_gain = one_pole_loop(freq, 1e4, 2e3)
+    bump = 1 + 9 * np.exp(-(np.log10(freq / 1e8) / 0.1) ** 2)
+    # |T| falls through 1 at 20 MHz, rises to 2 at 100 MHz and falls for good near 120 MHz
+    assert measure.crossing(freq, loop_gain * bump, 1.0) == pytest.approx(2e7, rel=1e-3)
+    assert 110e6 < measure.crossover(freq, loop_gain * bump) < 130e6
+
+
+def test_crossover_refuses_what_it_cannot_decide():
+    freq = np.logspace(1, 9, 401)
+    loop_gain = one_pole_loop(freq, 1e4, 2e3)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.crossover(freq, -loop_gain)
+    with pytest.raises(MeasureError, match="end of the sweep"):
+        measure.crossover(freq[:200], loop_gain[:200])
+    with pytest.raises(MeasureError, match="no loop gain"):
+        measure.crossover(freq, loop_gain / 1e5)
+    garbled = loop_gain.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.crossover(freq, garbled)
+
+
+def test_noninverting_gain_sign():
+    freq = np.logspace(1, 8, 141)
+    response = 4 / (1 + 1j * freq / 1e6)
+    assert measure.noninverting_gain(freq, response) == pytest.approx(4.0, rel=1e-6)
+    with pytest.raises(MeasureError, match="sign swapped"):
+        measure.noninverting_gain(freq, -response)
+
+
+def ota(freq, a0, fp1, fp2):
+    return model.two_pole(freq, a0, fp1, fp2)
+
+
+def chain_by_hand(freq, a0, fp1, fp2, parts=CHAIN_PARTS):
+    """DM half circuit of the ideal-passive chain with stiff OTA outputs: response and biquad loop gain."""
+    p = parts
+    response, loop_gain = [], []
+    for f, gain in zip(freq, ota(freq, a0, fp1, fp2)):
+        s = 2j * math.pi * f
+        gf = 1 / p["rf"] + s * p["cf"]
+        g1, g2, g3 = 1 / p["r1"], 1 / p["r2"], 1 / p["r3"]
+        gx = g1 + g2 + g3 + 2 * s * p["c1"]
+        # unknowns vin, vsum, vx, vbsum; vmid = -A vsum and vout = -A vbsum
+        nodes = np.array([
+            [1 / p["rs"] + s * p["cs"] + 1 / p["rin"], -1 / p["rin"], 0, 0],
+            [1 / p["rin"], -1 / p["rin"] - gf * (1 + gain), 0, 0],
+            [0, -g1 * gain, -gx, g3 - g2 * gain],
+            [0, 0, g3, -g3 - s * p["c2"] * (1 + gain)]])
+        vin, vsum, vx, vbsum = np.linalg.solve(nodes, [1 / p["rs"], 0, 0, 0])
+        response.append(-gain * vbsum)
+        # biquad loop with the stage output at AC ground and vout = 1
+        feedback = np.linalg.solve([[-gx, g3], [g3, -g3 - s * p["c2"]]], [-g2, -s * p["c2"]])[1]
+        loop_gain.append(gain * feedback)
+    return np.array(response), np.array(loop_gain)
+
+
+def by_hand(card):
+    freq = np.logspace(1, 9, 16001)
+    response, loop_gain = chain_by_hand(freq, **card)
+    corner = freq[np.nonzero(np.abs(response) < abs(response[0]) / math.sqrt(2))[0][0]]
+    return corner, measure.crossover(freq, loop_gain)
+
+
+def test_chain_by_hand_is_a_third_order_low_pass():
+    ideal = {"a0": 1e9, "fp1": 1e6, "fp2": 1e15}
+    freq = np.array([10.0, 1e5, 1e8])
+    response, loop_gain = chain_by_hand(freq, **ideal)
+    assert response[0] == pytest.approx(4.0, rel=1e-4)
+    assert 1e-6 < abs(response[2]) < 1e-5
+    assert loop_gain[0].real == pytest.approx(0.5 * 1e9, rel=1e-3)
+    freq = np.logspace(5, 7, 2001)
+    response, _ = chain_by_hand(freq, **ideal)
+    corner = freq[np.nonzero(np.abs(response) < 4 / math.sqrt(2))[0][0]]
+    assert 0.9e6 < corner < 1.05e6
+
+
+def chain_run(folder, osdi, **params):
+    folder.mkdir()
+    os.symlink(osdi, folder / "okeba_ota.osdi")
+    run_with_params(CASES / "model_chain.sp", folder, model.CHAIN_RUNS, **params)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def chain_runs(tmp_path_factory, osdi):
+    base = tmp_path_factory.mktemp("chain")
+    return {"nominal": chain_run(base / "nominal", osdi),
+            "gbw_half": chain_run(base / "gbw_half", osdi, fp1=TT_CARD["fp1"] / 2),
+            "offset_30mv": chain_run(base / "offset_30mv", osdi, vos="30m"),
+            "offset_50mv": chain_run(base / "offset_50mv", osdi, vos="50m")}
+
+
+def test_chain_figures_known_answer(chain_runs):
+    corner, crossover = by_hand(TT_CARD)
+    assert model.chain_f3db(chain_runs["nominal"]) == pytest.approx(corner, rel=0.005)
+    assert model.biquad_crossover(chain_runs["nominal"]) == pytest.approx(crossover, rel=0.01)
+    assert 15e6 < crossover < 30e6
+
+
+def test_model_with_half_the_gbw_fails_the_crossover_row(chain_runs):
+    corner, crossover = by_hand(TT_CARD)
+    assert model.error_pct(model.biquad_crossover(chain_runs["nominal"]), crossover) < 10
+    assert model.error_pct(model.biquad_crossover(chain_runs["gbw_half"]), crossover) > 10
+    half_corner, half_crossover = by_hand({**TT_CARD, "fp1": TT_CARD["fp1"] / 2})
+    assert model.biquad_crossover(chain_runs["gbw_half"]) == pytest.approx(half_crossover, rel=0.01)
+    assert model.chain_f3db(chain_runs["gbw_half"]) == pytest.approx(half_corner, rel=0.005)
+
+
+def test_chain_operating_point_band(chain_runs):
+    # Each OTA's offset appears five times over at the stage outputs, 75 and 125 mV each side.
+    model.chain_operating_point(chain_runs["nominal"])
+    model.chain_operating_point(chain_runs["offset_30mv"])
+    with pytest.raises(MeasureError, match="from VDD/2"):
+        model.chain_operating_point(chain_runs["offset_50mv"])
+
+
+@pytest.mark.parametrize("name, read", [("chain.raw", model.chain_f3db),
+                                        ("loop_dm_v.raw", model.biquad_crossover),
+                                        ("loop_dm_i.raw", model.biquad_crossover),
+                                        ("op.raw", model.chain_operating_point)])
+def test_truncated_chain_file_fails(chain_runs, tmp_path, name, read):
+    for path in chain_runs["nominal"].iterdir():
+        if path.suffix == ".raw":
+            blob = path.read_bytes()
+            (tmp_path / path.name).write_bytes(blob[: len(blob) * 2 // 3] if path.name == name else blob)
+    with pytest.raises(raw.RawFileError):
+        read(tmp_path)
