@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, run_with_params
-from okeba import measure, model, raw
+from okeba import measure, model, raw, spice
 from okeba.measure import MeasureError, interp_loglog
 
 FREQ = np.logspace(1, 9, 161)
@@ -222,6 +222,20 @@ def test_command_refuses_a_stale_model(tmp_path):
         model.fit_corner(str(tmp_path / "run"), "tt", root=str(root))
 
 
+# CHAIN DECK
+def test_chain_deck_assembles_the_channel():
+    """Every element of okeba_channel is in bench/model/chain.sp once the loop probes are closed."""
+    channel = spice.statements(ROOT / "circuit" / "okeba_channel.spice", title=True)
+    assert channel[0].split()[:2] == [".subckt", "okeba_channel"] and channel[-1].startswith(".ends")
+    closed = {"vss": "0", "outp_l": "outp", "outn_l": "outn"}
+    deck = {" ".join(closed.get(word, word) for word in line.split())
+            for line in spice.statements(ROOT / model.CHAIN_DECK, title=True)}
+    missing = [line for line in channel[1:-1]
+               if " ".join(closed.get(word, word) for word in line.split()) not in deck]
+    assert not missing
+    assert "vprbp outp outp dc 0 ac 0" in deck and "vprbn outn outn dc 0 ac 0" in deck
+
+
 # CHAIN MEASUREMENTS
 TT_CARD = {"a0": 8391.38, "fp1": 3837.86, "fp2": 21.2374e6}     # tests/cases/model_chain.sp
 CHAIN_PARTS = {"rs": 2e3, "cs": 1e-12, "rin": 3e3, "rf": 20e3, "cf": 7.28e-12,
@@ -351,6 +365,19 @@ def test_model_with_half_the_gbw_fails_the_crossover_row(chain_runs):
     half_corner, half_crossover = by_hand({**TT_CARD, "fp1": TT_CARD["fp1"] / 2})
     assert model.biquad_crossover(chain_runs["gbw_half"]) == pytest.approx(half_crossover, rel=0.01)
     assert model.chain_f3db(chain_runs["gbw_half"]) == pytest.approx(half_corner, rel=0.005)
+
+
+def test_chain_f3db_refuses_an_inverting_chain(chain_runs, monkeypatch):
+    read = raw.read_ac
+
+    def crossed(path):
+        plot = read(path)
+        plot.data["v(outp_l)"], plot.data["v(outn_l)"] = plot.data["v(outn_l)"], plot.data["v(outp_l)"]
+        return plot
+
+    monkeypatch.setattr(model.raw, "read_ac", crossed)
+    with pytest.raises(MeasureError, match="sign swapped"):
+        model.chain_f3db(chain_runs["nominal"])
 
 
 def test_chain_operating_point_band(chain_runs):
