@@ -257,12 +257,14 @@ def fit_corner(folder, corner, root="."):
     core_noise = interp_loglog(noise_freq, noise_core, NOISE_SPOT)
 
     # CHAIN
+    # The deck loads the compiled model in both runs, so the transistor run links it as well.
     chain = {}
     for name, links in (("core", {**model_links, "cells.spice": netlist}), ("model", model_links)):
         run = os.path.join(folder, f"chain_{name}")
         prepare(run, os.path.join(root, CHAIN_DECK),
                 {**links, "core.spice": os.path.join(root, CHAIN_CORES[name])})
-        shutil.copyfile(os.path.join(folder, "params.spice"), os.path.join(run, "params.spice"))
+        if name == "model":
+            shutil.copyfile(os.path.join(folder, "params.spice"), os.path.join(run, "params.spice"))
         run_ngspice(run, CHAIN_RUNS)
         chain_operating_point(run)
         chain[name] = (biquad_crossover(run), chain_f3db(run))

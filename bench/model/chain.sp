@@ -1,10 +1,11 @@
 * OKEBA model chain: chain response and the biquad's differential loop, transistor or model cores
 
-* The model command runs this deck twice in folders of its own. core.spice is
-* bench/model/transistor_core.spice, the corner's extracted core, in one and
-* bench/model/ota_core.spice, the fitted okeba_ota behind the core's ports, in the other. The channel is assembled here as in okeba_channel.spice, so that the probes
-* can sit between the biquad core's outputs and everything they drive: sense pins, R2, C2, the wire
-* and the load. The probes are shorts and open circuits outside the loop runs.
+* The model command runs this deck twice, in folders of its own. core.spice is
+* bench/model/transistor_core.spice (the corner's extracted core) in one and
+* bench/model/ota_core.spice (the fitted okeba_ota behind the core's ports) in the other.
+* The channel is assembled here as in okeba_channel.spice, so that the probes can sit between the
+* biquad core's outputs and everything they drive: sense pins, R2, C2, the wire and the load.
+* Outside the loop runs the probes are a short and an open circuit.
 .include header.spice
 .include core.spice
 .include circuit/okeba_bias.spice
