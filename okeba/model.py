@@ -10,8 +10,8 @@ import sys
 import numpy as np
 
 from okeba import loop, raw
-from okeba.measure import (MeasureError, crossing, crossover, db, f3db, interp_loglog, lf_gain,
-                           noninverting_gain)
+from okeba.measure import (MeasureError, _sweep, _vector, crossing, crossover, db, f3db, interp_loglog,
+                           lf_gain, noninverting_gain)
 from okeba.post import ac_figures
 
 NOISE_GAIN = 5.0          # 1 + Rf / (Rs + Rin), where the OTA gain sets the second pole
@@ -38,7 +38,7 @@ class SimulationError(RuntimeError):
 
 # FIT
 def ota_gain(freq, vod, vsum):
-    """OTA gain vod/vsum of the core half, which is non-inverting from its own input."""
+    """Loaded gain -vod/vsum of the core half, which is non-inverting from its own input."""
     vsum = np.asarray(vsum, dtype=complex)
     if np.any(vsum == 0):
         raise MeasureError("summing-node voltage is zero at some point, cannot divide by it")
@@ -49,35 +49,124 @@ def ota_gain(freq, vod, vsum):
     return gain
 
 
-def phase_at(freq, gain, at):
-    """Unwrapped phase of gain in radians at frequency at, from 0 at the start of the sweep."""
-    phase = np.unwrap(np.angle(gain))
-    return float(np.interp(math.log(at), np.log(freq), phase))
-
-
-def fit_poles(freq, gain, noise_gain=NOISE_GAIN):
-    """DC gain, dominant pole and second pole of a two-pole fit to the OTA gain.
-
-    The dominant pole is the gain's -3 dB frequency. The second pole takes the phase that
-    is left at the frequency where the gain falls to the noise gain, near the loop's crossover.
-    """
-    freq = np.asarray(freq, dtype=float)
-    a0 = lf_gain(freq, gain, at=GAIN_AT)
-    fp1 = f3db(freq, gain)
-    at = crossing(freq, gain, noise_gain)
-    if at is None:
-        raise MeasureError(f"gain does not fall through {noise_gain:g} inside the sweep")
-    excess = -phase_at(freq, gain, at) - math.atan(at / fp1)
-    if not 0 < excess < math.pi / 2:
-        raise MeasureError(
-            f"phase beyond the dominant pole at {at:g} Hz is {math.degrees(excess):.1f} deg, "
-            "outside a second pole's 0 to 90 deg")
-    return a0, fp1, at / math.tan(excess)
+def ota_response(freq, a0, fp1, fp2, fz=math.inf):
+    """Open-circuit gain of okeba_ota: a0 (1 + s/fz) / ((1 + s/fp1) (1 + s/fp2)), s in Hz."""
+    s = 1j * np.asarray(freq, dtype=float)
+    return a0 * (1 + s / fz) / ((1 + s / fp1) * (1 + s / fp2))
 
 
 def two_pole(freq, a0, fp1, fp2):
-    s = 1j * np.asarray(freq, dtype=float)
-    return a0 / ((1 + s / fp1) * (1 + s / fp2))
+    return ota_response(freq, a0, fp1, fp2)
+
+
+def value_at(freq, values, at):
+    """Complex value at frequency at, linear in log f."""
+    freq, values = _sweep(freq, values, "values")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    position = math.log(at)
+    return complex(np.interp(position, np.log(freq), values.real),
+                   np.interp(position, np.log(freq), values.imag))
+
+
+def solve_runs(first, second):
+    """a and b of y = a x1 + b x2 at each frequency, from two runs given as (y, x1, x2)."""
+    (y1, u1, w1), (y2, u2, w2) = first, second
+    determinant = u1 * w2 - w1 * u2
+    scale = np.abs(u1 * w2) + np.abs(w1 * u2)
+    if np.any(scale == 0) or np.any(np.abs(determinant) <= 1e-9 * scale):
+        raise MeasureError("the two runs are not independent at some frequency")
+    return (y1 * w2 - y2 * w1) / determinant, (u1 * y2 - u2 * y1) / determinant
+
+
+def separate(freq, drive, inject):
+    """Intrinsic gain A, output impedance Z and input admittance Y of the OTA from two AC runs.
+
+    Each run is (vod, vsum, iod, isum). iod is the current from the core into outp less that into
+    outn, and isum the current into the core's input from sump less that from sumn. Both runs obey
+    vod = -A vsum - Z iod and isum = Y vsum + Yr vod, and the drive run has the source on while the
+    injection run drives current into the outputs, so the two are independent. Z is the output
+    resistance of each side, because iod counts the current of both sides.
+    """
+    freq = _vector(np.real(freq), "frequency")
+    runs = []
+    for name, run in (("drive run", drive), ("injection run", inject)):
+        if len(run) != 4:
+            raise MeasureError(f"{name}: need vod, vsum, iod and isum")
+        runs.append([_sweep(freq, vector, name)[1] for vector in run])
+    (vod_1, vsum_1, iod_1, isum_1), (vod_2, vsum_2, iod_2, isum_2) = runs
+    gain, impedance = solve_runs((vod_1, vsum_1, iod_1), (vod_2, vsum_2, iod_2))
+    admittance, _ = solve_runs((isum_1, vsum_1, vod_1), (isum_2, vsum_2, vod_2))
+    gain, impedance = -gain, -impedance
+    if gain[0].real <= 0:
+        raise MeasureError(f"intrinsic gain at {freq[0]:g} Hz is {gain[0]:.3g}, not positive "
+                           "(output sign swapped?)")
+    return gain, impedance, admittance
+
+
+# The grid of the zero and second pole, log-spaced at 40 a decade, with 1e12 Hz standing for none.
+ZERO_POLE_GRID = np.append(np.logspace(6, 10, 161), 1e12)
+
+
+def fit_zero_pole(freq, gain, a0, fp1, low, high, grid=ZERO_POLE_GRID):
+    """Zero and second pole that bring the model's gain closest to gain between low and high.
+
+    The error is the sum of abs(log(model / gain))^2, which weighs magnitude and phase alike.
+    """
+    freq, gain = _sweep(freq, gain, "gain")
+    band = (freq >= low) & (freq <= high)
+    if np.count_nonzero(band) < 5:
+        raise MeasureError(f"fewer than 5 points between {low:g} and {high:g} Hz")
+    freq, gain = freq[band], gain[band]
+    s = 1j * freq[None, :]
+    grid = np.asarray(grid, dtype=float)[:, None]
+    dominant = a0 / (1 + s / fp1) / gain[None, :]
+    zeros = 1 + s / grid
+    poles = 1 / (1 + s / grid)
+    cost = np.empty((grid.size, grid.size))
+    for row, zero in enumerate(zeros):
+        error = np.log(dominant * zero * poles)
+        cost[row] = np.sum(np.abs(error) ** 2, axis=1)
+    row, column = np.unravel_index(int(np.argmin(cost)), cost.shape)
+    return float(grid[row, 0]), float(grid[column, 0])
+
+
+def fit_ota(freq, drive, inject, noise_gain=NOISE_GAIN):
+    """Fitted parameters of okeba_ota from the drive and injection runs of the stage.
+
+    rout and cin are read where abs(A) falls to the noise gain, near the loop's crossover. a0
+    makes the model's loaded gain at GAIN_AT equal the transistors', with the load taken as
+    vod / iod of the drive run, and fp1 matches abs(A) at the noise gain.
+    """
+    freq = _vector(np.real(freq), "frequency")
+    gain, impedance, admittance = separate(freq, drive, inject)
+    vod, vsum, iod, _ = drive
+    loaded = lf_gain(freq, ota_gain(freq, vod, vsum), at=GAIN_AT)
+    index = int(np.argmin(np.abs(np.log(freq / GAIN_AT))))
+    if iod[index] == 0:
+        raise MeasureError(f"no output current at {freq[index]:g} Hz in the drive run")
+    load = complex(vod[index] / iod[index])
+
+    at = crossing(freq, gain, noise_gain)
+    unity = crossing(freq, gain, 1.0)
+    if at is None or unity is None:
+        raise MeasureError(f"intrinsic gain does not fall through {noise_gain:g} and 1 inside the sweep")
+    if 3 * unity > freq[-1]:
+        raise MeasureError(f"sweep ends at {freq[-1]:g} Hz, below three times the unity-gain "
+                           f"frequency {unity:g} Hz")
+    rout = value_at(freq, impedance, at).real
+    if not rout > 0:
+        raise MeasureError(f"output resistance at {at:g} Hz is {rout:.3g} Ohm, not positive "
+                           "(current sign swapped?)")
+    cin = value_at(freq, admittance, at).imag / (2 * math.pi * at)
+    if not cin > 0:
+        raise MeasureError(f"input capacitance at {at:g} Hz is {cin:.3g} F, not positive "
+                           "(input current sign swapped?)")
+
+    a0 = loaded * abs(1 + rout / load)
+    fp1 = abs(value_at(freq, gain, at)) * at / a0
+    fz, fp2 = fit_zero_pole(freq, gain, a0, fp1, at, 3 * unity)
+    return {"a0": a0, "fp1": fp1, "fz": fz, "fp2": fp2, "rout": rout, "cin": cin, "loaded": loaded}
 
 
 def input_offset(vod, vsum, a0):
@@ -190,6 +279,20 @@ def _op_point(folder):
     return {name: float(plot[name][0].real) for name in ("v(outp)", "v(outn)", "v(sump)", "v(sumn)")}
 
 
+def core_runs(folder):
+    """Frequency and the (vod, vsum, iod, isum) vectors of the drive and injection runs in folder."""
+    runs = []
+    for name in ("ac.raw", "inject.raw"):
+        plot = raw.read_ac(os.path.join(folder, name))
+        runs.append((plot["frequency"].real,
+                     (plot["v(outp)"] - plot["v(outn)"], plot["v(sump)"] - plot["v(sumn)"],
+                      plot["i(ip)"] - plot["i(in)"], plot["i(isp)"] - plot["i(isn)"])))
+    (freq, drive), (freq_inject, inject) = runs
+    if freq.shape != freq_inject.shape or not np.allclose(freq, freq_inject, rtol=1e-9):
+        raise MeasureError(f"{folder}: ac.raw and inject.raw have different frequencies")
+    return freq, drive, inject
+
+
 def _noise(folder):
     plot = raw.read_noise(os.path.join(folder, "noise.raw"))
     return plot["frequency"].real, plot["onoise_spectrum"].real
@@ -219,19 +322,18 @@ def fit_corner(folder, corner, root="."):
     # EXTRACTED CORE
     core = os.path.join(folder, "core")
     prepare(core, os.path.join(root, CORE_DECK), {**shared, "cells.spice": netlist})
-    run_ngspice(core, ["op.raw", "ac.raw", "noise.raw"])
-    plot = raw.read_ac(os.path.join(core, "ac.raw"))
-    freq = plot["frequency"].real
-    gain = ota_gain(freq, plot["v(outp)"] - plot["v(outn)"], plot["v(sump)"] - plot["v(sumn)"])
-    a0, fp1, fp2 = fit_poles(freq, gain)
+    run_ngspice(core, ["op.raw", "ac.raw", "inject.raw", "noise.raw"])
+    fit = fit_ota(*core_runs(core))
     point = _op_point(core)
-    vos = input_offset(point["v(outn)"] - point["v(outp)"], point["v(sump)"] - point["v(sumn)"], a0)
+    vos = input_offset(point["v(outn)"] - point["v(outp)"], point["v(sump)"] - point["v(sumn)"],
+                       fit["loaded"])
     f3db_core = closed_loop_f3db(core)
     noise_freq, noise_core = _noise(core)
 
     # NOISE CALIBRATION
     model_links = {**shared, "okeba_ota.osdi": os.path.join(root, MODEL_BUILD)}
-    parameters = {"a0": a0, "fp1": fp1, "fp2": fp2, "vos": vos}
+    parameters = {"a0": fit["a0"], "fp1": fit["fp1"], "fp2": fit["fp2"], "fz": fit["fz"],
+                  "gmo": 1 / fit["rout"], "cin": fit["cin"], "vos": vos}
     spots = {}
     for name, density in (("quiet", 0.0), ("unit", UNIT_NOISE)):
         run = os.path.join(folder, name)
@@ -273,9 +375,12 @@ def fit_corner(folder, corner, root="."):
     return [("f3db_error_pct", error_pct(f3db_model, f3db_core)),
             ("f3db_model_mhz", f3db_model / 1e6),
             ("f3db_core_mhz", f3db_core / 1e6),
-            ("model_a0_db", db(a0)),
-            ("model_fp1_khz", fp1 / 1e3),
-            ("model_fp2_mhz", fp2 / 1e6),
+            ("model_a0_db", db(fit["a0"])),
+            ("model_fp1_khz", fit["fp1"] / 1e3),
+            ("model_fp2_mhz", fit["fp2"] / 1e6),
+            ("model_fz_mhz", fit["fz"] / 1e6),
+            ("model_rout_ohm", fit["rout"]),
+            ("model_cin_pf", fit["cin"] * 1e12),
             ("model_vos_uv", vos * 1e6),
             ("model_vn_nv", vn * 1e9),
             ("model_fc_khz", fc / 1e3),
