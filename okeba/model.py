@@ -136,7 +136,8 @@ def fit_ota(freq, drive, inject, noise_gain=NOISE_GAIN):
 
     rout and cin are read where abs(A) falls to the noise gain, near the loop's crossover. a0
     makes the model's loaded gain at GAIN_AT equal the transistors', with the load taken as
-    vod / iod of the drive run, and fp1 matches abs(A) at the noise gain.
+    vod / iod of the drive run, and fp1 matches abs(A) at the noise gain. The zero and second
+    pole are fitted from there to the unity-gain frequency of A.
     """
     freq = _vector(np.real(freq), "frequency")
     gain, impedance, admittance = separate(freq, drive, inject)
@@ -151,9 +152,6 @@ def fit_ota(freq, drive, inject, noise_gain=NOISE_GAIN):
     unity = crossing(freq, gain, 1.0)
     if at is None or unity is None:
         raise MeasureError(f"intrinsic gain does not fall through {noise_gain:g} and 1 inside the sweep")
-    if 3 * unity > freq[-1]:
-        raise MeasureError(f"sweep ends at {freq[-1]:g} Hz, below three times the unity-gain "
-                           f"frequency {unity:g} Hz")
     rout = value_at(freq, impedance, at).real
     if not rout > 0:
         raise MeasureError(f"output resistance at {at:g} Hz is {rout:.3g} Ohm, not positive "
@@ -165,7 +163,10 @@ def fit_ota(freq, drive, inject, noise_gain=NOISE_GAIN):
 
     a0 = loaded * abs(1 + rout / load)
     fp1 = abs(value_at(freq, gain, at)) * at / a0
-    fz, fp2 = fit_zero_pole(freq, gain, a0, fp1, at, 3 * unity)
+    # The band stops at the unity-gain frequency. Above it the core's feedthrough holds abs(A)
+    # near 1 while a higher pole turns its phase, which one zero and one pole cannot follow, and
+    # a band out to 3 f1 moved the chain's crossover by up to 20% at ff_cold.
+    fz, fp2 = fit_zero_pole(freq, gain, a0, fp1, at, unity)
     return {"a0": a0, "fp1": fp1, "fz": fz, "fp2": fp2, "rout": rout, "cin": cin, "loaded": loaded}
 
 
