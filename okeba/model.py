@@ -104,6 +104,7 @@ def separate(freq, drive, inject):
     return gain, impedance, admittance
 
 
+FIT_PASSES = 3
 # The grid of the zero and second pole, log-spaced at 40 a decade, with 1e12 Hz standing for none.
 ZERO_POLE_GRID = np.append(np.logspace(6, 10, 161), 1e12)
 
@@ -137,7 +138,8 @@ def fit_ota(freq, drive, inject, noise_gain=NOISE_GAIN):
     rout and cin are read where abs(A) falls to the noise gain, near the loop's crossover. a0
     makes the model's loaded gain at GAIN_AT equal the transistors', with the load taken as
     vod / iod of the drive run, and fp1 matches abs(A) at the noise gain. The zero and second
-    pole are fitted from there to the unity-gain frequency of A.
+    pole are fitted from there to the unity-gain frequency of A, and fp1 is then set again so
+    that the model still matches abs(A) at the noise gain.
     """
     freq = _vector(np.real(freq), "frequency")
     gain, impedance, admittance = separate(freq, drive, inject)
@@ -162,11 +164,21 @@ def fit_ota(freq, drive, inject, noise_gain=NOISE_GAIN):
                            "(input current sign swapped?)")
 
     a0 = loaded * abs(1 + rout / load)
-    fp1 = abs(value_at(freq, gain, at)) * at / a0
+    level = abs(value_at(freq, gain, at))
+    fp1 = level * at / a0
     # The band stops at the unity-gain frequency. Above it the core's feedthrough holds abs(A)
     # near 1 while a higher pole turns its phase, which one zero and one pole cannot follow, and
     # a band out to 3 f1 moved the chain's crossover by up to 20% at ff_cold.
     fz, fp2 = fit_zero_pole(freq, gain, a0, fp1, at, unity)
+
+    # The zero and pole move the model's abs(A) at the noise gain, so fp1 is set again and the
+    # grid searched again, a fixed number of times.
+    for _ in range(FIT_PASSES):
+        ratio = a0 * abs(ota_response(at, 1.0, math.inf, fp2, fz)) / level
+        if not ratio > 1:
+            raise MeasureError(f"the zero at {fz:g} Hz leaves no room for the dominant pole")
+        fp1 = at / math.sqrt(ratio ** 2 - 1)
+        fz, fp2 = fit_zero_pole(freq, gain, a0, fp1, at, unity)
     return {"a0": a0, "fp1": fp1, "fz": fz, "fp2": fp2, "rout": rout, "cin": cin, "loaded": loaded}
 
 

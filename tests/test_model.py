@@ -1,12 +1,13 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, run_with_params
+from conftest import CASES, ROOT, run_deck, run_with_params
 from okeba import measure, model, raw, spice
 from okeba.measure import MeasureError, interp_loglog
 
@@ -18,19 +19,163 @@ def two_pole(a0, fp1, fp2, freq=FREQ):
     return model.two_pole(freq, a0, fp1, fp2)
 
 
-# POLE FIT
-@pytest.mark.parametrize("a0, fp1, fp2", [(8000, 5e3, 23e6), (3000, 12e3, 29e6),
-                                          (16000, 2.5e3, 46e6), (8000, 5e3, 11.5e6)])
-def test_fit_poles_known_answer(a0, fp1, fp2):
-    fit = model.fit_poles(FREQ, two_pole(a0, fp1, fp2))
-    assert fit == pytest.approx((a0, fp1, fp2), rel=0.01)
+# SEPARATION
+GRID_STEP = 10 ** (1 / 40)
+TT_LIKE = {"a0": 9200, "fp1": 3.85e3, "fz": 45e6, "fp2": 67e6}
 
 
-def test_fit_poles_second_pole_is_read_at_the_noise_gain():
-    gain = two_pole(8000, 5e3, 23e6)
-    at = model.crossing(FREQ, gain, model.NOISE_GAIN)
-    assert abs(model.two_pole(at, 8000, 5e3, 23e6)) == pytest.approx(model.NOISE_GAIN, rel=0.01)
-    assert 6e6 < at < 9e6
+def synthetic_runs(gain, impedance, admittance, reverse=None, freq=FREQ):
+    """Drive and injection runs of an OTA with the given A, Z and Y, in okeba.model's signs."""
+    reverse = np.zeros(freq.size) if reverse is None else reverse
+    runs = []
+    for vsum, iod in ((1e-3 * np.exp(-1j * freq / 3e7), -2e-6 * (1 + 1j * freq / 1e6)),
+                      (-4e-5 * (1 + 1j * freq / 5e6), np.full(freq.size, 1.0 + 0.2j))):
+        vod = -gain * vsum - impedance * iod
+        runs.append((vod, vsum, iod, admittance * vsum + reverse * vod))
+    return runs
+
+
+def impedance_of(rout, freq=FREQ):
+    return rout * (1 + 1j * freq / 2e9)
+
+
+def admittance_of(cin, freq=FREQ):
+    return 2j * np.pi * freq * cin + 1e-8
+
+
+def test_separation_known_answer():
+    gain = model.ota_response(FREQ, **TT_LIKE)
+    impedance = impedance_of(1480)
+    admittance = admittance_of(1.15e-12)
+    drive, inject = synthetic_runs(gain, impedance, admittance, reverse=2j * np.pi * FREQ * 1e-15)
+    recovered = model.separate(FREQ, drive, inject)
+    for value, expected in zip(recovered, (gain, impedance, admittance)):
+        assert value == pytest.approx(expected, rel=1e-9)
+    # the runs in the other order give the same answer
+    swapped = model.separate(FREQ, inject, drive)
+    for value, expected in zip(swapped, recovered):
+        assert value == pytest.approx(expected, rel=1e-9)
+
+
+def test_separation_scales_and_signs():
+    gain = model.ota_response(FREQ, **TT_LIKE)
+    drive, inject = synthetic_runs(gain, impedance_of(1480), admittance_of(1.15e-12))
+    doubled = synthetic_runs(gain, impedance_of(2960), admittance_of(1.15e-12))
+    assert model.separate(FREQ, *doubled)[1] == pytest.approx(2 * impedance_of(1480), rel=1e-9)
+    assert model.separate(FREQ, *doubled)[0] == pytest.approx(gain, rel=1e-9)
+    with pytest.raises(MeasureError, match="sign swapped"):
+        model.separate(FREQ, *synthetic_runs(-gain, impedance_of(1480), admittance_of(1.15e-12)))
+
+
+def test_separation_refuses_runs_that_are_not_independent():
+    gain = model.ota_response(FREQ, **TT_LIKE)
+    drive, _ = synthetic_runs(gain, impedance_of(1480), admittance_of(1.15e-12))
+    with pytest.raises(MeasureError, match="not independent"):
+        model.separate(FREQ, drive, tuple(2 * vector for vector in drive))
+    with pytest.raises(MeasureError):
+        model.separate(FREQ, drive, drive[:3])
+    garbled = [vector.copy() for vector in drive]
+    garbled[0][40] = np.nan
+    with pytest.raises(MeasureError):
+        model.separate(FREQ, garbled, drive)
+
+
+# FIT
+def fitted(a0, fp1, fz, fp2, rout=1480.0, cin=1.15e-12, load=20e3, swap_current=False):
+    """fit_ota on synthetic runs of an OTA whose output drives load from rout."""
+    gain = model.ota_response(FREQ, a0, fp1, fp2, fz)
+    drive, inject = synthetic_runs(gain, np.full(FREQ.size, rout, dtype=complex), admittance_of(cin))
+    # the drive run's output current is the one that its load takes
+    vsum = drive[1]
+    iod = -gain * vsum / (rout + load)
+    vod = load * iod
+    drive = (vod, vsum, iod, admittance_of(cin) * vsum)
+    if swap_current:
+        drive = (drive[0], drive[1], -drive[2], drive[3])
+        inject = (inject[0], inject[1], -inject[2], inject[3])
+    return model.fit_ota(FREQ, drive, inject)
+
+
+def assert_on_grid(value, expected):
+    assert expected / GRID_STEP <= value <= expected * GRID_STEP
+
+
+# A zero just below its pole nearly cancels it, so pairs of the same ratio fit almost equally well
+# and the grid need not land next to the true pair. These cases are listed misses, and the next
+# test checks their response.
+NEAR_CANCEL = "zero and pole nearly cancel, and the grid lands on another pair of about the same ratio"
+AMBIGUOUS = [(11200, 3.2e3, 33e6, 38e6), (4700, 5.4e3, math.inf, 1e15)]
+
+
+@pytest.mark.parametrize("a0, fp1, fz, fp2", [(9200, 3.85e3, 45e6, 67e6), (15000, 3.4e3, 47e6, 100e6),
+                                              (3800, 9.3e3, 42e6, 56e6), (5000, 4e3, 10e6, 30e6)]
+                         + [pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason=NEAR_CANCEL))
+                            for case in AMBIGUOUS])
+def test_fit_known_answer(a0, fp1, fz, fp2):
+    fit = fitted(a0, fp1, fz, fp2)
+    assert fit["a0"] == pytest.approx(a0, rel=1e-3)
+    assert fit["loaded"] == pytest.approx(a0 / (1 + 1480 / 20e3), rel=1e-3)
+    assert fit["rout"] == pytest.approx(1480, rel=1e-9)
+    assert fit["cin"] == pytest.approx(1.15e-12, rel=1e-6)
+    assert fit["fp1"] == pytest.approx(fp1, rel=0.01)
+    if math.isinf(fz):
+        assert fit["fz"] >= 1e10
+    else:
+        assert_on_grid(fit["fz"], fz)
+    assert_on_grid(fit["fp2"], fp2)
+
+
+@pytest.mark.parametrize("a0, fp1, fz, fp2", AMBIGUOUS)
+def test_fit_of_a_near_cancelling_pair_keeps_the_response(a0, fp1, fz, fp2):
+    fit = fitted(a0, fp1, fz, fp2)
+    gain = model.ota_response(FREQ, a0, fp1, fp2, fz)
+    band = (FREQ >= model.crossing(FREQ, gain, 5.0)) & (FREQ <= model.crossing(FREQ, gain, 1.0))
+    response = model.ota_response(FREQ[band], fit["a0"], fit["fp1"], fit["fp2"], fit["fz"])
+    assert np.max(np.abs(response / gain[band] - 1)) < 0.02
+    assert fit["fp1"] == pytest.approx(fp1, rel=0.01)
+
+
+def test_fit_catches_a_doubled_dominant_pole():
+    fit = fitted(9200, 2 * 3.85e3, 45e6, 67e6)
+    assert fit["fp1"] == pytest.approx(2 * 3.85e3, rel=0.01)
+    assert fit["fp1"] != pytest.approx(3.85e3, rel=0.1)
+
+
+def test_fit_refuses_a_swapped_output_current():
+    with pytest.raises(MeasureError, match="current sign swapped"):
+        fitted(9200, 3.85e3, 45e6, 67e6, swap_current=True)
+
+
+def test_fit_refuses_a_swapped_input_current():
+    gain = model.ota_response(FREQ, **TT_LIKE)
+    drive, inject = synthetic_runs(gain, impedance_of(1480), -admittance_of(1.15e-12))
+    with pytest.raises(MeasureError, match="input current sign swapped"):
+        model.fit_ota(FREQ, drive, inject)
+
+
+def test_fit_needs_the_gain_to_fall_through_one():
+    freq = np.logspace(1, 7, 121)
+    gain = model.ota_response(freq, **TT_LIKE)
+    runs = synthetic_runs(gain, impedance_of(1480, freq), admittance_of(1.15e-12, freq), freq=freq)
+    with pytest.raises(MeasureError, match="does not fall"):
+        model.fit_ota(freq, *runs)
+
+
+def test_zero_pole_grid_in_either_order():
+    gain = model.ota_response(FREQ, **TT_LIKE)
+    low, high = 7e6, 40e6
+    forward = model.fit_zero_pole(FREQ, gain, TT_LIKE["a0"], TT_LIKE["fp1"], low, high)
+    backward = model.fit_zero_pole(FREQ, gain, TT_LIKE["a0"], TT_LIKE["fp1"], low, high,
+                                   grid=model.ZERO_POLE_GRID[::-1])
+    assert forward == backward
+    assert_on_grid(forward[0], TT_LIKE["fz"])
+    assert_on_grid(forward[1], TT_LIKE["fp2"])
+
+
+def test_zero_pole_fit_needs_points_in_its_band():
+    gain = model.ota_response(FREQ, **TT_LIKE)
+    with pytest.raises(MeasureError, match="fewer than 5"):
+        model.fit_zero_pole(FREQ, gain, TT_LIKE["a0"], TT_LIKE["fp1"], 7e6, 9e6)
 
 
 def test_ota_gain_sign():
@@ -40,23 +185,6 @@ def test_ota_gain_sign():
     assert model.ota_gain(FREQ, vod, vsum) == pytest.approx(gain)
     with pytest.raises(MeasureError, match="sign swapped"):
         model.ota_gain(FREQ, -vod, vsum)
-
-
-def test_fit_poles_needs_a_crossing_and_a_second_pole():
-    flat = two_pole(8000, 5e3, 1e15, np.logspace(1, 6, 101))
-    with pytest.raises(MeasureError, match="does not fall"):
-        model.fit_poles(np.logspace(1, 6, 101), flat)
-    with pytest.raises(MeasureError, match="second pole"):
-        model.fit_poles(FREQ, model.two_pole(FREQ, 8000, 5e3, 1e15))
-
-
-def test_fit_poles_garbled_input():
-    gain = two_pole(8000, 5e3, 23e6)
-    gain[40] = np.nan
-    with pytest.raises(MeasureError):
-        model.fit_poles(FREQ, gain)
-    with pytest.raises(MeasureError):
-        model.fit_poles(FREQ[:-1], gain)
 
 
 # OFFSET AND NOISE
@@ -126,19 +254,54 @@ def model_run(folder, osdi, **params):
     return folder
 
 
+FITTED_CARD = {"fz": "10meg", "fp2": "30meg", "gmo": "833.333u", "cin": "1.2p"}
+
+
 @pytest.fixture(scope="session")
 def model_runs(tmp_path_factory, osdi):
     base = tmp_path_factory.mktemp("model")
     return {"total": model_run(base / "total", osdi),
             "quiet": model_run(base / "quiet", osdi, vn=0, fc=0),
-            "unit": model_run(base / "unit", osdi, vn=model.UNIT_NOISE, fc=0)}
+            "unit": model_run(base / "unit", osdi, vn=model.UNIT_NOISE, fc=0),
+            "fitted": model_run(base / "fitted", osdi, **FITTED_CARD)}
 
 
-def test_model_poles_come_back_from_its_own_loop(model_runs):
-    plot = raw.read_ac(model_runs["total"] / "ac.raw")
-    freq = plot["frequency"].real
-    gain = model.ota_gain(freq, plot["v(outp)"] - plot["v(outn)"], plot["v(sump)"] - plot["v(sumn)"])
-    assert model.fit_poles(freq, gain) == pytest.approx((5000, 4e3, 20e6), rel=0.02)
+def test_model_card_comes_back_from_its_own_loop(model_runs):
+    fit = model.fit_ota(*model.core_runs(model_runs["fitted"]))
+    assert fit["a0"] == pytest.approx(5000, rel=1e-3)
+    assert fit["fp1"] == pytest.approx(4e3, rel=0.01)
+    assert_on_grid(fit["fz"], 10e6)
+    assert_on_grid(fit["fp2"], 30e6)
+    assert fit["rout"] == pytest.approx(1200, rel=1e-4)
+    assert fit["cin"] == pytest.approx(1.2e-12, rel=1e-3)
+
+
+def test_model_output_resistance_is_one_over_gmo(model_runs):
+    freq, drive, inject = model.core_runs(model_runs["total"])
+    gain, impedance, admittance = model.separate(freq, drive, inject)
+    assert impedance == pytest.approx(np.full(freq.size, 10.0), rel=1e-4)
+    assert gain == pytest.approx(model.two_pole(freq, 5000, 4e3, 20e6), rel=1e-3)
+    assert np.max(np.abs(admittance)) < 1e-15
+
+
+def test_truncated_injection_file_fails(model_runs, tmp_path):
+    (tmp_path / "ac.raw").write_bytes((model_runs["fitted"] / "ac.raw").read_bytes())
+    blob = (model_runs["fitted"] / "inject.raw").read_bytes()
+    (tmp_path / "inject.raw").write_bytes(blob[: len(blob) * 2 // 3])
+    with pytest.raises(raw.RawFileError):
+        model.core_runs(tmp_path)
+
+
+def test_runs_of_different_sweeps_fail(model_runs, tmp_path):
+    (tmp_path / "ac.raw").write_bytes((model_runs["fitted"] / "ac.raw").read_bytes())
+    text = (CASES / "model_loop.sp").read_text().replace("ac dec 20 10 1g", "ac dec 10 10 1g")
+    (tmp_path / "sweep.sp").write_text(text)
+    os.symlink(model_runs["fitted"] / "okeba_ota.osdi", tmp_path / "okeba_ota.osdi")
+    shutil.copy(tmp_path / "ac.raw", tmp_path / "kept.raw")
+    run_deck(tmp_path / "sweep.sp", tmp_path, ["inject.raw"])
+    shutil.copy(tmp_path / "kept.raw", tmp_path / "ac.raw")
+    with pytest.raises(MeasureError, match="different frequencies"):
+        model.core_runs(tmp_path)
 
 
 def test_model_offset_comes_back(model_runs):
