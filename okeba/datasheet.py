@@ -39,6 +39,9 @@ README_END = "<!-- end of results -->"
 MODEL_FIGURES = [("model_a0_db", "a0 (dB)", "{:.1f}"),
                  ("model_fp1_khz", "fp1 (kHz)", "{:.2f}"),
                  ("model_fp2_mhz", "fp2 (MHz)", "{:.1f}"),
+                 ("model_fz_mhz", "fz (MHz)", "{:.1f}"),
+                 ("model_rout_ohm", "rout (Ohm)", "{:.0f}"),
+                 ("model_cin_pf", "cin (pF)", "{:.3f}"),
                  ("model_vos_uv", "vos (uV)", "{:.3f}"),
                  ("model_vn_nv", "vn (nV/rtHz)", "{:.2f}"),
                  ("model_fc_khz", "fc (kHz)", "{:.0f}"),
@@ -860,13 +863,18 @@ Open items
 Verilog-A model
 ---------------
 
-okeba_ota is a differential transconductor with a dominant pole fp1, a second pole fp2, DC gain
-a0, input offset vos, white input noise vn with flicker corner fc, and an ideal common-mode hold at
-VDD/2. At each corner the model command runs the extracted core in the closed loop with the real
-loads, takes a0 and both poles from vod/vsum, vos from the operating point and vn and fc from the
-output noise at 1 kHz and 100 kHz, and then runs the fitted model in the same schematic feedback
-network. The locked corners carry no mismatch, so vos is the systematic offset alone. Fitted
-values:
+okeba_ota is a differential transconductor with DC gain a0, a dominant pole fp1, a second pole
+fp2, a left-half-plane zero fz, an output resistance rout on each side, an input capacitance cin on
+each side, input offset vos, white input noise vn with flicker corner fc, and an ideal common-mode
+hold at VDD/2. At each corner the model command runs the extracted core in the closed loop with
+the real loads, once driven from the source and once with current driven into the outputs, and
+solves the two runs for the core's intrinsic gain, output resistance and input admittance. rout
+and cin are read where the intrinsic gain falls to 5, a0 gives the transistors' loaded gain at
+10 Hz, fp1 their gain at the same point, and fz and fp2 come from a grid search up to the unity-gain
+frequency (an fz of 10^6 MHz means no zero). vos is taken from the operating point and vn and fc
+from the output noise at 1 kHz and 100 kHz. The fitted model is then run in the same schematic
+feedback network and in the chain. The locked corners carry no mismatch, so vos is the systematic
+offset alone. Fitted values:
 
 {model}
 .. figure:: datasheet/closed_loop.png

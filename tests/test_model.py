@@ -385,6 +385,29 @@ def test_command_refuses_a_stale_model(tmp_path):
         model.fit_corner(str(tmp_path / "run"), "tt", root=str(root))
 
 
+# CORE DECK
+def subcircuit(path, name):
+    lines = spice.statements(path, title=True)
+    start = next(index for index, line in enumerate(lines)
+                 if line.lower().split()[:2] == [".subckt", name])
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def test_core_deck_holds_the_stage_with_probes():
+    """The probed stage of bench/model/core.sp is okeba.spice once its four probes are closed."""
+    stage = subcircuit(ROOT / "circuit" / "okeba.spice", "okeba")
+    probed = subcircuit(ROOT / model.CORE_DECK, "okeba_probed")
+    probes = {"vprbp corep outp dc 0", "vprbn coren outn dc 0",
+              "vprbsp sump coresump dc 0", "vprbsn sumn coresumn dc 0"}
+    assert probes <= {line.lower() for line in probed}
+    closed = {"corep": "outp", "coren": "outn", "coresump": "sump", "coresumn": "sumn"}
+    copy = [" ".join(closed.get(word, word) for word in line.lower().split())
+            for line in probed[1:-1] if line.lower() not in probes]
+    assert sorted(copy) == sorted(line.lower() for line in stage[1:-1])
+    assert probed[0].split()[2:] == stage[0].split()[2:]
+
+
 # CHAIN DECK
 def test_chain_deck_assembles_the_channel():
     """Every element of okeba_channel is in bench/model/chain.sp once the loop probes are closed."""
