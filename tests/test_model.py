@@ -423,9 +423,11 @@ def test_chain_deck_assembles_the_channel():
 
 
 # CHAIN MEASUREMENTS
-TT_CARD = {"a0": 8391.38, "fp1": 3837.86, "fp2": 21.2374e6}     # tests/cases/model_chain.sp
+TT_CARD = {"a0": 9185.24, "fp1": 3848.12, "fp2": 66.8344e6, "fz": 44.6684e6,     # tests/cases/model_chain.sp
+           "rout": 1 / 1.08673e-3, "cin": 1.15728e-12}
 CHAIN_PARTS = {"rs": 2e3, "cs": 1e-12, "rin": 3e3, "rf": 20e3, "cf": 7.28e-12,
-               "r1": 15e3, "r2": 15e3, "r3": 15e3, "c1": 16.38e-12, "c2": 3.64e-12}
+               "r1": 15e3, "r2": 15e3, "r3": 15e3, "c1": 16.38e-12, "c2": 3.64e-12,
+               "cl": 2.25e-12, "rl": 20e3}
 
 
 def one_pole_loop(freq, t0, pole):
@@ -474,30 +476,34 @@ def test_noninverting_gain_sign():
         measure.noninverting_gain(freq, -response)
 
 
-def ota(freq, a0, fp1, fp2):
-    return model.two_pole(freq, a0, fp1, fp2)
+def chain_by_hand(freq, a0, fp1, fp2, fz=math.inf, rout=0.0, cin=0.0, parts=CHAIN_PARTS):
+    """DM half circuit of the ideal-passive chain: response and biquad loop gain.
 
-
-def chain_by_hand(freq, a0, fp1, fp2, parts=CHAIN_PARTS):
-    """DM half circuit of the ideal-passive chain with stiff OTA outputs: response and biquad loop gain."""
+    Each OTA half is -A times its summing node behind rout, with cin from its input to ground.
+    The loop gain is the return ratio of the biquad OTA, A vbsum with its source set to 1.
+    """
     p = parts
     response, loop_gain = [], []
-    for f, gain in zip(freq, ota(freq, a0, fp1, fp2)):
+    for f, gain in zip(freq, model.ota_response(freq, a0, fp1, fp2, fz)):
         s = 2j * math.pi * f
         gf = 1 / p["rf"] + s * p["cf"]
-        g1, g2, g3 = 1 / p["r1"], 1 / p["r2"], 1 / p["r3"]
-        gx = g1 + g2 + g3 + 2 * s * p["c1"]
-        # unknowns vin, vsum, vx, vbsum; vmid = -A vsum and vout = -A vbsum
+        g1, g2, g3, gc2 = 1 / p["r1"], 1 / p["r2"], 1 / p["r3"], s * p["c2"]
+        go = 1 / rout if rout else 1e9
+        gin = s * cin
+        # unknowns vin, vsum, vmid, vx, vbsum, vout
         nodes = np.array([
-            [1 / p["rs"] + s * p["cs"] + 1 / p["rin"], -1 / p["rin"], 0, 0],
-            [1 / p["rin"], -1 / p["rin"] - gf * (1 + gain), 0, 0],
-            [0, -g1 * gain, -gx, g3 - g2 * gain],
-            [0, 0, g3, -g3 - s * p["c2"] * (1 + gain)]])
-        vin, vsum, vx, vbsum = np.linalg.solve(nodes, [1 / p["rs"], 0, 0, 0])
-        response.append(-gain * vbsum)
-        # biquad loop with the stage output at AC ground and vout = 1
-        feedback = np.linalg.solve([[-gx, g3], [g3, -g3 - s * p["c2"]]], [-g2, -s * p["c2"]])[1]
-        loop_gain.append(gain * feedback)
+            [1 / p["rs"] + s * p["cs"] + 1 / p["rin"], -1 / p["rin"], 0, 0, 0, 0],
+            [-1 / p["rin"], 1 / p["rin"] + gf + gin, -gf, 0, 0, 0],
+            [0, go * gain - gf, go + gf + g1, -g1, 0, 0],
+            [0, 0, -g1, g1 + g2 + g3 + 2 * s * p["c1"], -g3, -g2],
+            [0, 0, 0, -g3, g3 + gc2 + gin, -gc2],
+            [0, 0, 0, -g2, go * gain - gc2, go + g2 + gc2 + s * p["cl"] + 1 / p["rl"]]])
+        vin, vsum, vmid, vx, vbsum, vout = np.linalg.solve(nodes, [1 / p["rs"], 0, 0, 0, 0, 0])
+        response.append(vout)
+        # the biquad OTA's source is set to 1 and left out of the last row
+        broken = nodes.copy()
+        broken[5, 4] = -gc2
+        loop_gain.append(gain * np.linalg.solve(broken, [0, 0, 0, 0, 0, go])[4])
     return np.array(response), np.array(loop_gain)
 
 
@@ -509,7 +515,7 @@ def by_hand(card):
 
 
 def test_chain_by_hand_is_a_third_order_low_pass():
-    ideal = {"a0": 1e9, "fp1": 1e6, "fp2": 1e15}
+    ideal = {"a0": 1e9, "fp1": 1e6, "fp2": 1e15, "rout": 1.0}
     freq = np.array([10.0, 1e5, 1e8])
     response, loop_gain = chain_by_hand(freq, **ideal)
     assert response[0] == pytest.approx(4.0, rel=1e-4)
