@@ -182,6 +182,12 @@ def fit_ota(freq, drive, inject, noise_gain=NOISE_GAIN):
     return {"a0": a0, "fp1": fp1, "fz": fz, "fp2": fp2, "rout": rout, "cin": cin, "loaded": loaded}
 
 
+def model_card(fit, vos):
+    """Parameters of okeba_ota from a fit, with gmo as the conductance of each output side."""
+    return {"a0": fit["a0"], "fp1": fit["fp1"], "fp2": fit["fp2"], "fz": fit["fz"],
+            "gmo": 1 / fit["rout"], "cin": fit["cin"], "vos": vos}
+
+
 def input_offset(vod, vsum, a0):
     """Input offset of the OTA from its output and input at the operating point."""
     return vod / a0 - vsum
@@ -345,8 +351,7 @@ def fit_corner(folder, corner, root="."):
 
     # NOISE CALIBRATION
     model_links = {**shared, "okeba_ota.osdi": os.path.join(root, MODEL_BUILD)}
-    parameters = {"a0": fit["a0"], "fp1": fit["fp1"], "fp2": fit["fp2"], "fz": fit["fz"],
-                  "gmo": 1 / fit["rout"], "cin": fit["cin"], "vos": vos}
+    parameters = model_card(fit, vos)
     spots = {}
     for name, density in (("quiet", 0.0), ("unit", UNIT_NOISE)):
         run = os.path.join(folder, name)

@@ -276,6 +276,18 @@ def test_model_card_comes_back_from_its_own_loop(model_runs):
     assert fit["cin"] == pytest.approx(1.2e-12, rel=1e-3)
 
 
+def test_fitted_card_gives_the_fit_back(model_runs, osdi, tmp_path):
+    fit = model.fit_ota(*model.core_runs(model_runs["fitted"]))
+    card = model.model_card(fit, 1e-3)
+    run = model_run(tmp_path / "again", osdi, **{name: f"{value:.9g}" for name, value in card.items()})
+    again = model.fit_ota(*model.core_runs(run))
+    for name in ("a0", "rout", "cin"):
+        assert again[name] == pytest.approx(fit[name], rel=1e-3)
+    # abs(A) at the noise gain is interpolated between points of the sweep
+    assert again["fp1"] == pytest.approx(fit["fp1"], rel=0.005)
+    assert (again["fz"], again["fp2"]) == (fit["fz"], fit["fp2"])
+
+
 def test_model_output_resistance_is_one_over_gmo(model_runs):
     freq, drive, inject = model.core_runs(model_runs["total"])
     gain, impedance, admittance = model.separate(freq, drive, inject)
