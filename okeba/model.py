@@ -158,13 +158,13 @@ def fit_ota(freq, drive, inject, noise_gain=NOISE_GAIN):
     if not rout > 0:
         raise MeasureError(f"output resistance at {at:g} Hz is {rout:.3g} Ohm, not positive "
                            "(current sign swapped?)")
-    cin = value_at(freq, admittance, at).imag / (2 * math.pi * at)
+    cin = value_at(freq, admittance / (2j * math.pi * freq), at).real
     if not cin > 0:
         raise MeasureError(f"input capacitance at {at:g} Hz is {cin:.3g} F, not positive "
                            "(input current sign swapped?)")
 
     a0 = loaded * abs(1 + rout / load)
-    level = abs(value_at(freq, gain, at))
+    level = interp_loglog(freq, np.abs(gain), at)
     fp1 = level * at / a0
     # The band stops at the unity-gain frequency. Above it the core's feedthrough holds abs(A)
     # near 1 while a higher pole turns its phase, which one zero and one pole cannot follow, and

@@ -50,11 +50,11 @@ def test_separation_known_answer():
     drive, inject = synthetic_runs(gain, impedance, admittance, reverse=2j * np.pi * FREQ * 1e-15)
     recovered = model.separate(FREQ, drive, inject)
     for value, expected in zip(recovered, (gain, impedance, admittance)):
-        assert value == pytest.approx(expected, rel=1e-9)
+        assert value == pytest.approx(expected, rel=1e-9, abs=0)
     # the runs in the other order give the same answer
     swapped = model.separate(FREQ, inject, drive)
     for value, expected in zip(swapped, recovered):
-        assert value == pytest.approx(expected, rel=1e-9)
+        assert value == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_separation_scales_and_signs():
@@ -116,7 +116,7 @@ def test_fit_known_answer(a0, fp1, fz, fp2):
     assert fit["a0"] == pytest.approx(a0, rel=1e-3)
     assert fit["loaded"] == pytest.approx(a0 / (1 + 1480 / 20e3), rel=1e-3)
     assert fit["rout"] == pytest.approx(1480, rel=1e-9)
-    assert fit["cin"] == pytest.approx(1.15e-12, rel=1e-6)
+    assert fit["cin"] == pytest.approx(1.15e-12, rel=1e-6, abs=0)
     assert fit["fp1"] == pytest.approx(fp1, rel=0.01)
     if math.isinf(fz):
         assert fit["fz"] >= 1e10
@@ -273,7 +273,7 @@ def test_model_card_comes_back_from_its_own_loop(model_runs):
     assert_on_grid(fit["fz"], 10e6)
     assert_on_grid(fit["fp2"], 30e6)
     assert fit["rout"] == pytest.approx(1200, rel=1e-4)
-    assert fit["cin"] == pytest.approx(1.2e-12, rel=1e-3)
+    assert fit["cin"] == pytest.approx(1.2e-12, rel=1e-3, abs=0)
 
 
 def test_fitted_card_gives_the_fit_back(model_runs, osdi, tmp_path):
@@ -281,10 +281,8 @@ def test_fitted_card_gives_the_fit_back(model_runs, osdi, tmp_path):
     card = model.model_card(fit, 1e-3)
     run = model_run(tmp_path / "again", osdi, **{name: f"{value:.9g}" for name, value in card.items()})
     again = model.fit_ota(*model.core_runs(run))
-    for name in ("a0", "rout", "cin"):
-        assert again[name] == pytest.approx(fit[name], rel=1e-3)
-    # abs(A) at the noise gain is interpolated between points of the sweep
-    assert again["fp1"] == pytest.approx(fit["fp1"], rel=0.005)
+    for name in ("a0", "fp1", "rout", "cin"):
+        assert again[name] == pytest.approx(fit[name], rel=1e-3, abs=0)
     assert (again["fz"], again["fp2"]) == (fit["fz"], fit["fp2"])
 
 
