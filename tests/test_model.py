@@ -433,8 +433,8 @@ def test_chain_deck_assembles_the_channel():
 
 
 # CHAIN MEASUREMENTS
-TT_CARD = {"a0": 9185.24, "fp1": 3848.12, "fp2": 66.8344e6, "fz": 44.6684e6,     # tests/cases/model_chain.sp
-           "rout": 1 / 1.08673e-3, "cin": 1.15728e-12}
+TT_CARD = {"a0": 9185.24, "fp1": 3847.1, "fp2": 66.8344e6, "fz": 44.6684e6,     # tests/cases/model_chain.sp
+           "rout": 1 / 1.08673e-3, "cin": 1.15694e-12}
 CHAIN_PARTS = {"rs": 2e3, "cs": 1e-12, "rin": 3e3, "rf": 20e3, "cf": 7.28e-12,
                "r1": 15e3, "r2": 15e3, "r3": 15e3, "c1": 16.38e-12, "c2": 3.64e-12,
                "cl": 2.25e-12, "rl": 20e3}

@@ -3,7 +3,7 @@ OKEBA model chain with ideal passives, okeba_ota in both OTA positions
 * Same nets, probes and raw files as bench/model/chain.sp, with ideal resistors and capacitors in
 * place of the kit's so that the responses can be worked out by hand. The card is the one fitted
 * at tt, with its noise and offset set to zero.
-.param a0=9185.24 fp1=3848.12 fp2=66.8344meg fz=44.6684meg gmo=1.08673m cin=1.15728p vos=0
+.param a0=9185.24 fp1=3847.1 fp2=66.8344meg fz=44.6684meg gmo=1.08673m cin=1.15694p vos=0
 .model okeba_ota_fit okeba_ota a0={a0} fp1={fp1} fp2={fp2} fz={fz} gmo={gmo} cin={cin} vos={vos}
 + vn=0 fc=0
 
