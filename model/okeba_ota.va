@@ -1,4 +1,4 @@
-// OKEBA OTA model: a differential transconductor with two poles, a zero, output resistance, input offset, input noise and an ideal common-mode hold.
+// OKEBA OTA model: a differential transconductor with two poles, a zero, output resistance, input capacitance, input offset, input noise and an ideal common-mode hold.
 
 `include "constants.vams"
 `include "disciplines.vams"

@@ -14,11 +14,14 @@ from okeba.measure import (MeasureError, _sweep, _vector, crossing, crossover, d
                            lf_gain, noninverting_gain)
 from okeba.post import ac_figures
 
-NOISE_GAIN = 5.0          # 1 + Rf / (Rs + Rin), where the OTA gain sets the second pole
+NOISE_GAIN = 5.0          # 1 + Rf / (Rs + Rin), near the loop's crossover
 GAIN_AT = 10.0            # Hz
 NOISE_LOW = 1e3           # Hz, flicker point of the noise fit
 NOISE_SPOT = 100e3        # Hz, white point of the noise fit and the noise row's frequency
 UNIT_NOISE = 1e-9         # V/rtHz, input noise of the calibration run
+FIT_PASSES = 3            # dominant pole set again against the zero and second pole
+# Zero and second pole, log-spaced at 40 a decade from 1 MHz, with 1e12 Hz standing for none
+ZERO_POLE_GRID = np.append(np.logspace(6, 10, 161), 1e12)
 
 MODEL_SOURCE = "model/okeba_ota.va"
 MODEL_BUILD = "build/model/okeba_ota.osdi"
@@ -104,11 +107,6 @@ def separate(freq, drive, inject):
     return gain, impedance, admittance
 
 
-FIT_PASSES = 3
-# The grid of the zero and second pole, log-spaced at 40 a decade, with 1e12 Hz standing for none.
-ZERO_POLE_GRID = np.append(np.logspace(6, 10, 161), 1e12)
-
-
 def fit_zero_pole(freq, gain, a0, fp1, low, high, grid=ZERO_POLE_GRID):
     """Zero and second pole that bring the model's gain closest to gain between low and high.
 
@@ -167,8 +165,8 @@ def fit_ota(freq, drive, inject, noise_gain=NOISE_GAIN):
     level = interp_loglog(freq, np.abs(gain), at)
     fp1 = level * at / a0
     # The band stops at the unity-gain frequency. Above it the core's feedthrough holds abs(A)
-    # near 1 while a higher pole turns its phase, which one zero and one pole cannot follow, and
-    # a band out to 3 f1 moved the chain's crossover by up to 20% at ff_cold.
+    # near 1 while a higher pole turns its phase, which one zero and one pole cannot follow. A
+    # band out to three times that frequency missed the chain's crossover by 20% at ff_cold.
     fz, fp2 = fit_zero_pole(freq, gain, a0, fp1, at, unity)
 
     # The zero and pole move the model's abs(A) at the noise gain, so fp1 is set again and the
