@@ -125,6 +125,17 @@ def test_fit_known_answer(a0, fp1, fz, fp2):
     assert_on_grid(fit["fp2"], fp2)
 
 
+def test_output_resistance_and_input_capacitance_are_read_at_the_noise_gain():
+    gain = model.ota_response(FREQ, **TT_LIKE)
+    impedance = 1480 * (1 + FREQ / 1e8) + 0j
+    admittance = 2j * np.pi * FREQ * 1.15e-12 * (1 + FREQ / 1e8)
+    fit = model.fit_ota(FREQ, *synthetic_runs(gain, impedance, admittance))
+    at = model.crossing(FREQ, gain, model.NOISE_GAIN)
+    assert 6e6 < at < 9e6
+    assert fit["rout"] == pytest.approx(1480 * (1 + at / 1e8), rel=1e-4)
+    assert fit["cin"] == pytest.approx(1.15e-12 * (1 + at / 1e8), rel=1e-4, abs=0)
+
+
 @pytest.mark.parametrize("a0, fp1, fz, fp2", AMBIGUOUS)
 def test_fit_of_a_near_cancelling_pair_keeps_the_response(a0, fp1, fz, fp2):
     fit = fitted(a0, fp1, fz, fp2)
