@@ -413,9 +413,11 @@ def image_rejection(ratio):
     if np.any(image == 0):
         raise MeasureError("the channels match exactly, so the image rejection is unbounded")
     return 10 * np.log10(np.abs(1 + ratio) ** 2 / image)
+
+
 # CHAIN RESPONSE
 def noninverting_gain(freq, h, tolerance=30.0):
-    """Lowest-frequency magnitude of a non-inverting response; raise unless its phase is near 0 degrees."""
+    """Lowest-frequency magnitude of a non-inverting response; raise unless its phase is near 0."""
     freq, h = _sweep(freq, h)
     phase = math.degrees(np.angle(h[0]))
     if abs(phase) > tolerance:
@@ -472,3 +474,20 @@ def second_order(freq, h):
         raise MeasureError("phase never reaches -90 deg within the sweep")
     natural, log_magnitude = found[0]
     return natural, float(10 ** log_magnitude / abs(h[0]))
+
+
+# MODEL CHAIN
+def crossover(freq, loop_gain):
+    """Unity-gain frequency of a loop gain T, where |T| last falls through 1 within the sweep.
+
+    Interpolated in log f and log |T|. T must be a negative-feedback loop gain, as for
+    phase_margin, and below 1 at the end of the sweep.
+    """
+    freq, loop_gain, _ = _loop_phase(freq, loop_gain)
+    magnitude = np.abs(loop_gain)
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"|T| is {magnitude[-1]:.3g} at {freq[-1]:g} Hz, the end of the sweep")
+    upper = int(np.nonzero(magnitude >= 1)[0][-1]) + 1
+    lower = upper - 1
+    fraction = math.log(magnitude[lower]) / math.log(magnitude[lower] / magnitude[upper])
+    return math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))
