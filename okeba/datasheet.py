@@ -938,8 +938,8 @@ offset alone. Fitted values:
 {model}
 .. figure:: datasheet/closed_loop.png
 
-   Closed-loop response at tt, ss_cold and ff_hot, extracted core against the model. Above about
-   30 MHz the core's feedthrough is not in the model.
+   Closed-loop response at tt, ss_cold and ff_hot, extracted core against the model. Above the
+   OTA's unity-gain frequency the core's feedthrough is not in the model.
 
 .. figure:: datasheet/noise.png
 

@@ -300,27 +300,37 @@ The wiring capacitance of the main nets, each to all other nets, summed from the
 
 ## Verilog-A model and circuit faults
 
-The behavioural view of the OTA is model/okeba_ota.va, a two-pole differential transconductor with
-DC gain, input offset, white and flicker input noise and an ideal common-mode hold at VDD/2.
-`make model` compiles it with OpenVAF into build/model/. The model bench of signoff/okeba.toml is a
-command, `python3 -m okeba.model`, that runs at each corner:
+The behavioural view of the OTA is model/okeba_ota.va, a differential transconductor with DC gain,
+a dominant pole, a second pole and a left-half-plane zero, an output resistance and an input
+capacitance on each side, input offset, white and flicker input noise and an ideal common-mode hold
+at VDD/2. `make model` compiles it with OpenVAF into build/model/. The model bench of
+signoff/okeba.toml is a command, `python3 -m okeba.model`, that runs at each corner:
 
 1. the extracted core in the schematic bias and feedback network, with the bench source and loads
-   (bench/model/core.sp): operating point, AC from 10 Hz to 1 GHz and noise from 100 Hz to 10 MHz;
-2. a two-pole fit to the OTA gain vod/vsum of that run, whose DC gain is the ac bench's a0: the
-   dominant pole at its -3 dB frequency and the second pole from the phase left where the gain
-   falls to the noise gain of 5, with the offset from the operating point;
+   and 0 V probes at the core's ports (bench/model/core.sp): operating point, AC from 10 Hz to
+   1 GHz, noise from 100 Hz to 10 MHz, and a second AC run with current driven into the outputs;
+2. a fit to the two AC runs, solved at each frequency for the core's intrinsic gain, its output
+   resistance and its input admittance. rout and cin are read where the intrinsic gain falls to
+   the noise gain of 5, a0 is set so that the model's loaded low-frequency gain equals the
+   transistors', fp1 gives the intrinsic gain at that point, and the zero and second pole come from a grid search up to the unity-gain frequency. The offset
+   comes from the operating point;
 3. the model in the same feedback network (bench/model/stage.sp), once with a silent OTA and once
    with 1 nV/rtHz of white input noise, which sets the OTA's share of the output noise at 1 kHz
    and 100 kHz and so its white noise and flicker corner;
 4. the fitted model in the same network, whose closed-loop -3 dB frequency is compared with the
-   extracted core's.
+   extracted core's;
+5. the channel (bench/model/chain.sp) with the extracted core and then with the fitted model in
+   both OTA positions: the chain's -3 dB frequency and the biquad's DM loop crossover, with the
+   loop broken at the biquad OTA's outputs.
 
 It writes the fitted .model card to params.spice in its run folder and prints f3db_error_pct (the
 specification's model_f3db row), the model's own -3 dB frequency (the project row
-model_closed_loop_f3db, 0.75 to 1.3 MHz) and the fitted parameters. The model runs also keep the
-long records for the datasheet: noise from 100 Hz to 10 MHz and the closed loop from 10 Hz to
-1 GHz.
+model_closed_loop_f3db, 0.75 to 1.3 MHz), the chain's errors (project rows model_chain_crossover,
+within 10%, and model_chain_f3db, within 5%) and the fitted parameters. The chain's -3 dB frequency
+alone is a weak test of the model, because the biquad's rise in Q with a lower GBW partly cancels
+its fall in f0. The crossover moves with GBW directly, and a unit test shows that a model with its
+GBW halved misses that row. The model runs also keep the long records for the datasheet: noise
+from 100 Hz to 10 MHz and the closed loop from 10 Hz to 1 GHz.
 
 The planted faults are patches that signoff applies to a copy of the project:
 
@@ -328,6 +338,7 @@ The planted faults are patches that signoff applies to a copy of the project:
 |---|---|---|
 | cf_half, cf_half_model | tests/faults/cf_half.patch: each Cf is built from four of its eight units | spec:f3db; spec:model_closed_loop_f3db |
 | rz_short | tests/faults/rz_short.patch: a Metal5 bar across both Miller resistors of the drawn core | spec:pm_dm |
+| c1_c2_swap | tests/faults/c1_c2_swap.patch: C1 and C2 of the biquad network swap their unit counts | spec:chain_f3db |
 | lvs_finger (okeba_core.toml) | tests/faults/lvs_finger.patch: one XN1 finger wired to the other half's drain | lvs |
 
 ## Set-up
