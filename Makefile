@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CORNER ?= tt
 GDS ?= build/layout/okeba_core.gds
-BENCHES := dc ac noise loop tran startup icmr model
+BENCHES := dc ac noise loop tran startup icmr model chain_startup chain_ac chain_noise chain_loop chain_tran pair_dc pair_irr
 
 # PYTHON ENVIRONMENT
 # The venv is kept outside the repository because the sign-off tool copies the

@@ -673,7 +673,7 @@ def butterworth3(freq, gain, f3db):
 
 
 def plot_chain_response(plt, run, path):
-    figure, axes = _figure(plt, "Chain response: transistors (solid), model (dashed), Butterworth (dotted)")
+    figure, axes = _figure(plt, "Chain: transistors, model (dashed), Butterworth (dotted)")
     for corner, colour in zip(PLOT_CORNERS, ("C0", "C1", "C2")):
         freq, response = _differential(
             raw.read_ac(os.path.join(run, "spec", "chain_ac", corner, "chain_ac.raw")), "v(outp)", "v(outn)")
@@ -696,7 +696,7 @@ def plot_chain_response(plt, run, path):
 
 def plot_chain_noise(plt, run, path):
     from matplotlib.ticker import NullFormatter, ScalarFormatter
-    figure, axes = _figure(plt, "Chain noise referred to the source (transistors)")
+    figure, axes = _figure(plt, "Chain noise referred to the source (extracted core)")
     for corner in CORNERS:
         plot = raw.read_noise(os.path.join(run, "spec", "chain_noise", corner, "chain_noise.raw"))
         axes.loglog(plot["frequency"].real, plot["inoise_spectrum"].real * 1e9, label=corner)
@@ -966,7 +966,9 @@ second copy of the OTA core, and the pair is two identical channels on one bias 
 reference. The stage's real pole and the biquad's complex pair make a third-order Butterworth
 response near 1 MHz. The biquad network has per half R1 from the stage's output to X, R3 from X
 to the summing node, R2 from X to the crossed output and C2 from the summing node to the crossed
-output, with C1 between the two X nodes. {mfb}
+output, with C1 between the two X nodes.
+
+{mfb}
 
 ::
 
@@ -991,6 +993,8 @@ Figures of the pair's benches at each locked corner ({pair_view}):
 .. figure:: datasheet/chain_noise.png
 
    Chain noise referred to the differential source, with the 32 nV/rtHz limit at 100 kHz dotted.
+
+{pair_samples}
 
 .. figure:: datasheet/image_rejection.png
 
@@ -1051,9 +1055,7 @@ PAIR_FIGURES = [("Pair current (mA)", "pair_dc", "idd_ma"),
                 ("Chain f3db (MHz)", "chain_ac", "chain_f3db_mhz"),
                 ("Peaking (dB)", "chain_ac", "chain_peaking_db"),
                 ("Attenuation at 3 f3db (dB)", "chain_ac", "chain_attenuation_db"),
-                ("Noise at 100 kHz (nV/rtHz)", "chain_noise", "chain_noise_nv"),
-                ("Crosstalk at 100 kHz (dB)", "pair_irr", "crosstalk_100k_db"),
-                ("Crosstalk at 1 MHz (dB)", "pair_irr", "crosstalk_1m_db")]
+                ("Noise at 100 kHz (nV/rtHz)", "chain_noise", "chain_noise_nv")]
 
 CONDITIONS = [["Supply", "1.08 to 1.32 V"],
               ["Temperature", "-40 to 85 C"],
@@ -1091,6 +1093,19 @@ MFB_ELEMENTS = [("R1", "XR1"), ("R3", "XR3"), ("R2", "XR2"), ("C2", "XC2"), ("C1
 MFB_HALVES = {"R1": "PN", "R3": "PN", "R2": "PN", "C2": "PN", "C1": "X", "CL": "X"}
 
 
+def sample_text(irr, crosstalk_100k, crosstalk_1m, label):
+    """The pair's image rejection and crosstalk over its mismatch samples."""
+    irr = sorted(irr)
+    middle = (irr[(len(irr) - 1) // 2] + irr[len(irr) // 2]) / 2
+    return textwrap.fill(
+        f"The two channels are identical at a locked corner, so their image rejection and crosstalk "
+        f"come from the {len(irr)} mismatch samples at tt ({label}). The least image rejection from "
+        f"0.1 to 1 MHz is {irr[0]:.1f} to {irr[-1]:.1f} dB with a median of {middle:.1f} dB. The Q "
+        f"output over the I input, with the Q input held at VDD/2 through its sources, is "
+        f"{min(crosstalk_100k):.0f} to {max(crosstalk_100k):.0f} dB at 100 kHz and "
+        f"{min(crosstalk_1m):.0f} to {max(crosstalk_1m):.0f} dB at 1 MHz.", width=100)
+
+
 def mfb_text(path, name="okeba_mfb"):
     """Unit counts of the biquad network's elements, read from its netlist by instance name."""
     counts, sizes = {}, {}
@@ -1111,9 +1126,10 @@ def mfb_text(path, name="okeba_mfb"):
     if not counts.get(("C1", "X")) or not counts.get(("CL", "X")) or len(sizes) != 2:
         raise DatasheetError(f"{path}: {name} has no C1 or CL between the halves, or more than one unit of a kind")
     units = " and ".join(f"{cell} ({size})" for cell, size in sizes.items())
-    return (f"Each element is a count of equal units of {units}. The netlist ({path}) has "
-            f"{', '.join(halves)} units on each half, C1 {counts[('C1', 'X')]} units between the X nodes and "
-            f"CL {counts[('CL', 'X')]} units between the inputs, where it loads the stage's outputs.")
+    return textwrap.fill(
+        f"Each element is a count of equal units of {units}. The netlist ({path}) has "
+        f"{', '.join(halves)} units on each half, C1 {counts[('C1', 'X')]} units between the X nodes and "
+        f"CL {counts[('CL', 'X')]} units between the inputs, where it loads the stage's outputs.", width=100)
 
 
 def supply_text(runs):
@@ -1189,8 +1205,11 @@ def main(argv=None):
                      os.path.join(plots, "startup.png"))
 
         pair = pair_table(main_run)
-        irr = sample_figures(os.path.join(main_run.folder, "spec", "pair_irr"), "irr_db")
+        pair_folder = os.path.join(main_run.folder, "spec", "pair_irr")
+        irr = sample_figures(pair_folder, "irr_db")
         pair_label = view_label("pair_irr", *bench_view(main_run, "pair_irr"))
+        pair_samples = sample_text(irr, sample_figures(pair_folder, "crosstalk_100k_db"),
+                                   sample_figures(pair_folder, "crosstalk_1m_db"), pair_label)
         plot_chain_response(plt, main_run.folder, os.path.join(plots, "chain_response.png"))
         plot_chain_noise(plt, main_run.folder, os.path.join(plots, "chain_noise.png"))
         plot_image_rejection(plt, irr, pair_label, os.path.join(plots, "image_rejection.png"))
@@ -1224,7 +1243,7 @@ def main(argv=None):
             overload=list_table(OVERLOAD_COLUMNS, overload),
             mfb=mfb_text(args.mfb_netlist), pair_pins=list_table(["Pin", "Direction", "Description"], PAIR_PINS,
                                                                  [12, 10, 60]),
-            pair_view=pair_label, pair_figures=list_table(["Figure"] + list(CORNERS), pair),
+            pair_samples=pair_samples, pair_view=pair_label, pair_figures=list_table(["Figure"] + list(CORNERS), pair),
             area=area, wiring=wiring, feedback=feedback, loads=loads, core_command=core_run.command,
             core_stamp=core_run.stamp, core_verdict=core_run.verdict)
         Path(args.out, "datasheet.rst").write_text(text)

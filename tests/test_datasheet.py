@@ -509,8 +509,17 @@ def test_mfb_text_reads_the_unit_counts(tmp_path):
                        + "XCLX1 a b cap_cmim w=20u l=20u\n"
                        + ".ends okeba_mfb\n")
     text = datasheet.mfb_text(str(netlist))
-    assert "R1 3, R3 3, R2 3, C2 1 units on each half, C1 5 units between the X nodes and CL 1 units" in text
-    assert "rppd (w=2u l=7u)" in text
+    assert "R1 3, R3 3, R2 3, C2 1 units on each half, C1 5 units between the X nodes and CL 1 units" in " ".join(text.split())
+    assert "rppd (w=2u l=7u)" in " ".join(text.split())
     netlist.write_text(netlist.read_text().replace("XC1X", "XC9X"))
     with pytest.raises(DatasheetError, match="no C1 or CL between"):
         datasheet.mfb_text(str(netlist))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sample_text_ranges_in_both_orders(order):
+    irr = [44.0, 52.0, 61.5, 47.0][::order]
+    text = " ".join(datasheet.sample_text(irr, [-130.0, -120.0][::order], [-110.0, -105.0][::order],
+                                          "extracted core").split())
+    assert "44.0 to 61.5 dB with a median of 49.5 dB" in text
+    assert "-130 to -120 dB at 100 kHz and -110 to -105 dB at 1 MHz" in text
