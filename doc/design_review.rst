@@ -479,7 +479,7 @@ Review of the I/Q pair plan
 
 Before the biquad was built, one reviewer with only the specification and the plan's section on
 the pair worked cases through it. Q1 to Q5 are its findings. Status figures come from
-``make signoff`` at STATUS_COMMIT unless they name another run.
+``make signoff`` at d35b2e5 unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +506,8 @@ the pair worked cases through it. Q1 to Q5 are its findings. Status figures come
        0.80 us. The core was therefore not changed, and the stage's rows did not need a new run.
      - rows chain_startup, chain_startup_low, chain_startup_high and chain_startup_release at
        every locked corner
-     - Q1_STATUS
+     - met: the four rows hold at most 1.03 us at every locked corner, with the release case
+       0.80 us at ss_cold
    * - Q2
      - The chain's -3 dB frequency cannot catch a wrong OTA model. A model with its GBW halved
        moves it by only -4.7 to -5.8%, and doubled by +2.4 to +2.7%, because the biquad's rise in
@@ -517,7 +518,9 @@ the pair worked cases through it. Q1 to Q5 are its findings. Status figures come
        the chain's -3 dB frequency (within 5%).
      - rows model_chain_crossover and model_chain_f3db at every locked corner, and a unit test in
        which a model with its GBW halved fails the crossover row
-     - Q2_STATUS
+     - met: the crossover agrees within 2.3% (ss_cold) and the chain's -3 dB frequency within
+       0.06%. The two-pole fit of the stage's closed loop first missed the crossover row by 15.4%
+       at ss_cold (*Design failures*, Model crossover of the biquad loop at the slow corners)
    * - Q3
      - Two references 10% apart put about 8% of GBW difference between the channels, 1.8 to 2.1%
        of complex error and 39.6 to 40.9 dB of image rejection before any resistor mismatch.
@@ -527,7 +530,8 @@ the pair worked cases through it. Q1 to Q5 are its findings. Status figures come
        was measured (*rppd mismatch against area*).
      - row pair_irr at each of 30 mismatch samples at tt, with the crosstalk between the channels
        printed beside it
-     - Q3_STATUS
+     - met: least image rejection 46.6 dB over the 30 samples (median 53.8 dB), crosstalk
+       -108 dB or less at 100 kHz and -107 dB or less at 1 MHz
    * - Q4
      - The plan's OTA noise term left out flicker noise. Backed out of the stage's 25.1 nV/rtHz
        at ff_hot, the OTA gives about 16 nV/rtHz at 100 kHz, so the biquad's OTA adds 8.2
@@ -536,7 +540,8 @@ the pair worked cases through it. Q1 to Q5 are its findings. Status figures come
      - The budget was restated with about 5% of margin. The chain's noise is taken from .noise
        with every device and resistor of both cores and the biquad network.
      - row chain_noise at every locked corner
-     - Q4_STATUS
+     - met: at most 29.8 nV/rtHz (ff_hot). With the reference at 5 uA, a crossing corner, the
+       chain gives 32.4 at ss_hot and 36.0 at ff_hot, listed in signoff/pending
    * - Q5
      - The biquad's stronger positive common-mode path lies below 5 MHz (factor 0.60 at f0, 0.77
        above 10 MHz), and the stage in the chain drives R1 in place of 2 pF and the ADC driver,
@@ -546,4 +551,74 @@ the pair worked cases through it. Q1 to Q5 are its findings. Status figures come
        other closed.
      - rows chain_pm, chain_gain_margin and chain_return for the stage's and the biquad's DM and
        CM loops at every locked corner
-     - Q5_STATUS
+     - met at every locked corner after CL was added (least pm 63.9 deg, gain margin 12.3 dB,
+       abs(1 + T) 0.71). At ff_wcs_cold, a crossing corner, both CM gain margins miss, listed
+       in signoff/pending
+
+Review of the stage's load in the chain
+---------------------------------------
+
+The stage's DM gain margin in the chain fell to 7.5 dB at ff_cold, because its outputs drive only
+R1 there (*Design failures*, Stage gain margin in the chain at ff_cold). CL, 1.8 pF of cmim between
+the biquad network's inputs, restored it, and that change of what the stage's loop drives was
+given to one reviewer with only the specification and the plan with the change. L1 to L5 are its
+findings. Status figures come from ``make signoff`` at d35b2e5 and ``make chain-crossings`` at
+13908ce.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - L1
+     - CL loads the stage's differential mode alone, so in common mode the stage's outputs keep the
+       light load that cost the DM gain margin. At fast transistors with slow passives the CM gain
+       margin, 12.3 dB at ff_cold, was estimated to fall under 10 dB.
+     - serious
+     - Run at the crossing corners. At ff_wcs_cold the CM gain margin in the chain is 7.5 dB for the
+       stage's OTA and 8.0 dB for the biquad's. Grounded units on the stage's outputs reached
+       8.2 dB and cost DM phase margin at ss_bcs_cold, so they were not kept. The core's CM loop is
+       the remedy, the trade of *Gain margin at ff_cold*.
+     - ``make chain-crossings`` (doc/chain_crossings.md)
+     - open: crossing_chain_gm_cm in signoff/pending. Every locked corner holds 12.3 dB
+   * - L2
+     - The change gave no least abs(1 + T) for the stage's CM loop or for the biquad's loops.
+     - minor
+     - The chain loop bench prints pm, gain margin and least abs(1 + T) of all four loops, and each
+       is a row.
+     - rows chain_return_dm_stage, chain_return_cm_stage, chain_return_dm_biquad and
+       chain_return_cm_biquad at every locked corner
+     - met: least 0.71 (stage CM, ff_cold)
+   * - L3
+     - The chain's start-up had been run at ss_cold only, before the 2 um resistor units and CL.
+     - minor
+     - Run on the netlist as built at every locked corner.
+     - rows chain_startup, chain_startup_low, chain_startup_high and chain_startup_release
+     - met: at most 1.03 us
+   * - L4
+     - The plan called the stage's gain margin at ff_cold "under 10 dB" from an estimate, while the
+       stage's own bench measures 12.3 dB.
+     - minor
+     - The project's documents give the measured figure, from the loop bench.
+     - row gain_margin_dm at every locked corner, in the datasheet
+     - met: 12.3 dB at ff_cold
+   * - L5
+     - The load capacitor was first named CI, one character from C1 in the same network that the
+       C1 and C2 swap fault edits.
+     - minor
+     - Renamed CL (instances XCLX1 and XCLX2). The datasheet counts the units of each element by
+       instance name.
+     - unit test of the datasheet's unit counts; the c1_c2_swap fault run
+     - met
+
+The reviewer's checks that found no fault: the value of CL, the gain margin against load, the
+biquad's loops with CL (C1 shorts the X nodes differentially, and R1 isolates the stage), the
+chain's response, noise and mismatch through CL, conversion from differential to common mode
+through CL, DC holding states, slewing into CL, HD3, ff_hot at 1.08 V and the reference at 15 uA
+at ff_cold (12.7 dB DM and 11.9 dB CM gain margin in the chain, ``signoff sim signoff/okeba.toml
+chain_loop --corner ff_cold --at iref=15e-6`` at 79c3f2c).

@@ -612,5 +612,15 @@ current at the outputs, the OTA is close to an integrator with a left-half-plane
 60 MHz, behind about 1.5 kOhm (differential) at ss_cold. The fitted second pole at 11.5 MHz was
 that resistance against Cf and the load, and it does not carry over to the biquad, whose
 feedback capacitor is half of Cf.
-*Attempts.* (1) The two-pole fit with a stiff output, as above. (2) The model with its output
-resistance and a zero, fitted to the separated gain: MODEL_ATTEMPT_2.
+*Attempts.* (1) The two-pole fit with a stiff output, as above. (2) The model with an output
+resistance and a left-half-plane zero, fitted to the separated gain from where it falls to 5 up to
+three times its unity-gain frequency. The output conductance was set to twice 1/rout, though the
+solve gives the resistance of each side, and ss_cold missed by 68%. (3) The same with the
+conductance at 1/rout and the core's input capacitance (1.15 pF a side) in the model: 6.3 to
+6.5% at tt, ss_cold and ff_hot and 19.7% at ff_cold (model command at 2ae3d94), because above the
+unity-gain frequency the core's feedthrough holds abs(A) near 1 while its phase turns, which one
+zero and one pole cannot follow.
+*Fix.* The zero and the second pole are fitted only up to the unity-gain frequency, where the
+chain's crossovers lie. The crossover then agrees within 0.7 to 2.3% and the chain's -3 dB
+frequency within 0.07% at every locked corner (``make signoff`` at d35b2e5), and the stage's
+model_f3db within 0.11%.
