@@ -511,6 +511,10 @@ def test_mfb_text_reads_the_unit_counts(tmp_path):
     text = datasheet.mfb_text(str(netlist))
     assert "R1 3, R3 3, R2 3, C2 1 units on each half, C1 5 units between the X nodes and CL 1 units" in " ".join(text.split())
     assert "rppd (w=2u l=7u)" in " ".join(text.split())
+    lopsided = tmp_path / "lopsided.spice"
+    lopsided.write_text(netlist.read_text().replace("XR2N3 a b vss rppd w=2u l=7u b=0\n", ""))
+    with pytest.raises(DatasheetError, match="no R2 of equal units on both halves"):
+        datasheet.mfb_text(str(lopsided))
     netlist.write_text(netlist.read_text().replace("XC1X", "XC9X"))
     with pytest.raises(DatasheetError, match="no C1 or CL between"):
         datasheet.mfb_text(str(netlist))
