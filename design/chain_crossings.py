@@ -5,7 +5,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from crossings import CONFIG, RUNS_FAILED, corner_bound, crossing_corners, run_point
+from crossings import CONFIG, RUNS_FAILED, corner_bound, crossing_corners, print_misses, run_point
 from trade_study import ROOT, describe, load_config
 
 BENCHES = ["chain_loop", "chain_ac", "chain_noise", "chain_startup"]
@@ -80,24 +80,7 @@ def main():
           [[corner] + [cell(results[bench][corner], figure, decimals) for bench, figure, _, _, decimals in COLUMNS]
            for corner in corners])
 
-    print("\nRows missed at these corners, as signoff printed them (rows that the specification "
-          f"sets at named corners only are left out: {', '.join(sorted(skipped))}):\n")
-    missed, failures = 0, []
-    for bench, runs in results.items():
-        for corner, result in runs.items():
-            if isinstance(result, Exception):
-                failures.append(f"{bench} at {corner}: {result}")
-                continue
-            for line in result[1]:
-                if line.split(",")[0].removeprefix("row ") not in skipped:
-                    print(f"- {line}")
-                    missed += 1
-    if not missed:
-        print("- none")
-    if failures:
-        print("\nRuns that failed:\n")
-        for failure in failures:
-            print(f"- {failure}")
+    failures = print_misses(results, skipped)
     return RUNS_FAILED if failures else 0
 
 

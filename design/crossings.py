@@ -197,29 +197,30 @@ def main():
     if isinstance(skew, Exception):
         failures.append(f"{SKEW_ROW}: {skew}")
 
+    skew_misses = [] if isinstance(skew, Exception) else skew[1]
+    failures = print_misses(results, skipped, skew_misses, failures)
+    return RUNS_FAILED if failures else 0
+
+
+def print_misses(results, skipped, other_misses=(), other_failures=()):
+    """Print the rows that the runs missed and the runs that failed, and return the failures."""
     print("\nRows missed at these corners, as signoff printed them (rows that the specification "
           f"sets at named corners only are left out: {', '.join(sorted(skipped))}):\n")
-    missed = 0
+    missed, failures = [], list(other_failures)
     for bench, runs in results.items():
         for corner, result in runs.items():
             if isinstance(result, Exception):
                 failures.append(f"{bench} at {corner}: {result}")
                 continue
-            for line in result[1]:
-                if line.split(",")[0].removeprefix("row ") not in skipped:
-                    print(f"- {line}")
-                    missed += 1
-    if not isinstance(skew, Exception):
-        for line in skew[1]:
-            print(f"- {line}")
-            missed += 1
-    if not missed:
-        print("- none")
+            missed += [line for line in result[1] if line.split(",")[0].removeprefix("row ") not in skipped]
+    missed += other_misses
+    for line in missed or ["none"]:
+        print(f"- {line}")
     if failures:
         print("\nRuns that failed:\n")
         for failure in failures:
             print(f"- {failure}")
-    return RUNS_FAILED if failures else 0
+    return failures
 
 
 if __name__ == "__main__":

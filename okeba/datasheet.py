@@ -616,12 +616,9 @@ def plot_closed_loop(plt, run, path):
     _save(figure, path)
 
 
-def plot_noise(plt, run, path):
+def _finish_noise(figure, axes, path):
+    """Plain tick labels in nV/rtHz and the 32 nV/rtHz limit, dotted."""
     from matplotlib.ticker import NullFormatter, ScalarFormatter
-    figure, axes = _figure(plt, "Noise referred to the source (model)")
-    for corner in PLOT_CORNERS:
-        plot = raw.read_noise(os.path.join(run, "spec", "model", corner, "model", "noise.raw"))
-        axes.loglog(plot["frequency"].real, plot["inoise_spectrum"].real * 1e9, label=corner)
     axes.axhline(32, color="k", linewidth=0.8, linestyle=":")
     low, high = axes.get_ylim()
     axes.set_yticks([tick for tick in (10, 20, 30, 50, 100, 200, 500, 1000) if low <= tick <= high])
@@ -631,6 +628,14 @@ def plot_noise(plt, run, path):
     axes.set_ylabel("nV/rtHz")
     axes.legend(fontsize=8)
     _save(figure, path)
+
+
+def plot_noise(plt, run, path):
+    figure, axes = _figure(plt, "Noise referred to the source (model)")
+    for corner in PLOT_CORNERS:
+        plot = raw.read_noise(os.path.join(run, "spec", "model", corner, "model", "noise.raw"))
+        axes.loglog(plot["frequency"].real, plot["inoise_spectrum"].real * 1e9, label=corner)
+    _finish_noise(figure, axes, path)
 
 
 def plot_offset(plt, samples, sigma, label, path):
@@ -695,20 +700,11 @@ def plot_chain_response(plt, run, path):
 
 
 def plot_chain_noise(plt, run, path):
-    from matplotlib.ticker import NullFormatter, ScalarFormatter
     figure, axes = _figure(plt, "Chain noise referred to the source (extracted core)")
     for corner in CORNERS:
         plot = raw.read_noise(os.path.join(run, "spec", "chain_noise", corner, "chain_noise.raw"))
         axes.loglog(plot["frequency"].real, plot["inoise_spectrum"].real * 1e9, label=corner)
-    axes.axhline(32, color="k", linewidth=0.8, linestyle=":")
-    low, high = axes.get_ylim()
-    axes.set_yticks([tick for tick in (10, 20, 30, 50, 100, 200, 500, 1000) if low <= tick <= high])
-    axes.yaxis.set_major_formatter(ScalarFormatter())
-    axes.yaxis.set_minor_formatter(NullFormatter())
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("nV/rtHz")
-    axes.legend(fontsize=8)
-    _save(figure, path)
+    _finish_noise(figure, axes, path)
 
 
 def plot_image_rejection(plt, samples, label, path):
