@@ -428,8 +428,14 @@ make datasheet      # doc/datasheet.rst, its plots and the README results from t
 venv first on PATH for the post scripts, which call python3 by name, and runs the benches dc, ac,
 noise, loop, tran, startup, icmr and model, then the pair's chain_startup, chain_ac, chain_noise,
 chain_loop, chain_tran, pair_dc and pair_irr, one after another. At --samples 0 the two channels
-of pair_irr are identical, so its image rejection is numerical noise near 200 dB there. It carries on past a bench that
-fails or misses a row, lists those benches with their misses at the end and then exits non-zero.
+of pair_irr are identical, so its image rejection is numerical noise near 200 dB there. It
+carries on past a bench that fails or misses a row, lists those benches with their misses at the
+end and then exits non-zero.
+
+`make test` holds two listed misses, marked as expected failures: the model fit's known answer for
+a zero that nearly cancels its pole (33 and 38 MHz) and for no zero at all. The grid lands on
+another pair of about the same ratio there, and a separate test shows that the fitted response
+stays within 2% of the true one over the fit's band.
 The log of each bench is kept in build/sim/CORNER/.
 
 `make signoff` runs `signoff run` on signoff/okeba.toml, signoff/okeba_schematic.toml and
