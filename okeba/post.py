@@ -10,8 +10,7 @@ from okeba.measure import (MeasureError, NotSettled, attenuation, butterworth_de
                            fourier, furthest, gain_margin, image_rejection, interp_loglog,
                            inverting_gain, lf_gain, noninverting_gain, peaking, phase_margin,
                            return_difference, second_order, settle_time, step_gain, window_mean,
-                           window_pp,
-                           working_range, worst)
+                           window_pp, working_range, worst)
 
 WINDOW = 1e-6            # dc averaging windows
 SETTLED_PP = 1e-3        # largest vod ripple in a dc window
@@ -85,18 +84,22 @@ def noise_figures(folder):
 
 
 # LOOP
-def _loop_figures(folder, mode):
-    freq, loop_gain = loop.loop_gain(folder, mode)
+def _margin_figures(freq, loop_gain, name):
+    """Phase margin, gain margin and least abs(1 + T) of one loop, each figure ending in name."""
     _, (crossing, margin) = phase_margin(freq, loop_gain)
     _, (critical, gain_margin_db) = gain_margin(freq, loop_gain)
     closest, distance = return_difference(freq, loop_gain)
-    return [(f"pm_{mode}_deg", margin),
-            (f"ugf_{mode}_mhz", crossing / 1e6),
-            (f"t0_{mode}_db", db(loop_gain[0])),
-            (f"gain_margin_{mode}_db", gain_margin_db),
-            (f"f180_{mode}_mhz", critical / 1e6),
-            (f"return_min_{mode}", distance),
-            (f"f_return_min_{mode}_mhz", closest / 1e6)]
+    return [(f"pm_{name}_deg", margin),
+            (f"ugf_{name}_mhz", crossing / 1e6),
+            (f"t0_{name}_db", db(loop_gain[0])),
+            (f"gain_margin_{name}_db", gain_margin_db),
+            (f"f180_{name}_mhz", critical / 1e6),
+            (f"return_min_{name}", distance),
+            (f"f_return_min_{name}_mhz", closest / 1e6)]
+
+
+def _loop_figures(folder, mode):
+    return _margin_figures(*loop.loop_gain(folder, mode), mode)
 
 
 def loop_dm_figures(folder):
@@ -108,38 +111,51 @@ def loop_cm_figures(folder):
 
 
 # TRAN
-def tran_figures(folder):
-    plot = _plot(folder, "tran.raw")
+def _harmonic_figures(folder, name, inverting):
+    """Gain, HD3 and output swing at the 100 kHz tone, with the sign of the gain checked."""
+    plot = _plot(folder, name)
     time = plot["time"]
     output = fourier(time, plot["v(outp)"] - plot["v(outn)"], TONE, periods=2, harmonics=3)
     source = fourier(time, plot["v(srcp)"] - plot["v(srcn)"], TONE, periods=2, harmonics=1)
     if abs(source[0]) < 1e-6:
-        raise MeasureError("no 100 kHz tone at v(srcp) - v(srcn)")
+        raise MeasureError(f"{plot.path}: no 100 kHz tone at v(srcp) - v(srcn)")
 
     ratio = output[0] / source[0]
     phase = math.degrees(np.angle(ratio))
-    if 180.0 - abs(phase) > 30.0:
-        raise MeasureError(
-            f"vod/vsd phase at 100 kHz is {phase:.1f} deg, not inverting (output sign swapped?)")
+    expected, kind = (180.0, "inverting") if inverting else (0.0, "non-inverting")
+    if abs(expected - abs(phase)) > 30.0:
+        raise MeasureError(f"{plot.path}: vod/vsd phase at 100 kHz is {phase:.1f} deg, not {kind} "
+                           "(output sign swapped?)")
     return [("gain_db", db(ratio)),
             ("hd3_dbc", db(output[2] / output[0])),
             ("vod_ppd_v", 2 * abs(output[0]))]
 
 
+def tran_figures(folder):
+    return _harmonic_figures(folder, "tran.raw", inverting=True)
+
+
 # STARTUP
-def _settle_figure(folder, name, figure):
+OUTPUTS = (("v(outp)", "v(outn)"),)
+
+
+def _settle_figure(folder, name, figure, outputs=OUTPUTS, since=0.0):
+    """Time from since until every output pair has settled, in us."""
     plot = _plot(folder, name)
     time = plot["time"]
     supply = window_mean(time, plot["v(vdd)"], time[-1] - FINAL_SUPPLY, time[-1])
     if supply <= 0:
         raise MeasureError(f"final VDD is {supply:.3g} V, the supply did not come up")
-    vocm_err = (plot["v(outp)"] + plot["v(outn)"]) / 2 - supply / 2
-    vod = plot["v(outp)"] - plot["v(outn)"]
-    try:
-        settled = settle_time(time, vocm_err, vod)
-    except MeasureError as error:
-        raise MeasureError(f"{plot.path}: {error}") from None
-    return [(figure, settled * 1e6)]
+    after = time >= since
+    settled = []
+    for positive, negative in outputs:
+        vocm_err = (plot[positive] + plot[negative]) / 2 - supply / 2
+        vod = plot[positive] - plot[negative]
+        try:
+            settled.append(settle_time(time[after], vocm_err[after], vod[after]))
+        except MeasureError as error:
+            raise MeasureError(f"{plot.path}: {positive}, {negative}: {error}") from None
+    return [(figure, (max(settled) - since) * 1e6)]
 
 
 def startup_figures(folder):
@@ -156,25 +172,11 @@ def startup_high_figures(folder):
 
 # CHAIN STARTUP
 CHAIN_RELEASE = 5e-6     # end of the rail hold in bench/chain_startup.sp
+CHAIN_OUTPUTS = (("v(xdut.midp)", "v(xdut.midn)"),) + OUTPUTS    # the stage's, then the biquad's
 
 
 def _chain_settle(folder, name, figure, since=0.0):
-    """Settling time of the chain, where both the stage's and the biquad's outputs hold."""
-    plot = _plot(folder, name)
-    time = plot["time"]
-    supply = window_mean(time, plot["v(vdd)"], time[-1] - FINAL_SUPPLY, time[-1])
-    if supply <= 0:
-        raise MeasureError(f"final VDD is {supply:.3g} V, the supply did not come up")
-    after = time >= since
-    settled = []
-    for positive, negative in (("v(xdut.midp)", "v(xdut.midn)"), ("v(outp)", "v(outn)")):
-        vocm_err = (plot[positive] + plot[negative]) / 2 - supply / 2
-        vod = plot[positive] - plot[negative]
-        try:
-            settled.append(settle_time(time[after], vocm_err[after], vod[after]))
-        except MeasureError as error:
-            raise MeasureError(f"{plot.path}: {positive}, {negative}: {error}") from None
-    return [(figure, (max(settled) - since) * 1e6)]
+    return _settle_figure(folder, name, figure, CHAIN_OUTPUTS, since)
 
 
 def chain_startup_figures(folder):
@@ -203,17 +205,7 @@ CHAIN_PROBES = {"stage": loop.STAGE_VECTORS, "biquad": loop.VECTORS}
 
 def _chain_loop_figures(folder, mode, position):
     freq, loop_gain = loop.loop_gain(folder, mode, f"_{position}", CHAIN_PROBES[position])
-    _, (crossing, margin) = phase_margin(freq, loop_gain)
-    _, (critical, gain_margin_db) = gain_margin(freq, loop_gain)
-    closest, distance = return_difference(freq, loop_gain)
-    name = f"{mode}_{position}"
-    return [(f"pm_{name}_deg", margin),
-            (f"ugf_{name}_mhz", crossing / 1e6),
-            (f"t0_{name}_db", db(loop_gain[0])),
-            (f"gain_margin_{name}_db", gain_margin_db),
-            (f"f180_{name}_mhz", critical / 1e6),
-            (f"return_min_{name}", distance),
-            (f"f_return_min_{name}_mhz", closest / 1e6)]
+    return _margin_figures(freq, loop_gain, f"{mode}_{position}")
 
 
 def chain_loop_dm_stage_figures(folder):
@@ -312,22 +304,10 @@ def pair_crosstalk_figures(folder):
 
 # CHAIN TRAN
 def chain_tran_figures(folder):
-    plot = _plot(folder, "chain_tran.raw")
-    time = plot["time"]
-    output = fourier(time, plot["v(outp)"] - plot["v(outn)"], TONE, periods=2, harmonics=3)
-    source = fourier(time, plot["v(srcp)"] - plot["v(srcn)"], TONE, periods=2, harmonics=1)
-    if abs(source[0]) < 1e-6:
-        raise MeasureError(f"{plot.path}: no 100 kHz tone at v(srcp) - v(srcn)")
-
     # the stage inverts and the biquad inverts again
-    ratio = output[0] / source[0]
-    phase = math.degrees(np.angle(ratio))
-    if abs(phase) > 30.0:
-        raise MeasureError(f"{plot.path}: vod/vsd phase at 100 kHz is {phase:.1f} deg, "
-                           "not non-inverting (output sign swapped?)")
-    return [("gain_db", db(ratio)),
-            ("hd3_dbc", db(output[2] / output[0])),
-            ("vod_ppd_v", 2 * abs(output[0]))]
+    return _harmonic_figures(folder, "chain_tran.raw", inverting=False)
+
+
 # CHAIN RESPONSE
 def chain_ac_figures(folder):
     plot = raw.read_ac(os.path.join(folder, "chain_ac.raw"))
