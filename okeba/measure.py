@@ -125,16 +125,20 @@ def lf_gain(freq, h, at=None):
     return float(abs(h[index]))
 
 
-def inverting_gain(freq, h, tolerance=30.0):
-    """Lowest-frequency magnitude of an inverting stage; raise unless its phase is near 180 degrees."""
+def _signed_gain(freq, h, expected, tolerance):
+    """Lowest-frequency magnitude of h; raise unless its phase there is within tolerance of expected."""
     freq, h = _sweep(freq, h)
     phase = math.degrees(np.angle(h[0]))
-    error = 180.0 - abs(phase)
-    if error > tolerance:
+    if abs(expected - abs(phase)) > tolerance:
         raise MeasureError(
             f"phase at {freq[0]:g} Hz is {phase:.1f} deg, not within {tolerance:g} deg "
-            "of 180 (output sign swapped?)")
+            f"of {expected:g} (output sign swapped?)")
     return float(abs(h[0]))
+
+
+def inverting_gain(freq, h, tolerance=30.0):
+    """Lowest-frequency magnitude of an inverting stage; raise unless its phase is near 180 degrees."""
+    return _signed_gain(freq, h, 180.0, tolerance)
 
 
 def _loop_phase(freq, loop_gain):
@@ -418,13 +422,7 @@ def image_rejection(ratio):
 # CHAIN RESPONSE
 def noninverting_gain(freq, h, tolerance=30.0):
     """Lowest-frequency magnitude of a non-inverting response; raise unless its phase is near 0."""
-    freq, h = _sweep(freq, h)
-    phase = math.degrees(np.angle(h[0]))
-    if abs(phase) > tolerance:
-        raise MeasureError(
-            f"phase at {freq[0]:g} Hz is {phase:.1f} deg, not within {tolerance:g} deg of 0 "
-            "(output sign swapped?)")
-    return float(abs(h[0]))
+    return _signed_gain(freq, h, 0.0, tolerance)
 
 
 def peaking(freq, h):
@@ -487,7 +485,6 @@ def crossover(freq, loop_gain):
     magnitude = np.abs(loop_gain)
     if magnitude[-1] >= 1:
         raise MeasureError(f"|T| is {magnitude[-1]:.3g} at {freq[-1]:g} Hz, the end of the sweep")
-    upper = int(np.nonzero(magnitude >= 1)[0][-1]) + 1
-    lower = upper - 1
-    fraction = math.log(magnitude[lower]) / math.log(magnitude[lower] / magnitude[upper])
-    return math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))
+    # |T| starts above 1 and ends below it, so the last crossing is a fall
+    frequency, _ = _crossings(np.log10(freq), np.log10(magnitude), magnitude)[-1]
+    return frequency
