@@ -58,10 +58,6 @@ def ota_response(freq, a0, fp1, fp2, fz=math.inf):
     return a0 * (1 + s / fz) / ((1 + s / fp1) * (1 + s / fp2))
 
 
-def two_pole(freq, a0, fp1, fp2):
-    return ota_response(freq, a0, fp1, fp2)
-
-
 def value_at(freq, values, at):
     """Complex value at frequency at, linear in log f."""
     freq, values = _sweep(freq, values, "values")

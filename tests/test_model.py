@@ -16,7 +16,7 @@ MODEL_RUNS = ["op.raw", "ac.raw", "noise.raw"]
 
 
 def two_pole(a0, fp1, fp2, freq=FREQ):
-    return model.two_pole(freq, a0, fp1, fp2)
+    return model.ota_response(freq, a0, fp1, fp2)
 
 
 # SEPARATION
@@ -301,7 +301,7 @@ def test_model_output_resistance_is_one_over_gmo(model_runs):
     freq, drive, inject = model.core_runs(model_runs["total"])
     gain, impedance, admittance = model.separate(freq, drive, inject)
     assert impedance == pytest.approx(np.full(freq.size, 10.0), rel=1e-4)
-    assert gain == pytest.approx(model.two_pole(freq, 5000, 4e3, 20e6), rel=1e-3)
+    assert gain == pytest.approx(model.ota_response(freq, 5000, 4e3, 20e6), rel=1e-3)
     assert np.max(np.abs(admittance)) < 1e-15
 
 
@@ -336,7 +336,7 @@ def test_model_closed_loop_corner(model_runs):
     freq = np.logspace(4, 8, 4001)
     s = 2j * np.pi * freq
     feedback = 20e3 / (1 + s * 20e3 * 7.4e-12)
-    ota = model.two_pole(freq, 5000, 4e3, 20e6)
+    ota = model.ota_response(freq, 5000, 4e3, 20e6)
     response = -(feedback / 5e3) / (1 + (1 + feedback / 5e3) / ota)
     expected = freq[np.nonzero(np.abs(response) < abs(response[0]) / math.sqrt(2))[0][0]]
     assert model.closed_loop_f3db(model_runs["total"]) == pytest.approx(expected, rel=0.005)
