@@ -594,9 +594,7 @@ def _save(figure, path):
 
 
 def _closed_loop(path):
-    plot = raw.read_plot(path)
-    freq = plot["frequency"].real
-    response = (plot["v(outp)"] - plot["v(outn)"]) / (plot["v(srcp)"] - plot["v(srcn)"])
+    freq, response = _differential(raw.read_plot(path), "v(outp)", "v(outn)")
     return freq, 20 * np.log10(np.abs(response))
 
 
@@ -666,9 +664,9 @@ def plot_startup(plt, run, label, path):
     _save(figure, path)
 
 
-def _differential(plot, positive, negative, source=("v(srcp)", "v(srcn)")):
-    drive = plot[source[0]] - plot[source[1]]
-    return plot["frequency"].real, (plot[positive] - plot[negative]) / drive
+def _differential(plot, positive, negative):
+    """Frequency and the response from the differential source to an output pair."""
+    return plot["frequency"].real, (plot[positive] - plot[negative]) / (plot["v(srcp)"] - plot["v(srcn)"])
 
 
 def butterworth3(freq, gain, f3db):
