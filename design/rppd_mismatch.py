@@ -13,7 +13,7 @@ import numpy as np
 from inverter_ratio import MODELS, ROOT, describe, run_ngspice
 
 sys.path.insert(0, ROOT)
-from okeba import raw  # noqa: E402
+from okeba import measure, raw  # noqa: E402
 
 SEEDS = range(10001, 10031)        # the draw of signoff sim --samples 30 --seed 1
 UNITS_PER_RUN = 10
@@ -184,15 +184,8 @@ def image_rejection(unit_sigma, nominal, seed):
     for _ in range(PAIRS):
         in_phase = chain_response(BAND, draw_channel(rng, unit_sigma, nominal))
         quadrature = chain_response(BAND, draw_channel(rng, unit_sigma, nominal))
-        worst.append(float(np.min(rejection(quadrature / in_phase))))
+        worst.append(float(np.min(measure.image_rejection(quadrature / in_phase))))
     return worst
-
-
-def rejection(ratio):
-    """Image rejection in dB from the complex ratio of the Q channel's response to the I channel's."""
-    gain, phase = np.abs(ratio), np.angle(ratio)
-    return 10 * np.log10((1 + 2 * gain * np.cos(phase) + gain ** 2)
-                         / (1 - 2 * gain * np.cos(phase) + gain ** 2))
 
 
 def nominal_values(resistor, capacitor):

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, run_deck, run_post, run_with_params
-from okeba.measure import (MeasureError, attenuation, butterworth_deviation, noninverting_gain,
-                           peaking, second_order)
+from okeba.measure import (MeasureError, attenuation, butterworth_deviation, image_rejection,
+                           noninverting_gain, peaking, second_order)
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
@@ -277,11 +277,12 @@ import rppd_mismatch  # noqa: E402
 
 
 def test_rejection_of_a_gain_and_a_phase_error():
-    assert rppd_mismatch.rejection(np.array([1.01]))[0] == pytest.approx(db(2.01 / 0.01), abs=1e-6)
+    # the note takes its figures from the pair's own measurement
+    assert image_rejection(np.array([1.01]))[0] == pytest.approx(db(2.01 / 0.01), abs=1e-6)
     phase = math.radians(0.8)
-    assert rppd_mismatch.rejection(np.exp(1j * np.array([phase])))[0] == pytest.approx(
+    assert image_rejection(np.exp(1j * np.array([phase])))[0] == pytest.approx(
         10 * math.log10((1 + math.cos(phase)) / (1 - math.cos(phase))), abs=1e-6)
-    assert rppd_mismatch.rejection(np.exp(1j * np.array([-phase])))[0] == pytest.approx(43.1, abs=0.1)
+    assert image_rejection(np.exp(1j * np.array([-phase])))[0] == pytest.approx(43.1, abs=0.1)
 
 
 def test_chain_model_of_the_note():
