@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, run_deck, run_post, run_with_params
+from conftest import CASES, ROOT, run_deck, run_post, run_with_params, write_tran_raw
 from okeba.measure import (MeasureError, attenuation, butterworth_deviation, image_rejection,
                            noninverting_gain, peaking, second_order)
 
@@ -269,6 +269,70 @@ def test_c1_c2_swap_fault_swaps_the_counts(tmp_path):
         assert units(after, rf"^XC2{half}\d+ ") == units(before, r"^XC1X\d+ ")
     assert units(after, r"^XC1X\d+ ") == units(before, r"^XC2P\d+ ")
     assert units(before, r"^XC1X\d+ ") != units(before, r"^XC2P\d+ ")
+
+
+# CHAIN STARTUP
+# Each output pair's vod falls linearly from 100 mV and leaves the 5 mV band at 0.95 of its ramp,
+# with the common mode at VDD/2 throughout.
+START_TIME = np.linspace(0, 12e-6, 1201)
+
+
+def ramp_pair(time, length, start=0.0):
+    vod = 0.1 * np.clip(1 - (time - start) / length, 0, 1)
+    return 0.6 + vod / 2, 0.6 - vod / 2
+
+
+def write_chain_startup(folder, stage, biquad, start=0.0, names=("chain_startup.raw", "chain_startup_low.raw",
+                                                                   "chain_startup_high.raw")):
+    vectors = {"v(vdd)": np.full(START_TIME.size, 1.2)}
+    vectors["v(xdut.midp)"], vectors["v(xdut.midn)"] = ramp_pair(START_TIME, stage, start)
+    vectors["v(outp)"], vectors["v(outn)"] = ramp_pair(START_TIME, biquad, start)
+    for name in names:
+        write_tran_raw(folder / name, START_TIME, vectors)
+    hold = dict(vectors, **{"v(hold)": np.where(START_TIME < 5e-6, 1.0, 0.0)})
+    hold["v(xdut.midp)"], hold["v(xdut.midn)"] = ramp_pair(START_TIME, stage, 5e-6)
+    hold["v(outp)"], hold["v(outn)"] = ramp_pair(START_TIME, biquad, 5e-6)
+    write_tran_raw(folder / "chain_startup_hold.raw", START_TIME, hold)
+
+
+@pytest.mark.parametrize("stage, biquad", [(2e-6, 4e-6), (4e-6, 2e-6)])
+def test_chain_startup_waits_for_the_later_pair_in_either_order(tmp_path, stage, biquad):
+    write_chain_startup(tmp_path, stage, biquad)
+    status, figures, errors = run_post("chain_startup", tmp_path)
+    assert status == 0, errors
+    for name in ("t_settle_us", "t_settle_low_us", "t_settle_high_us"):
+        assert figures[name] == pytest.approx(3.8, abs=1e-3)
+    # counted from the release at 5 us
+    assert figures["t_release_us"] == pytest.approx(3.8, abs=1e-3)
+
+
+def test_chain_startup_refuses_a_hold_that_ends_elsewhere(tmp_path):
+    write_chain_startup(tmp_path, 2e-6, 4e-6)
+    path = tmp_path / "chain_startup_hold.raw"
+    text = path.read_text()
+    write_tran_raw(path, START_TIME, {"v(vdd)": np.full(START_TIME.size, 1.2),
+                                      **dict(zip(("v(xdut.midp)", "v(xdut.midn)"), ramp_pair(START_TIME, 2e-6, 5e-6))),
+                                      **dict(zip(("v(outp)", "v(outn)"), ramp_pair(START_TIME, 4e-6, 5e-6))),
+                                      "v(hold)": np.where(START_TIME < 3e-6, 1.0, 0.0)})
+    assert path.read_text() != text
+    status, figures, errors = run_post("chain_startup", tmp_path)
+    assert status != 0 and "t_release_us" not in figures
+    assert "does not end at" in errors
+
+
+@pytest.mark.parametrize("name, figure", [("chain_startup.raw", "t_settle_us"),
+                                          ("chain_startup_hold.raw", "t_release_us")])
+def test_chain_startup_truncated_or_garbled_raw_fails(tmp_path, name, figure):
+    write_chain_startup(tmp_path, 2e-6, 4e-6)
+    path = tmp_path / name
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    status, figures, errors = run_post("chain_startup", tmp_path)
+    assert status != 0 and figure not in figures and "t_settle_low_us" in figures
+    path.write_text(text.replace("v(xdut.midn)", "v(xdut.mida)", 1))
+    status, figures, errors = run_post("chain_startup", tmp_path)
+    assert status != 0 and figure not in figures
+    assert "v(xdut.midn)" in errors
 
 
 # RPPD MISMATCH NOTE
