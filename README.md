@@ -476,7 +476,7 @@ loop margins at each offset, which makes it the longest bench.
 | `make signoff JOBS=8` | 4 min 6 s for the three runs at d35b2e5 with the pair, 1 min 56 s at d83e4dc before it | 8 |
 | `make chain-crossings` | 1 min 45 s at 13908ce | 6 runs at once |
 | `make crossings` | 2 min 48 s at 8bfb9a0, against 11 min 2 s at bf52591 | 6 runs at once, and 2 cores for the mismatch rows |
-| `.ci/run` on a clean clone, empty HOME | 6 min 41 s at bec0e1e with the pair and the venv built from PyPI; 3 min 29 s at f5e42d0 before the pair, and 14 min 37 s at d31b066 before the steps were set | 8 |
+| `.ci/run` on a clean clone, empty HOME | 6 min 56 s at 74d6f49 (6 min 41 s at bec0e1e) with the pair and the venv built from PyPI; 3 min 29 s at f5e42d0 before the pair, and 14 min 37 s at d31b066 before the steps were set | 8 |
 
 Each transient steps only as finely as its figures need. Without TMAX, ngspice caps the step at
 TSTEP, so a 5 ns TSTEP held the whole run to 5 ns steps. The benches also give the operating point
