@@ -123,10 +123,10 @@ strap("mid", "m4", band3_top + 0.8, -45.5, 45.5)
 R0_SEGMENTS = 10
 R0_LENGTH = 280.0
 r0_bottom = band3_top - 3.0 - R0_LENGTH / R0_SEGMENTS
-heads = {}
+heads, senses = {}, {}
 for side, half in ((-1, "p"), (1, "n")):
     (x_mid, y_head), (x_sense, _) = resistor(0.5, R0_LENGTH, R0_SEGMENTS, 2.0, side * 4.5, r0_bottom, side, "rhigh")
-    heads[half] = x_mid
+    heads[half], senses[half] = x_mid, x_sense
     stack(x_sense, y_head, "m1", "tm1")
     label("m2", "sen" + half, x_sense, y_head)
     capacitor(16, 36.5, side, band3_top)
@@ -165,5 +165,18 @@ for net, row in (("vbp", p0), ("sump", p1), ("vcp", p3), ("vcn", n3), ("vbn", n0
     label("m2", net, row["left"] - 0.2, row[net])
 for net, row in (("sumn", p1), ("outn", ns2)):
     label("m2", net, row["right"] + 0.2, row[net])
+
+# EDGE STUBS
+# Port straps run on to the cell's edge on metal2, where the assembly meets them. The outputs
+# reach both edges; each sense head only its own side, since the other's lies in the way.
+EDGE = SPAN + 1.0
+for net, row in (("vdd", {"vdd": vdd_top}), ("vss", {"vss": vss_bottom}), ("vbp", p0), ("sump", p1),
+                 ("sumn", p1), ("vcp", p3), ("vcn", n3), ("vbn", n0), ("outp", ns2), ("outn", ns2)):
+    width = 0.6 if net in ("vdd", "vss") else 0.4
+    sides = (-1, 1) if net.startswith("out") else (-1,)
+    for side in sides:
+        rect("m2", side * 7.0, row[net] - width / 2, side * EDGE, row[net] + width / 2)
+for side, half in ((-1, "p"), (1, "n")):
+    rect("m2", senses[half], y_head - 0.2, side * EDGE, y_head + 0.2)
 
 write(sheet.layout, OUTPUT)
