@@ -10,7 +10,7 @@ LAYERS = {
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 CUT_ABOVE = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1", "tm1": "topvia2"}
 CUT_SIZE = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "topvia2": 0.9}
-PAD = {"m1": 0.29, "m2": 0.39, "m3": 0.39, "m4": 0.39, "m5": 0.62, "tm1": 1.64, "tm2": 1.8}
+PAD = {"m1": 0.29, "m2": 0.39, "m3": 0.39, "m4": 0.39, "m5": 0.62, "tm1": 1.64, "tm2": 2.0}
 
 UNIT_GAP = 0.6       # activ to activ between units of a row
 TRACK = 0.4          # strap width on metal2 to metal4
@@ -90,7 +90,7 @@ class Sheet:
             lower, upper = METALS[level], METALS[level + 1]
             self.via(CUT_ABOVE[lower], x, y)
             for metal in (lower, upper):
-                half = PAD[metal] / 2
+                half = (1.9 if metal == "tm1" and high == "tm2" else PAD[metal]) / 2
                 self.rect(metal, x - half, y - half, x + half, y + half)
 
     def strap(self, net, layer, y, x0, x1, width=TRACK):

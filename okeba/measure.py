@@ -488,3 +488,43 @@ def crossover(freq, loop_gain):
     # |T| starts above 1 and ends below it, so the last crossing is a fall
     frequency, _ = _crossings(np.log10(freq), np.log10(magnitude), magnitude)[-1]
     return frequency
+
+
+# REJECTION AND SWING
+def rejection(freq, gain, leak, at):
+    """dB by which the wanted gain exceeds a leak, both as magnitudes interpolated at one frequency."""
+    wanted = interp_loglog(freq, np.abs(_vector(gain, "gain", complex)), at)
+    unwanted = interp_loglog(freq, np.abs(_vector(leak, "leak", complex)), at)
+    return db(wanted / unwanted)
+
+
+def rise_through(x, y, level):
+    """x where y first rises through level, interpolated linearly between the points either side."""
+    x = _vector(x, "x")
+    y = _vector(y, "y")
+    if len(x) != len(y) or len(x) < 2:
+        raise MeasureError("rise_through needs two equal vectors of at least two points")
+    if y[0] >= level:
+        raise MeasureError(f"already at {y[0]:.3g} at the first point, not below {level:g}")
+    above = np.nonzero(y >= level)[0]
+    if not len(above):
+        raise MeasureError(f"never reaches {level:g} (at most {np.max(y):.3g})")
+    high = above[0]
+    low = high - 1
+    return float(x[low] + (level - y[low]) * (x[high] - x[low]) / (y[high] - y[low]))
+
+
+def swing_limits(vod_ppd, gain_db, hd3_dbc, hd3_level=-40.0, compression=1.0):
+    """Output swing at a third harmonic of hd3_level dBc and at a gain compression, from a level sweep.
+
+    The third harmonic is interpolated against log swing, where it rises about 40 dB a decade, and
+    the gain against swing. The gain at the smallest level is the uncompressed one.
+    """
+    vod_ppd = _vector(vod_ppd, "vod_ppd")
+    gain_db = _vector(gain_db, "gain_db")
+    hd3_dbc = _vector(hd3_dbc, "hd3_dbc")
+    if np.any(np.diff(vod_ppd) <= 0):
+        raise MeasureError("output swing does not rise from one level to the next")
+    at_hd3 = 10 ** rise_through(np.log10(vod_ppd), hd3_dbc, hd3_level)
+    at_compression = rise_through(vod_ppd, gain_db[0] - gain_db, compression)
+    return at_hd3, at_compression

@@ -9,8 +9,8 @@ from okeba import loop, raw
 from okeba.measure import (MeasureError, NotSettled, attenuation, butterworth_deviation, db, f3db,
                            fourier, furthest, gain_margin, image_rejection, interp_loglog,
                            inverting_gain, lf_gain, noninverting_gain, peaking, phase_margin,
-                           return_difference, second_order, settle_time, step_gain, window_mean,
-                           window_pp, working_range, worst)
+                           rejection, return_difference, second_order, settle_time, step_gain,
+                           swing_limits, window_mean, window_pp, working_range, worst)
 
 WINDOW = 1e-6            # dc averaging windows
 SETTLED_PP = 1e-3        # largest vod ripple in a dc window
@@ -459,6 +459,46 @@ def icmr_figures(folder):
             ("icmr_mv", worst([below, above], "min"))]
 
 
+
+# REJECTION AND SWING
+SPOTS = ((100e3, "100k"), (1e6, "1m"))
+SWING_LEVELS = ("0.25", "1", "1.5", "1.75", "2", "2.25", "2.5", "2.75", "3")
+
+
+def _rejection_runs(folder):
+    """Differential gain of the stage and its three leaks: common mode to vod, supply to vod and to vocm."""
+    dm = raw.read_ac(os.path.join(folder, "rejection_dm.raw"))
+    cm = raw.read_ac(os.path.join(folder, "rejection_cm.raw"))
+    supply = raw.read_ac(os.path.join(folder, "rejection_supply.raw"))
+    freq = dm["frequency"]
+    for plot in (cm, supply):
+        if len(plot["frequency"]) != len(freq) or np.any(plot["frequency"] != freq):
+            raise MeasureError(f"{plot.path}: frequencies differ from {dm.path}")
+    gain = (dm["v(outp)"] - dm["v(outn)"]) / _nonzero(dm["v(srcp)"] - dm["v(srcn)"], "v(srcp) - v(srcn)")
+    inverting_gain(freq, gain)
+    common = _nonzero(cm["v(cm)"], "v(cm)")
+    ripple = _nonzero(supply["v(vdd)"], "v(vdd)")
+    leaks = {"cmrr": (cm["v(outp)"] - cm["v(outn)"]) / common,
+             "psrr_dm": (supply["v(outp)"] - supply["v(outn)"]) / ripple,
+             "psrr_cm": (supply["v(outp)"] + supply["v(outn)"]) / 2 / ripple}
+    return freq, gain, leaks
+
+
+def rejection_figures(folder):
+    freq, gain, leaks = _rejection_runs(folder)
+    return [(f"{name}_{tag}_db", rejection(freq, gain, leak, spot))
+            for name, leak in leaks.items() for spot, tag in SPOTS]
+
+
+def swing_figures(folder):
+    levels = []
+    for level in SWING_LEVELS:
+        gain, hd3, vod = (value for _, value in _harmonic_figures(folder, f"swing_{level}.raw", inverting=True))
+        levels.append((vod, gain, hd3))
+    vod, gain, hd3 = (np.array(column) for column in zip(*levels))
+    at_hd3, at_compression = swing_limits(vod, gain, hd3)
+    return [("swing_hd3_vppd", at_hd3), ("swing_p1db_vppd", at_compression)]
+
 BENCHES = {
     "dc": (dc_figures,),
     "ac": (ac_figures,),
@@ -477,6 +517,8 @@ BENCHES = {
     "chain_ac": (chain_ac_figures,),
     "chain_noise": (chain_noise_figures, chain_noise_share_figures),
     "overload": (overload_figures,),
+    "rejection": (rejection_figures,),
+    "swing": (swing_figures,),
 }
 
 
