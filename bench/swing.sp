@@ -1,4 +1,4 @@
-* OKEBA swing: gain and third harmonic at 100 kHz from 0.25 to 3 Vppd out
+* OKEBA swing: gain and third harmonic at 100 kHz from 0.25 to 4 Vppd out
 
 .include circuit/okeba_core.spice
 .include circuit/okeba.spice
@@ -32,11 +32,12 @@ set num_threads=1
 
 * The smallest level gives the uncompressed gain, and the others bracket a 1% third harmonic
 * (-40 dBc, which a 50 ns step resolves to well under 0.1 dB) and 1 dB of compression. The
-* stage settles within 20 us, and the last two periods are read.
-foreach level 0.25 1 1.5 1.75 2 2.25 2.5 2.75 3
+* stage settles within 10 us, and the last two periods are read. At 1.32 V the gain first
+* drops 1 dB near 3 Vppd, where the outputs clip.
+foreach level 0.25 1 1.5 1.75 2 2.25 2.5 2.75 3 3.5 4
   alterparam vppd=$level
   reset
-  tran 50n 40u 0 50n
+  tran 50n 30u 0 50n
   write swing_{$level}.raw v(outp) v(outn) v(srcp) v(srcn)
 end
 .endc

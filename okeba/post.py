@@ -462,7 +462,7 @@ def icmr_figures(folder):
 
 # REJECTION AND SWING
 SPOTS = ((100e3, "100k"), (1e6, "1m"))
-SWING_LEVELS = ("0.25", "1", "1.5", "1.75", "2", "2.25", "2.5", "2.75", "3")
+SWING_LEVELS = ("0.25", "1", "1.5", "1.75", "2", "2.25", "2.5", "2.75", "3", "3.5", "4")
 
 
 def _rejection_runs(folder):

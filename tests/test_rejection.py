@@ -134,4 +134,4 @@ def test_swing_needs_every_level(swing_run, tmp_path):
         shutil.copy(swing_run / name, tmp_path / name)
     status, figures, stderr = run_post("swing", tmp_path)
     assert status != 0 and not figures
-    assert "swing_3.raw" in stderr
+    assert SWING_FILES[-1] in stderr

@@ -10,10 +10,10 @@ Bp outp 0 V = 0.6 + 0.5*v(od)
 Bn outn 0 V = 0.6 - 0.5*v(od)
 
 .control
-foreach level 0.25 1 1.5 1.75 2 2.25 2.5 2.75 3
+foreach level 0.25 1 1.5 1.75 2 2.25 2.5 2.75 3 3.5 4
   alterparam vppd=$level
   reset
-  tran 50n 40u 0 50n
+  tran 50n 30u 0 50n
   write swing_{$level}.raw v(outp) v(outn) v(srcp) v(srcn)
 end
 .endc
