@@ -488,3 +488,16 @@ def crossover(freq, loop_gain):
     # |T| starts above 1 and ends below it, so the last crossing is a fall
     frequency, _ = _crossings(np.log10(freq), np.log10(magnitude), magnitude)[-1]
     return frequency
+
+
+# BIAS
+def final_mean(time, signal, span, stop, quiet):
+    """Mean over the last span of a record that must reach stop and move at most quiet p-p there."""
+    time, (signal,) = _record(time, signal)
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"record ends at {time[-1]:g} s, before its stop time {stop:g} s")
+    start = time[-1] - span
+    swing = window_pp(time, signal, start, time[-1])
+    if swing > quiet:
+        raise NotSettled(f"moves {swing:.3g} p-p in the last {span:g} s, more than {quiet:g}")
+    return window_mean(time, signal, start, time[-1])

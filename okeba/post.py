@@ -524,5 +524,33 @@ def main(argv=None):
     return status
 
 
+# BIAS
+from okeba.measure import final_mean  # noqa: E402
+
+# The stop time is that of bench/bias.sp, so that a record cut short fails.
+BIAS_STOP = 10e-6
+BIAS_QUIET = 1e-9        # A p-p in the last window
+
+
+def bias_figures(folder):
+    plot = _plot(folder, "bias.raw")
+    time = plot["time"]
+
+    def settled(name, sign):
+        value = final_mean(time, sign * plot[name], WINDOW, BIAS_STOP, BIAS_QUIET)
+        if value <= 0:
+            raise MeasureError(f"{name} gives {value:.3g} A into its half source, not positive")
+        return value
+
+    figures = [("in_ua", settled("i(vsn)", -1) * 1e6),
+               ("ip_ua", settled("i(vsp)", 1) * 1e6)]
+    for node in ("vbn", "vbp", "vcn", "vcp"):
+        figures.append((f"{node}_v", final_mean(time, plot[f"v({node})"], WINDOW, BIAS_STOP, SETTLED_PP)))
+    return figures
+
+
+BENCHES["bias"] = (bias_figures,)
+
+
 if __name__ == "__main__":
     sys.exit(main())
