@@ -33,9 +33,11 @@ def drop(x, y, low, high, landing=True):
 
 
 # MIRRORS
-# XP1 and the XP2/XP3 pair share the nwell. XN0 against XN1 and XN2 against XN3 take the ABBA
+# XP1 and the XP2/XP3 pair share the nwell. XN0 against XN1 and XP2 against XP3 take the ABBA
 # order, each device as two units. XN0 and XN1 differ in finger width, so their row is ragged
-# with the activ tops level.
+# with the activ tops level. XN2 and XN3 stay single 5 um fingers side by side between dummies,
+# because halves of 2.5 um carry less current (narrow-width effect) and moved vcn down by 31 mV
+# and vcp up by 39 mV at tt.
 
 span = (-SPAN, SPAN)
 vdd_top = tap("ntap1", "vdd", -SPAN, SPAN, -1.5)
@@ -54,9 +56,9 @@ xn1 = ("ibias", ["vss", "vbp", "vss"], 4.875)
 dummy = (None, ["vss", "vss"], 4.875)
 n1 = ragged_row(sheet, "nmos", 2, vss_top - 1.4, [dummy, xn0, xn1, xn1, xn0, dummy],
                 {"vss": 1.0, "ibias": 2.4, "vbp": 3.8}, ["ibias"], span)
-n2 = mos_row("nmos", 2, 2.5, n1["bottom"] - ROW_GAP, common_centroid(
-    "ABBA", ("ibias", ["vss", "pc"]), ("ibias", ["vss", "vcp"]), NMOS_DUMMY),
-    {"pc": 0.5, "vss": 1.3, "vcp": 2.1}, ["ibias"], span)
+n2 = mos_row("nmos", 2, 5, n1["bottom"] - ROW_GAP, common_centroid(
+    "AB", ("ibias", ["vss", "pc"]), ("ibias", ["vss", "vcp"]), NMOS_DUMMY),
+    {"pc": 1.0, "vss": 2.5, "vcp": 4.0}, ["ibias"], span, {"ibias": 9.5, "pc": 7.5})
 vss_bottom = tap("ptap1", "vss", -SPAN, SPAN, n2["bottom"] - 1.6)
 
 riser("vdd", SPAN - 0.5, vdd_bottom - 0.3, vdd_top + 0.3)
@@ -153,7 +155,7 @@ via("via1", x_mid, y_mid)
 rect("m2", x_mid - 0.2, y_mid - 0.2, 28.45, y_mid + 0.2)
 
 # vbp, ibias, vcp and vcn to their pins
-PIN_Y = {"vbp": -8.0, "vbn": -28.6, "vcp": -35.0, "vcn": -44.0}
+PIN_Y = {"vbp": -8.0, "vbn": -28.6, "vcp": -38.0, "vcn": -44.0}
 stack(-6.0, PIN_Y["vbp"], "m3", "m4")
 rect("m4", -6.0, PIN_Y["vbp"] - 0.2, 41.5, PIN_Y["vbp"] + 0.2)
 stack(41.5, PIN_Y["vbp"], "m3", "m4")
