@@ -1,0 +1,120 @@
+okeba_bias
+==========
+
+The bias is drawn as a leaf of 62.2 by 52.2 um. The mirror transistors fill the left half in four
+rows, with the PMOS rows in one nwell at the top and the NMOS rows below them. The resistors stand
+upright on the right, the rhigh row above the rppd row, each row between vss tap rows. The filter
+capacitor XCN sits under XRN, next to the vbn pin, so that the filtered node leaves the block
+without a long run.
+
+Mirrors
+-------
+
+Every transistor row has a dummy at each end, tied to its own rail.
+
+==== =========== ================ ============================================================
+Row  Length (um) Devices          Order
+==== =========== ================ ============================================================
+P1   1           XP1              two units of four 5 um fingers
+P2   2           XP2, XP3         ABBA, each device as two units of two 5 um fingers
+N1   2           XN0, XN1         ABBA, each device as two units of two fingers (4.5 and 4.875 um)
+N2   2           XN2, XN3         side by side, one 5 um finger each
+==== =========== ================ ============================================================
+
+XN0 and XN1 have different finger widths, so their row is drawn with the activ tops level
+(``ragged_row`` in layout/draw.py), and one gate bar and one strap set serve both.
+
+XN2 and XN3 are not split into halves. We drew them first as two 2.5 um fingers each in the ABBA
+order, and the extracted bias then put vcn 31 mV lower and vcp 39 mV higher than the schematic at
+tt, because the narrower fingers carry less current. As single 5 um fingers they give the
+schematic's cascode gates within 2 mV (table below).
+
+Resistors
+---------
+
+- The rhigh row holds, from the left, a dummy, XRD1, XRD2, XRD2, XRD1, XRS2, XRN and a dummy.
+  XRD1 and XRD2 are each two 20 um segments placed about a common centre, so that the divider
+  sets mid at the same fraction of VDD whatever the gradient across the row.
+- XRS2 is two 14.5 um segments and XRN two 20 um segments.
+- XRS1 is four 19 um rppd segments between two dummies in the row below.
+- Every dummy has both heads on the vss tap rows.
+
+Ports
+-----
+
+Every port is a Metal3 stub that ends on the cell's bounding box. Positions are from the top
+left corner of the box.
+
+====== ====== ================ ==========
+Port   Edge   Position (um)    Width (um)
+====== ====== ================ ==========
+ibias  left   23.0 down        1
+vbp    right  8.0 down         1
+vbn    right  28.6 down        1
+vcp    right  38.0 down        1
+vcn    right  44.0 down        1
+vdd    top    17.0 across      2
+vss    bottom 42.0 across      2
+====== ====== ================ ==========
+
+TopMetal2 is not used, and Metal4 keeps at least 3.1 um from the bounding box.
+
+Results
+-------
+
+``signoff run signoff/okeba_bias.toml`` at commit 206b300 ends SIGNOFF PASS (DRC, LVS, extraction
+and the row).
+
+========================================= ========== ============================================
+Figure                                    Value      Run
+========================================= ========== ============================================
+okeba_bias.area_um2                       3246.8 um2 signoff run signoff/okeba_bias.toml, 206b300
+okeba_bias.wiring_fF                      138.1 fF   signoff run signoff/okeba_bias.toml, 206b300
+bias.in_ua, N half source current (row)   15.171 uA  same run, tt
+bias.ip_ua, P half source current         13.622 uA  same run, tt
+========================================= ========== ============================================
+
+The row's limits are 14.41 to 15.93 uA, the schematic bias's 15.171 uA at tt plus or minus 5%
+(``signoff sim signoff/okeba_bias.toml bias --corner tt --schematic``). The bias bench drives
+a half source of the size that the core draws (four fingers) with its drain held at the dc
+bench's settled sn (0.216 V) or sp (0.989 V) at tt.
+
+The bias nodes of the same runs, schematic against extracted:
+
+====== ========= =========
+Node   Schematic Extracted
+====== ========= =========
+vbn    0.27748 V 0.27748 V
+vbp    0.77991 V 0.77991 V
+vcn    0.78107 V 0.78273 V
+vcp    0.35375 V 0.35304 V
+====== ========= =========
+
+The stage and the pair simulate the extracted bias once okeba.toml gives it a ``layout``. We ran
+``signoff sim signoff/okeba.toml BENCH --corner tt --samples 0`` for six benches at commit
+206b300 and at 8b5f476 (schematic bias, extracted core), and every row was met in both.
+
+======== ==================== ================ ===============
+Bench    Figure               Schematic bias   Extracted bias
+======== ==================== ================ ===============
+dc       idd_ua               326.63           326.62
+dc       vocm_err_mv          -0.300           -0.300
+ac       f3db_mhz             0.97851          0.97854
+ac       a0_db                78.477           78.511
+noise    vn_in_nv             21.108           21.107
+loop     pm_dm_deg            81.152           81.151
+loop     pm_cm_deg            76.826           76.846
+loop     gain_margin_dm_db    17.764           17.766
+chain_ac chain_f3db_mhz       0.96521          0.96522
+chain_ac chain_attenuation_db 28.482           28.482
+pair_dc  idd_ma               1.1992           1.1992
+pair_dc  vocm_err_mv          -0.302           -0.302
+======== ==================== ================ ===============
+
+Matching
+--------
+
+The P half source takes XN1's copy of the reference through XP1, so its row figures rely on the
+ABBA order of XN0 against XN1, while the N half source mirrors XN0 straight from the core. The
+cascode gates rely on XP2 against XP3, XN2 beside XN3 and the divider halves about one centre, and
+no row has yet been run with mismatch on the drawn bias.
