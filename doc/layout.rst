@@ -25,9 +25,10 @@ XN0 and XN1 have different finger widths, so their row is drawn with the activ t
 (``ragged_row`` in layout/draw.py), and one gate bar and one strap set serve both.
 
 XN2 and XN3 are not split into halves. We drew them first as two 2.5 um fingers each in the ABBA
-order, and the extracted bias then put vcn 31 mV lower and vcp 39 mV higher than the schematic at
-tt, because the narrower fingers carry less current. As single 5 um fingers they give the
-schematic's cascode gates within 2 mV (table below).
+order, and the extracted bias then put vcn 29.5 mV lower and vcp 38.5 mV higher than the
+schematic at tt (``signoff run signoff/okeba_bias.toml`` at commit af0211f), because the narrower
+fingers carry less current. As single 5 um fingers they give the schematic's cascode gates within
+2 mV (table below).
 
 Resistors
 ---------

@@ -36,8 +36,8 @@ def drop(x, y, low, high, landing=True):
 # XP1 and the XP2/XP3 pair share the nwell. XN0 against XN1 and XP2 against XP3 take the ABBA
 # order, each device as two units. XN0 and XN1 differ in finger width, so their row is ragged
 # with the activ tops level. XN2 and XN3 stay single 5 um fingers side by side between dummies,
-# because halves of 2.5 um carry less current (narrow-width effect) and moved vcn down by 31 mV
-# and vcp up by 39 mV at tt.
+# because halves of 2.5 um carry less current (narrow-width effect) and moved vcn down by 30 mV
+# and vcp up by 38 mV at tt.
 
 span = (-SPAN, SPAN)
 vdd_top = tap("ntap1", "vdd", -SPAN, SPAN, -1.5)
