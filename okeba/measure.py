@@ -528,3 +528,16 @@ def swing_limits(vod_ppd, gain_db, hd3_dbc, hd3_level=-40.0, compression=1.0):
     at_hd3 = 10 ** rise_through(np.log10(vod_ppd), hd3_dbc, hd3_level)
     at_compression = rise_through(vod_ppd, gain_db[0] - gain_db, compression)
     return at_hd3, at_compression
+
+
+# BIAS
+def final_mean(time, signal, span, stop, quiet):
+    """Mean over the last span of a record that must reach stop and move at most quiet p-p there."""
+    time, (signal,) = _record(time, signal)
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"record ends at {time[-1]:g} s, before its stop time {stop:g} s")
+    start = time[-1] - span
+    swing = window_pp(time, signal, start, time[-1])
+    if swing > quiet:
+        raise NotSettled(f"moves {swing:.3g} p-p in the last {span:g} s, more than {quiet:g}")
+    return window_mean(time, signal, start, time[-1])
