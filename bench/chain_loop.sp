@@ -27,8 +27,7 @@ XBIAS vdd 0 ibias vbp vbn vcp vcn okeba_bias
 * STAGE
 * The core half from sump drives the crossed output, so its outp pin is midn.
 XA vdd 0 sump sumn vbp vbn vcp vcn midn midp midn_l midp_l okeba_core
-XFP inp sump midp_l 0 okeba_fbnet
-XFN inn sumn midn_l 0 okeba_fbnet
+XF inp inn sump sumn midp_l midn_l 0 okeba_fbnet
 
 * BIQUAD
 XB vdd 0 bsump bsumn vbp vbn vcp vcn outn outp outn_l outp_l okeba_core

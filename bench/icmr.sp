@@ -31,8 +31,7 @@ XSN srcn inn 0 okeba_source
 * everything they drive (outp_l, outn_l).
 XB vdd 0 ibias vbp vbn vcp vcn okeba_bias
 XC vdd 0 sump sumn vbp vbn vcp vcn outn outp outn_l outp_l okeba_core
-XFP inp sump outp_l 0 okeba_fbnet
-XFN inn sumn outn_l 0 okeba_fbnet
+XF inp inn sump sumn outp_l outn_l 0 okeba_fbnet
 CWVCP vcp 0 20f
 CWVCN vcn 0 20f
 CWVBP vbp 0 20f

@@ -22,8 +22,7 @@ XSN cm inn 0 okeba_source
 
 XB vdd 0 ibias vbp vbn vcp vcn okeba_bias
 XC vdd 0 sump sumn vbp vbn vcp vcn outp outn outp_l outn_l okeba_core
-XFP inp sump outn_l 0 okeba_fbnet
-XFN inn sumn outp_l 0 okeba_fbnet
+XF inp inn sump sumn outn_l outp_l 0 okeba_fbnet
 CWVCP vcp 0 20f
 CWVCN vcn 0 20f
 CWVBP vbp 0 20f

@@ -7,8 +7,7 @@ XB vdd vss ibias vbp vbn vcp vcn okeba_bias
 XC vdd vss sump sumn vbp vbn vcp vcn outn outp outn outp okeba_core
 
 * FEEDBACK
-XFP inp sump outp vss okeba_fbnet
-XFN inn sumn outn vss okeba_fbnet
+XF inp inn sump sumn outp outn vss okeba_fbnet
 
 * WIRE LOADS
 CWVCP vcp vss 20f

@@ -5,8 +5,7 @@
 * STAGE
 * As in okeba, the core half from sump drives the crossed output.
 XA vdd vss sump sumn vbp vbn vcp vcn midn midp midn midp okeba_core
-XFP inp sump midp vss okeba_fbnet
-XFN inn sumn midn vss okeba_fbnet
+XF inp inn sump sumn midp midn vss okeba_fbnet
 
 * BIQUAD
 * H(0) = -1 on top of the stage's -4, so the channel is non-inverting.

@@ -563,9 +563,12 @@ def load_text(loads, bare):
 
 
 def feedback_text(counts, path):
+    """The units of one half of the feedback network, which holds both halves."""
     if not counts.get("rppd") or not counts.get("cap_cmim") or len(counts) != 2:
         raise DatasheetError(f"{path}: expected rppd and cap_cmim units alone, found {counts}")
-    return f"{counts['rppd']} rppd units for Rin and Rf and {counts['cap_cmim']} cmim units for Cf"
+    if counts["rppd"] % 2 or counts["cap_cmim"] % 2:
+        raise DatasheetError(f"{path}: {counts} cannot be split into two equal halves")
+    return f"{counts['rppd'] // 2} rppd units for Rin and Rf and {counts['cap_cmim'] // 2} cmim units for Cf"
 
 
 def input_range_text(entries):
@@ -1017,7 +1020,7 @@ Only the OTA core (okeba_core: both cascode-inverter halves, both output inverte
 Miller Rz-Cc, and the CMFB) is drawn. It is {area:.0f} um2 and carries {wiring:.0f} fF of wiring
 capacitance, from ``{core_command}`` at commit {core_stamp}, which ended {core_verdict}.
 
-The bias (okeba_bias) and both feedback halves (okeba_fbnet, each with {feedback} of 7.3 pF)
+The bias (okeba_bias) and the feedback network (okeba_fbnet, each half with {feedback} of 7.3 pF)
 are simulated from their schematics. The nets between these blocks carry the wire loads that the
 stage netlist (okeba) gives them: {loads} Every figure in this datasheet assumes these loads
 until the whole channel is drawn.
@@ -1150,7 +1153,7 @@ def main(argv=None):
     parser.add_argument("--crossing-config", default="design/crossings.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--stage-netlist", default=STAGE_NETLIST[0], help="netlist of the stage, for its wire loads")
-    parser.add_argument("--feedback-netlist", default=FEEDBACK_NETLIST[0], help="netlist of a feedback half")
+    parser.add_argument("--feedback-netlist", default=FEEDBACK_NETLIST[0], help="netlist of the feedback network of both halves")
     parser.add_argument("--mfb-netlist", default="circuit/okeba_mfb.spice", help="netlist of the biquad network")
     parser.add_argument("--out", default="doc", help="folder for datasheet.rst and its plots")
     parser.add_argument("--readme", help="README whose results block is rewritten")

@@ -401,9 +401,12 @@ def test_stage_netlists_of_the_tree_are_read():
     loads, _ = datasheet.wire_loads(*datasheet.STAGE_NETLIST)
     assert loads and all(value > 0 for value in loads.values())
     counts = datasheet.device_counts(*datasheet.FEEDBACK_NETLIST)
-    assert datasheet.feedback_text(counts, datasheet.FEEDBACK_NETLIST[0]).startswith(f"{counts['rppd']} rppd")
+    assert counts == {"rppd": 46, "cap_cmim": 16}
+    assert datasheet.feedback_text(counts, datasheet.FEEDBACK_NETLIST[0]).startswith("23 rppd units")
     with pytest.raises(DatasheetError, match="alone"):
         datasheet.feedback_text(dict(counts, rhigh=1), datasheet.FEEDBACK_NETLIST[0])
+    with pytest.raises(DatasheetError, match="equal halves"):
+        datasheet.feedback_text(dict(counts, cap_cmim=15), datasheet.FEEDBACK_NETLIST[0])
 
 
 def test_input_range_names_the_end_of_the_sweep():

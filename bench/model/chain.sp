@@ -31,8 +31,7 @@ XBIAS vdd 0 ibias vbp vbn vcp vcn okeba_bias
 
 * STAGE
 XA vdd 0 sump sumn vbp vbn vcp vcn midn midp midn midp okeba_core
-XFP inp sump midp 0 okeba_fbnet
-XFN inn sumn midn 0 okeba_fbnet
+XF inp inn sump sumn midp midn 0 okeba_fbnet
 
 * BIQUAD
 XB vdd 0 bsump bsumn vbp vbn vcp vcn outn outp outn_l outp_l okeba_core

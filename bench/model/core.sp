@@ -19,8 +19,7 @@ VPRBP corep outp dc 0
 VPRBN coren outn dc 0
 VPRBSP sump coresump dc 0
 VPRBSN sumn coresumn dc 0
-XFP inp sump outp vss okeba_fbnet
-XFN inn sumn outn vss okeba_fbnet
+XF inp inn sump sumn outp outn vss okeba_fbnet
 CWVCP vcp vss 20f
 CWVCN vcn vss 20f
 CWVBP vbp vss 20f

@@ -20,8 +20,7 @@ XSN srcn inn 0 okeba_source
 
 * The OTA half from sump is non-inverting, as in the core, so its output is outn.
 NOTA sump sumn outn outp vdd 0 okeba_ota_fit
-XFP inp sump outp 0 okeba_fbnet
-XFN inn sumn outn 0 okeba_fbnet
+XF inp inn sump sumn outp outn 0 okeba_fbnet
 
 XLP outp mid 0 okeba_load
 XLN outn mid 0 okeba_load
