@@ -488,3 +488,52 @@ def crossover(freq, loop_gain):
     # |T| starts above 1 and ends below it, so the last crossing is a fall
     frequency, _ = _crossings(np.log10(freq), np.log10(magnitude), magnitude)[-1]
     return frequency
+
+
+# FEEDBACK NETWORK
+def step_resistance(drive, current):
+    """Resistance seen by a DC sweep: the step of the drive voltage over the step of the current.
+
+    The current is read at the far end, where a source holds the node, so it must rise with the drive.
+    """
+    drive = _vector(drive, "drive")
+    current = _vector(current, "current")
+    if drive.size != current.size:
+        raise MeasureError(f"{current.size} currents against {drive.size} drive points")
+    step = drive[-1] - drive[0]
+    flow = current[-1] - current[0]
+    if step == 0:
+        raise MeasureError("the drive does not move")
+    if flow == 0:
+        raise MeasureError("no current follows the drive (open path?)")
+    resistance = step / flow
+    if resistance < 0:
+        raise MeasureError(f"current steps by {flow:.4g} A against a drive step of {step:.4g} V "
+                           "(sign swapped?)")
+    return float(resistance)
+
+
+def corner_frequency(freq, admittance):
+    """Frequency at which the admittance of R parallel to C turns capacitive, its phase crossing 45 deg."""
+    freq, admittance = _sweep(freq, admittance, "admittance")
+    if np.any(admittance == 0):
+        raise MeasureError("admittance is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(admittance)))
+    if abs(phase[0]) > 10:
+        raise MeasureError(f"admittance phase at {freq[0]:g} Hz is {phase[0]:.1f} deg, not resistive "
+                           "(sign swapped?)")
+    found = _crossings(np.log10(freq), phase - 45, phase)
+    if not found:
+        raise MeasureError("admittance phase never reaches 45 deg within the sweep")
+    return found[0][0]
+
+
+def mismatch(first, second):
+    """Difference of two values over their mean, in percent."""
+    first, second = float(first), float(second)
+    if not (math.isfinite(first) and math.isfinite(second)):
+        raise MeasureError("non-finite value in a mismatch")
+    mean = (first + second) / 2
+    if mean == 0:
+        raise MeasureError("mismatch of two values with a zero mean")
+    return 100 * (first - second) / mean

@@ -11,6 +11,7 @@ from okeba.measure import (MeasureError, NotSettled, attenuation, butterworth_de
                            inverting_gain, lf_gain, noninverting_gain, peaking, phase_margin,
                            return_difference, second_order, settle_time, step_gain, window_mean,
                            window_pp, working_range, worst)
+from okeba.measure import corner_frequency, mismatch, step_resistance
 
 WINDOW = 1e-6            # dc averaging windows
 SETTLED_PP = 1e-3        # largest vod ripple in a dc window
@@ -459,6 +460,31 @@ def icmr_figures(folder):
             ("icmr_mv", worst([below, above], "min"))]
 
 
+# FEEDBACK NETWORK
+SOURCE_RESISTANCE = 2e3    # okeba_source in bench/fixture.spice
+NOMINAL_GAIN = 4.0
+
+
+def fbnet_figures(folder):
+    """Rin, Rf, the gain ratio Rf/(Rin + 2 kOhm) and the Rf Cf corner of each half."""
+    inputs = _plot(folder, "fbnet_in.raw")
+    feedback = _plot(folder, "fbnet_fb.raw")
+    sweep = raw.read_ac(os.path.join(folder, "fbnet_ac.raw"))
+    figures, ratios = [], {}
+    for half in ("p", "n"):
+        rin = step_resistance(inputs[f"v(in{half})"], inputs[f"i(vsum{half})"])
+        rf = step_resistance(feedback[f"v(fb{half})"], feedback[f"i(vsum{half})"])
+        drive = _nonzero(sweep[f"v(fb{half})"], f"v(fb{half})")
+        corner = corner_frequency(sweep["frequency"], sweep[f"i(vsum{half})"] / drive)
+        ratios[half] = rf / (rin + SOURCE_RESISTANCE)
+        figures += [(f"rin_{half}_kohm", rin / 1e3),
+                    (f"rf_{half}_kohm", rf / 1e3),
+                    (f"ratio_{half}", ratios[half]),
+                    (f"corner_{half}_mhz", corner / 1e6)]
+    return figures + [("ratio", furthest(ratios.values(), NOMINAL_GAIN)),
+                      ("ratio_mismatch_pct", mismatch(ratios["p"], ratios["n"]))]
+
+
 BENCHES = {
     "dc": (dc_figures,),
     "ac": (ac_figures,),
@@ -477,6 +503,7 @@ BENCHES = {
     "chain_ac": (chain_ac_figures,),
     "chain_noise": (chain_noise_figures, chain_noise_share_figures),
     "overload": (overload_figures,),
+    "fbnet": (fbnet_figures,),
 }
 
 
