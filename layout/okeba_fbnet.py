@@ -65,7 +65,8 @@ dummies = [slot for slot, letter in enumerate(ORDER) if letter == "d"]
 CF_SIZE = 24.53
 PLATE = CF_SIZE + 1.2     # metal5 bottom plate
 COLUMN_GAP = 3.6          # holds one TopMetal1 bus 1.64 um clear of both neighbours
-ROW_GAP = 1.2
+ROW_GAP = 1.6          # holds one metal4 strip for the bottom plates
+TAB = 8.0
 COLUMNS = 4
 ROWS = 2 * CF_UNITS // COLUMNS
 assert ROWS * COLUMNS == 2 * CF_UNITS
@@ -188,26 +189,28 @@ for (row, column), (x0, y0) in cap_origin.items():
     middle = y0 + CF_SIZE / 2
     rect("tm1", gap_x[gap], middle - 1.5, x0 + CF_SIZE / 2, middle + 1.5)
 
-# bottom plates: metal4 strips under the plates' margins, P below each row and N above it
-for row in range(ROWS):
-    y0 = cap_origin[(row, 0)][1]
-    strip_y = {"p": y0 - 0.3, "n": y0 + CF_SIZE + 0.3}
-    for half in ("p", "n"):
-        strap("fb" + half, "m4", strip_y[half], 0.3, riser_x["fb" + half] + 0.6)
-    for column in range(COLUMNS):
-        half = cap_net(row, column)
-        x0 = cap_origin[(row, column)][0]
-        position = x0 + 0.5
-        while position < x0 + CF_SIZE - 0.4:
-            via("via4", position, strip_y[half])
-            position += 1.0
+# bottom plates: metal4 strips in the row gaps, P on even gaps and N on odd ones, so that no strip
+# runs under a plate of the other half
+gap_y = [plate_top + ROW_GAP / 2 - gap * (PLATE + ROW_GAP) for gap in range(ROWS + 1)]
+for gap, y in enumerate(gap_y):
+    strap("fb" + gap_net(gap), "m4", y, 0.3, riser_x["fb" + gap_net(gap)] + 0.6)
+for (row, column), (x0, y0) in cap_origin.items():
+    half = cap_net(row, column)
+    gap = row if gap_net(row) == half else row + 1
+    edge, reach = (y0 + CF_SIZE + 0.6, gap_y[gap] + 0.2) if gap == row else (y0 - 0.6, gap_y[gap] - 0.2)
+    middle = x0 + CF_SIZE / 2
+    rect("m5", middle - TAB / 2, edge, middle + TAB / 2, reach)
+    position = middle - TAB / 2 + 0.5
+    while position < middle + TAB / 2 - 0.4:
+        via("via4", position, gap_y[gap])
+        position += 1.0
 
 
 # RISERS
 pin_y = {"sump": plate_top - 4.0, "sumn": plate_top - 9.0, "fbp": plate_top - 14.0, "fbn": plate_top - 19.0}
 for net, x in riser_x.items():
     low = min(pin_y[net], bar_y["n"] if net == "sumn" else bar_y["p"],
-              cap_origin[(ROWS - 1, 0)][1] - 0.3 if net.startswith("fb") else pin_y[net])
+              gap_y[-1] if net.startswith("fb") else pin_y[net])
     riser(net, x, low - 0.3, track_y[net] + 0.3)
 
 
