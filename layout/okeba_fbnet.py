@@ -19,9 +19,9 @@ rect, label, via, stack, strap, riser = sheet.rect, sheet.label, sheet.via, shee
 # RESISTOR ORDER
 # One letter a slot, left to right: P and N are Rf units of the two halves, p and n their Rin
 # units, d a dummy. P and N alternate with at most two alike in a row, and the middle dummy lets
-# all four groups share the centroid of slot 23 exactly, so both the ratio and the match of the
-# halves hold under a linear gradient along the row. The Rin slots also match the second moment of
-# their half's Rf slots to within 1%.
+# all four groups share its own slot, 24, as their centroid exactly, so both the ratio and the
+# match of the halves hold under a linear gradient along the row. The Rin slots also match the
+# mean square distance of their half's Rf slots from slot 24 to within 1.2%.
 ORDER = "dPNPNPnPNpNPNPNPNNPNNpNPdNPnPPNPPNPNPNPnPNpNPNPNd"
 for letter, count in (("p", RIN_UNITS), ("n", RIN_UNITS), ("P", RF_UNITS), ("N", RF_UNITS)):
     assert ORDER.count(letter) == count, f"ORDER holds {ORDER.count(letter)} of {letter}, not {count}"
@@ -34,7 +34,7 @@ HEAD_HIGH = 3.88
 TRACK_PITCH = 0.8
 
 slot_x = {slot: (slot - 1) * PITCH for slot in range(len(ORDER))}
-unit = sheet.variant("rppd", w="1u", l="3.6u", b=0)
+unit = sheet.variant("rppd", w=um(WIDTH), l=um(LENGTH), b=0)
 row_y = 0.0
 for slot in slot_x:
     sheet.place(unit, slot_x[slot], row_y)
@@ -65,7 +65,7 @@ dummies = [slot for slot, letter in enumerate(ORDER) if letter == "d"]
 CF_SIZE = 24.53
 PLATE = CF_SIZE + 1.2     # metal5 bottom plate
 COLUMN_GAP = 3.6          # holds one TopMetal1 bus 1.64 um clear of both neighbours
-ROW_GAP = 1.6          # holds one metal4 strip for the bottom plates
+ROW_GAP = 1.6             # holds one metal4 strip for the bottom plates
 TAB = 8.0
 COLUMNS = 4
 ROWS = 2 * CF_UNITS // COLUMNS
@@ -101,7 +101,7 @@ def assign(spans):
         else:
             tracks[net] = len(ends)
             ends.append(right)
-    return tracks, len(ends)
+    return tracks
 
 
 def head_x(slot):
@@ -124,8 +124,8 @@ for side in side_spans:
             right = riser_x[net] + 0.6
         side_spans[side].append((net, left, right))
 
-top_tracks, top_count = assign(side_spans["top"])
-bottom_tracks, bottom_count = assign(side_spans["bottom"])
+top_tracks = assign(side_spans["top"])
+bottom_tracks = assign(side_spans["bottom"])
 track_y = {}
 for net, index in top_tracks.items():
     track_y[net] = row_y + HEAD_HIGH + 0.15 + 0.8 + index * TRACK_PITCH
@@ -166,7 +166,7 @@ for row in range(ROWS):
         left = column * (PLATE + COLUMN_GAP)
         top = plate_top - row * (PLATE + ROW_GAP)
         cap_origin[(row, column)] = (left + 0.6, top - PLATE + 0.6)
-        sheet.place(sheet.variant("cmim", w=f"{CF_SIZE}u", l=f"{CF_SIZE}u"), left + 0.6, top - PLATE + 0.6)
+        sheet.place(sheet.variant("cmim", w=um(CF_SIZE), l=um(CF_SIZE)), left + 0.6, top - PLATE + 0.6)
 plate_bottom = plate_top - ROWS * PLATE - (ROWS - 1) * ROW_GAP
 top_plate_high = plate_top - 0.895       # TopMetal1 of the PCell
 top_plate_low = plate_bottom + 0.895
