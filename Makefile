@@ -52,6 +52,8 @@ layout:
 	mv build/layout/okeba_core.tmp.gds build/layout/okeba_core.gds
 	$(KLAYOUT_RUN) -rd output=build/layout/okeba_bias.tmp.gds -r layout/okeba_bias.py
 	mv build/layout/okeba_bias.tmp.gds build/layout/okeba_bias.gds
+	$(KLAYOUT_RUN) -rd output=build/layout/okeba_fbnet.tmp.gds -r layout/okeba_fbnet.py
+	mv build/layout/okeba_fbnet.tmp.gds build/layout/okeba_fbnet.gds
 
 # The picture in doc/ is committed, so it is only made on request.
 layout-png: layout

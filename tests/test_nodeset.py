@@ -8,9 +8,10 @@ from okeba.spice import statements
 
 # The model command links the corner's core netlist in as cells.spice.
 STAND_INS = {"cells.spice": ["circuit/okeba_core.spice"]}
-# Below this cell the extraction flattens and renames every net. Its own nets keep their names
-# only when LVS matches, which a layout fault breaks.
-EXTRACTED = "okeba_core"
+# Below a drawn leaf the extraction flattens and renames every net. The leaf's own nets keep their
+# names only when LVS matches, which a layout fault of that leaf breaks.
+EXTRACTED = {cell["name"] for cell in tomllib.loads((ROOT / "signoff/okeba.toml").read_text()).get("cell", [])
+             if cell.get("layout")}
 DECKS = sorted(ROOT.glob("bench/*.sp")) + sorted(ROOT.glob("bench/model/*.sp"))
 HINT = re.compile(r"v\(\s*([^)\s]+)\s*\)\s*=", re.IGNORECASE)
 
@@ -60,32 +61,36 @@ def _hints(lines):
 
 
 def _layout_fault_decks():
-    """Decks of the benches whose rows a layout fault of a configuration in signoff/ must fail."""
+    """Decks of the benches whose rows a layout fault of a configuration in signoff/ must fail, each
+    with the leaves whose drawing the fault changes."""
     benches, figures, faults = {}, {}, []
     for path in sorted(ROOT.glob("signoff/*.toml")):
         config = tomllib.loads(path.read_text())
         benches.update({bench["name"]: bench.get("deck") for bench in config.get("bench", [])})
         figures.update({spec["name"]: spec["figure"] for spec in config.get("spec", [])})
         faults += config.get("fault", [])
-    decks = set()
+    decks = {}
     for fault in faults:
         patch = (ROOT / fault["patch"]).read_text()
         kind, _, row = fault["fails"].partition(":")
-        if kind == "spec" and re.search(r"^\+\+\+ b/layout/", patch, re.MULTILINE):
-            decks.add(ROOT / benches[figures[row].split(".")[0]])
+        leaves = set(re.findall(r"^\+\+\+ b/layout/(\w+)\.py$", patch, re.MULTILINE))
+        deck = benches[figures[row].split(".")[0]] if kind == "spec" else None
+        # a command bench has no deck of its own
+        if leaves and deck:
+            decks.setdefault(ROOT / deck, set()).update(leaves)
     return decks
 
 
 LAYOUT_FAULT_DECKS = _layout_fault_decks()
 
 
-def _resolve(cells, name, ports_only=False):
+def _resolve(cells, name, faulted=()):
     """Why a hinted net does not exist in both views, or None when it does."""
     *path, net = name.split(".")
     cell = ""
     for instance in path:
-        if cell == EXTRACTED:
-            return f"{name} reaches below {EXTRACTED}, whose extracted nets have other names"
+        if cell in EXTRACTED:
+            return f"{name} reaches below {cell}, whose extracted nets have other names"
         if instance not in cells[cell]["instances"]:
             return f"{name}: no instance {instance}"
         cell = cells[cell]["instances"][instance]
@@ -93,8 +98,8 @@ def _resolve(cells, name, ports_only=False):
             return f"{name}: no subcircuit {cell}"
     if net not in cells[cell]["nets"]:
         return f"{name}: no net {net} in {cell or 'the top level'}"
-    if ports_only and cell == EXTRACTED and net not in cells[cell]["ports"]:
-        return f"{name} is inside {EXTRACTED}, whose extracted nets have other names in a layout fault"
+    if cell in faulted and net not in cells[cell]["ports"]:
+        return f"{name} is inside {cell}, whose extracted nets have other names in a layout fault"
     return None
 
 
@@ -102,21 +107,22 @@ def _resolve(cells, name, ports_only=False):
 def test_hints_name_existing_nets(deck):
     lines = _lines(deck)
     cells = _netlist(lines)
-    ports_only = deck in LAYOUT_FAULT_DECKS
-    problems = [problem for name in _hints(lines) if (problem := _resolve(cells, name, ports_only))]
+    faulted = LAYOUT_FAULT_DECKS.get(deck, set())
+    problems = [problem for name in _hints(lines) if (problem := _resolve(cells, name, faulted))]
     assert not problems, "\n".join(problems)
 
 
-def test_the_layout_fault_runs_the_loop_bench():
-    assert LAYOUT_FAULT_DECKS == {ROOT / "bench/loop.sp"}
+def test_the_layout_faults_run_the_loop_and_ac_benches():
+    assert LAYOUT_FAULT_DECKS == {ROOT / "bench/loop.sp": {"okeba_core"}, ROOT / "bench/ac.sp": {"okeba_fbnet"}}
 
 
 def test_a_missing_net_is_found():
     cells = _netlist([".subckt okeba_core a b", "M1 a b c d nmos", ".ends",
                       ".subckt okeba a", "XC a a okeba_core", ".ends", "XDUT n okeba"])
     assert _resolve(cells, "xdut.xc.c") is None
-    assert _resolve(cells, "xdut.xc.b", ports_only=True) is None
-    assert "inside okeba_core" in _resolve(cells, "xdut.xc.c", ports_only=True)
+    assert _resolve(cells, "xdut.xc.b", faulted={"okeba_core"}) is None
+    assert _resolve(cells, "xdut.xc.c", faulted={"okeba_fbnet"}) is None
+    assert "inside okeba_core" in _resolve(cells, "xdut.xc.c", faulted={"okeba_core"})
     assert "no net" in _resolve(cells, "xdut.xc.e")
     assert "no instance" in _resolve(cells, "xdut.xb.c")
     assert "below okeba_core" in _resolve(cells, "xdut.xc.xs1p.xp")
