@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CORNER ?= tt
-GDS ?= build/layout/okeba_core.gds
-BENCHES := dc ac noise loop tran startup icmr model chain_startup chain_ac chain_noise chain_loop chain_tran pair_dc pair_irr
+GDS ?= $(foreach cell,okeba_core okeba_bias okeba_fbnet okeba_mfb okeba_iq,build/layout/$(cell).gds)
+BENCHES := dc ac noise loop tran startup icmr model chain_startup chain_ac chain_noise chain_loop chain_tran pair_dc pair_irr rejection swing
 
 # PYTHON ENVIRONMENT
 # The venv is kept outside the repository because the sign-off tool copies the
@@ -54,15 +54,18 @@ layout:
 	mv build/layout/okeba_bias.tmp.gds build/layout/okeba_bias.gds
 	$(KLAYOUT_RUN) -rd output=build/layout/okeba_fbnet.tmp.gds -r layout/okeba_fbnet.py
 	mv build/layout/okeba_fbnet.tmp.gds build/layout/okeba_fbnet.gds
+	$(KLAYOUT_RUN) -rd output=build/layout/okeba_iq.tmp.gds -rd lef=build/layout/okeba_iq.lef -r layout/okeba_iq.py
+	mv build/layout/okeba_iq.tmp.gds build/layout/okeba_iq.gds
 
 # The picture in doc/ is committed, so it is only made on request.
 layout-png: layout
 	$(KLAYOUT_RUN) -rd gds=build/layout/okeba_core.gds -rd png=doc/okeba_core_layout.png -r layout/picture.py
+	$(KLAYOUT_RUN) -rd gds=build/layout/okeba_iq.gds -rd png=doc/okeba_iq_layout.png -rd width=1200 -rd height=560 -r layout/picture.py
 
 # SIGN-OFF
 # Every configuration runs even after another fails. The commit goes into each run folder after
 # its run, because signoff empties that folder first. JOBS=N is passed to signoff run -j.
-SIGNOFF_CONFIGS := okeba okeba_schematic okeba_core
+SIGNOFF_CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 
 signoff: $(VENV_READY) layout model
 	@commit=$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- || echo -dirty); failed=(); \
@@ -96,9 +99,15 @@ $(MODEL_OSDI): model/okeba_ota.va
 	mv $@.tmp $@
 
 # LAYOUT RULES
+# Every drawn leaf and the assembly, which also holds the joins between the leaves.
 rules: $(VENV_READY)
-	@if [[ ! -f "$(GDS)" ]]; then echo "error: $(GDS) is missing (make layout writes it)" >&2; exit 1; fi
-	$(PYTHON) layout/rules.py "$(GDS)"
+	@for gds in $(GDS); do \
+		if [[ ! -f "$$gds" ]]; then echo "error: $$gds is missing (make layout writes it)" >&2; exit 1; fi; \
+	done
+	@failed=(); for gds in $(GDS); do \
+		echo "=== $$gds"; $(PYTHON) layout/rules.py "$$gds" || failed+=("$$gds"); \
+	done; \
+	if (( $${#failed[@]} )); then echo "error: layout rules fail on $${failed[*]}" >&2; exit 1; fi
 
 venv: $(VENV_READY)
 

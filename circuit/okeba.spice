@@ -9,12 +9,4 @@ XC vdd vss sump sumn vbp vbn vcp vcn outn outp outn outp okeba_core
 * FEEDBACK
 XF inp inn sump sumn outp outn vss okeba_fbnet
 
-* WIRE LOADS
-CWVCP vcp vss 20f
-CWVCN vcn vss 20f
-CWVBP vbp vss 20f
-CWVBN vbn vss 20f
-CWOP outp vss 30f
-CWON outn vss 30f
-
 .ends okeba

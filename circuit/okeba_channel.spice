@@ -12,15 +12,4 @@ XF inp inn sump sumn midp midn vss okeba_fbnet
 XB vdd vss bsump bsumn vbp vbn vcp vcn outn outp outn outp okeba_core
 XM midp midn bsump bsumn outp outn vss okeba_mfb
 
-* WIRE LOADS
-* The bias nets run to both cores.
-CWVCP vcp vss 40f
-CWVCN vcn vss 40f
-CWVBP vbp vss 40f
-CWVBN vbn vss 40f
-CWMP midp vss 30f
-CWMN midn vss 30f
-CWOP outp vss 30f
-CWON outn vss 30f
-
 .ends okeba_channel

@@ -7,11 +7,4 @@ XBIAS vdd vss ibias vbp vbn vcp vcn okeba_bias
 XI vdd vss vbp vbn vcp vcn ip in oip oin okeba_channel
 XQ vdd vss vbp vbn vcp vcn qp qn oqp oqn okeba_channel
 
-* WIRE LOADS
-* From the bias to the two channels.
-CWVCP vcp vss 60f
-CWVCN vcn vss 60f
-CWVBP vbp vss 60f
-CWVBN vbn vss 60f
-
 .ends okeba_iq

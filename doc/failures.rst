@@ -624,3 +624,16 @@ zero and one pole cannot follow.
 chain's crossovers lie. The crossover then agrees within 0.7 to 2.3% and the chain's -3 dB
 frequency within 0.07% at every locked corner (``make signoff`` at d35b2e5), and the stage's
 model_f3db within 0.11%.
+
+Split cascode-gate legs in the drawn bias
+-----------------------------------------
+
+*Seen in the first extraction of the drawn bias (``signoff run signoff/okeba_bias.toml`` at commit
+af0211f in the bias's own branch).* XN2 and XN3, the single 5 um fingers that set the cascode gates,
+were drawn as two 2.5 um fingers each in ABBA order for matching. The narrower fingers carry less
+current at the same gate voltage, so vcn came out 29.5 mV lower and vcp 38.5 mV higher than the
+schematic at tt, and the OTA's gain a0 fell from 78.5 to 76.7 dB.
+*Fix.* XN2 and XN3 are drawn as single 5 um fingers side by side between dummies, as the schematic
+has them. The extracted bias then sets both cascode gates within 2 mV of the schematic, and the
+row n_source_current of okeba_bias.toml holds the N half source current to the schematic's
+figure within 5%.
