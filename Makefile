@@ -50,6 +50,8 @@ layout:
 	mkdir -p build/layout/klayout
 	$(KLAYOUT_RUN) -rd output=build/layout/okeba_core.tmp.gds -r layout/okeba_core.py
 	mv build/layout/okeba_core.tmp.gds build/layout/okeba_core.gds
+	$(KLAYOUT_RUN) -rd output=build/layout/okeba_mfb.tmp.gds -r layout/okeba_mfb.py
+	mv build/layout/okeba_mfb.tmp.gds build/layout/okeba_mfb.gds
 
 # The picture in doc/ is committed, so it is only made on request.
 layout-png: layout
