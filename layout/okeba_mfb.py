@@ -33,8 +33,11 @@ assert counts.R1_UNITS == counts.R2_UNITS == counts.R3_UNITS, "the resistor orde
 # every string the same centroid, so R1:R2:R3 and P to N hold under a linear gradient. With
 # n odd, the middle block straddles a dummy and is mirror-symmetric with P and N swapped, and
 # one block pair is skewed to take its offsets back out.
+# Neighbours are of one half or of one kind wherever the order allows. R3 beside R1 couples
+# the inputs into the summing nodes, and R3 beside the other half's R2 feeds each summing node
+# from the output of the wrong sign, which raised Q by 1.2% in an earlier order.
 
-STRINGS = ["R1P", "R1N", "R3P", "R3N", "R2P", "R2N"]
+STRINGS = ["R1P", "R2P", "R3P", "R3N", "R2N", "R1N"]
 UNITS = counts.R1_UNITS
 
 
@@ -45,15 +48,15 @@ def resistor_order(units):
         blocks.append(natural if index % 2 == 0 else natural[::-1])
         blocks.append(natural[::-1] if index % 2 == 0 else natural)
     if units % 2:
-        # Middle block: R2P R3P R1P | dummy | R1N R3N R2N, offsets -3 to 3 about the dummy.
-        # The skewed pair gives 8, 7, 6, 4, 3, 2 for R2P, R3P, R1P, R1N, R3N, R2N.
-        middle = [STRINGS.index(name) for name in ("R2P", "R3P", "R1P", "R1N", "R3N", "R2N")]
+        # Middle block R3P R2P R1P | dummy | R1N R2N R3N, offsets -3 to 3 about the dummy. The
+        # skewed pair gives 8, 7, 6, 4, 3, 2 in the same order, and its uneven block stands just
+        # left of the middle, where its R3P end meets the middle's.
+        middle = [STRINGS.index(name) for name in ("R3P", "R2P", "R1P", "R1N", "R2N", "R3N")]
         first = dict(zip(middle, (3, 4, 5, 0, 1, 2)))
         second = dict(zip(middle, (5, 3, 1, 4, 2, 0)))
-        blocks[0] = sorted(range(6), key=first.get)
-        blocks[1] = sorted(range(6), key=second.get)
         half = len(blocks) // 2
-        blocks = blocks[:half] + [middle[:3] + [None] + middle[3:]] + blocks[half:]
+        left = [sorted(range(6), key=first.get)] + blocks[2:half] + [sorted(range(6), key=second.get)]
+        blocks = left + [middle[:3] + [None] + middle[3:]] + blocks[half:]
     order = [None]
     for block in blocks:
         order += [STRINGS[index] if index is not None else None for index in block]
@@ -177,7 +180,9 @@ row_y = low_track0 + LINK_PITCH * (low_count - 1) + 1.0 - head_low[1]
 high_track0 = row_y + head_high[3] + 1.0
 bus_low = high_track0 + LINK_PITCH * (high_count - 1) + 1.6
 
-BUS_ORDER = ["outn", None, None, None, "outp", "inn", "inp", None, "sumn", "xn", "xp", None, "sump"]
+# The output buses lie between the inputs and the summing nodes, to keep the inputs' coupling
+# into the summing nodes (a feedthrough past C2) low.
+BUS_ORDER = ["inn", "inp", None, "outn", None, None, None, "outp", None, None, None, "sumn", "xn", "xp", None, "sump"]
 bus_y = {}
 y = bus_low
 for net in BUS_ORDER:
@@ -276,20 +281,28 @@ for (net, x), y in sorted(top_reach.items()):
     m3_columns.append((net, x, bus_y[net] - 0.3, y + 0.3))
 
 
+# A terminal whose own column is taken by a capacitor riser moves off along its head on Metal2,
+# as far as the gap beside its unit.
+head_stubs = []
 for name in STRINGS:
     places = [index for index, unit_name in enumerate(ORDER) if unit_name == name]
     # the first unit's free head is its upper one, the last one's the lower one (odd count)
     ends = [(places[0], high_y), (places[-1], low_y if UNITS % 2 else high_y)]
     for net, (index, head) in zip(ENDS[name], ends):
         y = row_y + head
-        for shift in (0.0, -0.55, 0.55, -0.8, 0.8):
-            x = unit_x(index) + R_WIDTH / 2 + shift
-            if m3_free(x, y, bus_y[net]):
+        middle = unit_x(index) + R_WIDTH / 2
+        for shift in (0.0, -0.55, 0.55, -0.8, 0.8, -1.6, 1.6):
+            x = middle + shift
+            stub = (min(x, middle) - 0.45, max(x, middle) + 0.45)
+            clear = all(other_y != y or stub[1] + 0.3 < left or stub[0] - 0.3 > right
+                        for other_y, left, right in head_stubs)
+            if clear and m3_free(x, y, bus_y[net]):
                 break
         else:
             raise ValueError(f"no free column for {name} at unit {index}")
-        via("via1", x, y)
-        strap(net, "m2", y, x - 0.45, x + 0.45)
+        via("via1", middle + max(-0.8, min(0.8, shift)), y)
+        strap(net, "m2", y, *stub)
+        head_stubs.append((y, *stub))
         riser(net, x, y - 0.3, bus_y[net] + 0.3)
         m3_columns.append((net, x, y - 0.3, bus_y[net] + 0.3))
 

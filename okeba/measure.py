@@ -488,3 +488,59 @@ def crossover(freq, loop_gain):
     # |T| starts above 1 and ends below it, so the last crossing is a fall
     frequency, _ = _crossings(np.log10(freq), np.log10(magnitude), magnitude)[-1]
     return frequency
+
+
+# BIQUAD NETWORK
+def _biquad_terms(freq, h):
+    """Least-squares (f0, Q, K) of h = K / (1 + s/(w0 Q) + s^2/w0^2), and the fitted response."""
+    # frequencies scaled to the band's middle, to keep the columns alike in size
+    reference = math.sqrt(freq[0] * freq[-1])
+    s = 1j * freq / reference
+    columns = np.column_stack([h, s * h, s * s * h])
+    matrix = np.vstack([columns.real, columns.imag])
+    target = np.concatenate([np.ones(freq.size), np.zeros(freq.size)])
+    (constant, linear, square), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if constant == 0 or square == 0 or constant / square <= 0:
+        raise MeasureError("response is not a second-order low-pass (no complex pair in the fit)")
+    natural = math.sqrt(constant / square)
+    quality = constant / (linear * natural)
+    if quality <= 0:
+        raise MeasureError(f"fitted Q is {quality:.3g}, a pole pair in the right half-plane")
+    fitted = 1 / (constant + linear * s + square * s * s)
+    return natural * reference, float(quality), float(1 / constant), fitted
+
+
+def biquad_fit(freq, h, span=3.0, tolerance=0.01):
+    """Natural frequency, Q and low-frequency gain K of a second-order low-pass.
+
+    Fits h = K / (1 + s/(w0 Q) + s^2/w0^2) with real coefficients, each point weighted by its
+    relative error, over a factor of span either side of the natural frequency. The band is
+    refound from each fit until it holds still, which keeps far poles and feedthrough out of
+    the figure. Raises if the sweep does not reach the band, or if the fit misses any point in
+    it by more than tolerance (a share of |h|).
+    """
+    freq, h = _sweep(freq, h)
+    if np.any(h == 0):
+        raise MeasureError("response is zero at some point")
+
+    band = np.ones(freq.size, dtype=bool)
+    for _ in range(10):
+        natural, quality, gain, fitted = _biquad_terms(freq[band], h[band])
+        if freq[0] > natural / span * (1 + 1e-9) or freq[-1] < natural * span * (1 - 1e-9):
+            raise MeasureError(f"sweep {freq[0]:g} to {freq[-1]:g} Hz does not reach a factor of "
+                               f"{span:g} either side of the natural frequency {natural:g} Hz")
+        within = (freq >= natural / span) & (freq <= natural * span)
+        if np.count_nonzero(within) < 10:
+            raise MeasureError(f"only {np.count_nonzero(within)} points within a factor of {span:g} "
+                               f"of the natural frequency {natural:g} Hz")
+        if np.array_equal(within, band):
+            break
+        band = within
+    else:
+        raise MeasureError("the band of the fit does not settle")
+
+    miss = float(np.max(np.abs(fitted / h[band] - 1)))
+    if miss > tolerance:
+        raise MeasureError(f"second-order fit misses the response by {miss:.2%}, "
+                           f"more than {tolerance:.2%}")
+    return natural, quality, gain

@@ -524,5 +524,43 @@ def main(argv=None):
     return status
 
 
+
+# BIQUAD NETWORK
+# The network alone around an ideal amplifier. Its Q is judged against the one that its unit
+# counts set, read from the generator of its schematic, so a change of counts moves both.
+from okeba.measure import biquad_fit  # noqa: E402
+
+MFB_GENERATOR = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "circuit", "okeba_mfb.py")
+
+
+def mfb_counts_q(path=MFB_GENERATOR):
+    """Q = sqrt(2 C1 / C2) / 3 of the network's unit counts, with equal resistors."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("okeba_mfb_counts", path)
+    counts = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(counts)
+    if not counts.R1_UNITS == counts.R2_UNITS == counts.R3_UNITS:
+        raise MeasureError("R1, R2 and R3 differ in count, so Q is not sqrt(2 C1 / C2) / 3")
+    return math.sqrt(2 * counts.C1_UNITS / counts.C2_UNITS) / 3
+
+
+def mfb_figures(folder):
+    plot = raw.read_ac(os.path.join(folder, "mfb.raw"))
+    freq = plot["frequency"]
+    source = _nonzero(plot["v(inp)"] - plot["v(inn)"], "v(inp) - v(inn)")
+    response = (plot["v(outp)"] - plot["v(outn)"]) / source
+
+    inverting_gain(freq, response)
+    natural, quality, gain = biquad_fit(freq, response)
+    expected = mfb_counts_q()
+    return [("f0_mhz", natural / 1e6),
+            ("q", quality),
+            ("q_counts", expected),
+            ("q_error_pct", (quality / expected - 1) * 100),
+            ("gain_db", db(abs(gain)))]
+
+
+BENCHES["mfb"] = (mfb_figures,)
+
 if __name__ == "__main__":
     sys.exit(main())

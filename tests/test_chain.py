@@ -260,10 +260,16 @@ def test_c1_c2_swap_fault_swaps_the_counts(tmp_path):
     patch = ROOT / "tests" / "faults" / "c1_c2_swap.patch"
     assert patch.read_text().startswith("Deliberate test bug")
     (tmp_path / "circuit").mkdir()
-    shutil.copy(ROOT / "circuit" / "okeba_mfb.spice", tmp_path / "circuit")
+    for name in ("okeba_mfb.py", "okeba_mfb.spice"):
+        shutil.copy(ROOT / "circuit" / name, tmp_path / "circuit")
     before = (tmp_path / "circuit" / "okeba_mfb.spice").read_text()
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
     after = (tmp_path / "circuit" / "okeba_mfb.spice").read_text()
+
+    # the layout draws from the counts, so the patched counts must type out the patched netlist
+    typed = subprocess.run([sys.executable, str(tmp_path / "circuit" / "okeba_mfb.py")], capture_output=True,
+                           text=True, check=True)
+    assert typed.stdout == after
 
     for half in ("P", "N"):
         assert units(after, rf"^XC2{half}\d+ ") == units(before, r"^XC1X\d+ ")
