@@ -117,12 +117,18 @@ def capacitor_grid():
                 places[place] = ("sump", "outp") if half == "P" else ("sumn", "outn")
                 taken[half] += 1
 
-    c1_units = 0
-    for place in sorted(free, key=distance):
-        if place not in places and c1_units < counts.C1_UNITS:
-            places[place] = ("xp", "xn") if c1_units % 2 == 0 else ("xn", "xp")
-            c1_units += 1
-    assert c1_units == counts.C1_UNITS and min(taken.values()) == counts.C2_UNITS
+    # C1 plates in a checkerboard, with the schematic's number of units each way up
+    rest = [place for place in sorted(free, key=distance) if place not in places][:counts.C1_UNITS]
+    assert len(rest) == counts.C1_UNITS and min(taken.values()) == counts.C2_UNITS
+    upright = [place for place in rest if sum(place) % 2 == 0]
+    flipped = [place for place in rest if sum(place) % 2 == 1]
+    wanted = (counts.C1_UNITS + 1) // 2
+    while len(upright) > wanted:
+        flipped.append(upright.pop())
+    while len(upright) < wanted:
+        upright.append(flipped.pop())
+    places.update({place: ("xp", "xn") for place in upright})
+    places.update({place: ("xn", "xp") for place in flipped})
     return places, columns
 
 
