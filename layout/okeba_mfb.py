@@ -35,7 +35,7 @@ assert counts.R1_UNITS == counts.R2_UNITS == counts.R3_UNITS, "the resistor orde
 # one block pair is skewed to take its offsets back out.
 # Neighbours are of one half or of one kind wherever the order allows. R3 beside R1 couples
 # the inputs into the summing nodes, and R3 beside the other half's R2 feeds each summing node
-# from the output of the wrong sign, which raised Q by 1.2% in an earlier order.
+# from the output of the wrong sign, which raised Q in an earlier order.
 
 STRINGS = ["R1P", "R2P", "R3P", "R3N", "R2N", "R1N"]
 UNITS = counts.R1_UNITS
@@ -76,7 +76,7 @@ ENDS = {"R1P": ("inp", "xp"), "R3P": ("xp", "sump"), "R2P": ("xp", "outp"),
 # CAPACITOR GRID
 # CL sits in the left column beside the inputs. C2 takes point-symmetric pairs of places
 # nearest the middle in the order P N N P, so both halves share one centroid. C1 fills the
-# rest with its plates alternating, as in the schematic.
+# rest.
 
 def capacitor_grid():
     total = 2 * counts.C2_UNITS + counts.C1_UNITS + counts.CL_UNITS
@@ -136,6 +136,7 @@ PLACES, COLUMNS = capacitor_grid()
 channel_nets = [sorted({net for (row, column), plates in PLACES.items() if column == index for net in plates})
                 for index in range(COLUMNS)]
 TRACKS = max(len(nets) for nets in channel_nets)
+# plate, risers, the last TopMetal1 pad and its space (TM1.b) to the next top plate
 C_PITCH = C_PLATE - 0.6 + 1.5 + C_TRACK * (TRACKS - 1) + 0.82 + 1.64 - 0.295 + 0.3
 
 
@@ -244,7 +245,7 @@ for index, name in enumerate(ORDER):
         # dummy heads tied to the ties below
         rect("m1", middle - 0.3, tie_low + 0.5, middle + 0.3, row_y + head_high[3])
 
-for side, joints, first_track, step in (("low", low_links, low_track0, -1), ("high", high_links, high_track0, 1)):
+for side, joints in (("low", low_links), ("high", high_links)):
     head = head_low if side == "low" else head_high
     for name, first, second, track in joints:
         if side == "low":
