@@ -54,10 +54,10 @@ layout:
 	mv build/layout/okeba_bias.tmp.gds build/layout/okeba_bias.gds
 	$(KLAYOUT_RUN) -rd output=build/layout/okeba_fbnet.tmp.gds -r layout/okeba_fbnet.py
 	mv build/layout/okeba_fbnet.tmp.gds build/layout/okeba_fbnet.gds
-	$(KLAYOUT_RUN) -rd output=build/layout/okeba_iq.tmp.gds -rd lef=build/layout/okeba_iq.lef -r layout/okeba_iq.py
-	mv build/layout/okeba_iq.tmp.gds build/layout/okeba_iq.gds
 	$(KLAYOUT_RUN) -rd output=build/layout/okeba_mfb.tmp.gds -r layout/okeba_mfb.py
 	mv build/layout/okeba_mfb.tmp.gds build/layout/okeba_mfb.gds
+	$(KLAYOUT_RUN) -rd output=build/layout/okeba_iq.tmp.gds -rd lef=build/layout/okeba_iq.lef -r layout/okeba_iq.py
+	mv build/layout/okeba_iq.tmp.gds build/layout/okeba_iq.gds
 
 # The picture in doc/ is committed, so it is only made on request.
 layout-png: layout

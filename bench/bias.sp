@@ -11,10 +11,6 @@ Iref vdd ibias {iref}
 Rref vdd ibias 10meg
 
 XB vdd 0 ibias vbp vbn vcp vcn okeba_bias
-CWVCP vcp 0 20f
-CWVCN vcn 0 20f
-CWVBP vbp 0 20f
-CWVBN vbn 0 20f
 
 * HALF SOURCES
 XSN sn vbn 0 0 sg13_lv_nmos w=25u l=2u ng=4 ad=4.75p pd=26.52u as=8.5p ps=52.72u

@@ -23,12 +23,6 @@ XSN cm inn 0 okeba_source
 XB vdd 0 ibias vbp vbn vcp vcn okeba_bias
 XC vdd 0 sump sumn vbp vbn vcp vcn outp outn outp_l outn_l okeba_core
 XF inp inn sump sumn outn_l outp_l 0 okeba_fbnet
-CWVCP vcp 0 20f
-CWVCN vcn 0 20f
-CWVBP vbp 0 20f
-CWVBN vbn 0 20f
-CWOP outp_l 0 30f
-CWON outn_l 0 30f
 
 XLP outp_l mid 0 okeba_load
 XLN outn_l mid 0 okeba_load

@@ -37,16 +37,6 @@ XF inp inn sump sumn midp midn 0 okeba_fbnet
 XB vdd 0 bsump bsumn vbp vbn vcp vcn outn outp outn_l outp_l okeba_core
 XM midp midn bsump bsumn outp_l outn_l 0 okeba_mfb
 
-* WIRE LOADS
-CWVCP vcp 0 40f
-CWVCN vcn 0 40f
-CWVBP vbp 0 40f
-CWVBN vbn 0 40f
-CWMP midp 0 30f
-CWMN midn 0 30f
-CWOP outp_l 0 30f
-CWON outn_l 0 30f
-
 XLP outp_l mid 0 okeba_load
 XLN outn_l mid 0 okeba_load
 

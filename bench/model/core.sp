@@ -20,12 +20,6 @@ VPRBN coren outn dc 0
 VPRBSP sump coresump dc 0
 VPRBSN sumn coresumn dc 0
 XF inp inn sump sumn outp outn vss okeba_fbnet
-CWVCP vcp vss 20f
-CWVCN vcn vss 20f
-CWVBP vbp vss 20f
-CWVBN vbn vss 20f
-CWOP outp vss 30f
-CWON outn vss 30f
 .ends okeba_probed
 .include bench/nodeset.spice
 
