@@ -524,10 +524,11 @@ def main(argv=None):
     return status
 
 
-
 # BIQUAD NETWORK
 # The network alone around an ideal amplifier. Its Q is judged against the one that its unit
 # counts set, read from the generator of its schematic, so a change of counts moves both.
+import importlib.util  # noqa: E402
+
 from okeba.measure import biquad_fit  # noqa: E402
 
 MFB_GENERATOR = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "circuit", "okeba_mfb.py")
@@ -535,7 +536,6 @@ MFB_GENERATOR = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pard
 
 def mfb_counts_q(path=MFB_GENERATOR):
     """Q = sqrt(2 C1 / C2) / 3 of the network's unit counts, with equal resistors."""
-    import importlib.util
     spec = importlib.util.spec_from_file_location("okeba_mfb_counts", path)
     counts = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(counts)
@@ -561,6 +561,7 @@ def mfb_figures(folder):
 
 
 BENCHES["mfb"] = (mfb_figures,)
+
 
 if __name__ == "__main__":
     sys.exit(main())
