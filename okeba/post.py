@@ -1,4 +1,5 @@
 import argparse
+import importlib.util
 import math
 import os
 import sys
@@ -6,12 +7,12 @@ import sys
 import numpy as np
 
 from okeba import loop, raw
-from okeba.measure import (MeasureError, NotSettled, attenuation, butterworth_deviation, db, f3db,
-                           fourier, furthest, gain_margin, image_rejection, interp_loglog,
-                           inverting_gain, lf_gain, noninverting_gain, peaking, phase_margin,
-                           rejection, return_difference, second_order, settle_time, step_gain,
-                           swing_limits, window_mean, window_pp, working_range, worst)
-from okeba.measure import corner_frequency, mismatch, step_resistance
+from okeba.measure import (MeasureError, NotSettled, attenuation, biquad_fit, butterworth_deviation,
+                           corner_frequency, db, f3db, final_mean, fourier, furthest, gain_margin,
+                           image_rejection, interp_loglog, inverting_gain, lf_gain, mismatch,
+                           noninverting_gain, peaking, phase_margin, rejection, return_difference,
+                           second_order, settle_time, step_gain, step_resistance, swing_limits,
+                           window_mean, window_pp, working_range, worst)
 
 WINDOW = 1e-6            # dc averaging windows
 SETTLED_PP = 1e-3        # largest vod ripple in a dc window
@@ -525,6 +526,62 @@ def fbnet_figures(folder):
                       ("ratio_mismatch_pct", mismatch(ratios["p"], ratios["n"]))]
 
 
+# BIAS
+# The stop time is that of bench/bias.sp, so that a record cut short fails.
+BIAS_STOP = 10e-6
+BIAS_QUIET = 1e-9        # A p-p in the last window
+
+
+def bias_figures(folder):
+    plot = _plot(folder, "bias.raw")
+    time = plot["time"]
+
+    def settled(name, sign):
+        value = final_mean(time, sign * plot[name], WINDOW, BIAS_STOP, BIAS_QUIET)
+        if value <= 0:
+            raise MeasureError(f"{name} gives {value:.3g} A into its half source, not positive")
+        return value
+
+    figures = [("in_ua", settled("i(vsn)", -1) * 1e6),
+               ("ip_ua", settled("i(vsp)", 1) * 1e6)]
+    for node in ("vbn", "vbp", "vcn", "vcp"):
+        figures.append((f"{node}_v", final_mean(time, plot[f"v({node})"], WINDOW, BIAS_STOP, SETTLED_PP)))
+    return figures
+
+
+
+# BIQUAD NETWORK
+# The network alone around an ideal amplifier. Its Q is judged against the one that its unit
+# counts set, read from the generator of its schematic, so a change of counts moves both.
+MFB_GENERATOR = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "circuit", "okeba_mfb.py")
+
+
+def mfb_counts_q(path=MFB_GENERATOR):
+    """Q = sqrt(2 C1 / C2) / 3 of the network's unit counts, with equal resistors."""
+    spec = importlib.util.spec_from_file_location("okeba_mfb_counts", path)
+    counts = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(counts)
+    if not counts.R1_UNITS == counts.R2_UNITS == counts.R3_UNITS:
+        raise MeasureError("R1, R2 and R3 differ in count, so Q is not sqrt(2 C1 / C2) / 3")
+    return math.sqrt(2 * counts.C1_UNITS / counts.C2_UNITS) / 3
+
+
+def mfb_figures(folder):
+    plot = raw.read_ac(os.path.join(folder, "mfb.raw"))
+    freq = plot["frequency"]
+    source = _nonzero(plot["v(inp)"] - plot["v(inn)"], "v(inp) - v(inn)")
+    response = (plot["v(outp)"] - plot["v(outn)"]) / source
+
+    inverting_gain(freq, response)
+    natural, quality, gain = biquad_fit(freq, response)
+    expected = mfb_counts_q()
+    return [("f0_mhz", natural / 1e6),
+            ("q", quality),
+            ("q_counts", expected),
+            ("q_error_pct", (quality / expected - 1) * 100),
+            ("gain_db", db(abs(gain)))]
+
+
 BENCHES = {
     "dc": (dc_figures,),
     "ac": (ac_figures,),
@@ -545,6 +602,8 @@ BENCHES = {
     "overload": (overload_figures,),
     "rejection": (rejection_figures,),
     "swing": (swing_figures,),
+    "bias": (bias_figures,),
+    "mfb": (mfb_figures,),
     "fbnet": (fbnet_figures,),
 }
 
@@ -592,71 +651,6 @@ def main(argv=None):
             print(line)
     return status
 
-
-# BIAS
-from okeba.measure import final_mean  # noqa: E402
-
-# The stop time is that of bench/bias.sp, so that a record cut short fails.
-BIAS_STOP = 10e-6
-BIAS_QUIET = 1e-9        # A p-p in the last window
-
-
-def bias_figures(folder):
-    plot = _plot(folder, "bias.raw")
-    time = plot["time"]
-
-    def settled(name, sign):
-        value = final_mean(time, sign * plot[name], WINDOW, BIAS_STOP, BIAS_QUIET)
-        if value <= 0:
-            raise MeasureError(f"{name} gives {value:.3g} A into its half source, not positive")
-        return value
-
-    figures = [("in_ua", settled("i(vsn)", -1) * 1e6),
-               ("ip_ua", settled("i(vsp)", 1) * 1e6)]
-    for node in ("vbn", "vbp", "vcn", "vcp"):
-        figures.append((f"{node}_v", final_mean(time, plot[f"v({node})"], WINDOW, BIAS_STOP, SETTLED_PP)))
-    return figures
-
-
-BENCHES["bias"] = (bias_figures,)
-
-
-# BIQUAD NETWORK
-# The network alone around an ideal amplifier. Its Q is judged against the one that its unit
-# counts set, read from the generator of its schematic, so a change of counts moves both.
-from okeba.measure import biquad_fit  # noqa: E402
-
-MFB_GENERATOR = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "circuit", "okeba_mfb.py")
-
-
-def mfb_counts_q(path=MFB_GENERATOR):
-    """Q = sqrt(2 C1 / C2) / 3 of the network's unit counts, with equal resistors."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("okeba_mfb_counts", path)
-    counts = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(counts)
-    if not counts.R1_UNITS == counts.R2_UNITS == counts.R3_UNITS:
-        raise MeasureError("R1, R2 and R3 differ in count, so Q is not sqrt(2 C1 / C2) / 3")
-    return math.sqrt(2 * counts.C1_UNITS / counts.C2_UNITS) / 3
-
-
-def mfb_figures(folder):
-    plot = raw.read_ac(os.path.join(folder, "mfb.raw"))
-    freq = plot["frequency"]
-    source = _nonzero(plot["v(inp)"] - plot["v(inn)"], "v(inp) - v(inn)")
-    response = (plot["v(outp)"] - plot["v(outn)"]) / source
-
-    inverting_gain(freq, response)
-    natural, quality, gain = biquad_fit(freq, response)
-    expected = mfb_counts_q()
-    return [("f0_mhz", natural / 1e6),
-            ("q", quality),
-            ("q_counts", expected),
-            ("q_error_pct", (quality / expected - 1) * 100),
-            ("gain_db", db(abs(gain)))]
-
-
-BENCHES["mfb"] = (mfb_figures,)
 
 if __name__ == "__main__":
     sys.exit(main())
