@@ -15,7 +15,7 @@ VENV_READY := $(OKEBA_VENV)/requirements.txt
 # The sign-off tool calls python3 by name for the post-processing.
 SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 
-.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction currents headroom crossings chain-crossings rppd-mismatch clean
+.PHONY: test sim signoff rules venv layout layout-png model datasheet ratio noise-parts trade correction currents headroom crossings chain-crossings rppd-mismatch wiring clean
 
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
@@ -151,6 +151,11 @@ headroom: $(VENV_READY)
 rppd-mismatch: $(VENV_READY)
 	$(PYTHON) design/rppd_mismatch.py > doc/rppd_mismatch.rst.tmp || { rm -f doc/rppd_mismatch.rst.tmp; exit 1; }
 	mv doc/rppd_mismatch.rst.tmp doc/rppd_mismatch.rst
+
+# Reads the extractions of make signoff.
+wiring: $(VENV_READY)
+	$(PYTHON) design/wiring.py > doc/wiring.md.tmp || { rm -f doc/wiring.md.tmp; exit 1; }
+	mv doc/wiring.md.tmp doc/wiring.md
 
 # Exit 3 means the note is complete and lists runs that failed, so it is kept and make still fails.
 crossings: $(VENV_READY)

@@ -1,5 +1,65 @@
+Layout
+======
+
+Every block of the I/Q pair is drawn. Four leaves are drawn by their own klayout scripts in
+layout/ and signed off alone: the OTA core (okeba_core), the bias (okeba_bias), the feedback
+network of both halves of a stage (okeba_fbnet) and the biquad network (okeba_mfb). The
+assembly okeba_iq places them and draws the joins. In signoff/okeba.toml each leaf is a cell
+with its layout, so every row of the stage and the pair simulates the four extractions, and the
+nets between the leaves carry no estimated wire loads. The joins are drawn only in the assembly,
+whose own configuration judges the chain's -3 dB frequency on the whole extraction.
+
+ASSEMBLY_TABLE
+
+okeba_iq
+--------
+
+layout/okeba_iq.py reads the four leaves' GDS files (kit cells of the same name in two files are
+renamed, not merged), places them and writes build/layout/okeba_iq.gds and its LEF,
+build/layout/okeba_iq.lef. The pins of each leaf are read from its labels, so a leaf can change
+inside without an edit here.
+
+.. figure:: okeba_iq_layout.png
+
+   The drawn pair (``make layout-png``): the I channel above, the Q channel below, the bias on
+   the left between them.
+
+Floor plan
+~~~~~~~~~~
+
+Each channel is one row, left to right: the feedback network, the stage's core, the biquad
+network and the biquad's core, with their tops level. The bias sits left of the rows between
+them, mirrored so that its vss pin faces the I channel's vss rail and its vdd pin the Q
+channel's vdd rail.
+
+- Joins run in the gaps between the leaves, never over a leaf. Each net has its own vertical
+  Metal3 track in a gap. A leaf's Metal3 pin stub is met by Metal4 and carried to the track, and
+  a core's Metal2 port strap, which the core runs on to its edge, is carried on Metal2.
+- The stage's outputs pass through their core from one side to the other on the core's own
+  output straps, so the feedback network on the left and the biquad network on the right both
+  reach them.
+- The four bias nets run as a Metal4 bus under each channel, with a track up to each core, and a
+  column of four tracks beside the bias joins both buses.
+- vdd runs on TopMetal2 along the top of each row, over the cores' top straps, and vss on
+  TopMetal2 under each row. TopMetal1 columns at the left and right edges join the two rows'
+  rails, and they are the pins. No leaf uses TopMetal2.
+- The script checks its own joins for spacing before it writes, and refuses two nets closer than
+  the kit's space on any metal it draws.
+
+LEF
+~~~
+
+The LEF gives the block's size with its lower left corner at the origin. Each signal pin is the
+last micron of its Metal4 wire at the edge (inputs and ibias on the left, outputs on the right),
+the supplies are the whole TopMetal1 columns, and every metal layer is obstructed over the block.
+
+Results
+~~~~~~~
+
+ASSEMBLY_RESULTS
+
 okeba_bias
-==========
+----------
 
 The bias is drawn as a leaf of 62.2 by 52.2 um. The mirror transistors fill the left half in four
 rows, with the PMOS rows in one nwell at the top and the NMOS rows below them. The resistors stand
@@ -8,7 +68,7 @@ capacitor XCN sits under XRN, next to the vbn pin, so that the filtered node lea
 without a long run.
 
 Mirrors
--------
+~~~~~~~
 
 Every transistor row has a dummy at each end, tied to its own rail.
 
@@ -31,7 +91,7 @@ fingers carry less current. As single 5 um fingers they give the schematic's cas
 2 mV (table below).
 
 Resistors
----------
+~~~~~~~~~
 
 - The rhigh row holds, from the left, a dummy, XRD1, XRD2, XRD2, XRD1, XRS2, XRN and a dummy.
   XRD1 and XRD2 are each two 20 um segments placed about a common centre, so that the divider
@@ -41,7 +101,7 @@ Resistors
 - Every dummy has both heads on the vss tap rows.
 
 Ports
------
+~~~~~
 
 Every port is a Metal3 stub that ends on the cell's bounding box. Positions are from the top
 left corner of the box.
@@ -61,7 +121,7 @@ vss    bottom 42.0 across      2
 TopMetal2 is not used, and Metal4 keeps at least 3.1 um from the bounding box.
 
 Results
--------
+~~~~~~~
 
 ``signoff run signoff/okeba_bias.toml`` at commit 206b300 ends SIGNOFF PASS (DRC, LVS, extraction
 and the row).
@@ -113,7 +173,7 @@ pair_dc  vocm_err_mv          -0.302           -0.302
 ======== ==================== ================ ===============
 
 Matching
---------
+~~~~~~~~
 
 The P half source takes XN1's copy of the reference through XP1, so its row figures rely on the
 ABBA order of XN0 against XN1, while the N half source mirrors XN0 straight from the core. The
@@ -121,7 +181,7 @@ cascode gates rely on XP2 against XP3, XN2 beside XN3 and the divider halves abo
 no row has yet been run with mismatch on the drawn bias.
 
 okeba_fbnet
-===========
+-----------
 
 The feedback network of both halves of a stage is drawn as one leaf (``layout/okeba_fbnet.py``),
 so that the two halves can share one resistor array and one capacitor array. Each half has Rin of
@@ -131,7 +191,7 @@ to vss all round, with one more ptap1 row between the two arrays. The unit count
 the top of the script (``RIN_UNITS``, ``RF_UNITS``, ``CF_UNITS``).
 
 Ports
------
+~~~~~
 
 Every port is a Metal3 pin stub whose outer end lies on the bounding box. The four right-hand pins
 are 5 um apart.
@@ -163,7 +223,7 @@ are 5 um apart.
 TopMetal2 is not used. Metal4 stays at least 4.1 um inside the bounding box.
 
 Resistor array
---------------
+~~~~~~~~~~~~~~
 
 The 46 units sit in one row of 49 slots at a 2 um pitch, in the order
 ``dPNPNPnPNpNPNPNPNNPNNpNPdNPnPPNPPNPNPNPnPNpNPNPNd`` (P and N are Rf units of the two halves,
@@ -184,7 +244,7 @@ LVS merges series units, so the order along a chain is set by the routing alone.
 alternate heads, and their joints run on Metal2 tracks above and below the row.
 
 Capacitor array
----------------
+~~~~~~~~~~~~~~~
 
 The 16 Cf units form a 4 x 4 array whose rows read ABBA, BAAB, ABBA, BAAB (A is the P half). Both
 halves then share the centre of the array in x and in y.
@@ -198,7 +258,7 @@ halves then share the centre of the array in x and in y.
 No strip or bus of one half runs over or under a plate of the other half.
 
 Results
--------
+~~~~~~~
 
 From ``signoff run signoff/okeba_fbnet.toml`` at commit 3562f9a, which ended SIGNOFF PASS (DRC,
 LVS, extraction, the row fbnet_ratio and the fault rf_unit). Extraction is capacitance only.
@@ -223,7 +283,7 @@ The ratio row is judged at tt alone, because the 2 kOhm source of the ratio is a
 value while the rppd units follow the resistor corner. No mismatch samples were run on this leaf.
 
 In the stage
-------------
+~~~~~~~~~~~~
 
 signoff/okeba.toml simulates the extracted network in the stage and the pair. The drawn network
 changes the stage's figures at tt by little. The table compares
@@ -260,7 +320,7 @@ The extraction puts its largest capacitance on fbp and fbn, which load the OTA o
 split the 1.5 deg lost in pm_dm into its causes.
 
 okeba_mfb
-=========
+---------
 
 The biquad network is drawn as one leaf from the unit counts of its schematic generator. Each
 half holds R1, R3 and R2 of 15 rppd units (w 2 um, l 7.47 um, b 0) and C2 of 4 cap_cmim units
@@ -269,7 +329,7 @@ The layout script imports the counts, so an edit of the counts changes the schem
 layout together. The OTA core is placed to the right of the leaf in the channel.
 
 Ports
------
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +351,7 @@ The stubs end on the cell's box, which is the outer edge of the substrate ring. 
 used, and Metal4 stays more than 3 um inside the box.
 
 Floor plan
-----------
+~~~~~~~~~~
 
 From the bottom up, the leaf contains the resistor row with its series links on Metal2 below
 and above it, eight buses on Metal2 across the full width, and the capacitor grid. A ptap1 ring
@@ -305,7 +365,7 @@ output and sets a floor under the stopband, and the outputs are driven by the OT
 serve as a shield.
 
 Matching
---------
+~~~~~~~~
 
 - Resistors: the 90 units form one row with a dummy at each end and one in the middle, all tied
   to vss. The row is a sequence of blocks of six, each with one unit of every string, so the
@@ -326,7 +386,7 @@ Matching
 - CL: the 2 units take the top and bottom places of the left column, beside the inputs.
 
 Results
--------
+~~~~~~~
 
 The figures below come from ``signoff run signoff/okeba_mfb.toml`` at commit 72267cd, which ended
 SIGNOFF PASS (DRC, LVS, extraction and the row).
@@ -378,7 +438,7 @@ which adds to C1 as each half sees it, and the rest is the capacitance of the re
 inner nodes.
 
 Not covered
------------
+~~~~~~~~~~~
 
 The drc group of signoff ran without density and antenna rules. The network's own bench runs no
 mismatch, which the pair's image rejection row covers with this network extracted. The leaf has

@@ -103,6 +103,14 @@ def test_swing_limits_on_a_fine_grid():
     assert at_p1db == pytest.approx(target, rel=1e-3)
 
 
+def test_swing_limits_interpolate_hd3_against_log_swing():
+    # HD3 rising 40 dB a decade is a straight line against log swing, so three points place it
+    vod = np.array([0.25, 1.0, 4.0])
+    hd3 = -80 + 40 * np.log10(vod / 0.25)
+    at_hd3, _ = swing_limits(vod, np.array([12.0, 11.9, 10.0]), hd3)
+    assert at_hd3 == pytest.approx(2.5, rel=1e-9)
+
+
 def test_swing_limits_refuse_a_sweep_that_never_distorts():
     vod = np.linspace(0.25, 3, 12)
     with pytest.raises(MeasureError, match="never reaches -40"):
