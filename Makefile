@@ -41,13 +41,15 @@ sim: $(VENV_READY) layout model
 
 # LAYOUT
 # KLAYOUT_HOME keeps the run clear of a personal KLayout setup and lets it work with an empty HOME.
-KLAYOUT_RUN = KLAYOUT_HOME="$(CURDIR)/build/layout/klayout" \
+# The kit's PCell library writes a file of a fixed name into the temporary folder as it loads and
+# then removes it, so two trees drawing at once (signoff's fault copies) each get their own.
+KLAYOUT_RUN = KLAYOUT_HOME="$(CURDIR)/build/layout/klayout" TMPDIR="$(CURDIR)/build/layout/tmp" \
 	KLAYOUT_PATH="$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout" klayout -zz
 
 layout:
 	@command -v klayout >/dev/null || { echo "error: klayout is not installed or not on PATH" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: PDK_ROOT must point at a folder that contains ihp-sg13g2" >&2; exit 1; }
-	mkdir -p build/layout/klayout
+	mkdir -p build/layout/klayout build/layout/tmp
 	$(KLAYOUT_RUN) -rd output=build/layout/okeba_core.tmp.gds -r layout/okeba_core.py
 	mv build/layout/okeba_core.tmp.gds build/layout/okeba_core.gds
 	$(KLAYOUT_RUN) -rd output=build/layout/okeba_bias.tmp.gds -r layout/okeba_bias.py

@@ -24,6 +24,7 @@ XLP outp mid 0 okeba_load
 XLN outn mid 0 okeba_load
 
 .options method=gear reltol=1e-4
+.options klu
 .control
 set num_threads=1
 ac dec 20 10 1g

@@ -40,6 +40,7 @@ XLN outn mid 0 okeba_load
 .nodeset v(vcp)={0.355 + 0.86*(vdd - 1.2)} v(vcn)={0.78 + 0.43*(vdd - 1.2)}
 
 .options method=gear reltol=1e-4
+.options klu
 .control
 set num_threads=1
 

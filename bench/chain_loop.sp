@@ -61,6 +61,7 @@ iprbn 0 outn dc 0 ac 0
 .nodeset v(vbp)={0.78 + 1.36*(vdd - 1.2)} v(vbn)={0.28 - 0.32*(vdd - 1.2)}
 .nodeset v(vcp)={0.355 + 0.86*(vdd - 1.2)} v(vcn)={0.78 + 0.43*(vdd - 1.2)}
 
+.options klu
 .control
 set num_threads=1
 set filetype=binary

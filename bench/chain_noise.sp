@@ -40,6 +40,7 @@ XLN outn mid 0 okeba_load
 .nodeset v(vbp)={0.78 + 1.36*(vdd - 1.2)} v(vbn)={0.28 - 0.32*(vdd - 1.2)}
 .nodeset v(vcp)={0.355 + 0.86*(vdd - 1.2)} v(vcn)={0.78 + 0.43*(vdd - 1.2)}
 
+* The default solver, since KLU breaks .noise, where the other decks use it.
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -42,6 +42,7 @@ SHN vdd outn hold 0 sw_hold
 .ic v(xdut.midp)={rail*vdd} v(xdut.midn)={rail*vdd} v(outp)={brail*vdd} v(outn)={brail*vdd}
 
 .options method=gear reltol=1e-4
+.options klu
 .control
 set num_threads=1
 

@@ -41,6 +41,7 @@ XLN outn mid 0 okeba_load
 .nodeset v(xdut.xb.sp)={0.99 + 0.27*(vdd - 1.2)} v(xdut.xb.sn)={0.22 + 0.7*(vdd - 1.2)}
 
 .options method=gear reltol=1e-4
+.options klu
 .control
 set num_threads=1
 

@@ -62,6 +62,7 @@ iprbn 0 outn dc 0 ac 0
 .ic v(vbp)=0 v(vbn)=0 v(vcp)=0 v(vcn)=0
 
 .options method=gear reltol=1e-4
+.options klu
 .control
 set num_threads=1
 set filetype=binary

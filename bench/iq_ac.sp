@@ -51,6 +51,7 @@ XLQN oqn mid 0 okeba_load
 .nodeset v(xdut.vcp)={0.355 + 0.86*(vdd - 1.2)} v(xdut.vcn)={0.78 + 0.43*(vdd - 1.2)}
 
 .options method=gear reltol=1e-4
+.options klu
 .control
 set num_threads=1
 

@@ -24,6 +24,7 @@ XDUT vdd 0 ibias inp inn outp outn okeba
 XLP outp mid 0 okeba_load
 XLN outn mid 0 okeba_load
 
+* The default solver, since KLU breaks .noise, where the other decks use it.
 .control
 set num_threads=1
 noise v(outp,outn) vd dec 20 1k 10meg

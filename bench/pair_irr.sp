@@ -56,6 +56,7 @@ XLQN oqn mid 0 okeba_load
 .nodeset v(xdut.xq.xa.sp)={0.99 + 0.27*(vdd - 1.2)} v(xdut.xq.xa.sn)={0.22 + 0.7*(vdd - 1.2)}
 .nodeset v(xdut.xq.xb.ap)={0.58 + 0.54*(vdd - 1.2)} v(xdut.xq.xb.an)={0.58 + 0.54*(vdd - 1.2)} v(xdut.xq.xb.cmfb)={0.515 + 0.64*(vdd - 1.2)}
 .nodeset v(xdut.xq.xb.sp)={0.99 + 0.27*(vdd - 1.2)} v(xdut.xq.xb.sn)={0.22 + 0.7*(vdd - 1.2)}
+.options klu
 .control
 set num_threads=1
 set filetype=binary

@@ -33,6 +33,7 @@ XLN outn mid 0 okeba_load
 .ic v(outp)={rail*vdd} v(outn)={rail*vdd}
 
 .options method=gear reltol=1e-4
+.options klu
 .control
 set num_threads=1
 
