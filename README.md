@@ -46,7 +46,7 @@ common-mode gain to that of its sources. Why the design went this way is in *Sta
 | Cascode inverter (x2) | circuit/okeba_stage1.spice | vdd vss in corr vbp vbn vcp vcn sp sn out |
 | Output inverter (x2) | circuit/okeba_stage2.spice | vdd vss in out |
 | CMFB detector and INV12 | circuit/okeba_cmfb.spice | vdd vss senp senn cmfb |
-| Feedback half (x2) | circuit/okeba_fbnet.spice | in sum fb |
+| Feedback network of both halves | circuit/okeba_fbnet.spice | inp inn sump sumn fbp fbn vss |
 | OTA core | circuit/okeba_core.spice | vdd vss sump sumn vbp vbn vcp vcn outp outn senp senn |
 | Stage | circuit/okeba.spice | vdd vss ibias inp inn outp outn |
 
@@ -60,13 +60,14 @@ The pins of the stage:
 | inp, inn | input | differential input vid from the mixer through its 2 kOhm, common mode VDD/2 |
 | outp, outn | output | differential output, vod = outp - outn = -4 vid at low frequency (outp is the inverted output of inp), common mode VDD/2, into 2 pF and the ADC driver |
 
-The level files okeba_core and okeba only place the leaves. The core is drawn, so its wiring comes
-from extraction, and okeba carries the estimated wire loads of the nets between the bias, the core
-and the feedback network. The core keeps its sense pins apart from its outputs so that the loop
-bench can break both the differential and the common-mode loop at the outputs. In okeba the core's
-port outp drives the stage's outn (with senp on it) and the port outn drives outp. bench/loop.sp
-names its probe nets after the core's ports, so its outp_l is the stage's outn, while bench/icmr.sp
-names them after the stage's pins.
+The level files okeba_core and okeba only place the leaves. Every leaf is drawn, so the wiring
+inside each comes from its extraction, and the nets between the leaves carry no estimated wire
+loads: they are drawn in the assembly of the pair (okeba_iq), whose own configuration judges the
+chain on the whole extraction (see Layout). The core keeps its sense pins apart from its outputs
+so that the loop bench can break both the differential and the common-mode loop at the outputs. In
+okeba the core's port outp drives the stage's outn (with senp on it) and the port outn drives outp.
+bench/loop.sp names its probe nets after the core's ports, so its outp_l is the stage's outn, while
+bench/icmr.sp names them after the stage's pins.
 
 ## I/Q pair
 
