@@ -1,4 +1,4 @@
-* OKEBA pair ac: response of the I channel of the pair, the stage and the biquad, from the source
+* OKEBA pair ac: response of the I channel of the drawn pair from the source, and crosstalk into Q
 
 .include circuit/okeba_core.spice
 .include circuit/okeba_channel.spice
@@ -17,23 +17,27 @@ Vcm cm 0 {vdd/2}
 Vd vd 0 dc 0 ac 1
 Ep srcp cm vd 0 0.5
 En srcn cm vd 0 -0.5
-XSP srcp inp 0 okeba_source
-XSN srcn inn 0 okeba_source
+XSP srcp ip 0 okeba_source
+XSN srcn in 0 okeba_source
 XSQP cm qp 0 okeba_source
 XSQN cm qn 0 okeba_source
 
 * PAIR
-XDUT vdd 0 ibias inp inn qp qn outp outn oqp oqn okeba_iq
+XDUT vdd 0 ibias ip in qp qn oip oin oqp oqn okeba_iq
 
-XLP outp mid 0 okeba_load
-XLN outn mid 0 okeba_load
+XLP oip mid 0 okeba_load
+XLN oin mid 0 okeba_load
 XLQP oqp mid 0 okeba_load
 XLQN oqn mid 0 okeba_load
+
+* The chain's figures read the I outputs as outp and outn.
+VOUTP outp oip 0
+VOUTN outn oin 0
 
 * OPERATING POINT
 * The settled values of bench/nodeset.spice, on all four cores. Without them the .op can fail and
 * ngspice falls back to a transient op.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xi.midp)={vdd/2} v(xdut.xi.midn)={vdd/2}
+.nodeset v(oip)={vdd/2} v(oin)={vdd/2} v(xdut.xi.midp)={vdd/2} v(xdut.xi.midn)={vdd/2}
 .nodeset v(oqp)={vdd/2} v(oqn)={vdd/2} v(xdut.xq.midp)={vdd/2} v(xdut.xq.midn)={vdd/2}
 .nodeset v(xdut.xi.sump)={vdd/2} v(xdut.xi.sumn)={vdd/2} v(xdut.xi.bsump)={vdd/2} v(xdut.xi.bsumn)={vdd/2}
 .nodeset v(xdut.xq.sump)={vdd/2} v(xdut.xq.sumn)={vdd/2} v(xdut.xq.bsump)={vdd/2} v(xdut.xq.bsumn)={vdd/2}
@@ -61,5 +65,10 @@ ac dec 40 10k 20meg
 let midp = v(xdut.xi.midp)
 let midn = v(xdut.xi.midn)
 write chain_ac.raw v(outp) v(outn) midp midn v(srcp) v(srcn)
+
+* CROSSTALK
+* A sweep of its own, which lands on 100 kHz and 1 MHz.
+ac dec 10 100k 1meg
+write pair_crosstalk.raw v(oip) v(oin) v(oqp) v(oqn) v(ip) v(in) v(qp) v(qn)
 .endc
 .end

@@ -598,6 +598,7 @@ BENCHES = {
     "pair_irr": (pair_irr_figures, pair_crosstalk_figures),
     "chain_tran": (chain_tran_figures,),
     "chain_ac": (chain_ac_figures,),
+    "pair_ac": (chain_ac_figures, pair_crosstalk_figures),
     "chain_noise": (chain_noise_figures, chain_noise_share_figures),
     "overload": (overload_figures,),
     "rejection": (rejection_figures,),
