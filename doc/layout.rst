@@ -9,7 +9,22 @@ with its layout, so every row of the stage and the pair simulates the four extra
 nets between the leaves carry no estimated wire loads. The joins are drawn only in the assembly,
 whose own configuration judges the chain's -3 dB frequency on the whole extraction.
 
-ASSEMBLY_TABLE
+The area and wiring capacitance of each drawn block, from its own configuration in
+``make signoff`` at commit RUNCOMMIT, where each ended SIGNOFF PASS:
+
+============ =========== =========== ====================================
+Block        Area (um2)  Wiring (fF) Configuration
+============ =========== =========== ====================================
+okeba_core   16547       686.8       signoff/okeba_core.toml
+okeba_bias   3247        138.1       signoff/okeba_bias.toml
+okeba_fbnet  18901       502.4       signoff/okeba_fbnet.toml
+okeba_mfb    39421       1114.5      signoff/okeba_mfb.toml
+okeba_iq     320394      6857.8      signoff/okeba_iq.toml
+============ =========== =========== ====================================
+
+The pair holds four cores, two feedback networks, two biquad networks and the bias, 186100 um2
+of leaves, so 58% of its box. The rest is the gaps for the joins and the band between the two
+rows, which the bias sets. The core is described in the README's Layout section.
 
 okeba_iq
 --------
@@ -56,7 +71,32 @@ the supplies are the whole TopMetal1 columns, and every metal layer is obstructe
 Results
 ~~~~~~~
 
-ASSEMBLY_RESULTS
+``signoff run signoff/okeba_iq.toml`` in the same run passes DRC, LVS against
+circuit/okeba_iq.spice with every leaf's schematic, the LEF check and its one row, the chain's
+-3 dB frequency of the I channel at the five locked corners on the whole extraction. The same row
+of signoff/okeba.toml, on the extracted leaves without the joins, is within 0.1% of it at every
+corner:
+
+========= ================= ====================
+Corner    Assembly (MHz)    Leaves alone (MHz)
+========= ================= ====================
+tt        0.9626            0.9635
+ss_cold   0.8116            0.8124
+ss_hot    0.7866            0.7871
+ff_cold   1.2003            1.2008
+ff_hot    1.1618            1.1630
+========= ================= ====================
+
+The bench also drives the I channel alone, with the Q inputs at VDD/2 through their sources, and
+prints the crosstalk into the Q outputs through the joins and the shared bias: CROSSTALK.
+
+The joins add their capacitance to the nets between the leaves (*Wiring of the joins between the
+leaves*, ``make wiring``, from the same run). They add 7 to 10 fF to each signal net and 160 to 200
+fF to each bias net, whose bus runs the width of a channel under it. The bias nets only carry DC,
+and their extra capacitance filters the cores' gate drive further. The estimated wire loads that
+the level netlists carried before (30 fF on each signal net between the leaves, 40 and 60 fF on
+each bias net) are gone, so the rows of signoff/okeba.toml see the signal joins' 7 to 10 fF less
+than the drawing has, which the assembly's own row above covers.
 
 okeba_bias
 ----------

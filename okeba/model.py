@@ -30,6 +30,8 @@ CORE_DECK = "bench/model/core.sp"
 STAGE_DECK = "bench/model/stage.sp"
 CHAIN_DECK = "bench/model/chain.sp"
 CHAIN_CORES = {"core": "bench/model/transistor_core.spice", "model": "bench/model/ota_core.spice"}
+CORE_CELL = "okeba_core"
+LEAF_CELLS = ("okeba_bias", "okeba_fbnet", "okeba_mfb")
 CHAIN_RUNS = ["op.raw", "chain.raw", "loop_dm_v.raw", "loop_dm_i.raw"]
 CHAIN_OP_BAND = 0.1       # V, stage and biquad outputs against VDD/2 before the AC runs count
 NGSPICE_FAILED = re.compile(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", re.M)
@@ -258,6 +260,43 @@ def _folder_link(folder, name, target):
     os.symlink(os.path.abspath(target), path)
 
 
+def split_netlist(netlist, folder):
+    """Write the corner's netlist as cells.spice, the core alone, and leaves.spice, the other leaves.
+
+    The model takes the core's place, so its runs read the same extracted leaves as the core's.
+    """
+    try:
+        with open(netlist) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read the netlist {netlist} ({error.strerror})") from None
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if current is not None:
+                raise SimulationError(f"{netlist}: .subckt {words[1]} inside .subckt {current}")
+            current = words[1].lower()
+            cells[current] = []
+        if current is not None:
+            cells[current].append(line)
+        if words and words[0].lower() == ".ends":
+            current = None
+    if current is not None:
+        raise SimulationError(f"{netlist}: .subckt {current} has no .ends")
+    missing = [name for name in (CORE_CELL,) + LEAF_CELLS if name not in cells]
+    if missing:
+        raise SimulationError(f"{netlist} holds no {', '.join(missing)}")
+    paths = {}
+    for name, members in (("cells.spice", (CORE_CELL,)), ("leaves.spice", LEAF_CELLS)):
+        paths[name] = os.path.join(folder, name)
+        with open(paths[name], "w") as handle:
+            handle.write(f"* {', '.join(members)} from {netlist}, written by okeba.model\n")
+            for member in members:
+                handle.write("\n".join(cells[member]) + "\n")
+    return paths
+
+
 def prepare(folder, deck, links):
     if os.path.exists(folder):
         shutil.rmtree(folder)
@@ -328,13 +367,15 @@ def fit_corner(folder, corner, root="."):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    netlists = split_netlist(netlist, folder)
     shared = {"header.spice": header,
+              "leaves.spice": netlists["leaves.spice"],
               "circuit": os.path.join(root, "circuit"),
               "bench": os.path.join(root, "bench")}
 
     # EXTRACTED CORE
     core = os.path.join(folder, "core")
-    prepare(core, os.path.join(root, CORE_DECK), {**shared, "cells.spice": netlist})
+    prepare(core, os.path.join(root, CORE_DECK), {**shared, "cells.spice": netlists["cells.spice"]})
     run_ngspice(core, ["op.raw", "ac.raw", "inject.raw", "noise.raw"])
     fit = fit_ota(*core_runs(core))
     point = _op_point(core)
@@ -373,7 +414,7 @@ def fit_corner(folder, corner, root="."):
     # CHAIN
     # The deck loads the compiled model in both runs, so the transistor run links it as well.
     chain = {}
-    for name, links in (("core", {**model_links, "cells.spice": netlist}), ("model", model_links)):
+    for name, links in (("core", {**model_links, "cells.spice": netlists["cells.spice"]}), ("model", model_links)):
         run = os.path.join(folder, f"chain_{name}")
         prepare(run, os.path.join(root, CHAIN_DECK),
                 {**links, "core.spice": os.path.join(root, CHAIN_CORES[name])})

@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -392,7 +393,47 @@ def test_command_with_a_broken_netlist_fails(tmp_path, osdi):
                             text=True, timeout=120)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "ngspice failed" in result.stderr
+    assert "holds no okeba_core, okeba_bias, okeba_fbnet, okeba_mfb" in result.stderr
+
+
+LEAVES = """* extracted
+.subckt okeba_core a b
+C1 a b 1f
+.ends okeba_core
+.subckt okeba_bias a
+C1 a 0 2f
+.ends okeba_bias
+.subckt okeba_fbnet a
+C1 a 0 3f
+.ends okeba_fbnet
+.subckt okeba_mfb a
+C1 a 0 4f
+.ends okeba_mfb
+"""
+
+
+def test_netlist_splits_into_the_core_and_the_other_leaves(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(LEAVES)
+    paths = model.split_netlist(netlist, tmp_path)
+    core = Path(paths["cells.spice"]).read_text()
+    leaves = Path(paths["leaves.spice"]).read_text()
+    assert ".subckt okeba_core a b" in core and "okeba_bias" not in core.split("\n", 1)[1]
+    for name in ("okeba_bias", "okeba_fbnet", "okeba_mfb"):
+        assert f".subckt {name} a" in leaves and f".ends {name}" in leaves
+    assert ".subckt okeba_core" not in leaves
+
+
+@pytest.mark.parametrize("text, message", [
+    (LEAVES.replace(".ends okeba_mfb\n", ""), "has no .ends"),
+    (LEAVES.replace(".ends okeba_core\n", ""), "inside .subckt okeba_core"),
+    (LEAVES.replace("okeba_fbnet", "okeba_other"), "holds no okeba_fbnet"),
+])
+def test_a_broken_netlist_is_refused_before_a_run(tmp_path, text, message):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(text)
+    with pytest.raises(model.SimulationError, match=message):
+        model.split_netlist(netlist, tmp_path)
 
 
 def test_command_refuses_a_stale_model(tmp_path):

@@ -6,8 +6,10 @@ import pytest
 from conftest import ROOT
 from okeba.spice import statements
 
-# The model command links the corner's core netlist in as cells.spice.
-STAND_INS = {"cells.spice": ["circuit/okeba_core.spice"]}
+# The model command links the corner's core netlist in as cells.spice and its other leaves as
+# leaves.spice.
+STAND_INS = {"cells.spice": ["circuit/okeba_core.spice"],
+             "leaves.spice": ["circuit/okeba_bias.spice", "circuit/okeba_fbnet.spice", "circuit/okeba_mfb.spice"]}
 # Below a drawn leaf the extraction flattens and renames every net. The leaf's own nets keep their
 # names only when LVS matches, which a layout fault of that leaf breaks.
 EXTRACTED = {cell["name"] for cell in tomllib.loads((ROOT / "signoff/okeba.toml").read_text()).get("cell", [])

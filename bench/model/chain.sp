@@ -4,13 +4,12 @@
 * bench/model/transistor_core.spice (the corner's extracted core) in one and
 * bench/model/ota_core.spice (the fitted okeba_ota behind the core's ports) in the other.
 * The channel is assembled here as in okeba_channel.spice, so that the probes can sit between the
-* biquad core's outputs and everything they drive: sense pins, R2, C2, the wire and the load.
+* biquad core's outputs and everything they drive: sense pins, R2, C2 and the load. leaves.spice
+* holds the corner's extracted bias, feedback network and biquad network in both runs.
 * Outside the loop runs the probes are a short and an open circuit.
 .include header.spice
 .include core.spice
-.include circuit/okeba_bias.spice
-.include circuit/okeba_fbnet.spice
-.include circuit/okeba_mfb.spice
+.include leaves.spice
 .include bench/fixture.spice
 
 Vdd vdd 0 {vdd}

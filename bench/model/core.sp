@@ -1,11 +1,11 @@
-* OKEBA model fit: the drawn core in the schematic bias and feedback network
+* OKEBA model fit: the drawn core in the drawn bias and feedback network
 
 * The model command runs this deck in a folder of its own, with links to the corner's
-* header and extracted core and to the project's circuit and bench folders.
+* header, extracted core (cells.spice) and other extracted leaves (leaves.spice), and to the
+* project's circuit and bench folders.
 .include header.spice
 .include cells.spice
-.include circuit/okeba_bias.spice
-.include circuit/okeba_fbnet.spice
+.include leaves.spice
 .include bench/fixture.spice
 
 * PROBED STAGE

@@ -1,11 +1,11 @@
-* OKEBA model: the Verilog-A OTA in the schematic feedback network
+* OKEBA model: the Verilog-A OTA in the drawn feedback network
 
 * The model command runs this deck in a folder of its own, with links to the corner's
-* header, the compiled model and the project's circuit and bench folders. params.spice
-* holds the fitted .model card.
+* header, the compiled model, the corner's extracted leaves (leaves.spice) and the project's
+* circuit and bench folders. params.spice holds the fitted .model card.
 .include header.spice
 .include params.spice
-.include circuit/okeba_fbnet.spice
+.include leaves.spice
 .include bench/fixture.spice
 
 Vdd vdd 0 {vdd}
