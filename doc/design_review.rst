@@ -622,3 +622,71 @@ chain's response, noise and mismatch through CL, conversion from differential to
 through CL, DC holding states, slewing into CL, HD3, ff_hot at 1.08 V and the reference at 15 uA
 at ff_cold (12.7 dB DM and 11.9 dB CM gain margin in the chain, ``signoff sim signoff/okeba.toml
 chain_loop --corner ff_cold --at iref=15e-6`` at 79c3f2c).
+
+Review of the drawn pair
+------------------------
+
+Drawing the bias, the feedback network and the biquad network, and the assembly that joins them,
+changed what every row simulates: the leaves as extracted, and no estimated wire loads between
+them. D1 to D6 are the cases that this opened, each with the test or run that covers it. Status
+figures come from ``make signoff`` at RUNCOMMIT and ``make wiring`` from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - D1
+     - With the wire loads gone from the level netlists, no row of okeba.toml sees the joins
+       between the leaves, and a join that loads a summing node or an output would go unseen.
+     - serious
+     - The assembly's own configuration judges the chain's -3 dB frequency on the whole
+       extraction at the five corners, and the wiring note gives what the joins add to each net.
+     - row chain_f3db of okeba_iq.toml; ``make wiring`` (doc/wiring.md)
+     - met: within 0.1% of the leaves alone; the joins add 7 to 10 fF to each signal net
+   * - D2
+     - The bias bus runs the width of each channel and climbs beside the signal tracks, so the
+       channels could couple through it.
+     - minor
+     - The pair bench of okeba_iq.toml drives the I channel alone and prints the crosstalk into Q
+       on the drawn pair. The bias nets carry DC, and their 160 to 200 fF of joins filter them.
+     - pair_ac of okeba_iq.toml (printed); pair_irr of okeba.toml over 30 samples
+     - CROSSTALK_STATUS
+   * - D3
+     - The cascode-gate legs XN2 and XN3 of the bias are drawn side by side, not interleaved,
+       because split fingers moved the cascode gates by 30 to 40 mV (*Design failures*, Split
+       cascode-gate legs in the drawn bias).
+     - minor
+     - Their mismatch reaches the cascode gates of all four cores alike, so it moves no channel
+       against the other. The sampled rows run on the extracted bias.
+     - rows offset_sigma, output_cm_mismatch, pair_output_cm_mismatch and pair_irr (30 samples
+       each)
+     - met
+   * - D4
+     - In the biquad network's resistor row each R3 touches an R1 unit at 4 of the 92 joints,
+       where their coupling could move Q.
+     - minor
+     - The order keeps each R3 away from the other half's R2, which raised Q when it touched. The
+       network's own row holds Q to the counts' value within 2%.
+     - row mfb_q of okeba_mfb.toml; rows chain_peaking and chain_attenuation
+     - MFB_STATUS
+   * - D5
+     - The model command read only the core's extraction and simulated the schematic bias and
+       networks, so its transistor runs differed from every other row's.
+     - minor
+     - The model bench lists all four leaves, and the command splits the corner's netlist into the
+       core and the other leaves, so the transistor and the model runs share the extracted leaves.
+     - rows model_f3db, model_closed_loop_f3db, model_chain_crossover and model_chain_f3db
+     - MODEL_STATUS
+   * - D6
+     - Fault copies that draw at once shared the kit's temporary PCell file, and one build failed
+       with the file gone, which signoff counts as a fault not caught.
+     - minor
+     - Each tree's KLayout runs with its own temporary folder under build/layout.
+     - faults cf_half, cf_half_model, c1_c2_swap and rz_short in one run
+     - met: 4 of 4 caught

@@ -290,14 +290,40 @@ fs with mismatch, and a 1 Vppd overload burst, are in *Crossing corners* (`make 
 
 ## Layout
 
-The OTA core is drawn, and the bias and the feedback network stay schematic. `make layout` runs
-layout/okeba_core.py in KLayout, which places the kit's PCells (library SG13_dev) one at a time
-and draws every wire as a rectangle at a computed position. It writes build/layout/okeba_core.gds,
-which is not committed.
+Every block is drawn. `make layout` runs one KLayout script a leaf, layout/okeba_core.py,
+okeba_bias.py, okeba_fbnet.py and okeba_mfb.py, each of which places the kit's PCells (library
+SG13_dev) one at a time and draws every wire as a rectangle at a computed position, with the
+helpers of layout/draw.py. layout/okeba_iq.py then reads the four leaves, places them as the I/Q
+pair and draws the joins between them, and writes its LEF. The GDS files and the LEF go to
+build/layout/ and are not committed.
+
+![Layout of the I/Q pair](doc/okeba_iq_layout.png)
+
+Each channel is one row: the feedback network, the stage's core, the biquad network and the
+biquad's core, with the I channel above the Q channel and the bias between them on the left.
+Joins run in the gaps between the leaves on their own Metal3 tracks, the bias nets run as a bus
+under each row, vdd and vss run on TopMetal2 rails along each row, and TopMetal1 columns at the
+two edges join the rails and are the supply pins. The inputs and ibias leave on Metal4 at the left
+edge and the outputs at the right edge. The layout note (*Layout*) gives each leaf's arrays and
+matching, the area and wiring capacitance of every block with its run, and the assembly's own
+results. *Wiring of the joins between the leaves* (`make wiring`) gives what the joins add to
+each net between the leaves.
+
+| Configuration | Judges |
+|---|---|
+| signoff/okeba_core.toml | DRC, LVS and extraction of the core, pm_dm at tt, ss_cold and ff_cold, the layout fault lvs_finger |
+| signoff/okeba_bias.toml | DRC, LVS and extraction of the bias, the N half source current at tt within 5% of the schematic bias's |
+| signoff/okeba_fbnet.toml | DRC, LVS and extraction of the feedback network, its ratio Rf/(Rin + 2 kOhm) at tt within 1% of 4, the layout fault rf_unit |
+| signoff/okeba_mfb.toml | DRC, LVS and extraction of the biquad network, its Q against an ideal amplifier within 2% of the value its unit counts set |
+| signoff/okeba_iq.toml | DRC, LVS and extraction of the pair, its LEF, and the chain's -3 dB frequency on the whole extraction at the five corners |
+
+In signoff/okeba.toml each leaf is a cell with its layout, so every row of the stage and the pair
+simulates the four extractions. Listing a parent there would hide its leaves' layouts, so the
+assembly has its configuration alone.
 
 ![Layout of okeba_core](doc/okeba_core_layout.png)
 
-The picture is made by `make layout-png`. From the top, the core holds:
+The pictures are made by `make layout-png`. From the top, the core holds:
 
 - the stage1 PMOS rows in one NWell, between two ntap1 strips;
 - the stage1 NMOS rows, between two ptap1 strips;
@@ -336,12 +362,9 @@ Notes on the drawing:
 - Every N+ area outside a well lies within 20 um of a ptap1 strip, and no line breaks the kit's
   spacing beside wide metal, both measured by `make rules` (layout/rules.py).
 
-The sign-off of the drawing is `signoff run signoff/okeba_core.toml` (kind analog). It runs DRC,
-LVS and the capacitance extraction, the pm_dm row on the extracted core at tt, ss_cold and ff_cold,
-and the planted layout fault, in which one XN1 finger of the sump half has its drain wired to the
-sumn half (tests/faults/lvs_finger.patch), which LVS must catch. The datasheet gives the area of
-the core and its wiring capacitance from that run, with its commit. In signoff/okeba.toml the core
-is a cell with its layout, so every bench there simulates the extraction.
+The core's own sign-off is `signoff run signoff/okeba_core.toml` (kind analog), with the planted
+layout fault in which one XN1 finger of the sump half has its drain wired to the sumn half
+(tests/faults/lvs_finger.patch), which LVS must catch.
 
 The wiring capacitance of the main nets, each to all other nets, summed from the capacitors that
 `signoff run signoff/okeba_core.toml` extracted at commit d83e4dc (652 fF in all):
@@ -362,8 +385,10 @@ capacitance on each side, input offset, white and flicker input noise and an ide
 at VDD/2. `make model` compiles it with OpenVAF into build/model/. The model bench of
 signoff/okeba.toml is a command, `python3 -m okeba.model`, that runs at each corner:
 
-1. the extracted core in the schematic bias and feedback network, with the bench source and loads
-   and 0 V probes at the core's ports (bench/model/core.sp): operating point, AC from 10 Hz to
+1. the extracted core in the extracted bias and feedback network, with the bench source and loads
+   and 0 V probes at the core's ports (bench/model/core.sp). The model bench lists all four
+   leaves, and the command splits the corner's netlist into the core (cells.spice) and the other
+   leaves (leaves.spice), so that every run below uses the same extracted leaves: operating point, AC from 10 Hz to
    1 GHz, noise from 100 Hz to 10 MHz, and a second AC run with current driven into the outputs;
 2. a fit to the two AC runs, solved at each frequency for the core's intrinsic gain, its output
    resistance and its input admittance. rout and cin are read where the intrinsic gain falls to
@@ -392,10 +417,15 @@ The planted faults are patches that signoff applies to a copy of the project:
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| cf_half, cf_half_model | tests/faults/cf_half.patch: each Cf is built from four of its eight units | spec:f3db; spec:model_closed_loop_f3db |
+| cf_half, cf_half_model | tests/faults/cf_half.patch: each Cf is built from four of its eight units, in the schematic and in the drawn network | spec:f3db; spec:model_closed_loop_f3db |
 | rz_short | tests/faults/rz_short.patch: a Metal5 bar across both Miller resistors of the drawn core | spec:pm_dm |
-| c1_c2_swap | tests/faults/c1_c2_swap.patch: C1 and C2 of the biquad network swap their unit counts | spec:chain_f3db |
+| c1_c2_swap | tests/faults/c1_c2_swap.patch: C1 and C2 of the biquad network swap their unit counts, which the schematic and the drawing both take | spec:chain_f3db |
 | lvs_finger (okeba_core.toml) | tests/faults/lvs_finger.patch: one XN1 finger wired to the other half's drain | lvs |
+| rf_unit (okeba_fbnet.toml) | tests/faults/rf_unit.patch: one Rf unit of the drawn array misconnected | lvs |
+
+cf_half and c1_c2_swap change the schematic and the drawing together, so LVS still matches, and
+rz_short, lvs_finger and rf_unit change the drawing alone. Each of them draws the layout again in
+its copy (`build = "make layout"`).
 
 ## Set-up
 
@@ -417,18 +447,19 @@ folder under build/, so an empty HOME works too.
 ## Use
 
 ```
-make layout model   # build/layout/okeba_core.gds and build/model/okeba_ota.osdi
+make layout model   # build/layout/*.gds, build/layout/okeba_iq.lef and build/model/okeba_ota.osdi
 make test           # the pytest cases of the measurement code
 make sim            # every bench at tt, through signoff sim (CORNER=ss_cold for another corner)
-make rules          # LU.b and the wide-line spaces on build/layout/okeba_core.gds (GDS=path for another)
-make signoff        # the three sign-off runs, with the commit noted in each run folder
+make rules          # LU.b and the wide-line spaces on every drawn leaf and the pair (GDS=path for another)
+make signoff        # the sign-off run of each configuration in signoff/, with the commit noted in each run folder
 make datasheet      # doc/datasheet.rst, its plots and the README results from those runs
 ```
 
-`make sim` and `make signoff` draw the core and compile the model first. `make sim` puts the
+`make sim` and `make signoff` draw the layout and compile the model first. `make sim` puts the
 venv first on PATH for the post scripts, which call python3 by name, and runs the benches dc, ac,
 noise, loop, tran, startup, icmr and model, then the pair's chain_startup, chain_ac, chain_noise,
-chain_loop, chain_tran, pair_dc and pair_irr, one after another. At --samples 0 the two channels
+chain_loop, chain_tran, pair_dc and pair_irr, then the datasheet's rejection and swing, one after
+another. At --samples 0 the two channels
 of pair_irr are identical, so its image rejection is numerical noise near 200 dB there. It
 carries on past a bench that fails or misses a row, lists those benches with their misses at the
 end and then exits non-zero.
@@ -439,14 +470,15 @@ another pair of about the same ratio there, and a separate test shows that the f
 stays within 2% of the true one over the fit's band.
 The log of each bench is kept in build/sim/CORNER/.
 
-`make signoff` runs `signoff run` on signoff/okeba.toml, signoff/okeba_schematic.toml and
-signoff/okeba_core.toml, in that order, and writes the commit into each run folder
+`make signoff` runs `signoff run` on every configuration in signoff/ (okeba, okeba_bias,
+okeba_core, okeba_fbnet, okeba_iq, okeba_mfb and okeba_schematic, in that order), and writes the
+commit into each run folder
 (build/signoff/NAME/commit). A configuration that fails does not stop the next one, and the target
 exits non-zero if any run failed. `JOBS` sets the cores of each run, for example
 `make signoff JOBS=4` (passed to `signoff run -j`). Without it signoff takes every core of the
 machine. The last line of each run is its verdict, and only SIGNOFF PASS is signed off.
 
-`make datasheet` reads those three run folders and stops with an error that asks for
+`make datasheet` reads those run folders and stops with an error that asks for
 `make signoff` when a run is missing. It takes two options:
 
 | Option | Default | Effect |
@@ -479,7 +511,11 @@ loop margins at each offset, which makes it the longest bench.
 | `make crossings` | 2 min 48 s at 8bfb9a0, against 11 min 2 s at bf52591 | 6 runs at once, and 2 cores for the mismatch rows |
 | `.ci/run` on a clean clone, empty HOME | 6 min 56 s at 74d6f49 (6 min 41 s at bec0e1e) with the pair and the venv built from PyPI; 3 min 29 s at f5e42d0 before the pair, and 14 min 37 s at d31b066 before the steps were set | 8 |
 
-Each transient steps only as finely as its figures need. Without TMAX, ngspice caps the step at
+The large decks solve with KLU (`.options klu`), and the two noise decks keep the default solver,
+because KLU breaks .noise. At 0d23c19 KLU ran pair_dc at tt in 9.8 s against 47.9 s, and the
+thirteen decks that took it gave the same figures at ss_cold to numerical noise (the largest
+change was 0.001 dB of gain margin), from `signoff sim signoff/okeba.toml BENCH --corner ss_cold
+--samples 0 -j 1` with and without the option. Each transient steps only as finely as its figures need. Without TMAX, ngspice caps the step at
 TSTEP, so a 5 ns TSTEP held the whole run to 5 ns steps. The benches also give the operating point
 hints at the settled values of the locked corners. The loop bench gives them on the core's ports
 only, because its row's layout fault leaves the core's inner nets without names, so its .op still
@@ -519,6 +555,7 @@ The design runs behind the notes are also in the Makefile:
 | `make crossings` | doc/crossings.md | the benches at the corners of design/crossings.toml, which CI never runs, and the overload bench |
 | `make chain-crossings` | doc/chain_crossings.md | the chain's loop, response, noise and start-up benches at the same corners |
 | `make rppd-mismatch` | doc/rppd_mismatch.rst | 30 mismatch draws of rppd units at two widths and of cmim units, and the image rejection that the passives alone leave |
+| `make wiring` | doc/wiring.md | the capacitance that the pair's joins add to each net between the leaves, from the extractions of `make signoff` |
 
 `python3 design/trade_study.py --tree PATH` makes the trade table for another tree, and both
 scripts fail when a figure cannot be measured.
