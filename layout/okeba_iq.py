@@ -57,18 +57,20 @@ class Placed:
     def at(self, x, y):
         return self.x + x, self.y + (-y if self.mirror else y)
 
-    def pin(self, net):
-        """Edge pin of a leaf drawn with metal3 stubs: (side, x, y) on the edge it reaches."""
+    def pin(self, net, side):
+        """Where the leaf's metal3 stub for net meets its edge, which must be the given side."""
         (x, y), = self.leaf.labels[net]
         box = self.leaf.box
         edges = {"left": abs(x - box.left), "right": abs(x - box.right),
                  "top": abs(y - box.top), "bottom": abs(y - box.bottom)}
-        side = min(edges, key=edges.get)
+        found = min(edges, key=edges.get)
+        if self.mirror and found in ("top", "bottom"):
+            found = "bottom" if found == "top" else "top"
+        if found != side:
+            raise ValueError(f"{self.leaf.name}: {net} is on the {found} edge, not the {side}")
         x, y = self.at(x, y)
-        if self.mirror and side in ("top", "bottom"):
-            side = "bottom" if side == "top" else "top"
-        return side, {"left": self.left, "right": self.right}.get(side, x), \
-            {"top": self.top, "bottom": self.bottom}.get(side, y)
+        edge_x = {"left": self.left, "right": self.right}.get(side, x)
+        return edge_x, {"top": self.top, "bottom": self.bottom}.get(side, y)
 
 
 # The core's straps reach its edges on metal2 (see its EDGE STUBS), so its pins are the label's
@@ -79,7 +81,7 @@ CORE_SIDES = {"vdd": "l", "vss": "l", "vbp": "l", "sump": "l", "sumn": "l", "vcp
 
 def core_pin(core, net, side):
     assert side[0] in CORE_SIDES[net], (net, side)
-    (x, y), = [label for label in core.leaf.labels[net]][:1]
+    (x, y), = core.leaf.labels[net]
     x, y = core.at(x, y)
     return core.left if side == "left" else core.right, y
 
@@ -170,8 +172,7 @@ def channel(prefix, fbnet, core_a, mfb, core_b, x, y_top):
 
     # stage
     for net, pin in (("sump", "sump"), ("sumn", "sumn"), ("midp", "fbp"), ("midn", "fbn")):
-        side, px, py = fb.pin(pin)
-        g1.from_leaf(net, px, py)
+        g1.from_leaf(net, *fb.pin(pin, "right"))
     for net, pin in (("sump", "sump"), ("sumn", "sumn"), ("midp", "outn"), ("midn", "outp"), ("midn", "senp"),
                      *((bias, bias) for bias in BIAS)):
         g1.from_core(net, *core_pin(a, pin, "left"))
@@ -180,11 +181,9 @@ def channel(prefix, fbnet, core_a, mfb, core_b, x, y_top):
 
     # biquad
     for net, pin in (("midp", "inp"), ("midn", "inn")):
-        side, px, py = m.pin(pin)
-        g2.from_leaf(net, px, py)
+        g2.from_leaf(net, *m.pin(pin, "left"))
     for net, pin in (("bsump", "sump"), ("bsumn", "sumn"), ("outp", "outp"), ("outn", "outn")):
-        side, px, py = m.pin(pin)
-        g3.from_leaf(net, px, py)
+        g3.from_leaf(net, *m.pin(pin, "right"))
     for net, pin in (("bsump", "sump"), ("bsumn", "sumn"), ("outn", "outp"), ("outp", "outn"), ("outn", "senp"),
                      *((bias, bias) for bias in BIAS)):
         g3.from_core(net, *core_pin(b, pin, "left"))
@@ -224,12 +223,11 @@ def channel(prefix, fbnet, core_a, mfb, core_b, x, y_top):
         cut("vss", px - 1.2, py, "m2", "tm2")
         wire("vss", "tm2", px - 1.2, py, px - 1.2, rail_y, 2.0)
     for leaf in (fb, m):
-        side, px, py = leaf.pin("vss")
-        assert side == "bottom", (leaf.leaf.name, side)
+        px, py = leaf.pin("vss", "bottom")
         wire("vss", "m3", px, py, px, rail_y, 1.0)
         cut("vss", px, rail_y, "m3", "tm2")
 
-    inputs = {net: fb.pin(pin)[1:] for net, pin in (("inp", "inp"), ("inn", "inn"))}
+    inputs = {net: fb.pin(net, "left") for net in ("inp", "inn")}
     return {"left": x, "right": right, "top": y_top, "bottom": bus[BIAS[-1]] - 1.0,
             "vdd": vdd_y, "vss": rail_y, "bus": bus, "inputs": inputs, "outputs": outputs}
 
@@ -256,8 +254,7 @@ right = max(i_channel["right"], q_channel["right"]) + 10.0
 # bias column
 column = {net: bias_placed.right + MARGIN + PITCH * index for index, net in enumerate(BIAS)}
 for net in BIAS:
-    side, px, py = bias_placed.pin(net)
-    assert side == "right", (net, side)
+    px, py = bias_placed.pin(net, "right")
     via("via3", px - 0.5, py)
     wire(net, "m4", px - 0.5, py, column[net], py)
     via("via3", column[net], py)
@@ -278,14 +275,14 @@ for row in (i_channel, q_channel):
     cut("vss", right_rail, row["vss"], "tm1", "tm2")
 wire("vdd", "tm1", left_rail, q_channel["vdd"], left_rail, i_channel["vdd"], RAIL)
 wire("vss", "tm1", right_rail, q_channel["vss"], right_rail, i_channel["vss"], RAIL)
-for net, row in (("vss", i_channel), ("vdd", q_channel)):
-    side, px, py = bias_placed.pin(net)
+for net, row, side in (("vss", i_channel, "top"), ("vdd", q_channel, "bottom")):
+    px, py = bias_placed.pin(net, side)
     wire(net, "m3", px, py, px, row[net], 1.0)
     cut(net, px, row[net], "m3", "tm2")
 
 # ports
 ports = {}
-side, px, py = bias_placed.pin("ibias")
+px, py = bias_placed.pin("ibias", "left")
 via("via3", px + 0.5, py)
 wire("ibias", "m4", WIRE / 2, py, px + 0.5, py)
 ports["ibias"] = ("m4", 0.0, py)
