@@ -197,6 +197,32 @@ def test_limit_text_and_view_label():
     assert datasheet.view_label("ac", [], ["okeba_bias", "okeba_core", "okeba_fbnet"]) == "schematic"
 
 
+def test_every_cell_extracted_is_labelled_extracted():
+    cells = ["okeba_bias", "okeba_core", "okeba_fbnet", "okeba_mfb"]
+    assert datasheet.view_label("chain_ac", cells, []) == "extracted"
+    assert datasheet.view_label("chain_ac", ["okeba_iq"], []) == "extracted"
+    assert datasheet.view_label("ac", ["okeba_core", "okeba_bias"], ["okeba_fbnet"]) == "extracted core and bias"
+    assert datasheet.view_label("model", cells, []) == "model"
+    legend = datasheet.view_legend("extracted", "chain_ac", cells, [], dict.fromkeys(cells, "c"))
+    assert legend == ("*extracted*: every cell of the bench from its own layout, capacitance only "
+                      "(okeba_bias, okeba_core, okeba_fbnet and okeba_mfb)")
+    mixed = datasheet.view_legend("extracted core and bias", "ac", ["okeba_core", "okeba_bias"], ["okeba_fbnet"],
+                                  {"okeba_core": "c", "okeba_bias": "rc"})
+    assert mixed == ("*extracted core and bias*: okeba_core from its layout (capacitance only); okeba_bias from "
+                     "its layout (resistance and capacitance), inside okeba_fbnet from their schematics")
+    with pytest.raises(DatasheetError, match="cannot name"):
+        datasheet.view_legend("extracted", "ac", cells, [], {"okeba_core": "c"})
+
+
+def test_parasitics_from_the_library_or_the_cell(tmp_path):
+    config = tmp_path / "pair.toml"
+    config.write_text('[library]\ncells = ["okeba_iq"]\nparasitics = "c"\n')
+    assert datasheet.config_parasitics(config) == {"okeba_iq": "c"}
+    config.write_text('[library]\ncells = ["a", "b"]\nparasitics = "c"\n[[cell]]\nname = "b"\nparasitics = "rc"\n')
+    assert datasheet.config_parasitics(config) == {"a": "c", "b": "rc"}
+    assert datasheet.config_parasitics("signoff/okeba_iq.toml") == {"okeba_iq": "c"}
+
+
 @pytest.mark.parametrize("worst, other", [("0.80377", "1.2386"), ("1.2386", "0.80377")])
 def test_readme_names_the_other_end_in_both_orders(table, worst, other):
     line = dict(table[0], Worst=worst, Least="0.80377", Greatest="1.2386")
@@ -366,40 +392,21 @@ XB vdd vss bias bias_cell
 XC vdd vss bias sum out core_cell   ; the core
 XF in sum out vss half w=1u l=2u
 + b=0
-
-* WIRE LOADS
-CWB bias vss 20f
-CWO out vss 0.03p
+XG in sum out vss half w=1u l=2u
 .ends top
 """
 
 
-def test_wire_loads_known_answer(tmp_path):
+def test_device_counts_known_answer(tmp_path):
     path = tmp_path / "top.spice"
     path.write_text(LEVEL)
-    loads, bare = datasheet.wire_loads(path, "top")
-    assert loads == {"bias": 20.0, "out": 30.0} and bare == ["sum"]
-    assert datasheet.load_text(loads, bare) == "20 fF on bias, and 30 fF on out. The net sum carries none."
-    assert datasheet.load_text({"a": 20.0, "b": 20.0}, []) == "20 fF on each of a and b."
-    assert datasheet.device_counts(path, "top") == {"bias_cell": 1, "core_cell": 1, "half": 1}
+    assert datasheet.device_counts(path, "top") == {"bias_cell": 1, "core_cell": 1, "half": 2}
+    path.write_text(LEVEL.replace(".ends top", ""))
+    with pytest.raises(DatasheetError, match="no complete .subckt top"):
+        datasheet.device_counts(path, "top")
 
 
-@pytest.mark.parametrize("text, message", [
-    (LEVEL.replace("CWO out vss 0.03p", "RWO out vss 1k"), "neither a block nor a wire load"),
-    (LEVEL.replace("0.03p", "30q"), "not a SPICE value"),
-    (LEVEL.replace("CWO out vss", "CWO out bias"), "not a wire load to a supply"),
-    (LEVEL.replace(".ends top", ""), "no complete .subckt top"),
-    (LEVEL.replace("CWB bias vss 20f\nCWO out vss 0.03p\n", ""), "carries no wire load")])
-def test_wire_loads_garbled(tmp_path, text, message):
-    path = tmp_path / "top.spice"
-    path.write_text(text)
-    with pytest.raises(DatasheetError, match=message):
-        datasheet.wire_loads(path, "top")
-
-
-def test_stage_netlists_of_the_tree_are_read():
-    loads, _ = datasheet.wire_loads(*datasheet.STAGE_NETLIST)
-    assert loads and all(value > 0 for value in loads.values())
+def test_feedback_network_of_the_tree_is_read():
     counts = datasheet.device_counts(*datasheet.FEEDBACK_NETLIST)
     assert counts == {"rppd": 46, "cap_cmim": 16}
     assert datasheet.feedback_text(counts, datasheet.FEEDBACK_NETLIST[0]).startswith("23 rppd units")
@@ -495,7 +502,10 @@ def test_pair_table_needs_every_corner(tmp_path):
                                        for corner in datasheet.CORNERS})
     lines = datasheet.pair_table(run)
     assert len(lines) == len(datasheet.PAIR_FIGURES)
-    assert all(line[1:] == ["1.5"] * len(datasheet.CORNERS) for line in lines)
+    assert all(line[1:] == ["1.5"] * len(datasheet.CORNERS) + ["extracted core"] for line in lines)
+    every = make_run(tmp_path / "every", {(bench, corner): text for bench, text in figures.items()
+                                          for corner in datasheet.CORNERS}, simulated=[CORE_NETLIST])
+    assert datasheet.pair_table(every, datasheet.ASSEMBLY_FIGURES)[0][-1] == "extracted"
     short = make_run(tmp_path / "short", {(bench, corner): text for bench, text in figures.items()
                                           for corner in datasheet.CORNERS if corner != "ss_hot"})
     with pytest.raises(DatasheetError, match="at ss_hot"):
@@ -530,3 +540,272 @@ def test_sample_text_ranges_in_both_orders(order):
                                           "extracted core").split())
     assert "44.0 to 61.5 dB with a median of 49.5 dB" in text
     assert "-130 to -120 dB at 100 kHz and -110 to -105 dB at 1 MHz" in text
+
+
+# REJECTION, SWING, OFFSET AND NOISE
+@pytest.mark.parametrize("numbers, middle", [([3.0, 1.0, 2.0], 2.0), ([4.0, 1.0, 3.0, 2.0], 2.5),
+                                             ([1.0, 2.0, 3.0, 4.0], 2.5), ([7.5], 7.5)])
+def test_median_known_answer(numbers, middle):
+    assert datasheet.median(numbers) == middle
+    assert datasheet.median(numbers[::-1]) == middle
+
+
+def test_median_of_nothing():
+    with pytest.raises(DatasheetError, match="no numbers"):
+        datasheet.median([])
+
+
+CORNER_ROW = {"name": "offset_sigma_corners", "figure": "dc.vos_mv", "samples": 30, "statistic": "sigma",
+              "max": 2.0, "unit": "mV", "corners": ["ss_cold", "ss_hot", "ff_cold", "ff_hot"]}
+CORNER_SIGMA = [(f"{corner}, sigma of 30 samples", value, "mV", "configured")
+                for corner, value in zip(CORNER_ROW["corners"], [0.42, 0.43, 0.60, 0.58])]
+
+
+def test_corner_values_known_answer(values):
+    assert datasheet.corner_values(ROWS[0], values["f3db"]) == {
+        "tt": 0.9898, "ss_cold": 0.83767, "ss_hot": 0.80377, "ff_cold": 1.2386, "ff_hot": 1.1849}
+    assert datasheet.corner_values(ROWS[1], values["offset_sigma"]) == {"tt": 0.5063}
+    assert datasheet.corner_values(CORNER_ROW, CORNER_SIGMA) == {
+        "ss_cold": 0.42, "ss_hot": 0.43, "ff_cold": 0.60, "ff_hot": 0.58}
+
+
+def test_corner_values_missing_or_doubled(values):
+    with pytest.raises(DatasheetError, match="expected"):
+        datasheet.corner_values(ROWS[0], values["f3db"][1:])
+    with pytest.raises(DatasheetError, match="two values at tt"):
+        datasheet.corner_values(ROWS[0], values["f3db"] + values["f3db"][:1])
+    with pytest.raises(DatasheetError, match="expected"):
+        datasheet.corner_values(CORNER_ROW, CORNER_SIGMA[:3])
+    with pytest.raises(DatasheetError, match="not the sigma of 30 samples"):
+        datasheet.corner_values(CORNER_ROW, [("ss_cold, sigma of 29 samples", 0.4, "mV", "configured")])
+    with pytest.raises(DatasheetError, match="not a plain corner"):
+        datasheet.corner_values(ROWS[0], [("tt sample 1", 1.0, "MHz", "configured")])
+
+
+SAMPLE_ROW = {"name": "cmrr_100k", "figure": "rejection.cmrr_100k_db", "samples": 4, "min": 45, "unit": "dB"}
+
+
+def test_sample_values_in_sample_order():
+    order = [(3, 70.0), (1, 52.2), (4, 61.0), (2, 64.0)]
+    entries = [(f"tt sample {index}", value, "dB", "configured") for index, value in order]
+    assert datasheet.sample_values(SAMPLE_ROW, entries) == [52.2, 64.0, 70.0, 61.0]
+    with pytest.raises(DatasheetError, match="samples \\[1, 2, 3\\]"):
+        datasheet.sample_values(SAMPLE_ROW, [entry for entry in entries if entry[0] != "tt sample 4"])
+    with pytest.raises(DatasheetError, match="two values"):
+        datasheet.sample_values(SAMPLE_ROW, entries + entries[:1])
+    with pytest.raises(DatasheetError, match="not a mismatch sample at tt"):
+        datasheet.sample_values(SAMPLE_ROW, entries + [("ss_cold sample 5", 60.0, "dB", "configured")])
+
+
+CMRR_SAMPLES = [52.2, 71.0, 60.5, 64.25, 58.0, 90.0]
+
+
+def rejection_case(tmp_path, samples=CMRR_SAMPLES, drop=None, log_drop=None):
+    """A run with the rejection bench at every corner, and the rows and values of its table."""
+    count = len(samples)
+    rows, values = {}, {}
+    for _, name in datasheet.REJECTION_SAMPLED:
+        rows[name] = {"name": name, "figure": f"rejection.{name}_db", "samples": count, "min": 45, "unit": "dB"}
+        values[name] = [(f"tt sample {index}", value, "dB", "configured") for index, value in enumerate(samples, 1)]
+    for index, (_, name) in enumerate(datasheet.REJECTION_CORNERS + [datasheet.NOISE_ROW]):
+        bench = "swing" if name.startswith("swing") else "noise" if name == "noise" else "rejection"
+        rows[name] = {"name": name, "figure": f"{bench}.{name}", "min": 1, "unit": "x"}
+        values[name] = [(corner, 10.0 * index + number, "x", "configured")
+                        for number, corner in enumerate(datasheet.CORNERS)]
+    rows["offset_sigma"] = dict(ROWS[1], samples=count)
+    values["offset_sigma"] = [(f"tt, sigma of {count} samples", 0.495, "mV", "configured")]
+    rows["offset_sigma_corners"] = dict(CORNER_ROW, samples=count)
+    values["offset_sigma_corners"] = [(where.replace("30", str(count)), value, unit, netlist)
+                                      for where, value, unit, netlist in CORNER_SIGMA]
+    if drop:
+        values[drop] = values[drop][1:]
+    log = "".join(f"{name}_db = {90 + number}\n" for number, (_, name) in enumerate(datasheet.REJECTION_SAMPLED))
+    logs = {("rejection", corner): log for corner in datasheet.CORNERS if corner != log_drop}
+    run = make_run(tmp_path, logs, simulated=[CORE_NETLIST])
+    labels = {"rejection": "extracted", "swing": "extracted", "noise": "extracted", "dc": "extracted core"}
+    return run, rows, values, labels
+
+
+@pytest.mark.parametrize("order", [CMRR_SAMPLES, CMRR_SAMPLES[::-1], sorted(CMRR_SAMPLES),
+                                   sorted(CMRR_SAMPLES, reverse=True)])
+def test_rejection_table_known_answer(tmp_path, order):
+    lines = datasheet.rejection_table(*rejection_case(tmp_path, order))
+    assert lines[0] == ["CMRR at 100 kHz (dB), 6 mismatch samples at tt", "52.2 least, 62.38 median",
+                        "not run", "not run", "not run", "not run", "extracted", "okeba, cmrr_100k"]
+    assert lines[1] == ["CMRR at 100 kHz (dB), no mismatch (the drawn core's own asymmetry)",
+                        "90", "90", "90", "90", "90", "extracted", "okeba, rejection bench"]
+    assert lines[7][0].startswith("Differential PSRR at 1 MHz") and lines[7][1:6] == ["93"] * 5
+    psrr_cm = [line for line in lines if line[0].startswith("Common-mode PSRR at 1 MHz")]
+    assert psrr_cm == [["Common-mode PSRR at 1 MHz (dB)", "10", "11", "12", "13", "14", "extracted",
+                        "okeba, psrr_cm_1m"]]
+    assert lines[-1] == ["Offset sigma, 6 mismatch samples at each corner (mV)", "0.495", "0.42", "0.43", "0.6",
+                         "0.58", "extracted core", "okeba, offset_sigma (tt) and offset_sigma_corners"]
+    assert lines[-2][0] == "Noise at 100 kHz (nV/rtHz)" and lines[-2][1] == "40"
+    assert len(lines) == 2 * len(datasheet.REJECTION_SAMPLED) + len(datasheet.REJECTION_CORNERS) + 2
+
+
+@pytest.mark.parametrize("drop, message", [("swing_hd3", "swing_hd3: values at"),
+                                           ("offset_sigma_corners", "offset_sigma_corners: values at"),
+                                           ("offset_sigma", "no values of offset_sigma"),
+                                           ("psrr_dm_1m", "samples \\[2, 3, 4, 5, 6\\]")])
+def test_rejection_table_missing_figure(tmp_path, drop, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.rejection_table(*rejection_case(tmp_path, drop=drop))
+
+
+def test_rejection_table_missing_row_or_bench_run(tmp_path):
+    run, rows, values, labels = rejection_case(tmp_path / "row")
+    del rows["psrr_cm_100k"]
+    with pytest.raises(DatasheetError, match="has no row psrr_cm_100k"):
+        datasheet.rejection_table(run, rows, values, labels)
+    run, rows, values, labels = rejection_case(tmp_path / "values")
+    values["noise"] = []
+    with pytest.raises(DatasheetError, match="no values of noise"):
+        datasheet.rejection_table(run, rows, values, labels)
+    with pytest.raises(DatasheetError, match="gave no cmrr_100k_db at ff_cold"):
+        datasheet.rejection_table(*rejection_case(tmp_path / "bench", log_drop="ff_cold"))
+
+
+def write_noise_raw(path, freq, density, gain=4.0):
+    """A noise spectrum as an ascii raw file in the form that ngspice writes after setplot noise1."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["Title: written by the tests", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", "No. Variables: 3", f"No. Points: {len(freq)}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3", "\t1\tinoise_spectrum\tunknown", "\t2\tonoise_spectrum\tunknown",
+             "Values:"]
+    for index, (at, value) in enumerate(zip(freq, density)):
+        lines += [f" {index}\t{at:.9e}", f"\t{value:.9e}", f"\t{value * gain:.9e}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+FREQ = [1e3, 1e4, 1e5, 1e6]
+
+
+def noise_run(folder, corner="tt"):
+    write_noise_raw(folder / "spec" / "noise" / corner / "noise.raw", FREQ, [80e-9, 30e-9, 21e-9, 20e-9])
+    write_noise_raw(folder / "spec" / "model" / corner / "model" / "noise.raw", [1e2] + FREQ,
+                    [250e-9, 79e-9, 31e-9, 21.5e-9, 20.2e-9])
+    return folder
+
+
+def test_noise_curves_known_answer(tmp_path):
+    curves = datasheet.noise_curves(str(noise_run(tmp_path)), "tt")
+    freq, density = curves["transistors"]
+    assert list(freq) == FREQ and density[2] == pytest.approx(21e-9, rel=1e-6)
+    freq, density = curves["model"]
+    assert freq[0] == 1e2 and density[3] == pytest.approx(21.5e-9, rel=1e-6)
+
+
+def test_noise_curves_need_both_runs(tmp_path):
+    from okeba import raw
+    folder = noise_run(tmp_path)
+    with pytest.raises(raw.RawFileError, match="cannot read"):
+        datasheet.noise_curves(str(folder), "ss_cold")
+    (folder / "spec" / "model" / "tt" / "model" / "noise.raw").unlink()
+    with pytest.raises(raw.RawFileError, match="cannot read"):
+        datasheet.noise_curves(str(folder), "tt")
+
+
+def test_noise_curves_garbled_or_empty(tmp_path):
+    from okeba import raw
+    folder = noise_run(tmp_path)
+    path = folder / "spec" / "noise" / "tt" / "noise.raw"
+    text = path.read_text()
+    path.write_text(text[:len(text) * 2 // 3])
+    with pytest.raises(raw.RawFileError):
+        datasheet.noise_curves(str(folder), "tt")
+    write_noise_raw(path, FREQ, [80e-9, 30e-9, 0.0, 20e-9])
+    with pytest.raises(DatasheetError, match="no positive noise density"):
+        datasheet.noise_curves(str(folder), "tt")
+
+
+def test_plot_noise_writes_a_picture(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder = tmp_path / "run"
+    for corner in datasheet.PLOT_CORNERS:
+        noise_run(folder, corner)
+    datasheet.plot_noise(plt, str(folder), ("extracted", "model"), tmp_path / "noise.png")
+    assert (tmp_path / "noise.png").stat().st_size > 1000
+    plt.close("all")
+
+
+# LAYOUT
+LEF = "tests/cases/datasheet_pair.lef"
+
+
+def test_lef_pins_known_answer():
+    assert datasheet.lef_pins(LEF, "pair") == [("ip", "Metal4", "left"), ("oip", "Metal3", "right"),
+                                               ("vdd", "TopMetal1", "top"),
+                                               ("vss", "TopMetal1", "2.5 um inside the bottom edge")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("MACRO pair", "MACRO other", "no MACRO pair"),
+    ("  SIZE 100.000 BY 50.000 ;\n", "", "has no SIZE"),
+    ("END pair\n", "", "has no END"),
+    ("        RECT 0.000 40.000 1.000 40.500 ;\n", "", "pin ip has no layer or no RECT"),
+    ("RECT 2.000 5.000 6.000 50.000", "RECT 2.000 5.000 6.000 50.5", "outside the macro"),
+    ("RECT 0.000 40.000 1.000 40.500", "RECT 0.000 40.000 1.000 wide", "not a number")])
+def test_lef_pins_garbled(tmp_path, old, new, message):
+    text = open(LEF).read()
+    assert old in text
+    path = tmp_path / "pair.lef"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.lef_pins(path, "pair")
+
+
+@pytest.mark.parametrize("rect, edge", [([0, 5, 1, 6], "left"), ([99, 5, 100, 6], "right"),
+                                        ([10, 0, 11, 1], "bottom"), ([10, 49, 11, 50], "top"),
+                                        ([0, 0, 1, 1], "left and bottom"), ([3, 20, 4, 21], "3 um inside the left edge"),
+                                        ([50, 20, 96, 21], "4 um inside the right edge")])
+def test_pin_edge(rect, edge):
+    assert datasheet.pin_edge(rect, (100, 50)) == edge
+
+
+def test_check_input_by_its_digest(tmp_path):
+    import hashlib
+    path = tmp_path / "pair.lef"
+    path.write_text("MACRO pair\n")
+    digest = hashlib.sha256(b"MACRO pair\n").hexdigest()
+    run = datasheet.Run("signoff/okeba_iq.toml", "build/signoff/okeba_iq", {"verdict": "pass",
+                        "inputs": {str(path): digest}}, "abc1234")
+    datasheet.check_input(run, str(path))
+    path.write_text("MACRO pair \n")
+    with pytest.raises(DatasheetError, match="not the file that signoff run signoff/okeba_iq.toml read"):
+        datasheet.check_input(run, str(path))
+    with pytest.raises(DatasheetError, match="lists no input"):
+        datasheet.check_input(run, str(tmp_path / "other.lef"))
+
+
+def test_layout_table_known_answer():
+    runs = []
+    for cell, area, wiring in (("okeba_core", 16546.77, 686.79), ("okeba_iq", 320394.28, 6857.81)):
+        runs.append((cell, datasheet.Run(f"signoff/{cell}.toml", f"build/signoff/{cell}",
+                                         {"verdict": "pass", "figures": {f"{cell}.area_um2": area,
+                                                                         f"{cell}.wiring_fF": wiring}},
+                                         "8a62e03")))
+    assert datasheet.layout_table(runs) == [
+        ["okeba_core", "16547", "687", "``signoff run signoff/okeba_core.toml``", "8a62e03", "SIGNOFF PASS"],
+        ["okeba_iq", "320394", "6858", "``signoff run signoff/okeba_iq.toml``", "8a62e03", "SIGNOFF PASS"]]
+    del runs[1][1].report["figures"]["okeba_iq.wiring_fF"]
+    with pytest.raises(DatasheetError, match="has no figure okeba_iq.wiring_fF"):
+        datasheet.layout_table(runs)
+
+
+def test_layout_runs_of_the_tree_are_read(tmp_path):
+    with pytest.raises(DatasheetError, match="no report.json"):
+        datasheet.load_run("signoff/okeba_iq.toml", str(tmp_path / "okeba_iq"))
+
+
+def test_legend_lines_name_every_cell_of_a_label(tmp_path):
+    run = make_run(tmp_path, {("dc", "tt"): "idd_ua = 300\n"})
+    views = {"dc": (("okeba_core",), ("okeba_bias",)), "chain_ac": (("okeba_core", "okeba_mfb"), ()),
+             "ac": (("okeba_core", "okeba_bias"), ()), "model": (("okeba_core",), ())}
+    lines = datasheet.legend_lines(datasheet.Run("signoff/okeba.toml", run.folder, run.report, run.stamp), views)
+    assert lines[1] == ("*extracted*: every cell of the bench from its own layout, capacitance only "
+                        "(okeba_core, okeba_mfb and okeba_bias), in ``signoff run signoff/okeba.toml``")
+    assert len(lines) == 3 and lines[0].startswith("*extracted core*: okeba_core from its layout")
