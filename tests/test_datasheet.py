@@ -809,3 +809,16 @@ def test_legend_lines_name_every_cell_of_a_label(tmp_path):
     assert lines[1] == ("*extracted*: every cell of the bench from its own layout, capacitance only "
                         "(okeba_core, okeba_mfb and okeba_bias), in ``signoff run signoff/okeba.toml``")
     assert len(lines) == 3 and lines[0].startswith("*extracted core*: okeba_core from its layout")
+
+
+def test_offset_sigma_needs_every_corner_between_its_rows(tmp_path):
+    run, rows, values, labels = rejection_case(tmp_path / "short")
+    rows["offset_sigma_corners"]["corners"] = ["ss_cold", "ss_hot", "ff_cold"]
+    values["offset_sigma_corners"] = values["offset_sigma_corners"][:3]
+    with pytest.raises(DatasheetError, match="offset sigma has no value at ff_hot"):
+        datasheet.rejection_table(run, rows, values, labels)
+    run, rows, values, labels = rejection_case(tmp_path / "twice")
+    rows["offset_sigma_corners"]["corners"] = list(datasheet.CORNERS)
+    values["offset_sigma_corners"].append(("tt, sigma of 6 samples", 0.5, "mV", "configured"))
+    with pytest.raises(DatasheetError, match="offset sigma at tt comes from two rows"):
+        datasheet.rejection_table(run, rows, values, labels)
