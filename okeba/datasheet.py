@@ -330,9 +330,12 @@ PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
 
 def view_legend(label, bench, extracted, schematic, parasitics):
     if bench == "model":
-        fitted = f"{' and '.join(extracted)} as extracted" if extracted else "the schematic"
+        fitted = "the extracted core" if CORE_CELL in extracted else "the core's schematic"
+        others = [name for name in extracted if name != CORE_CELL]
+        around = (f"among {', '.join(others)} as extracted" if others else
+                  "in the schematic feedback network")
         return (f"*{label}*: the Verilog-A model okeba_ota, fitted at each corner to {fitted}, in the "
-                "schematic feedback network")
+                f"core's place {around}")
     if not extracted:
         return f"*{label}*: every cell from its schematic ({', '.join(schematic)})"
     if not schematic:
@@ -1162,7 +1165,7 @@ offset alone. Fitted values:
 
    Noise referred to the differential source at tt, ss_cold and ff_hot. The solid lines are the
    transistors ({noise_view}) from the noise bench, and the dashed lines the fitted model in the
-   schematic feedback network from the model command, both in ``{noise_command}``. The
+   same extracted feedback network from the model command, both in ``{noise_command}``. The
    specification's 32 nV/rtHz, which applies at 100 kHz, is dotted.
 
 Offset and start-up
@@ -1289,7 +1292,9 @@ PAIR_FIGURES = [("Pair current (mA)", "pair_dc", "idd_ma"),
                 ("Peaking (dB)", "chain_ac", "chain_peaking_db"),
                 ("Attenuation at 3 f3db (dB)", "chain_ac", "chain_attenuation_db"),
                 ("Noise at 100 kHz (nV/rtHz)", "chain_noise", "chain_noise_nv")]
-ASSEMBLY_FIGURES = [("Chain f3db, I channel of the drawn pair (MHz)", "chain_ac", "chain_f3db_mhz")]
+ASSEMBLY_FIGURES = [("Chain f3db, I channel of the drawn pair (MHz)", "pair_ac", "chain_f3db_mhz"),
+                    ("Crosstalk I to Q at 100 kHz, drawn pair (dB)", "pair_ac", "crosstalk_100k_db"),
+                    ("Crosstalk I to Q at 1 MHz, drawn pair (dB)", "pair_ac", "crosstalk_1m_db")]
 
 CONDITIONS = [["Supply", "1.08 to 1.32 V"],
               ["Temperature", "-40 to 85 C"],

@@ -495,8 +495,9 @@ def test_butterworth3_known_answer():
 
 
 def test_pair_table_needs_every_corner(tmp_path):
-    figures = {bench: "" for _, bench, _ in datasheet.PAIR_FIGURES}
-    for _, bench, name in datasheet.PAIR_FIGURES:
+    every_figure = datasheet.PAIR_FIGURES + datasheet.ASSEMBLY_FIGURES
+    figures = {bench: "" for _, bench, _ in every_figure}
+    for _, bench, name in every_figure:
         figures[bench] += f"{name} = 1.5\n"
     run = make_run(tmp_path / "full", {(bench, corner): text for bench, text in figures.items()
                                        for corner in datasheet.CORNERS})
@@ -822,3 +823,12 @@ def test_offset_sigma_needs_every_corner_between_its_rows(tmp_path):
     values["offset_sigma_corners"].append(("tt, sigma of 6 samples", 0.5, "mV", "configured"))
     with pytest.raises(DatasheetError, match="offset sigma at tt comes from two rows"):
         datasheet.rejection_table(run, rows, values, labels)
+
+
+def test_model_legend_names_the_leaves_around_it():
+    cells = ["okeba_core", "okeba_bias", "okeba_fbnet", "okeba_mfb"]
+    legend = datasheet.view_legend("model", "model", cells, [], {})
+    assert "fitted at each corner to the extracted core" in legend
+    assert "among okeba_bias, okeba_fbnet, okeba_mfb as extracted" in legend
+    alone = datasheet.view_legend("model", "model", ["okeba_core"], ["okeba_fbnet"], {})
+    assert "in the schematic feedback network" in alone
