@@ -120,17 +120,22 @@ class Sheet:
     def mos_row(self, kind, length, finger, top_edge, units, sd, gates, span, reach=None):
         """Place units left to right, centred on x = 0 below top_edge, and strap them.
 
-        Each unit is (gate net, strip nets from left to right); a gate of None makes a dummy whose
-        gate and strips are tied on metal1, and a strip net of None is the unstrapped joint of two
-        fingers in series. sd maps a net to its strap height over the activ bottom, and gates lists
-        the straps above the gate bar. Supply straps run across span, the others across the row or
-        as far out as reach gives for their net.
+        Each unit is (gate net, strip nets from left to right), or (gate net, strips, finger) for a
+        finger width of its own; a gate of None makes a dummy whose gate and strips are tied on
+        metal1, and a strip net of None is the unstrapped joint of two fingers in series. Units of
+        unequal fingers are placed with their activ tops level, so that one gate bar and one set of
+        gate straps serve them all, and a strap below a shorter unit is reached by a metal1 drop.
+        sd maps a net to its strap height over the bottom of the tallest activ, and gates lists the
+        straps above the gate bar. Supply straps run across span, the others across the row or as
+        far out as reach gives for their net.
         """
         rect, via = self.rect, self.via
-        cells = [self.variant(kind, w=um(finger * (len(strips) - 1)), l=um(length), ng=len(strips) - 1)
-                 for gate, strips in units]
+        units = [unit if len(unit) == 3 else (*unit, finger) for unit in units]
+        cells = [self.variant(kind, w=um(own * (len(strips) - 1)), l=um(length), ng=len(strips) - 1)
+                 for gate, strips, own in units]
         widths = [max(box[2] for box in self.boxes(cell, "activ")) for cell in cells]
-        height = max(box[3] for box in self.boxes(cells[0], "activ"))
+        heights = [max(box[3] for box in self.boxes(cell, "activ")) for cell in cells]
+        height = max(heights)
         above = max(0.5, GATE_TRACK + GATE_PITCH * (len(gates) - 1) + TRACK / 2)
         y = top_edge - above - height
         top_y = y + height
@@ -142,8 +147,9 @@ class Sheet:
             half = max(0.5 - x, (reach or {}).get(net, 0.0))
             self.strap(net, "m2", strap_y, *(span if net in RAILS else (-half, half)))
 
-        for (gate, strips), cell, width in zip(units, cells, widths):
-            self.place(cell, x, y)
+        for (gate, strips, _), cell, width, own in zip(units, cells, widths, heights):
+            bottom = top_y - own
+            self.place(cell, x, bottom)
             xs = sorted({(box[0] + box[2]) / 2 for box in self.boxes(cell, "m1", x)})
             fingers = sorted({(box[0], box[2]) for box in self.boxes(cell, "poly", x)})
             assert len(xs) == len(strips), (kind, xs, strips)
@@ -175,16 +181,16 @@ class Sheet:
                     assert gate is None, f"{net} has no strap"
                     continue
                 strap_y = sd_y[net]
-                if strap_y < y + 0.2:
-                    rect("m1", strip_x - 0.08, strap_y - 0.145, strip_x + 0.08, y + 0.2)
+                if strap_y < bottom + 0.2:
+                    rect("m1", strip_x - 0.08, strap_y - 0.145, strip_x + 0.08, bottom + 0.2)
                 rect("m1", strip_x - 0.145, strap_y - 0.145, strip_x + 0.145, strap_y + 0.145)
                 via("via1", strip_x, strap_y)
             x += width + UNIT_GAP
 
         if kind == "pmos":
             rect("psd", left_edge - 0.18, y - 0.3, x - UNIT_GAP + 0.18, top_y + 0.3)
-        bottom = min([y - 0.2] + [value - TRACK / 2 for value in sd_y.values()])
-        return {"y": y, "top": top_y, "bottom": bottom, "left": left_edge, "right": x - UNIT_GAP, **sd_y, **gate_y}
+        low = min([y - 0.2] + [value - TRACK / 2 for value in sd_y.values()])
+        return {"y": y, "top": top_y, "bottom": low, "left": left_edge, "right": x - UNIT_GAP, **sd_y, **gate_y}
 
     def tap(self, kind, net, x0, x1, y):
         """Substrate or well tie strip, 1 um high, with its strap; returns the strap height."""
@@ -230,67 +236,3 @@ def common_centroid(order, unit_a, unit_b, dummy):
             strips = strips[::-1]
         units.append((gate, strips))
     return [dummy] + units + [dummy]
-
-
-def ragged_row(sheet, kind, length, top_edge, units, sd, gates, span, reach=None):
-    """Sheet.mos_row for units of unequal finger widths, given as (gate, strips, finger).
-
-    The units are placed with their activ tops level, so that one gate bar and one set of gate
-    straps serve them all. sd offsets count from the bottom of the tallest unit, and a strap below
-    a shorter unit is reached by a metal1 drop from its strip.
-    """
-    rect, via = sheet.rect, sheet.via
-    cells = [sheet.variant(kind, w=um(finger * (len(strips) - 1)), l=um(length), ng=len(strips) - 1)
-             for gate, strips, finger in units]
-    widths = [max(box[2] for box in sheet.boxes(cell, "activ")) for cell in cells]
-    heights = [max(box[3] for box in sheet.boxes(cell, "activ")) for cell in cells]
-    height = max(heights)
-    above = max(0.5, GATE_TRACK + GATE_PITCH * (len(gates) - 1) + TRACK / 2)
-    y = top_edge - above - height
-    top_y = y + height
-    sd_y = {net: y + offset for net, offset in sd.items()}
-    gate_y = {net: top_y + GATE_TRACK + GATE_PITCH * index for index, net in enumerate(gates)}
-    x = -(sum(widths) + UNIT_GAP * (len(units) - 1)) / 2
-    left_edge = x
-    for net, strap_y in list(sd_y.items()) + list(gate_y.items()):
-        half = max(0.5 - x, (reach or {}).get(net, 0.0))
-        sheet.strap(net, "m2", strap_y, *(span if net in RAILS else (-half, half)))
-
-    for (gate, strips, _), cell, width, own in zip(units, cells, widths, heights):
-        bottom = top_y - own
-        sheet.place(cell, x, bottom)
-        xs = sorted({(box[0] + box[2]) / 2 for box in sheet.boxes(cell, "m1", x)})
-        fingers = sorted({(box[0], box[2]) for box in sheet.boxes(cell, "poly", x)})
-
-        # gate bar
-        rect("poly", fingers[0][0] - 0.1, top_y + 0.10, fingers[-1][1] + 0.1, top_y + 0.50)
-        for left, right in fingers:
-            middle = (left + right) / 2
-            rect("cont", middle - 0.08, top_y + 0.26, middle + 0.08, top_y + 0.42)
-        if gate is None:
-            for strip_x in xs:
-                rect("m1", strip_x - 0.08, top_y - 0.2, strip_x + 0.08, top_y + 0.47)
-            rect("m1", xs[0] - 0.08, top_y + 0.21, xs[-1] + 0.08, top_y + 0.47)
-        else:
-            rect("m1", fingers[0][0] - 0.1, top_y + 0.21, fingers[-1][1] + 0.1, top_y + 0.47)
-        gate_net = gate or strips[0]
-        if gate_net in gate_y:
-            middle = x + width / 2
-            rect("m1", middle - 0.145, top_y + 0.21, middle + 0.145, gate_y[gate_net] + 0.145)
-            via("via1", middle, gate_y[gate_net])
-
-        # source and drain strips
-        for net, strip_x in zip(strips, xs):
-            if net not in sd_y:
-                continue
-            strap_y = sd_y[net]
-            if strap_y < bottom + 0.2:
-                rect("m1", strip_x - 0.08, strap_y - 0.145, strip_x + 0.08, bottom + 0.2)
-            rect("m1", strip_x - 0.145, strap_y - 0.145, strip_x + 0.145, strap_y + 0.145)
-            via("via1", strip_x, strap_y)
-        x += width + UNIT_GAP
-
-    if kind == "pmos":
-        rect("psd", left_edge - 0.18, y - 0.3, x - UNIT_GAP + 0.18, top_y + 0.3)
-    low = min([y - 0.2] + [value - TRACK / 2 for value in sd_y.values()])
-    return {"y": y, "top": top_y, "bottom": low, "left": left_edge, "right": x - UNIT_GAP, **sd_y, **gate_y}

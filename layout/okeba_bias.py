@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import ROW_GAP, Sheet, common_centroid, ragged_row, write  # noqa: E402
+from draw import ROW_GAP, Sheet, common_centroid, write  # noqa: E402
 
 OUTPUT = globals().get("output", "build/layout/okeba_bias.gds")
 
@@ -54,8 +54,8 @@ vss_top = tap("ptap1", "vss", -SPAN, SPAN, vdd_bottom - 2.8)
 xn0 = ("ibias", ["vss", "ibias", "vss"], 4.5)
 xn1 = ("ibias", ["vss", "vbp", "vss"], 4.875)
 dummy = (None, ["vss", "vss"], 4.875)
-n1 = ragged_row(sheet, "nmos", 2, vss_top - 1.4, [dummy, xn0, xn1, xn1, xn0, dummy],
-                {"vss": 1.0, "ibias": 2.4, "vbp": 3.8}, ["ibias"], span)
+n1 = mos_row("nmos", 2, None, vss_top - 1.4, [dummy, xn0, xn1, xn1, xn0, dummy],
+             {"vss": 1.0, "ibias": 2.4, "vbp": 3.8}, ["ibias"], span)
 n2 = mos_row("nmos", 2, 5, n1["bottom"] - ROW_GAP, common_centroid(
     "AB", ("ibias", ["vss", "pc"]), ("ibias", ["vss", "vcp"]), NMOS_DUMMY),
     {"pc": 1.0, "vss": 2.5, "vcp": 4.0}, ["ibias"], span, {"ibias": 9.5, "pc": 7.5})
