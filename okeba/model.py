@@ -261,9 +261,10 @@ def _folder_link(folder, name, target):
 
 
 def split_netlist(netlist, folder):
-    """Write the corner's netlist as cells.spice, the core alone, and leaves.spice, the other leaves.
+    """Write the corner's netlist as the core alone and the other leaves, each in a file of its own.
 
-    The model takes the core's place, so its runs read the same extracted leaves as the core's.
+    The model takes the core's place, so its runs read the same extracted leaves as the core's. The
+    files get names of their own, so that the netlist that signoff left in the folder stays as it was.
     """
     try:
         with open(netlist) as handle:
@@ -289,7 +290,7 @@ def split_netlist(netlist, folder):
         raise SimulationError(f"{netlist} holds no {', '.join(missing)}")
     paths = {}
     for name, members in (("cells.spice", (CORE_CELL,)), ("leaves.spice", LEAF_CELLS)):
-        paths[name] = os.path.join(folder, name)
+        paths[name] = os.path.join(folder, f"extracted_{name}")
         with open(paths[name], "w") as handle:
             handle.write(f"* {', '.join(members)} from {netlist}, written by okeba.model\n")
             for member in members:

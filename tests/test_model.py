@@ -413,9 +413,11 @@ C1 a 0 4f
 
 
 def test_netlist_splits_into_the_core_and_the_other_leaves(tmp_path):
-    netlist = tmp_path / "netlist.spice"
+    # signoff's own netlist of the run folder is the input, and it must stay as it was
+    netlist = tmp_path / "cells.spice"
     netlist.write_text(LEAVES)
     paths = model.split_netlist(netlist, tmp_path)
+    assert netlist.read_text() == LEAVES
     core = Path(paths["cells.spice"]).read_text()
     leaves = Path(paths["leaves.spice"]).read_text()
     assert ".subckt okeba_core a b" in core and "okeba_bias" not in core.split("\n", 1)[1]
