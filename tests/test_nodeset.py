@@ -128,3 +128,11 @@ def test_a_missing_net_is_found():
     assert "no net" in _resolve(cells, "xdut.xc.e")
     assert "no instance" in _resolve(cells, "xdut.xb.c")
     assert "below okeba_core" in _resolve(cells, "xdut.xc.xs1p.xp")
+
+
+def test_a_hint_below_any_drawn_leaf_is_found():
+    assert {"okeba_core", "okeba_bias", "okeba_fbnet", "okeba_mfb"} <= EXTRACTED
+    cells = _netlist([".subckt okeba_fbnet a b", "XR a m b rppd", ".ends",
+                      ".subckt okeba a b", "XF a b okeba_fbnet", ".ends", "XDUT n m okeba"])
+    assert _resolve(cells, "xdut.xf.a") is None
+    assert "below okeba_fbnet" in _resolve(cells, "xdut.xf.xr.m")
