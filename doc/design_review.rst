@@ -656,7 +656,7 @@ figures come from ``make signoff`` at RUNCOMMIT and ``make wiring`` from the sam
      - The pair bench of okeba_iq.toml drives the I channel alone and prints the crosstalk into Q
        on the drawn pair. The bias nets carry DC, and their 160 to 200 fF of joins filter them.
      - pair_ac of okeba_iq.toml (printed); pair_irr of okeba.toml over 30 samples
-     - CROSSTALK_STATUS
+     - printed: -194 to -170 dB at 100 kHz and -125 to -118 dB at 1 MHz over the five corners
    * - D3
      - The cascode-gate legs XN2 and XN3 of the bias are drawn side by side, not interleaved,
        because split fingers moved the cascode gates by 30 to 40 mV (*Design failures*, Split
@@ -674,7 +674,8 @@ figures come from ``make signoff`` at RUNCOMMIT and ``make wiring`` from the sam
      - The order keeps each R3 away from the other half's R2, which raised Q when it touched. The
        network's own row holds Q to the counts' value within 2%.
      - row mfb_q of okeba_mfb.toml; rows chain_peaking and chain_attenuation
-     - MFB_STATUS
+     - met: Q within 0.72 to 0.88% of the counts' value; chain peaking at most 0.025 dB,
+       attenuation at least 28.4 dB
    * - D5
      - The model command read only the core's extraction and simulated the schematic bias and
        networks, so its transistor runs differed from every other row's.
@@ -682,7 +683,7 @@ figures come from ``make signoff`` at RUNCOMMIT and ``make wiring`` from the sam
      - The model bench lists all four leaves, and the command splits the corner's netlist into the
        core and the other leaves, so the transistor and the model runs share the extracted leaves.
      - rows model_f3db, model_closed_loop_f3db, model_chain_crossover and model_chain_f3db
-     - MODEL_STATUS
+     - met: crossover within 2.35%, the chain's -3 dB frequency within 0.07%
    * - D6
      - Fault copies that draw at once shared the kit's temporary PCell file, and one build failed
        with the file gone, which signoff counts as a fault not caught.

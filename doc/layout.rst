@@ -88,7 +88,11 @@ ff_hot    1.1618            1.1630
 ========= ================= ====================
 
 The bench also drives the I channel alone, with the Q inputs at VDD/2 through their sources, and
-prints the crosstalk into the Q outputs through the joins and the shared bias: CROSSTALK.
+prints the crosstalk into the Q outputs through the joins and the shared bias: -194 to -170 dB at
+100 kHz and -125 to -118 dB at 1 MHz over the five corners. Without mismatch the two channels are
+alike, so these figures are the drawing's own coupling. The mismatch samples of the pair bench
+(pair_irr in signoff/okeba.toml, 30 samples at tt) give -156 to -117 dB at 100 kHz and -136 to
+-109 dB at 1 MHz.
 
 The joins add their capacitance to the nets between the leaves (*Wiring of the joins between the
 leaves*, ``make wiring``, from the same run). They add 7 to 10 fF to each signal net and 160 to 200
