@@ -629,7 +629,7 @@ Review of the drawn pair
 Drawing the bias, the feedback network and the biquad network, and the assembly that joins them,
 changed what every row simulates: the leaves as extracted, and no estimated wire loads between
 them. D1 to D6 are the cases that this opened, each with the test or run that covers it. Status
-figures come from ``make signoff`` at RUNCOMMIT and ``make wiring`` from the same run.
+figures come from ``make signoff`` at fcea932 and ``make wiring`` from the same run.
 
 .. list-table::
    :header-rows: 1

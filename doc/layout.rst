@@ -10,7 +10,7 @@ nets between the leaves carry no estimated wire loads. The joins are drawn only 
 whose own configuration judges the chain's -3 dB frequency on the whole extraction.
 
 The area and wiring capacitance of each drawn block, from its own configuration in
-``make signoff`` at commit RUNCOMMIT, where each ended SIGNOFF PASS:
+``make signoff`` at commit fcea932, where each ended SIGNOFF PASS:
 
 ============ =========== =========== ====================================
 Block        Area (um2)  Wiring (fF) Configuration
