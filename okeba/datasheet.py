@@ -607,7 +607,7 @@ def rejection_table(run, rows, values, labels):
                       f"{_text(min(samples))} least, {_text(median(samples))} median"]
                      + ["not run"] * (len(CORNERS) - 1) + [labels[bench_name], f"{stem}, {name}"])
         plain = bench_corners(run, bench_name, figure)
-        lines.append([f"{heading}, no mismatch (the drawn core's own asymmetry)"]
+        lines.append([f"{heading}, no mismatch (the drawing's own asymmetry)"]
                      + [_text(plain[corner]) for corner in CORNERS]
                      + [labels[bench_name], f"{stem}, {bench_name} bench"])
     for heading, name in REJECTION_CORNERS + [NOISE_ROW]:
@@ -1115,7 +1115,7 @@ Rejection, swing, offset and noise
 The stage's rejection, swing, offset and noise at each locked corner, from ``{main_command}``. The
 differential PSRR and the CMRR come from the mismatch of the two halves, so they are given as the
 least and the median over the 30 samples at tt. The same bench at every corner without mismatch
-gives the figure that the drawn core's own asymmetry leaves. The output common mode follows VDD/2
+gives the figure that the drawing's own asymmetry leaves. The output common mode follows VDD/2
 by design, so supply ripple reaches it at about half amplitude, and at 100 kHz the common-mode
 PSRR is near the gain of 4 over 1/2 (18 dB).
 
@@ -1151,9 +1151,9 @@ solves the two runs for the core's intrinsic gain, output resistance and input a
 and cin are read where the intrinsic gain falls to 5, a0 gives the transistors' loaded gain at
 10 Hz, fp1 their gain at the same point, and fz and fp2 come from a grid search up to the unity-gain
 frequency (an fz of 10^6 MHz means no zero). vos is taken from the operating point and vn and fc
-from the output noise at 1 kHz and 100 kHz. The fitted model is then run in the same schematic
-feedback network and in the chain. The locked corners carry no mismatch, so vos is the systematic
-offset alone. Fitted values:
+from the output noise at 1 kHz and 100 kHz. The fitted model is then run in the core's place in
+the same extracted feedback network and in the chain, among the same extracted leaves. The locked
+corners carry no mismatch, so vos is the systematic offset alone. Fitted values:
 
 {model}
 .. figure:: datasheet/closed_loop.png

@@ -633,7 +633,7 @@ def test_rejection_table_known_answer(tmp_path, order):
     lines = datasheet.rejection_table(*rejection_case(tmp_path, order))
     assert lines[0] == ["CMRR at 100 kHz (dB), 6 mismatch samples at tt", "52.2 least, 62.38 median",
                         "not run", "not run", "not run", "not run", "extracted", "okeba, cmrr_100k"]
-    assert lines[1] == ["CMRR at 100 kHz (dB), no mismatch (the drawn core's own asymmetry)",
+    assert lines[1] == ["CMRR at 100 kHz (dB), no mismatch (the drawing's own asymmetry)",
                         "90", "90", "90", "90", "90", "extracted", "okeba, rejection bench"]
     assert lines[7][0].startswith("Differential PSRR at 1 MHz") and lines[7][1:6] == ["93"] * 5
     psrr_cm = [line for line in lines if line[0].startswith("Common-mode PSRR at 1 MHz")]
