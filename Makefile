@@ -20,14 +20,20 @@ SIM_PATH := $(OKEBA_VENV)/bin:$(PATH)
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
-# Every bench runs even after a failure, and the misses are listed at the end.
+# Every bench runs even after a failure, and the misses are listed at the end. SIM_JOBS benches
+# run at once, each on one core (one bench alone takes every core), and their logs are printed in
+# order once all have ended.
+SIM_JOBS ?= 1
 sim: $(VENV_READY) layout model
-	@mkdir -p build/sim/$(CORNER); failed=(); \
+	@mkdir -p build/sim/$(CORNER); rm -f build/sim/$(CORNER)/*.status; \
+	printf '%s\n' $(BENCHES) | PATH="$(SIM_PATH)" xargs -P $(SIM_JOBS) -I BENCH sh -c \
+		'signoff sim signoff/okeba.toml BENCH --corner $(CORNER) --samples 0 $(if $(filter 1,$(SIM_JOBS)),,-j 1) </dev/null \
+			>build/sim/$(CORNER)/BENCH.log 2>&1; echo $$? >build/sim/$(CORNER)/BENCH.status'; \
+	failed=(); \
 	for bench in $(BENCHES); do \
 		echo "=== signoff sim $$bench --corner $(CORNER)"; \
-		PATH="$(SIM_PATH)" signoff sim signoff/okeba.toml $$bench --corner $(CORNER) --samples 0 \
-			</dev/null 2>&1 | tee build/sim/$(CORNER)/$$bench.log; \
-		(( PIPESTATUS[0] == 0 )) || failed+=($$bench); \
+		cat build/sim/$(CORNER)/$$bench.log; \
+		[[ $$(cat build/sim/$(CORNER)/$$bench.status 2>/dev/null) == 0 ]] || failed+=($$bench); \
 	done; \
 	echo; \
 	if (( $${#failed[@]} )); then \

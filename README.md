@@ -457,7 +457,7 @@ folder under build/, so an empty HOME works too.
 ```
 make layout model   # build/layout/*.gds, build/layout/okeba_iq.lef and build/model/okeba_ota.osdi
 make test           # the pytest cases of the measurement code
-make sim            # every bench at tt, through signoff sim (CORNER=ss_cold for another corner)
+make sim            # every bench at tt, through signoff sim (CORNER=ss_cold for another corner, SIM_JOBS=8 for eight at once)
 make rules          # LU.b and the wide-line spaces on every drawn leaf and the pair (GDS=path for another)
 make signoff        # the sign-off run of each configuration in signoff/, with the commit noted in each run folder
 make datasheet      # doc/datasheet.rst, its plots and the README results from those runs
@@ -466,11 +466,12 @@ make datasheet      # doc/datasheet.rst, its plots and the README results from t
 `make sim` and `make signoff` draw the layout and compile the model first. `make sim` puts the
 venv first on PATH for the post scripts, which call python3 by name, and runs the benches dc, ac,
 noise, loop, tran, startup, icmr and model, then the pair's chain_startup, chain_ac, chain_noise,
-chain_loop, chain_tran, pair_dc and pair_irr, then the datasheet's rejection and swing, one after
-another. At --samples 0 the two channels
-of pair_irr are identical, so its image rejection is numerical noise near 200 dB there. It
-carries on past a bench that fails or misses a row, lists those benches with their misses at the
-end and then exits non-zero.
+chain_loop, chain_tran, pair_dc and pair_irr, then the datasheet's rejection and swing. By default
+it runs one bench at a time on every core; `make sim SIM_JOBS=8` runs eight benches at once, each
+on one core, as `.ci/run` does with one a core. The logs are printed in the order above once every
+bench has ended. At --samples 0 the two channels of pair_irr are identical, so its image rejection
+is numerical noise near 200 dB there. It carries on past a bench that fails or misses a row, lists
+those benches with their misses at the end and then exits non-zero.
 
 `make test` holds two listed misses, marked as expected failures: the model fit's known answer for
 a zero that nearly cancels its pole (33 and 38 MHz) and for no zero at all. The grid lands on
@@ -513,7 +514,7 @@ loop margins at each offset, which makes it the longest bench.
 | `make datasheet` | 4 s at fcea932 | 1 |
 | `make ratio` | 6 s | 4 |
 | `make noise-parts` | 2 s | 1 |
-| `make sim` | 1 min 4 s at d29fce1, against 3 min 23 s at 5b71be0 | up to 3 (under `taskset -c 0-2`), one bench at a time |
+| `make sim` | 1 min 4 s with `SIM_JOBS=8` at 2c6b1a0 with every leaf drawn; before that 1 min 4 s at d29fce1, against 3 min 23 s at 5b71be0 | 8 with `SIM_JOBS=8`; up to 3 before (under `taskset -c 0-2`), one bench at a time |
 | `make signoff JOBS=8` | 8 min 21 s for the seven runs at fcea932 with every leaf drawn, against 15 min 54 s at c470f18 before the large decks took KLU; 4 min 6 s for the three runs at d35b2e5 with the pair, 1 min 56 s at d83e4dc before it | 8 |
 | `make chain-crossings` | 1 min 45 s at 13908ce | 6 runs at once |
 | `make crossings` | 2 min 48 s at 8bfb9a0, against 11 min 2 s at bf52591 | 6 runs at once, and 2 cores for the mismatch rows |
