@@ -514,7 +514,7 @@ loop margins at each offset, which makes it the longest bench.
 | `make datasheet` | 4 s at fcea932 | 1 |
 | `make ratio` | 6 s | 4 |
 | `make noise-parts` | 2 s | 1 |
-| `make sim` | 1 min 4 s with `SIM_JOBS=8` at 2c6b1a0 with every leaf drawn; before that 1 min 4 s at d29fce1, against 3 min 23 s at 5b71be0 | 8 with `SIM_JOBS=8`; up to 3 before (under `taskset -c 0-2`), one bench at a time |
+| `make sim` | 1 min 4 s with `SIM_JOBS=8` at 9d1b575 with every leaf drawn; before that 1 min 4 s at d29fce1, against 3 min 23 s at 5b71be0 | 8 with `SIM_JOBS=8`; up to 3 before (under `taskset -c 0-2`), one bench at a time |
 | `make signoff JOBS=8` | 8 min 21 s for the seven runs at fcea932 with every leaf drawn, against 15 min 54 s at c470f18 before the large decks took KLU; 4 min 6 s for the three runs at d35b2e5 with the pair, 1 min 56 s at d83e4dc before it | 8 |
 | `make chain-crossings` | 1 min 45 s at 13908ce | 6 runs at once |
 | `make crossings` | 2 min 48 s at 8bfb9a0, against 11 min 2 s at bf52591 | 6 runs at once, and 2 cores for the mismatch rows |
