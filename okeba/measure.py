@@ -157,16 +157,21 @@ def _loop_phase(freq, loop_gain):
     return freq, loop_gain, phase
 
 
-def _crossings(logf, level, values):
-    """Where level changes sign between two points, log f and values interpolated there."""
+def _level_crossings(x, level, values):
+    """Where level changes sign between two points, x and values interpolated linearly there."""
     found = []
-    for index in range(logf.size - 1):
+    for index in range(x.size - 1):
         if (level[index] >= 0) == (level[index + 1] >= 0):
             continue
         fraction = level[index] / (level[index] - level[index + 1])
-        found.append((float(10 ** (logf[index] + fraction * (logf[index + 1] - logf[index]))),
+        found.append((float(x[index] + fraction * (x[index + 1] - x[index])),
                       float(values[index] + fraction * (values[index + 1] - values[index]))))
     return found
+
+
+def _crossings(logf, level, values):
+    """Where level changes sign between two points, f (from log f) and values interpolated there."""
+    return [(float(10 ** at), value) for at, value in _level_crossings(logf, level, values)]
 
 
 def phase_margin(freq, loop_gain):
@@ -506,12 +511,11 @@ def rise_through(x, y, level):
         raise MeasureError("rise_through needs two equal vectors of at least two points")
     if y[0] >= level:
         raise MeasureError(f"already at {y[0]:.3g} at the first point, not below {level:g}")
-    above = np.nonzero(y >= level)[0]
-    if not len(above):
+    # y starts below level, so its first change of side is a rise
+    found = _level_crossings(x, y - level, y)
+    if not found:
         raise MeasureError(f"never reaches {level:g} (at most {np.max(y):.3g})")
-    high = above[0]
-    low = high - 1
-    return float(x[low] + (level - y[low]) * (x[high] - x[low]) / (y[high] - y[low]))
+    return found[0][0]
 
 
 def swing_limits(vod_ppd, gain_db, hd3_dbc, hd3_level=-40.0, compression=1.0):
