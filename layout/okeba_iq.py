@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from draw import LAYERS, Sheet, new_layout, snap, write  # noqa: E402
+from draw import Sheet, new_layout, snap, write  # noqa: E402
 
 OUTPUT = globals().get("output", "build/layout/okeba_iq.gds")
 LEF = globals().get("lef", "build/layout/okeba_iq.lef")
@@ -95,17 +95,11 @@ def wire(net, layer, x0, y0, x1, y1, width=WIRE):
     drawn.append((net, layer, box))
 
 
-def cut(net, x, y, low, high):
-    stack(x, y, low, high)
-    drawn.append((net, "stack", (x - 1.0, y - 1.0, x + 1.0, y + 1.0, low, high)))
-
-
 def check():
     """Different nets drawn here must keep their spacing on each metal."""
     space = {"m2": 0.25, "m3": 0.25, "m4": 0.25, "m5": 0.3, "tm1": 1.7, "tm2": 2.1}
-    shapes = [(net, layer, box) for net, layer, box in drawn if layer != "stack"]
-    for index, (net, layer, box) in enumerate(shapes):
-        for other, other_layer, other_box in shapes[index + 1:]:
+    for index, (net, layer, box) in enumerate(drawn):
+        for other, other_layer, other_box in drawn[index + 1:]:
             if other == net or other_layer != layer:
                 continue
             gap = space[layer]
@@ -217,15 +211,15 @@ def channel(prefix, fbnet, core_a, mfb, core_b, x, y_top):
     for core in (a, b):
         px, py = core_pin(core, "vdd", "left")
         wire("vdd", "m2", px, py, px - 1.2, py, 0.6)
-        cut("vdd", px - 1.2, py, "m2", "tm2")
+        stack(px - 1.2, py, "m2", "tm2")
         px, py = core_pin(core, "vss", "left")
         wire("vss", "m2", px, py, px - 1.2, py, 0.6)
-        cut("vss", px - 1.2, py, "m2", "tm2")
+        stack(px - 1.2, py, "m2", "tm2")
         wire("vss", "tm2", px - 1.2, py, px - 1.2, rail_y, 2.0)
     for leaf in (fb, m):
         px, py = leaf.pin("vss", "bottom")
         wire("vss", "m3", px, py, px, rail_y, 1.0)
-        cut("vss", px, rail_y, "m3", "tm2")
+        stack(px, rail_y, "m3", "tm2")
 
     inputs = {net: fb.pin(net, "left") for net in ("inp", "inn")}
     return {"left": x, "right": right, "top": y_top, "bottom": bus[BIAS[-1]] - 1.0,
@@ -270,15 +264,15 @@ left_rail = 2.0 + RAIL / 2
 right_rail = right - 2.0 - RAIL / 2
 for row in (i_channel, q_channel):
     wire("vdd", "tm2", left_rail, row["vdd"], row["right"], row["vdd"], RAIL)
-    cut("vdd", left_rail, row["vdd"], "tm1", "tm2")
+    stack(left_rail, row["vdd"], "tm1", "tm2")
     wire("vss", "tm2", bias_placed.left, row["vss"], right_rail, row["vss"], RAIL)
-    cut("vss", right_rail, row["vss"], "tm1", "tm2")
+    stack(right_rail, row["vss"], "tm1", "tm2")
 wire("vdd", "tm1", left_rail, q_channel["vdd"], left_rail, i_channel["vdd"], RAIL)
 wire("vss", "tm1", right_rail, q_channel["vss"], right_rail, i_channel["vss"], RAIL)
 for net, row, side in (("vss", i_channel, "top"), ("vdd", q_channel, "bottom")):
     px, py = bias_placed.pin(net, side)
     wire(net, "m3", px, py, px, row[net], 1.0)
-    cut(net, px, row[net], "m3", "tm2")
+    stack(px, row[net], "m3", "tm2")
 
 # ports
 ports = {}
