@@ -1331,7 +1331,7 @@ MFB_HALVES = {"R1": "PN", "R3": "PN", "R2": "PN", "C2": "PN", "C1": "X", "CL": "
 def sample_text(irr, crosstalk_100k, crosstalk_1m, label):
     """The pair's image rejection and crosstalk over its mismatch samples."""
     irr = sorted(irr)
-    middle = (irr[(len(irr) - 1) // 2] + irr[len(irr) // 2]) / 2
+    middle = median(irr)
     return textwrap.fill(
         f"The two channels are identical at a locked corner, so their image rejection and crosstalk "
         f"come from the {len(irr)} mismatch samples at tt ({label}). The least image rejection from "

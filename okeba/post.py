@@ -549,7 +549,6 @@ def bias_figures(folder):
     return figures
 
 
-
 # BIQUAD NETWORK
 # The network alone around an ideal amplifier. Its Q is judged against the one that its unit
 # counts set, read from the generator of its schematic, so a change of counts moves both.
