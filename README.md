@@ -518,7 +518,7 @@ loop margins at each offset, which makes it the longest bench.
 | `make signoff JOBS=8` | 8 min 21 s for the seven runs at fcea932 with every leaf drawn, against 15 min 54 s at c470f18 before the large decks took KLU; 4 min 6 s for the three runs at d35b2e5 with the pair, 1 min 56 s at d83e4dc before it | 8 |
 | `make chain-crossings` | 1 min 45 s at 13908ce | 6 runs at once |
 | `make crossings` | 2 min 48 s at 8bfb9a0, against 11 min 2 s at bf52591 | 6 runs at once, and 2 cores for the mismatch rows |
-| `.ci/run` on a clean clone, empty HOME | 9 min 17 s at d6052c3 with every leaf and the pair drawn, seven configurations and the venv built from PyPI (13 min 20 s at 6af4457 with make sim one bench at a time); 6 min 56 s at 74d6f49 (6 min 41 s at bec0e1e) with the pair; 3 min 29 s at f5e42d0 before the pair, and 14 min 37 s at d31b066 before the steps were set | 8 |
+| `.ci/run` on a clean clone, empty HOME | 9 min 4 s at 09a7630 (9 min 17 s at d6052c3) with every leaf and the pair drawn, seven configurations and the venv built from PyPI (13 min 20 s at 6af4457 with make sim one bench at a time); 6 min 56 s at 74d6f49 (6 min 41 s at bec0e1e) with the pair; 3 min 29 s at f5e42d0 before the pair, and 14 min 37 s at d31b066 before the steps were set | 8 |
 
 The large decks solve with KLU (`.options klu`), and the two noise decks keep the default solver,
 because KLU breaks .noise. At 0d23c19 KLU ran pair_dc at tt in 9.8 s against 47.9 s, and the
